@@ -1,0 +1,47 @@
+* ctle ac response from the pads, 30 fF per side of slicer load
+
+* supplies
+vterm vdd_term 0 {vdd}
+vctle vdd_ctle 0 {vdd}
+vbias vdd_bias 0 {vdd}
+ven en 0 {vdd}
+
+* bench source, 50 ohm per side, off-chip coupling
+vsp srcp 0 dc 0 ac 0.5
+vsn srcn 0 dc 0 ac 0.5 180
+rsp srcp linep 50
+rsn srcn linen 50
+ccp linep padp 100n
+ccn linen padn 100n
+
+* front end
+xterm padp padn vdd_term 0 rx_term
+xctle padp padn outp outn vbn_ctle vdd_ctle 0 ctle
+xbias vbn_ctle vbn_pi vbn_pk vref en vdd_bias 0 bias
+
+* representative slicer and detector load
+cloadp outp 0 {30f*cscale}
+cloadn outn 0 {30f*cscale}
+
+.control
+op
+let cm_in_v = (v(padp) + v(padn)) / 2
+let cm_out_v = (v(outp) + v(outn)) / 2
+let ctle_power_mw = -i(vctle) * v(vdd_ctle) * 1e3
+let bias_power_mw = -i(vbias) * v(vdd_bias) * 1e3
+let vbn_ctle_v = v(vbn_ctle)
+let vref_v = v(vref)
+print cm_in_v cm_out_v ctle_power_mw bias_power_mw vbn_ctle_v vref_v
+
+ac dec 40 1e7 2e10
+let gain = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+let reflection = 2 * (v(padp) - v(padn)) / (v(srcp) - v(srcn)) - 1
+let loss = -db(reflection)
+meas ac dc_gain_db find gain at=1e7
+meas ac gain_8g_db find gain at=8e9
+meas ac rl_db find loss at=8e9
+meas ac rl_min_db min loss from=1e8 to=8e9
+let boost_db = gain_8g_db - dc_gain_db
+print boost_db
+.endc
+.end

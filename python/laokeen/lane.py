@@ -1,0 +1,327 @@
+"""Lane bench: front-end characterisation, tap and phase choice, and the whole transistor lane over the long channel."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from laokeen import corners, measure, picode, pisweep, tx, waves
+
+ROOT = Path(__file__).resolve().parents[2]
+UI = 62.5e-12
+BIT_RATE = 1 / UI
+T0 = 100e-12
+LEAVES = ["rx_term", "ctle", "bias", "slicer", "pi", "clkbuf", "latch", "div2", "deser_inv"]
+LEVELS = ["rx_afe", "rx_clk", "rx_deser", "rx_lane"]
+SUPPLIES = {"term": "vdd_term", "bias": "vdd_bias", "ctle": "vdd_ctle", "slicers": "vdd_slc",
+            "pi": "vdd_pi", "clkbuf": "vdd_ckb", "deser": "vdd_des"}
+COUNTED = ["ctle", "slicers", "pi", "clkbuf", "deser", "bias"]
+COMPARED_BITS = 136
+DESER_LATENCY = 3e-9
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
+                    r"|no such vector|singular matrix|unable to open|too (few|many) parameters")
+
+
+@dataclass
+class Bench:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    cpu: dict = field(default_factory=dict)
+
+    def includes(self, *extra):
+        files = [self.header, self.netlist, *extra]
+        return "\n".join(f".include {Path(name).resolve()}" for name in files)
+
+    def ngspice(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        log = (self.folder / f"{name}.log").read_text(errors="replace")
+        if done.returncode or ERRORS.search(log) or "run simulation(s) aborted" in log:
+            found = ERRORS.search(log)
+            raise RuntimeError(f"ngspice failed in {deck}: {found[0] if found else f'exit {done.returncode}'}")
+        return log
+
+
+def spice_level(name):
+    return ROOT / "spice" / f"{name}.spice"
+
+
+def channel(name):
+    path = ROOT / "build" / "channels" / f"{name}.spice"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run make first")
+    return path
+
+
+def supplies():
+    return "\n".join(f"v{group} {net} 0 {{vdd}}" for group, net in SUPPLIES.items())
+
+
+def front_end(name, channel_name):
+    """Channel, coupling capacitors and the front end with its slicers held in precharge."""
+    return "\n".join([
+        f"xch txp txn chp chn {channel_name}",
+        "cacp chp padp 100n",
+        "cacn chn padn 100n",
+        "xafe padp padn 0 0 deven dodd eeven eodd vbn_pi vbn_pk vref vdd_bias "
+        "vdd_term vdd_bias vdd_ctle vdd_slc 0 rx_afe",
+        supplies()])
+
+
+# pulse response and tap choice
+
+def pulse(bench, channel_name, stop=4e-9):
+    name = f"pulse_{channel_name}"
+    source = tx.subcircuit("bench_tx", tx.fir([1] + [0] * 8, 0, 0), t0=T0)
+    text = "\n".join([
+        f"* front-end pulse response, {channel_name}",
+        bench.includes(spice_level("rx_afe"), channel(channel_name)),
+        source,
+        "xtx txp txn bench_tx",
+        front_end(name, channel_name),
+        f".tran 0.5p {stop:.4g}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt v(xafe.outp) v(xafe.outn)", ".endc", ".end"])
+    bench.ngspice(name, text)
+    data = waves.read_wrdata(bench.folder / f"{name}.txt", ["time", "v(xafe.outp)", "v(xafe.outn)"])
+    vdiff = data["v(xafe.outp)"] - data["v(xafe.outn)"]
+    return data["time"], vdiff - vdiff[0]
+
+
+def cursors(time, response, span=(-2, 3)):
+    """Cursors h(k) of a pulse response at its peak phase, and the peak time relative to the launch."""
+    peak = int(np.argmax(response))
+    if response[peak] <= 0 or abs(response.min()) > response[peak]:
+        raise RuntimeError("the front-end pulse response has no positive main cursor")
+    at = time[peak]
+    values = {k: float(np.interp(at + k * UI, time, response)) for k in range(span[0], span[1] + 1)}
+    return values, at - T0
+
+
+def zero_forcing(h):
+    """3-tap codes (32nds) that null the first pre- and post-cursor, rounded and clipped to the transmitter's ranges."""
+    matrix = np.array([[h[0], h[-2]], [h[2], h[0]]])
+    pre, post = np.linalg.solve(matrix, -np.array([h[-1], h[1]]))
+    scale = 1 + abs(pre) + abs(post)
+    pre_code = int(np.clip(round(32 * pre / scale), tx.PRE_RANGE[0], tx.PRE_RANGE[1]))
+    post_code = int(np.clip(round(32 * post / scale), tx.POST_RANGE[0], tx.POST_RANGE[1]))
+    return pre_code, post_code
+
+
+def equalised(time, response, pre, post):
+    """Pulse response behind the FIR, by superposition of the measured pulse."""
+    main = 32 - abs(pre) - abs(post)
+    shifted = lambda k: np.interp(time - k * UI, time, response, left=0.0, right=response[-1])
+    return (pre * shifted(-1) + main * shifted(0) + post * shifted(1)) / 32
+
+
+def predicted_centre(time, response):
+    """Delay after launch of the largest peak-distortion opening of an equalised pulse."""
+    candidates = time[(time > time[np.argmax(response)] - UI / 2) & (time < time[np.argmax(response)] + UI / 2)]
+    best, best_opening = None, -math.inf
+    for at in candidates:
+        others = [abs(np.interp(at + k * UI, time, response)) for k in range(-4, 12) if k]
+        opening = np.interp(at, time, response) - sum(others)
+        if opening > best_opening:
+            best, best_opening = at, opening
+    return best - T0, 2 * best_opening
+
+
+# front-end ac response
+
+def ctle_ac(bench):
+    text = "\n".join([
+        "* ctle ac response with its slicer load",
+        bench.includes(spice_level("rx_afe")),
+        "vinp srcp 0 dc 0 ac 0.5",
+        "vinn srcn 0 dc 0 ac -0.5",
+        "rsp srcp chp 50",
+        "rsn srcn chn 50",
+        "cacp chp padp 100n",
+        "cacn chn padn 100n",
+        "xafe padp padn 0 0 deven dodd eeven eodd vbn_pi vbn_pk vref vdd_bias "
+        "vdd_term vdd_bias vdd_ctle vdd_slc 0 rx_afe",
+        supplies(),
+        ".ac dec 40 10meg 20g",
+        ".control", "run",
+        "let gain = db((v(xafe.outp)-v(xafe.outn))/(v(padp)-v(padn)))",
+        "meas ac dc_gain find gain at=10meg",
+        "meas ac hf_gain find gain at=8g",
+        "print dc_gain hf_gain",
+        ".endc", ".end"])
+    log = bench.ngspice("ctle_ac", text)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(dc_gain|hf_gain)\s*=\s*(\S+)", log)}
+    if set(found) != {"dc_gain", "hf_gain"}:
+        raise RuntimeError("ctle_ac printed no gain")
+    return found["dc_gain"], found["hf_gain"] - found["dc_gain"]
+
+
+# interpolator code
+
+def sweep(bench, codes, name):
+    results = pisweep.run_codes(bench.header, bench.netlist, spice_level("rx_clk"), codes, bench.folder / name)
+    return {code: result["delay"] for code, result in zip(codes, results)}
+
+
+def miss(delay, centre):
+    """Signed distance of a ck rising edge from the eye centre, modulo one UI."""
+    return (delay - centre + UI / 2) % UI - UI / 2
+
+
+def choose_code(bench, centre):
+    """Coarse sweep every fourth code, then the codes around the best one."""
+    delays = sweep(bench, list(range(0, picode.CODES, 4)), "pisweep_coarse")
+    best = min(delays, key=lambda code: abs(miss(delays[code], centre)))
+    near = [(best + step) % picode.CODES for step in (-3, -2, -1, 1, 2, 3)]
+    delays |= sweep(bench, near, "pisweep_fine")
+    code = min(delays, key=lambda code: abs(miss(delays[code], centre)))
+    return code, miss(delays[code], centre)
+
+
+# the whole lane
+
+def lane_deck(bench, bits, pre, post, code, stop):
+    levels = tx.fir(tx.pattern("prbs7", bits), pre, post)
+    q, si, sq = picode.controls(code)
+    controls = ["vdd_pi" if bit else "0" for bit in q]
+    ports = " ".join(["padp padn ip in qp qn", *controls, "vdd_pi" if si else "0", "vdd_pi" if sq else "0",
+                      *[f"d{k}" for k in range(8)], *[f"e{k}" for k in range(8)], "ck2g vdd_bias",
+                      *SUPPLIES.values(), "0"])
+    vectors = ["v(xlane.xafe.outp)", "v(xlane.xafe.outn)", "v(ck2g)", *[f"v(d{k})" for k in range(8)],
+               *[f"i(v{group})" for group in SUPPLIES]]
+    text = "\n".join([
+        f"* whole lane, long channel, prbs7, pre {pre}/32, post {post}/32, interpolator code {code}",
+        bench.includes(*(spice_level(level) for level in LEVELS), channel("ch_long")),
+        tx.subcircuit("bench_tx", levels, t0=T0),
+        "xtx txp txn bench_tx",
+        "xch txp txn chp chn ch_long",
+        "cacp chp padp 100n",
+        "cacn chn padn 100n",
+        f"xlane {ports} rx_lane",
+        pisweep.bench_clock_sources(),
+        supplies(),
+        *[f"cload_d{k} d{k} 0 {{1f*cscale}}" for k in range(8)],
+        *[f"cload_e{k} e{k} 0 {{1f*cscale}}" for k in range(8)],
+        "cload_ck2g ck2g 0 {2f*cscale}",
+        f".tran 0.5p {stop:.4g}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata lane.txt {' '.join(vectors)}", ".endc", ".end"])
+    return text, vectors
+
+
+def run(bench):
+    figures = {}
+
+    # characterisation
+    dc_gain, boost = ctle_ac(bench)
+    figures |= {"ctle_dc_gain_db": dc_gain, "ctle_boost_db": boost}
+    time_short, response_short = pulse(bench, "ch_short")
+    h_short, _ = cursors(time_short, response_short)
+    figures["short_h1_h0"] = h_short[1] / h_short[0]
+    time_long, response_long = pulse(bench, "ch_long")
+    h_long, peak_delay = cursors(time_long, response_long)
+    figures |= {f"long_h{k}_mv".replace("-", "m"): 1e3 * value for k, value in h_long.items()}
+
+    # taps and phase
+    pre, post = zero_forcing(h_long)
+    centre, predicted = predicted_centre(time_long, equalised(time_long, response_long, pre, post))
+    code, error = choose_code(bench, T0 + centre)
+    figures |= {"tap_pre": pre, "tap_post": post, "pi_code": code, "phase_miss_ps": 1e12 * error,
+                "predicted_eye_mvppd": 1e3 * predicted}
+
+    # lane transient
+    first_word = T0 + centre + DESER_LATENCY
+    stop = first_word + (COMPARED_BITS + 8) * UI
+    bits = int(math.ceil((stop - T0) / UI)) + 4
+    text, vectors = lane_deck(bench, bits, pre, post, code, stop)
+    bench.ngspice("lane", text)
+    data = waves.read_wrdata(bench.folder / "lane.txt", ["time", *vectors])
+    time = data["time"]
+
+    # bits
+    words = measure.sample_words(time, data["v(ck2g)"], [data[f"v(d{k})"] for k in range(8)], bench.vdd)
+    edges = measure.crossings(time, data["v(ck2g)"], bench.vdd / 2, "rise")
+    received = measure.serialise(words[edges > first_word])
+    errors, compared, lag = measure.compare_prbs(received, tx.prbs7(127), COMPARED_BITS)
+    figures |= {"errors": errors, "bits": compared, "bits_simulated": bits}
+
+    # eye at the slicer input
+    symbols = np.array(tx.pattern("prbs7", bits), dtype=float)
+    vdiff = data["v(xlane.xafe.outp)"] - data["v(xlane.xafe.outn)"]
+    first = 12
+    last = int((time[-1] - T0 - centre) / UI) - 3
+    found = measure.eye(time, vdiff, symbols, UI, T0 + centre - 2 * UI, first, last, 3)
+    figures |= {"eye_height_mvppd": 1e3 * found.height, "eye_width_ui": found.width}
+
+    # energy
+    window = (T0 + centre + first * UI, time[-1])
+    total, powers = measure.energy_per_bit(time, {group: data[f"i(v{group})"] for group in COUNTED},
+                                           bench.vdd, *window, BIT_RATE)
+    figures["energy_pj_per_bit"] = total
+    figures |= {f"power_{group}_mw": value for group, value in powers.items()}
+
+    cpu = sum(bench.cpu.values())
+    figures |= {"cpu_seconds": cpu, "cpu_seconds_lane": bench.cpu["lane"],
+                "cpu_seconds_per_bit": cpu / bits}
+    return figures
+
+
+def standalone(corner, folder, replace=()):
+    """Header and netlist as signoff would give them, for runs outside signoff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    table = corners.corners()
+    if corner not in table:
+        raise SystemExit(f"unknown corner {corner}")
+    header = folder / "header.spice"
+    header.write_text(corners.header(table[corner]))
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    parts = []
+    for leaf in LEAVES:
+        path = ROOT / "spice" / "standin" / f"{leaf}.spice" if leaf in replace else ROOT / "build" / "xschem" / f"{leaf}.spice"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: run make first")
+        parts.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return header, netlist, float(table[corner]["vdd"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--standin", default="", help="comma list of leaf cells replaced by behavioural stand-ins")
+    args = parser.parse_args(argv)
+    if "SIGNOFF_HEADER" in os.environ:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+        (folder / ".spiceinit").write_text(startup.read_text())
+    else:
+        corner = args.corner
+        folder = args.folder or ROOT / "build" / "lane" / corner
+        header, netlist, vdd = standalone(corner, folder, [name for name in args.standin.split(",") if name])
+    figures = run(Bench(header, netlist, folder, corner, vdd))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -206,6 +206,33 @@ def test_eye_known_opening():
     assert 3.3 + 0.45 - 1e-9 <= result.lag + result.phase <= 3.3 + 0.55 + 1e-9
 
 
+def glitched(width):
+    times, values = nrz(SYMBOLS, jitter=0.0, half_edge=0.3)
+    grid = np.arange(times[0], times[-1], UI / 256)
+    wave = np.interp(grid, times, values)
+    index = np.floor((grid - 3.3 * UI) / UI).astype(int)
+    phase = (grid - 3.3 * UI) / UI - index
+    inside = (index >= 0) & (index < SYMBOLS.size) & (np.abs(phase - 0.5) < width / 2)
+    wave[inside] += 0.05 * SYMBOLS[index[inside]]
+    return grid, wave
+
+
+def test_eye_aperture_ignores_narrow_glitch():
+    grid, wave = glitched(0.04)
+    assert measure(grid, wave).height == pytest.approx(0.3, rel=0.02)
+    held = eye(grid, wave, SYMBOLS, UI, 0.0, 4, 120, search=6, phases=128, aperture=0.125)
+    assert held.height == pytest.approx(0.2, rel=0.02)
+    assert held.width == pytest.approx(measure(grid, wave).width, abs=0.02)
+
+
+def test_eye_aperture_keeps_wide_opening():
+    grid, wave = glitched(0.3)
+    held = eye(grid, wave, SYMBOLS, UI, 0.0, 4, 120, search=6, phases=128, aperture=0.125)
+    assert held.height == pytest.approx(0.3, rel=0.02)
+    with pytest.raises(ValueError):
+        eye(grid, wave, SYMBOLS, UI, 0.0, 4, 120, search=6, phases=128, aperture=1.5)
+
+
 def test_eye_inverted_sign_closed():
     times, values = nrz(SYMBOLS)
     result = measure(times, -values)

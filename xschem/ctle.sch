@@ -12,14 +12,14 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
-C {res.sym} 0 -200 0 0 {name=R1 value="\{200*rscale\}" m=1
-comment="0.2 V drop at 1 mA for 0.5 V output"}
-T {0.2 V drop at 1 mA for 0.5 V output} -60 -155 0 0 0.15 0.15 {}
+C {res.sym} 0 -200 0 0 {name=R1 value="\{190*rscale\}" m=1
+comment="0.18 V drop at 0.96 mA for 0.52 V output"}
+T {0.18 V drop at 0.96 mA for 0.52 V output} -60 -155 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 sig_type=std_logic lab=outp}
-C {res.sym} 300 -200 0 0 {name=R2 value="\{200*rscale\}" m=1
-comment="0.2 V drop at 1 mA for 0.5 V output"}
-T {0.2 V drop at 1 mA for 0.5 V output} 240 -155 0 0 0.15 0.15 {}
+C {res.sym} 300 -200 0 0 {name=R2 value="\{190*rscale\}" m=1
+comment="0.18 V drop at 0.96 mA for 0.52 V output"}
+T {0.18 V drop at 0.96 mA for 0.52 V output} 240 -155 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 -230 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -170 0 0 {name=l4 sig_type=std_logic lab=outn}
 C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=21n nfin=10 m=20
@@ -50,14 +50,14 @@ C {lab_pin.sym} 320 170 0 0 {name=l17 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 280 200 0 1 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 230 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {res.sym} 600 0 0 0 {name=R3 value="\{325*rscale\}" m=1
-comment="sets 6.5 dB high-frequency shelf"}
-T {sets 6.5 dB high-frequency shelf} 540 45 0 0 0.15 0.15 {}
+C {res.sym} 600 0 0 0 {name=R3 value="\{275*rscale\}" m=1
+comment="centres 8 GHz boost at 6.5 dB on slicer load"}
+T {centres 8 GHz boost at 6.5 dB on slicer load} 540 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l21 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 600 30 0 0 {name=l22 sig_type=std_logic lab=sn}
-C {capa.sym} 800 0 0 0 {name=C1 value="\{260f*cscale\}" m=1
-comment="zero near 1.9 GHz"}
-T {zero near 1.9 GHz} 740 45 0 0 0.15 0.15 {}
+C {capa.sym} 800 0 0 0 {name=C1 value="\{330f*cscale\}" m=1
+comment="zero near 1.75 GHz"}
+T {zero near 1.75 GHz} 740 45 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l23 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 800 30 0 0 {name=l24 sig_type=std_logic lab=sn}
 C {capa.sym} 600 200 0 0 {name=C2 value="\{cwire*cscale\}" m=1}

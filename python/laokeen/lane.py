@@ -23,8 +23,11 @@ LEVELS = ["rx_afe", "rx_clk", "rx_deser", "rx_lane"]
 SUPPLIES = {"term": "vdd_term", "bias": "vdd_bias", "ctle": "vdd_ctle", "slicers": "vdd_slc",
             "pi": "vdd_pi", "clkbuf": "vdd_ckb", "deser": "vdd_des"}
 COUNTED = ["ctle", "slicers", "pi", "clkbuf", "deser", "bias"]
-COMPARED_BITS = 136
-DESER_LATENCY = 3e-9
+COMPARED_BITS = 256
+DESER_LATENCY = 1.5e-9
+STEP = 2e-12
+SWEEP_STRIDE = 4
+APERTURE = 0.125
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
                     r"|no such vector|singular matrix|unable to open|too (few|many) parameters")
 
@@ -173,23 +176,29 @@ def ctle_ac(bench):
 
 # interpolator code
 
-def sweep(bench, codes, name):
-    results = pisweep.run_codes(bench.header, bench.netlist, spice_level("rx_clk"), codes, bench.folder / name)
-    return {code: result["delay"] for code, result in zip(codes, results)}
-
-
 def miss(delay, centre):
     """Signed distance of a ck rising edge from the eye centre, modulo one UI."""
     return (delay - centre + UI / 2) % UI - UI / 2
 
 
 def choose_code(bench, centre):
-    """Coarse sweep every fourth code, then the codes around the best one."""
-    delays = sweep(bench, list(range(0, picode.CODES, 4)), "pisweep_coarse")
-    best = min(delays, key=lambda code: abs(miss(delays[code], centre)))
-    near = [(best + step) % picode.CODES for step in (-3, -2, -1, 1, 2, 3)]
-    delays |= sweep(bench, near, "pisweep_fine")
-    code = min(delays, key=lambda code: abs(miss(delays[code], centre)))
+    """Sweep every fourth code on the transistor clock path, then pick the code nearest the eye centre.
+
+    Codes between two swept ones take the phase interpolated between their neighbours.
+    """
+    swept = list(range(0, picode.CODES, SWEEP_STRIDE))
+    results = pisweep.run_codes(bench.header, bench.netlist, spice_level("rx_clk"), swept, bench.folder / "pisweep",
+                                step=STEP, bias_cell=True)
+    measured = {code: result["delay"] for code, result in zip(swept, results)}
+    delays = {}
+    for code in swept:
+        following = measured[(code + SWEEP_STRIDE) % picode.CODES]
+        advance = (following - measured[code]) % pisweep.PERIOD
+        if not 0 < advance < pisweep.PERIOD / 4:
+            raise RuntimeError(f"interpolator phase does not advance between codes {code} and {code + SWEEP_STRIDE}")
+        for offset in range(SWEEP_STRIDE):
+            delays[code + offset] = measured[code] + advance * offset / SWEEP_STRIDE
+    code = min(delays, key=lambda each: abs(miss(delays[each], centre)))
     return code, miss(delays[code], centre)
 
 
@@ -218,14 +227,37 @@ def lane_deck(bench, bits, pre, post, code, stop):
         *[f"cload_d{k} d{k} 0 {{1f*cscale}}" for k in range(8)],
         *[f"cload_e{k} e{k} 0 {{1f*cscale}}" for k in range(8)],
         "cload_ck2g ck2g 0 {2f*cscale}",
-        f".tran 0.5p {stop:.4g}",
+        "* with no clock the buffer idles at mid-rail, where the operating point of the whole lane does not",
+        "* converge, so ck and ckb start from opposite rails and the buffer takes over at the first step",
+        ".ic v(xlane.ck)=0 v(xlane.ckb)={vdd}",
+        f".tran {STEP:.3g} {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata lane.txt {' '.join(vectors)}", ".endc", ".end"])
     return text, vectors
 
 
-def run(bench):
+def plot_eye(path, time, vdiff, start, first, last, found, corner):
+    """Eye at the slicer input, two UI wide, centred on the widest opening."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    centre = start + (found.lag + found.phase) * UI
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+    for k in range(first, last):
+        inside = (time >= centre + (k - 1) * UI) & (time <= centre + (k + 1) * UI)
+        axes.plot(1e12 * (time[inside] - centre - k * UI), 1e3 * vdiff[inside], color="tab:blue", linewidth=0.5, alpha=0.4)
+    axes.set_xlabel("time from eye centre (ps)")
+    axes.set_ylabel("slicer input (mV differential)")
+    axes.set_title(f"long channel, {corner}, schematic: {1e3 * found.height:.0f} mVppd, {found.width:.2f} UI")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def run(bench, plot=None):
     figures = {}
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # characterisation
     dc_gain, boost = ctle_ac(bench)
@@ -265,8 +297,11 @@ def run(bench):
     vdiff = data["v(xlane.xafe.outp)"] - data["v(xlane.xafe.outn)"]
     first = 12
     last = int((time[-1] - T0 - centre) / UI) - 3
-    found = measure.eye(time, vdiff, symbols, UI, T0 + centre - 2 * UI, first, last, 3)
+    # the slicers kick their input back as they fire, so the height is the least opening within an aperture
+    found = measure.eye(time, vdiff, symbols, UI, T0 + centre - 2 * UI, first, last, 3, aperture=APERTURE)
     figures |= {"eye_height_mvppd": 1e3 * found.height, "eye_width_ui": found.width}
+    if plot:
+        plot_eye(plot, time, vdiff, T0 + centre - 2 * UI, first, last, found, bench.corner)
 
     # energy
     window = (T0 + centre + first * UI, time[-1])
@@ -275,9 +310,10 @@ def run(bench):
     figures["energy_pj_per_bit"] = total
     figures |= {f"power_{group}_mw": value for group, value in powers.items()}
 
-    cpu = sum(bench.cpu.values())
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
     figures |= {"cpu_seconds": cpu, "cpu_seconds_lane": bench.cpu["lane"],
-                "cpu_seconds_per_bit": cpu / bits}
+                "cpu_seconds_per_bit": cpu / bits, "cpu_seconds_lane_per_bit": bench.cpu["lane"] / bits}
     return figures
 
 
@@ -306,6 +342,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--plot", type=Path, help="eye diagram PNG")
     parser.add_argument("--standin", default="", help="comma list of leaf cells replaced by behavioural stand-ins")
     args = parser.parse_args(argv)
     if "SIGNOFF_HEADER" in os.environ:
@@ -318,7 +355,7 @@ def main(argv=None):
         corner = args.corner
         folder = args.folder or ROOT / "build" / "lane" / corner
         header, netlist, vdd = standalone(corner, folder, [name for name in args.standin.split(",") if name])
-    figures = run(Bench(header, netlist, folder, corner, vdd))
+    figures = run(Bench(header, netlist, folder, corner, vdd), args.plot)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

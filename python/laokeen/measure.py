@@ -129,7 +129,7 @@ def _crossing(position, opening, inner, outer):
         opening[inner] - opening[outer])
 
 
-def eye(time, vdiff, symbols, ui, start, first, last, search, phases=MIN_PHASES):
+def eye(time, vdiff, symbols, ui, start, first, last, search, phases=MIN_PHASES, aperture=0.0):
     """Inner eye opening of vdiff over symbols first to last (both included).
 
     Symbol k is sampled at start + (k + lag + phase) * ui for every whole lag
@@ -153,6 +153,9 @@ def eye(time, vdiff, symbols, ui, start, first, last, search, phases=MIN_PHASES)
         raise ValueError(f"search: must be zero or positive, got {search}")
     if phases < MIN_PHASES:
         raise ValueError(f"phases: at least {MIN_PHASES} per UI, got {phases}")
+    aperture = float(aperture)
+    if not 0 <= aperture < 1:
+        raise ValueError(f"aperture: from 0 to under 1 UI, got {aperture}")
 
     window = symbols[first:last + 1]
     ones = window > 0
@@ -168,8 +171,13 @@ def eye(time, vdiff, symbols, ui, start, first, last, search, phases=MIN_PHASES)
     samples = np.interp(instants.ravel(), time, vdiff).reshape(instants.shape)
     opening = samples[:, ones].min(axis=1) - samples[:, ~ones].max(axis=1)
 
-    best = int(np.argmax(opening))
-    height = float(opening[best])
+    # least opening within the aperture
+    half = int(round(aperture * phases / 2))
+    padded = np.pad(opening, half, mode="edge")
+    held = np.lib.stride_tricks.sliding_window_view(padded, 2 * half + 1).min(axis=1)
+
+    best = int(np.argmax(held))
+    height = float(held[best])
     lag, phase = divmod(best, phases)
     if height <= 0:
         return Eye(height, 0.0, lag, phase / phases)

@@ -16,7 +16,7 @@ FREQUENCY = 1 / PERIOD
 # code schedule inside one transient
 FIRST_SETTLE = 3e-9
 SETTLE = 0.25e-9
-WINDOW = 4 * PERIOD
+WINDOW = 2 * PERIOD
 CONTROL_EDGE = 20e-12
 
 # bias reference, 20 uA per fin at tt
@@ -54,8 +54,8 @@ def corner_vdd(header_text):
     return vdd
 
 
-def _check_netlist(text, slicers):
-    for cell in ("pi", "clkbuf") + (("slicer",) if slicers else ()):
+def _check_netlist(text, slicers, bias=False):
+    for cell in ("pi", "clkbuf") + (("slicer",) if slicers else ()) + (("bias",) if bias else ()):
         if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE):
             raise ValueError(f"netlist holds no .subckt {cell}")
 
@@ -96,12 +96,12 @@ def _control_sources(codes, vdd_expr="{vdd}"):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, rx_clk, codes, data_file, slicers=2, load_ff=5.0, clock=None):
+def deck(header, netlist, rx_clk, codes, data_file, slicers=2, load_ff=5.0, clock=None, step=1e-12, bias_cell=False):
     """The ngspice deck for one transient through a list of codes."""
     header_text = Path(header).read_text()
     netlist_text = Path(netlist).read_text()
     corner_vdd(header_text)
-    _check_netlist(netlist_text, slicers)
+    _check_netlist(netlist_text, slicers, bias_cell)
     if not re.search(r"^\s*\.subckt\s+rx_clk\s", Path(rx_clk).read_text(), re.MULTILINE | re.IGNORECASE):
         raise ValueError(f"{rx_clk} holds no .subckt rx_clk")
     if not codes:
@@ -116,9 +116,12 @@ def deck(header, netlist, rx_clk, codes, data_file, slicers=2, load_ff=5.0, cloc
     # supplies, one per energy group
     lines += ["vpi vdd_pi 0 {vdd}", "vckb vdd_ckb 0 {vdd}", "vaux vdd_aux 0 {vdd}", ""]
 
-    # bias reference until the bias cell is used
-    lines += [f"rbias vdd_aux vbn {{{BIAS_OHMS}*rscale}}",
-              f"nbias vbn vbn 0 0 nmos_lvt l=21n nfin={BIAS_FINS}", ""]
+    # bias from the bias cell, or a plain reference for the interpolator alone
+    if bias_cell:
+        lines += ["xbias vbn_ctle vbn vbn_pk vref vdd_aux vdd_aux 0 bias", ""]
+    else:
+        lines += [f"rbias vdd_aux vbn {{{BIAS_OHMS}*rscale}}",
+                  f"nbias vbn vbn 0 0 nmos_lvt l=21n nfin={BIAS_FINS}", ""]
 
     lines.append(bench_clock_sources(**(clock or {})))
     lines.append(_control_sources(codes))
@@ -136,7 +139,7 @@ def deck(header, netlist, rx_clk, codes, data_file, slicers=2, load_ff=5.0, cloc
         lines += [f"cload_ck ck 0 {{{load_ff:g}f*cscale}}", f"cload_ckb ckb 0 {{{load_ff:g}f*cscale}}"]
     lines.append("")
 
-    lines += [f".tran 1p {stop:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {step:.3g} {stop:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=10", "run",
               f"wrdata {data_file} v(ip)-v(in) v(ck) v(ckb) i(vpi) i(vckb) v(xclk.cmlp)-v(xclk.cmln)",
               ".endc", ".end", ""]

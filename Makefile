@@ -16,7 +16,7 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 lane: all
-	$(PYTHON) -m laokeen.lane --corner $(or $(CORNER),tt)
+	$(PYTHON) -m laokeen.lane --corner $(or $(CORNER),tt) $(if $(PLOT),--plot $(PLOT))
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -48,13 +48,13 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks trained_short
      - Boost 6 to 7 dB at every corner. The short channel's zero-tap h1/h0 must be at least -0.23.
      - The lane bench prints ctle_boost_db (with the four slicers as load) and short_h1_h0 from its own characterisation at every corner.
-     - yes
+     - yes: 6.37 to 6.89 dB and -0.14 to -0.19 over tt, ss and ff
    * - R7
      - Two slicer input pairs with a 3 fF input budget give about 12.5 mV of offset at 3 sigma, over the 12 mV limit.
      - blocks slicer offset rows
      - About 100 fins per slicer input device (5 fF), and a CTLE sized to drive about 30 fF per side within 2.0 mW.
      - Offset bench at every corner, and the lane eye at ss with the slicers as sized.
-     - slicer sizing and lane yes, offset bench no (pending ``rx:spec:slicer_offset_data``)
+     - lane yes (140.7 mVppd at ss). Offset bench no (pending ``rx:spec:slicer_offset_data``). A scratch 20-seed run at tt estimated 12.6 mV at 3 sigma, so the sizing alone does not close the row
    * - R8
      - A full detector reading for 20 seeds costs 40 to 200 CPU minutes per corner, past the run limit.
      - blocks pkdet_error in CI

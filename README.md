@@ -18,7 +18,22 @@ The leaf cells are xschem schematics (`xschem/`), and the levels above them are 
 
 Every figure below comes from the schematic (no block is drawn) and was made by the `lane` bench of `signoff run signoff/rx.toml` at the corner named. The lane runs the whole transistor slice over the 14 dB channel with a PRBS7 from the bench transmitter. Its taps come from zero-forcing on the simulated front-end pulse, and its interpolator code from a sweep of the transistor clock path against the predicted eye centre, because the training logic and the model are not built yet.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors, long channel | 0 | 0 of 264 | 0 of 264 | 0 of 264 |
+| Eye height at the slicer input (mVppd) | at least 40 at ss | 148.8 | 140.7 | 129.6 |
+| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.869 | 0.844 | 0.869 |
+| Energy per bit (pJ) | at most 0.6 at tt | 0.177 | 0.130 | 0.244 |
+| CTLE boost at 8 GHz over DC, slicers as load (dB) | 6 to 7 | 6.89 | 6.37 | 6.46 |
+| CTLE DC gain (dB) | −3 to 0 | −0.87 | −1.60 | −0.57 |
+| Short channel zero-tap h1/h0 | at least −0.23 | −0.191 | −0.138 | −0.190 |
+| Transmitter taps, pre and post (32nds) | | −2, −5 | −2, −6 | −2, −5 |
+| Interpolator code | | 35 | 30 | 6 |
+| Bench CPU time per simulated bit (s) | about 1.5 at tt | 1.47 | 1.41 | 1.44 |
+
+The bit comparison covers 264 bits (two PRBS7 periods and ten bits more) of 313 simulated at each corner, and the devices are noiseless in ngspice, so this proves no low error rate. The eye height is the largest opening with a 1/8 UI sampling aperture, which keeps the slicers' own kickback from counting as margin. The energy per bit counts the bias cell as well (0.107 mW at tt). The detector is not built, so it adds nothing yet. At ss with every wire load doubled (cwire = 0.3 fF) the lane still makes no error in 264 bits, with 143.4 mVppd and 0.844 UI.
+
+Of the specification's rows, `signoff run` finds these met on the schematic: lane_prbs_tt, lane_bits_tt, lane_prbs, lane_bits, eye_height, eye_width and energy, with the stretch rows eye_width_stretch, eye_height_every_corner, eye_height_2x_wire and eye_width_2x_wire. Every other row is open because its block, bench or model is not built yet.
 
 A row of the specification that is not met yet, and every cell, block and fault not built yet, stands in `signoff/pending` with its reason. `make check` prints that list at the end.
 

@@ -56,9 +56,42 @@ The lane transient then carries a PRBS7 through the bench transmitter, the long 
 
 Note that the simulated devices are noiseless. A run of a few hundred bits with no error shows that the lane works and what margin it has, and proves no low error rate.
 
-RESULTS_TABLE
+## Results
 
-DOUBLED_WIRE
+Every figure comes from the schematic and was made by the `lane` bench of `signoff run signoff/rx.toml` at the corner named (tt: tt models, 0.70 V, 25 °C; ss: ss models, 0.665 V, 100 °C, resistors and capacitors +15%; ff: ff models, 0.735 V, 0 °C, resistors and capacitors −15%).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors, long channel | 0 | 0 of 264 | 0 of 264 | 0 of 264 |
+| Eye height at the slicer input (mVppd) | at least 40 at ss | 148.8 | 140.7 | 129.6 |
+| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.869 | 0.844 | 0.869 |
+| Energy per bit (pJ) | at most 0.6 at tt | 0.177 | 0.130 | 0.244 |
+| CTLE boost at 8 GHz over DC, slicers as load (dB) | 6 to 7 | 6.89 | 6.37 | 6.46 |
+| CTLE DC gain (dB) | −3 to 0 | −0.87 | −1.60 | −0.57 |
+| Short channel zero-tap h1/h0 | at least −0.23 | −0.191 | −0.138 | −0.190 |
+| Transmitter taps, pre and post (32nds) | | −2, −5 | −2, −6 | −2, −5 |
+| Interpolator code | | 35 | 30 | 6 |
+| Bench CPU time per simulated bit (s) | about 1.5 at tt | 1.47 | 1.41 | 1.44 |
+
+The eye height is the largest opening at the slicer input when each phase is held to the least opening within a 1/8 UI aperture around it. The StrongARM input devices kick the CTLE output by about 15 mV as they regenerate, a glitch about 4 ps wide that falls at the eye centre once the interpolator puts the clock there, and the aperture keeps it from counting as margin. Runs of the same decks by `python -m laokeen.lane` without the aperture read 192, 156 and 180 mVppd at tt, ss and ff. The eye width is measured between the zero crossings of the opening, with no aperture.
+
+| Supply group | tt (mW) | ss (mW) | ff (mW) |
+|---|---|---|---|
+| CTLE | 1.340 | 0.959 | 1.887 |
+| Slicers (four) | 0.249 | 0.204 | 0.312 |
+| Interpolator | 0.967 | 0.697 | 1.365 |
+| Clock buffer | 0.103 | 0.086 | 0.134 |
+| Deserialiser | 0.059 | 0.055 | 0.066 |
+| Bias | 0.107 | 0.080 | 0.146 |
+| Total | 2.825 | 2.081 | 3.910 |
+
+The energy per bit is the total divided by 16 Gb/s. The termination divider and the bench clocks are left out, and the detector is not built.
+
+
+## Doubled wire load
+
+With every wire load doubled (cwire = 0.3 fF) at ss, the lane makes no error in 264 bits, with an eye of 143.4 mVppd and 0.844 UI against 140.7 mVppd and 0.844 UI at the nominal load (`signoff run`, lane bench, schematic). The difference in height is within the spread that a one-code change of the interpolator gives (code 27 against 30), so the wire load moves the eye by less than the measurement resolves. The detector error with doubled wire load is not measured, because the detector is not built.
+
 
 ## Not built yet
 

@@ -75,7 +75,7 @@ def supplies():
     return "\n".join(f"v{group} {net} 0 {{vdd}}" for group, net in SUPPLIES.items())
 
 
-def front_end(name, channel_name):
+def front_end(channel_name):
     """Channel, coupling capacitors and the front end with its slicers held in precharge."""
     return "\n".join([
         f"xch txp txn chp chn {channel_name}",
@@ -96,7 +96,7 @@ def pulse(bench, channel_name, stop=4e-9):
         bench.includes(spice_level("rx_afe"), channel(channel_name)),
         source,
         "xtx txp txn bench_tx",
-        front_end(name, channel_name),
+        front_end(channel_name),
         f".tran 0.5p {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {name}.txt v(xafe.outp) v(xafe.outn)", ".endc", ".end"])
@@ -181,23 +181,25 @@ def miss(delay, centre):
     return (delay - centre + UI / 2) % UI - UI / 2
 
 
-def choose_code(bench, centre):
-    """Sweep every fourth code on the transistor clock path, then pick the code nearest the eye centre.
+def interpolate(measured, stride, period=pisweep.PERIOD):
+    """Delay of every code from the delays of every stride-th code, interpolated along the advancing phase."""
+    delays = {}
+    for code in sorted(measured):
+        following = measured[(code + stride) % picode.CODES]
+        advance = (following - measured[code]) % period
+        if not 0 < advance < period / 4:
+            raise RuntimeError(f"interpolator phase does not advance between codes {code} and {code + stride}")
+        for offset in range(stride):
+            delays[code + offset] = measured[code] + advance * offset / stride
+    return delays
 
-    Codes between two swept ones take the phase interpolated between their neighbours.
-    """
+
+def choose_code(bench, centre):
+    """Sweep every fourth code on the transistor clock path, then pick the code nearest the eye centre."""
     swept = list(range(0, picode.CODES, SWEEP_STRIDE))
     results = pisweep.run_codes(bench.header, bench.netlist, spice_level("rx_clk"), swept, bench.folder / "pisweep",
                                 step=STEP, bias_cell=True)
-    measured = {code: result["delay"] for code, result in zip(swept, results)}
-    delays = {}
-    for code in swept:
-        following = measured[(code + SWEEP_STRIDE) % picode.CODES]
-        advance = (following - measured[code]) % pisweep.PERIOD
-        if not 0 < advance < pisweep.PERIOD / 4:
-            raise RuntimeError(f"interpolator phase does not advance between codes {code} and {code + SWEEP_STRIDE}")
-        for offset in range(SWEEP_STRIDE):
-            delays[code + offset] = measured[code] + advance * offset / SWEEP_STRIDE
+    delays = interpolate({code: result["delay"] for code, result in zip(swept, results)}, SWEEP_STRIDE)
     code = min(delays, key=lambda each: abs(miss(delays[each], centre)))
     return code, miss(delays[code], centre)
 
@@ -317,7 +319,7 @@ def run(bench, plot=None):
     return figures
 
 
-def standalone(corner, folder, replace=()):
+def standalone(corner, folder):
     """Header and netlist as signoff would give them, for runs outside signoff."""
     folder.mkdir(parents=True, exist_ok=True)
     table = corners.corners()
@@ -328,7 +330,7 @@ def standalone(corner, folder, replace=()):
     (folder / ".spiceinit").write_text(corners.spiceinit())
     parts = []
     for leaf in LEAVES:
-        path = ROOT / "spice" / "standin" / f"{leaf}.spice" if leaf in replace else ROOT / "build" / "xschem" / f"{leaf}.spice"
+        path = ROOT / "build" / "xschem" / f"{leaf}.spice"
         if not path.exists():
             raise SystemExit(f"{path} is missing: run make first")
         parts.append(path.read_text())
@@ -343,7 +345,6 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path, help="eye diagram PNG")
-    parser.add_argument("--standin", default="", help="comma list of leaf cells replaced by behavioural stand-ins")
     args = parser.parse_args(argv)
     if "SIGNOFF_HEADER" in os.environ:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
@@ -354,7 +355,7 @@ def main(argv=None):
     else:
         corner = args.corner
         folder = args.folder or ROOT / "build" / "lane" / corner
-        header, netlist, vdd = standalone(corner, folder, [name for name in args.standin.split(",") if name])
+        header, netlist, vdd = standalone(corner, folder)
     figures = run(Bench(header, netlist, folder, corner, vdd), args.plot)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

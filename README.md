@@ -33,7 +33,7 @@ Every figure below comes from the schematic (no block is drawn) and was made by 
 
 The bit comparison covers 264 bits (two PRBS7 periods and ten bits more) of 313 simulated at each corner, and the devices are noiseless in ngspice, so this proves no low error rate. The eye height is the largest opening with a 1/8 UI sampling aperture, which keeps the slicers' own kickback from counting as margin. The energy per bit counts the bias cell as well (0.107 mW at tt). The detector is not built, so it adds nothing yet. At ss with every wire load doubled (cwire = 0.3 fF) the lane still makes no error in 264 bits, with 143.4 mVppd and 0.844 UI.
 
-Of the specification's rows, `signoff run` finds these met on the schematic: lane_prbs_tt, lane_bits_tt, lane_prbs, lane_bits, eye_height, eye_width and energy, with the stretch rows eye_width_stretch, eye_height_every_corner, eye_height_2x_wire and eye_width_2x_wire. Every other row is open because its block, bench or model is not built yet.
+Of the specification's rows, `signoff run` finds these met on the schematic: lane_prbs_tt, lane_bits_tt, lane_prbs, lane_bits, eye_height, eye_width and energy, with the stretch rows eye_width_stretch, eye_height_every_corner, eye_height_2x_wire and eye_width_2x_wire. Every other row is open because its block, bench or model is not built yet. A scratch 20-seed mismatch run of the slicer at tt estimates its offset at 12.6 mV at 3 sigma, above the specification's 12 mV, so the offset rows are expected to need work once their bench exists (see the datasheet).
 
 A row of the specification that is not met yet, and every cell, block and fault not built yet, stands in `signoff/pending` with its reason. `make check` prints that list at the end.
 

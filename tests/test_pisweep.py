@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from laokeen import pisweep
+from laokeen.measure import crossings
 from laokeen.pisweep import PERIOD
 
 STEP = PERIOD / 64
@@ -44,8 +45,8 @@ def test_bench_clock_sources():
 # crossings and delay
 
 def test_crossings_of_a_sine(time):
-    rises = pisweep.crossings(time, reference(time), 0.0, rising=True)
-    falls = pisweep.crossings(time, reference(time), 0.0, rising=False)
+    rises = crossings(time, reference(time), 0.0, "rise")
+    falls = crossings(time, reference(time), 0.0, "fall")
     assert rises[0] == pytest.approx(PERIOD, abs=1e-15)
     assert falls[0] == pytest.approx(PERIOD / 2, abs=1e-15)
 
@@ -83,11 +84,11 @@ def test_clock_delay_rejects_wrong_reference_period(time):
 
 def test_crossings_rejects_garbled_input(time):
     with pytest.raises(ValueError):
-        pisweep.crossings(time, reference(time)[:-1], 0.0)
+        crossings(time, reference(time)[:-1], 0.0, "rise")
     bad = reference(time)
     bad[5] = np.nan
     with pytest.raises(ValueError):
-        pisweep.crossings(time, bad, 0.0)
+        crossings(time, bad, 0.0, "rise")
 
 
 # edges and duty
@@ -237,7 +238,7 @@ def test_measure_reads_columns_in_order():
 def test_read_data_rejects_garbled_file(tmp_path):
     path = tmp_path / "data.txt"
     path.write_text("time a b\n1 2 3\n")
-    with pytest.raises(RuntimeError):
+    with pytest.raises(ValueError):
         pisweep._read_data(path)
-    with pytest.raises(RuntimeError):
+    with pytest.raises(FileNotFoundError):
         pisweep._read_data(tmp_path / "none.txt")

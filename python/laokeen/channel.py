@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -10,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
+
+from laokeen import ngspice
 
 LIGHT = 299792458.0
 Z0 = 50.0
@@ -274,16 +275,10 @@ def run_ngspice(deck, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    lowered = log.lower()
-    for marker in ("error", "aborted", "no such", "unknown", "could not find"):
-        if marker in lowered:
-            raise ChannelError(f"ngspice failed in {folder}: {marker}")
-    if result.returncode != 0:
-        raise ChannelError(f"ngspice exited {result.returncode} in {folder}")
+    try:
+        ngspice.run(folder, "deck", deck)
+    except RuntimeError as error:
+        raise ChannelError(str(error)) from None
 
 
 def _read_table(path, columns):

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from laokeen.measure import crossings
+from laokeen.waves import read_all
+
 SETUP_REQUIRED = 60e-12
 HOLD_REQUIRED = 30e-12
 SAMPLE_DELAY = 100e-12
@@ -17,31 +20,9 @@ OUTPUTS = tuple(f"d{k}" for k in range(8)) + tuple(f"e{k}" for k in range(8))
 
 
 def load(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no waveform data")
-    names = [name[2:-1] if name.startswith("v(") else name for name in lines[0].split()]
-    try:
-        values = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable waveform data") from error
-    if values.ndim != 2 or values.shape[1] != len(names):
-        raise ValueError(f"{path}: rows do not match the {len(names)} column names")
-    return dict(zip(names, values.T))
-
-
-def crossings(time, signal, threshold, direction=0):
-    """Interpolated times where signal crosses threshold (direction +1 rising, -1 falling, 0 both)."""
-    above = signal > threshold
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    elif direction < 0:
-        index = index[~above[index + 1]]
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    """Every column of a wrdata file, with v(name) read as name."""
+    vectors = read_all(path)
+    return {name[2:-1] if name.startswith("v(") else name: values for name, values in vectors.items()}
 
 
 def level(time, signal, at, threshold):
@@ -51,8 +32,8 @@ def level(time, signal, at, threshold):
 def sent(waves, threshold, even, odd):
     """The stream's bits in time order: even after each rising edge of ck, odd after each falling edge."""
     time = waves["time"]
-    rising = crossings(time, waves["ck"], threshold, +1)
-    falling = crossings(time, waves["ck"], threshold, -1)
+    rising = crossings(time, waves["ck"], threshold, "rise")
+    falling = crossings(time, waves["ck"], threshold, "fall")
     rising = rising[rising + SAMPLE_DELAY < time[-1]]
     falling = falling[falling + SAMPLE_DELAY < time[-1]]
     times = np.concatenate([rising, falling]) + SAMPLE_DELAY
@@ -72,7 +53,7 @@ def check(waves, start=START):
     if not threshold > 0:
         raise ValueError("no supply in the waveforms")
 
-    edges = crossings(time, waves["ck2g"], threshold, +1)
+    edges = crossings(time, waves["ck2g"], threshold, "rise")
     edges = edges[(edges > start) & (edges + HOLD_REQUIRED < time[-1])]
     if len(edges) < MINIMUM_WORDS:
         raise ValueError(f"{len(edges)} rising edges of ck2g after {start * 1e9:g} ns, {MINIMUM_WORDS} needed")
@@ -96,7 +77,8 @@ def check(waves, start=START):
     latency = edges[0] - (data_times[first + 7] - SAMPLE_DELAY)
 
     # output changes around each rising edge
-    changes = np.sort(np.concatenate([crossings(time, waves[name], threshold) for name in OUTPUTS]))
+    changes = np.sort(np.concatenate([crossings(time, waves[name], threshold, edge) for name in OUTPUTS
+                                      for edge in ("rise", "fall")]))
     setup = hold = np.inf
     for edge in edges:
         before = changes[changes <= edge]

@@ -5,14 +5,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, measure, picode, pisweep, tx, waves
+from laokeen import corners, measure, ngspice, picode, pisweep, tx, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 UI = 62.5e-12
@@ -28,8 +27,6 @@ DESER_LATENCY = 1.5e-9
 STEP = 2e-12
 SWEEP_STRIDE = 4
 APERTURE = 0.125
-ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small"
-                    r"|no such vector|singular matrix|unable to open|too (few|many) parameters")
 
 
 @dataclass
@@ -46,17 +43,7 @@ class Bench:
         return "\n".join(f".include {Path(name).resolve()}" for name in files)
 
     def ngspice(self, name, text):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        log = (self.folder / f"{name}.log").read_text(errors="replace")
-        if done.returncode or ERRORS.search(log) or "run simulation(s) aborted" in log:
-            found = ERRORS.search(log)
-            raise RuntimeError(f"ngspice failed in {deck}: {found[0] if found else f'exit {done.returncode}'}")
+        log, self.cpu[name] = ngspice.run(self.folder, name, text)
         return log
 
 
@@ -251,7 +238,7 @@ def plot_eye(path, time, vdiff, start, first, last, found, corner):
         axes.plot(1e12 * (time[inside] - centre - k * UI), 1e3 * vdiff[inside], color="tab:blue", linewidth=0.5, alpha=0.4)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("slicer input (mV differential)")
-    axes.set_title(f"long channel, {corner}, schematic: {1e3 * found.height:.0f} mVppd (1/8 UI aperture), {found.width:.2f} UI")
+    axes.set_title(f"long channel, {corner}, schematic: {1e3 * found.height:.0f} mVppd in a {APERTURE:g} UI aperture, {found.width:.2f} UI")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -268,7 +255,7 @@ def run(bench, plot=None):
     h_short, _ = cursors(time_short, response_short)
     figures["short_h1_h0"] = h_short[1] / h_short[0]
     time_long, response_long = pulse(bench, "ch_long")
-    h_long, peak_delay = cursors(time_long, response_long)
+    h_long, _ = cursors(time_long, response_long)
     figures |= {f"long_h{k}_mv".replace("-", "m"): 1e3 * value for k, value in h_long.items()}
 
     # taps and phase
@@ -291,7 +278,7 @@ def run(bench, plot=None):
     words = measure.sample_words(time, data["v(ck2g)"], [data[f"v(d{k})"] for k in range(8)], bench.vdd)
     edges = measure.crossings(time, data["v(ck2g)"], bench.vdd / 2, "rise")
     received = measure.serialise(words[edges > first_word])
-    errors, compared, lag = measure.compare_prbs(received, tx.prbs7(127), COMPARED_BITS)
+    errors, compared, _ = measure.compare_prbs(received, tx.prbs7(127), COMPARED_BITS)
     figures |= {"errors": errors, "bits": compared, "bits_simulated": bits}
 
     # eye at the slicer input

@@ -50,6 +50,8 @@ def _bits(name, values):
 
 def crossings(time, wave, level, edge):
     """Interpolated times at which wave passes level, rising or falling."""
+    time = _time(time)
+    wave = _series("wave", wave, time.size)
     if edge == "rise":
         index = np.flatnonzero((wave[:-1] < level) & (wave[1:] >= level))
     elif edge == "fall":

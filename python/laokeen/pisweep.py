@@ -3,14 +3,16 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from laokeen import ngspice, waves
+from laokeen.measure import crossings
 from laokeen.picode import CODES, STEP_DEGREES, controls
 
 PERIOD = 125e-12
+COLUMNS = ["time", "v(ip)-v(in)", "v(ck)", "v(ckb)", "i(vpi)", "i(vckb)", "v(xclk.cmlp)-v(xclk.cmln)"]
 FREQUENCY = 1 / PERIOD
 
 # code schedule inside one transient
@@ -141,34 +143,16 @@ def deck(header, netlist, rx_clk, codes, data_file, slicers=2, load_ff=5.0, cloc
 
     lines += [f".tran {step:.3g} {stop:.6g}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=10", "run",
-              f"wrdata {data_file} v(ip)-v(in) v(ck) v(ckb) i(vpi) i(vckb) v(xclk.cmlp)-v(xclk.cmln)",
+              f"wrdata {data_file} {' '.join(COLUMNS[1:])}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def _read_data(path):
-    path = Path(path)
-    if not path.exists():
-        raise RuntimeError(f"ngspice wrote no {path.name}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 7 or len(data) < 100:
-        raise RuntimeError(f"{path.name} is not a seven-column transient")
-    return data
-
-
-def crossings(time, value, level, rising=True):
-    """Interpolated times where value crosses level in one direction."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float) - level
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
-        raise ValueError("time and value must be equal 1-d arrays")
-    if not np.all(np.isfinite(value)) or not np.all(np.diff(time) > 0):
-        raise ValueError("waveform has non-finite values or time does not increase")
-    before, after = value[:-1], value[1:]
-    hits = np.nonzero((before < 0) & (after >= 0)) if rising else np.nonzero((before > 0) & (after <= 0))
-    index = hits[0]
-    fraction = before[index] / (before[index] - after[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    vectors = waves.read_wrdata(path, COLUMNS)
+    if len(vectors["time"]) < 100:
+        raise ValueError(f"{path}: too short a transient")
+    return np.column_stack([vectors[name] for name in COLUMNS])
 
 
 def clock_delay(time, reference, clock, level, period=PERIOD, start=None, stop=None):
@@ -180,8 +164,8 @@ def clock_delay(time, reference, clock, level, period=PERIOD, start=None, stop=N
     time = np.asarray(time, float)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
-    ref_edges = crossings(time, reference, 0.0, rising=True)
-    clock_edges = crossings(time, clock, level, rising=True)
+    ref_edges = crossings(time, reference, 0.0, "rise")
+    clock_edges = crossings(time, clock, level, "rise")
     clock_edges = clock_edges[(clock_edges >= start) & (clock_edges <= stop)]
     clock_edges = clock_edges[clock_edges > ref_edges[0]] if len(ref_edges) else clock_edges
     if len(ref_edges) < 2 or len(clock_edges) < 2:
@@ -203,8 +187,9 @@ def edge_times(time, clock, vdd, start=None, stop=None):
     stop = time[-1] if stop is None else stop
     result = []
     for rising in (True, False):
-        low = crossings(time, clock, 0.2 * vdd, rising)
-        high = crossings(time, clock, 0.8 * vdd, rising)
+        direction = "rise" if rising else "fall"
+        low = crossings(time, clock, 0.2 * vdd, direction)
+        high = crossings(time, clock, 0.8 * vdd, direction)
         first, second = (low, high) if rising else (high, low)
         first = first[(first >= start) & (first <= stop)]
         spans = []
@@ -223,8 +208,8 @@ def duty_cycle(time, clock, level, start=None, stop=None):
     time = np.asarray(time, float)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
-    rises = crossings(time, clock, level, True)
-    falls = crossings(time, clock, level, False)
+    rises = crossings(time, clock, level, "rise")
+    falls = crossings(time, clock, level, "fall")
     rises = rises[(rises >= start) & (rises <= stop)]
     fractions = []
     for first, second in zip(rises[:-1], rises[1:]):
@@ -264,10 +249,9 @@ def measure(data, codes, vdd, period=PERIOD):
     return results
 
 
-def run_codes(header, netlist, rx_clk, codes, workdir, chunk=16, ngspice="ngspice", **options):
+def run_codes(header, netlist, rx_clk, codes, workdir, chunk=16, **options):
     """Runs the codes in transients of up to chunk codes, one ngspice process at a time."""
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
     vdd = corner_vdd(Path(header).read_text())
     spiceinit = Path(header).resolve().parent
     if not (spiceinit / ".spiceinit").exists():
@@ -280,14 +264,7 @@ def run_codes(header, netlist, rx_clk, codes, workdir, chunk=16, ngspice="ngspic
         name = f"pisweep_{first:02d}"
         data_file = workdir / f"{name}.txt"
         data_file.unlink(missing_ok=True)
-        (workdir / f"{name}.sp").write_text(deck(header, netlist, rx_clk, group, data_file.name, **options))
-        with open(workdir / f"{name}.log", "w") as log:
-            subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=workdir, env=env, stdout=log,
-                           stderr=subprocess.STDOUT, check=True)
-        text = (workdir / f"{name}.log").read_text()
-        if re.search(r"^\s*(Error|error):|simulation interrupted|aborted|singular matrix", text,
-                     re.MULTILINE | re.IGNORECASE):
-            raise RuntimeError(f"ngspice failed, see {workdir / name}.log")
+        ngspice.run(workdir, name, deck(header, netlist, rx_clk, group, data_file.name, **options), env=env)
         results += measure(_read_data(data_file), group, vdd)
     return results
 

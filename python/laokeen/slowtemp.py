@@ -1,11 +1,11 @@
 """Ring oscillator at the slow process and supply, at both ends of the temperature range."""
 
 import argparse
+import os
 import re
-import subprocess
 from pathlib import Path
 
-from laokeen import corners
+from laokeen import corners, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "ring_temp.sp"
@@ -15,15 +15,12 @@ def period_ps(folder, temperature):
     corner = dict(corners.corners()["ss"], temp=temperature)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(corners.spiceinit())
-    deck = folder / f"ring_{temperature}.sp"
     body = DECK.read_text().split("\n", 1)[1]
-    deck.write_text(f"* ring oscillator, ss, {temperature} C\n{corners.header(corner)}{body}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    (folder / f"ring_{temperature}.log").write_text(done.stdout + done.stderr)
-    found = re.search(r"^period_ps\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)
-    if done.returncode or not found or re.search(r"(?i)error|aborted", done.stdout):
-        raise SystemExit(f"ring oscillator at {temperature} C did not run; see {folder}")
+    text = f"* ring oscillator, ss, {temperature} C\n{corners.header(corner)}{body}"
+    log, _ = ngspice.run(folder, f"ring_{temperature}", text, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    found = re.search(r"^period_ps\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise SystemExit(f"ring oscillator at {temperature} C printed no period; see {folder}")
     return float(found[1]) * 1e12
 
 

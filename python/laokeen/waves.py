@@ -62,3 +62,14 @@ def read_wrdata(path, names):
             raise ValueError(f"{path}: vector {name!r} appears {len(matches)} times")
         vectors[name] = data[:, matches[0]].copy()
     return vectors
+
+
+def read_all(path):
+    """Every vector of a wrdata file, keyed by its header name."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such wrdata file")
+    header = path.read_text().split("\n", 1)[0].split()
+    if not header:
+        raise ValueError(f"{path}: empty header")
+    return read_wrdata(path, header)

@@ -1,3 +1,5 @@
+import io
+
 import numpy as np
 import pytest
 
@@ -102,3 +104,20 @@ def test_interpolate_rejects_reversal():
     measured[8], measured[12] = measured[12], measured[8]
     with pytest.raises(RuntimeError):
         lane.interpolate(measured, 4)
+
+
+def test_stage_names_start_and_end():
+    out = io.StringIO()
+    with lane.stage("sweep", out=out):
+        pass
+    lines = out.getvalue().splitlines()
+    assert lines[0] == "lane: sweep ..."
+    assert lines[1].startswith("lane: sweep done, ") and lines[1].endswith(" CPU s")
+
+
+def test_stage_reports_nothing_done_when_it_fails():
+    out = io.StringIO()
+    with pytest.raises(RuntimeError):
+        with lane.stage("transient", out=out):
+            raise RuntimeError("ngspice failed")
+    assert out.getvalue().splitlines() == ["lane: transient ..."]

@@ -1,6 +1,7 @@
 """Lane bench: front-end characterisation, tap and phase choice, and the whole transistor lane over the long channel."""
 
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -45,6 +46,20 @@ class Bench:
     def ngspice(self, name, text):
         log, self.cpu[name] = ngspice.run(self.folder, name, text)
         return log
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+@contextlib.contextmanager
+def stage(name, out=sys.stderr):
+    """Names a stage as it starts and gives its ngspice CPU seconds when it ends, so a long run shows progress."""
+    print(f"lane: {name} ...", file=out, flush=True)
+    start = cpu_seconds()
+    yield
+    print(f"lane: {name} done, {cpu_seconds() - start:.0f} CPU s", file=out, flush=True)
 
 
 def spice_level(name):
@@ -246,22 +261,23 @@ def plot_eye(path, time, vdiff, start, first, last, found, corner):
 
 def run(bench, plot=None):
     figures = {}
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = cpu_seconds()
 
-    # characterisation
-    dc_gain, boost = ctle_ac(bench)
-    figures |= {"ctle_dc_gain_db": dc_gain, "ctle_boost_db": boost}
-    time_short, response_short = pulse(bench, "ch_short")
-    h_short, _ = cursors(time_short, response_short)
-    figures["short_h1_h0"] = h_short[1] / h_short[0]
-    time_long, response_long = pulse(bench, "ch_long")
-    h_long, _ = cursors(time_long, response_long)
-    figures |= {f"long_h{k}_mv".replace("-", "m"): 1e3 * value for k, value in h_long.items()}
+    with stage("characterisation"):
+        dc_gain, boost = ctle_ac(bench)
+        figures |= {"ctle_dc_gain_db": dc_gain, "ctle_boost_db": boost}
+        time_short, response_short = pulse(bench, "ch_short")
+        h_short, _ = cursors(time_short, response_short)
+        figures["short_h1_h0"] = h_short[1] / h_short[0]
+        time_long, response_long = pulse(bench, "ch_long")
+        h_long, _ = cursors(time_long, response_long)
+        figures |= {f"long_h{k}_mv".replace("-", "m"): 1e3 * value for k, value in h_long.items()}
 
     # taps and phase
     pre, post = zero_forcing(h_long)
     centre, predicted = predicted_centre(time_long, equalised(time_long, response_long, pre, post))
-    code, error = choose_code(bench, T0 + centre)
+    with stage("interpolator sweep"):
+        code, error = choose_code(bench, T0 + centre)
     figures |= {"tap_pre": pre, "tap_post": post, "pi_code": code, "phase_miss_ps": 1e12 * error,
                 "predicted_eye_mvppd": 1e3 * predicted}
 
@@ -270,7 +286,8 @@ def run(bench, plot=None):
     stop = first_word + (COMPARED_BITS + 8) * UI
     bits = int(math.ceil((stop - T0) / UI)) + 4
     text, vectors = lane_deck(bench, bits, pre, post, code, stop)
-    bench.ngspice("lane", text)
+    with stage(f"lane transient, {bits} bits"):
+        bench.ngspice("lane", text)
     data = waves.read_wrdata(bench.folder / "lane.txt", ["time", *vectors])
     time = data["time"]
 
@@ -299,8 +316,7 @@ def run(bench, plot=None):
     figures["energy_pj_per_bit"] = total
     figures |= {f"power_{group}_mw": value for group, value in powers.items()}
 
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
+    cpu = cpu_seconds() - start
     figures |= {"cpu_seconds": cpu, "cpu_seconds_lane": bench.cpu["lane"],
                 "cpu_seconds_per_bit": cpu / bits, "cpu_seconds_lane_per_bit": bench.cpu["lane"] / bits}
     return figures

@@ -2,7 +2,7 @@ v {xschem version=3.4.4 file_version=1.2
 }
 G {}
 K {type=nmos
-format="@name @pinlist @model l=@l nfin=@nfin m=@m"
+format="@name @pinlist @model l=@l nfin=@nfin m=@m asej='@nfin *2.145e-16' adej='@nfin *2.145e-16' psej='@nfin *79n' pdej='@nfin *79n'"
 template="name=N1 model=nmos_lvt l=21n nfin=4 m=1"
 }
 V {}

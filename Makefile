@@ -48,3 +48,24 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/asap7/*.sym)
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: ladder threshold-sweep
+ladder: xschem/ladder.sch
+netlists: ladder
+xschem/ladder.sch: python/laokeen/ladder_gen.py python/laokeen/ladder_table.py $(VENV)/done
+	$(PYTHON) -m laokeen.ladder_gen $@
+
+threshold-sweep: all
+	$(PYTHON) -m laokeen.ladder sweep --corner all --plot doc/threshold_code.png
+
+.PHONY: pkdet-law pkdet-sweep
+pkdet-law: all
+	$(PYTHON) -m laokeen.pklaw --corners tt,ss,ff --folder $(BUILD)/pkdet_law --plot doc/pkdet_law.png
+	$(PYTHON) -m laokeen.pktable $(BUILD)/pkdet_law/tt.json
+
+pkdet-sweep: all
+	$(PYTHON) -m laokeen.pkbench --corner tt --seeds 50 --folder $(BUILD)/pkdet_sweep --record doc/pkdet_sweep.md
+
+.PHONY: offset-sweep
+offset-sweep: all
+	$(PYTHON) -m laokeen.offset --sweep tt --seeds 200 --record doc/offset_sweep.md

@@ -1,5 +1,8 @@
-* analog front end: termination, bias, ctle and the four slicers
-.subckt rx_afe padp padn ck ckb deven dodd eeven eodd vbn_pi vbn_pk vref en vdd_term vdd_bias vdd_ctle vdd_slc vss
+* analog front end: termination, bias, ctle, the four slicers and the training path
+.subckt rx_afe padp padn ck ckb deven dodd eeven eodd vbn_pi vbn_pk vref en
++ pk_en pk_rst pk_pol pk_rng0 pk_rng1 pk_ref pk_refck ck1g pk_q
++ rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5
++ vdd_term vdd_bias vdd_ctle vdd_slc vdd_pk vss
 xterm padp padn vdd_term vss rx_term
 xbias vbn_ctle vbn_pi vbn_pk vref en vdd_bias vss bias
 xctle padp padn outp outn vbn_ctle vdd_ctle vss ctle
@@ -9,11 +12,16 @@ rmidp outp mid {20k*rscale}
 rmidn outn mid {20k*rscale}
 cmid mid vss {100f*cscale}
 
-* data slicers, then error slicers until the ladder drives their threshold
+* data slicers on mid, error slicers on the ladder's threshold tap
 xsde outp outn mid mid ck deven devenb vdd_slc vss slicer
 xsdo outp outn mid mid ckb dodd doddb vdd_slc vss slicer
-xsee outp outn mid mid ck eeven eevenb vdd_slc vss slicer
-xseo outp outn mid mid ckb eodd eoddb vdd_slc vss slicer
+xsee outp outn thp thn ck eeven eevenb vdd_slc vss slicer
+xseo outp outn thp thn ckb eodd eoddb vdd_slc vss slicer
+
+* training path
+xpk outp outn pk_pol pk_rng0 pk_rng1 pk_ref pk_rst pk_en vbn_pk holdp holdn vdd_pk vss ck ckb pk_refck vref pkdet
+xcmp holdp holdn rdp rdn ck1g pk_q pk_qb vdd_pk vss cmp
+xlad rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 vref rdp rdn thp thn mid vdd_pk vss ladder
 
 cw1 outp vss {cwire*cscale}
 cw2 outn vss {cwire*cscale}
@@ -23,4 +31,11 @@ cw5 devenb vss {cwire*cscale}
 cw6 doddb vss {cwire*cscale}
 cw7 eevenb vss {cwire*cscale}
 cw8 eoddb vss {cwire*cscale}
+cw9 thp vss {cwire*cscale}
+cw10 thn vss {cwire*cscale}
+cw11 holdp vss {cwire*cscale}
+cw12 holdn vss {cwire*cscale}
+cw13 rdp vss {cwire*cscale}
+cw14 rdn vss {cwire*cscale}
+cw15 pk_qb vss {cwire*cscale}
 .ends rx_afe

@@ -121,3 +121,46 @@ def test_stage_reports_nothing_done_when_it_fails():
         with lane.stage("transient", out=out):
             raise RuntimeError("ngspice failed")
     assert out.getvalue().splitlines() == ["lane: transient ..."]
+
+
+def test_threshold_code_nearest_the_level():
+    # taps are 2 (vdd - mid) code / 63, so 0.36 V of span puts 0.18 V at code 31.5
+    assert lane.threshold_code(0.18, 0.70, 0.52) in (31, 32)
+    assert lane.threshold_code(0.0, 0.70, 0.52) == 0
+    assert lane.threshold_code(0.09, 0.70, 0.52) == 16
+    assert lane.threshold_code(0.09, 0.70, 0.61) == 32
+
+
+def test_threshold_code_clips_at_the_top():
+    assert lane.threshold_code(1.0, 0.70, 0.52) == 63
+
+
+def test_threshold_code_refuses_a_mid_outside_the_supply():
+    with pytest.raises(ValueError):
+        lane.threshold_code(0.1, 0.70, 0.75)
+    with pytest.raises(ValueError):
+        lane.threshold_code(0.1, 0.70, -0.1)
+
+
+def test_training_ports_drive_the_threshold_code_lsb_first():
+    ports = lane.training_ports(5).split()
+    assert ports[8] == "pk_q"
+    assert ports[9:15] == ["0"] * 6
+    assert ports[15:] == ["vdd_pk", "0", "vdd_pk", "0", "0", "0"]
+    assert ports[:8] == ["0"] * 8
+
+
+def test_training_ports_refuse_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        lane.training_ports(64)
+    with pytest.raises(ValueError):
+        lane.training_ports(-1)
+
+
+def test_afe_instance_matches_the_rx_afe_ports():
+    from laokeen import rlbench
+    ports = rlbench.subckt_ports(lane.spice_level("rx_afe").read_text(), "rx_afe")
+    nodes = lane.afe_instance("xafe").split()[1:-1]
+    assert len(nodes) == len(ports)
+    assert dict(zip(ports, nodes))["th0"] == "0"
+    assert dict(zip(ports, nodes))["vdd_pk"] == "vdd_pk"

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from laokeen.measure import compare_prbs, energy_per_bit, eye, sample_words, serialise
+from laokeen.measure import compare_prbs, energy_per_bit, error_shares, eye, sample_words, serialise
 from laokeen.waves import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -346,3 +346,19 @@ def test_energy_errors():
         energy_per_bit([], {"ctle": []}, VDD, 0, 1, 16e9)
     with pytest.raises(ValueError):
         energy_per_bit(time, currents, VDD, 2e-9, 8e-9, 0)
+
+
+def test_error_shares_split_by_the_bit_sent():
+    sent = [1, 1, 1, 1, 0, 0, 0, 0]
+    errors = [1, 0, 1, 1, 0, 0, 1, 0]
+    assert error_shares(sent, errors) == (0.75, 0.25)
+    assert error_shares([0, 0, 1, 1], [1, 0, 0, 0]) == (0.0, 0.5)
+
+
+def test_error_shares_refuse_unequal_or_one_sided_input():
+    with pytest.raises(ValueError):
+        error_shares([1, 0, 1], [1, 0])
+    with pytest.raises(ValueError):
+        error_shares([1, 1, 1], [1, 0, 1])
+    with pytest.raises(ValueError):
+        error_shares([1, 0, 2], [1, 0, 1])

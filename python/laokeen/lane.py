@@ -12,18 +12,19 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, measure, ngspice, picode, pisweep, tx, waves
+from laokeen import corners, ladder_table, measure, ngspice, picode, pisweep, tx, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 UI = 62.5e-12
 BIT_RATE = 1 / UI
 T0 = 100e-12
-LEAVES = ["rx_term", "ctle", "bias", "slicer", "pi", "clkbuf", "latch", "div2", "deser_inv"]
+LEAVES = ["rx_term", "ctle", "bias", "slicer", "pi", "clkbuf", "latch", "div2", "deser_inv", "pkdet", "cmp", "ladder"]
 LEVELS = ["rx_afe", "rx_clk", "rx_deser", "rx_lane"]
-SUPPLIES = {"term": "vdd_term", "bias": "vdd_bias", "ctle": "vdd_ctle", "slicers": "vdd_slc",
+SUPPLIES = {"term": "vdd_term", "bias": "vdd_bias", "ctle": "vdd_ctle", "slicers": "vdd_slc", "training": "vdd_pk",
             "pi": "vdd_pi", "clkbuf": "vdd_ckb", "deser": "vdd_des"}
-COUNTED = ["ctle", "slicers", "pi", "clkbuf", "deser", "bias"]
-COMPARED_BITS = 256
+COUNTED = ["ctle", "slicers", "training", "pi", "clkbuf", "deser", "bias"]
+THRESHOLD_CODES = 64
+COMPARED_BITS = 136
 DESER_LATENCY = 1.5e-9
 STEP = 2e-12
 SWEEP_STRIDE = 4
@@ -38,6 +39,7 @@ class Bench:
     corner: str
     vdd: float
     cpu: dict = field(default_factory=dict)
+    mid: float = 0.0
 
     def includes(self, *extra):
         files = [self.header, self.netlist, *extra]
@@ -77,14 +79,32 @@ def supplies():
     return "\n".join(f"v{group} {net} 0 {{vdd}}" for group, net in SUPPLIES.items())
 
 
+def training_ports(threshold_code=0):
+    """rx_afe training-path ports as trained: detector and comparator disabled, the error threshold at its code.
+
+    pk_q is left to the bench, which loads it.
+    """
+    if not 0 <= threshold_code < THRESHOLD_CODES:
+        raise ValueError(f"threshold code {threshold_code} is outside 0 to {THRESHOLD_CODES - 1}")
+    held = ["0"] * 8
+    reading = ["0"] * 6
+    threshold = ["vdd_pk" if threshold_code >> bit & 1 else "0" for bit in range(6)]
+    return " ".join([*held, "pk_q", *reading, *threshold])
+
+
+def afe_instance(name, ck="0", ckb="0", threshold_code=0):
+    return (f"{name} padp padn {ck} {ckb} deven dodd eeven eodd vbn_pi vbn_pk vref vdd_bias "
+            f"{training_ports(threshold_code)} vdd_term vdd_bias vdd_ctle vdd_slc vdd_pk 0 rx_afe")
+
+
 def front_end(channel_name):
     """Channel, coupling capacitors and the front end with its slicers held in precharge."""
     return "\n".join([
         f"xch txp txn chp chn {channel_name}",
         "cacp chp padp 100n",
         "cacn chn padn 100n",
-        "xafe padp padn 0 0 deven dodd eeven eodd vbn_pi vbn_pk vref vdd_bias "
-        "vdd_term vdd_bias vdd_ctle vdd_slc 0 rx_afe",
+        afe_instance("xafe"),
+        "cload_pk_q pk_q 0 {1f*cscale}",
         supplies()])
 
 
@@ -99,12 +119,13 @@ def pulse(bench, channel_name, stop=4e-9):
         source,
         "xtx txp txn bench_tx",
         front_end(channel_name),
-        f".tran 0.5p {stop:.4g}",
+        f".tran 1p {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {name}.txt v(xafe.outp) v(xafe.outn)", ".endc", ".end"])
+        f"wrdata {name}.txt v(xafe.outp) v(xafe.outn) v(xafe.mid)", ".endc", ".end"])
     bench.ngspice(name, text)
-    data = waves.read_wrdata(bench.folder / f"{name}.txt", ["time", "v(xafe.outp)", "v(xafe.outn)"])
+    data = waves.read_wrdata(bench.folder / f"{name}.txt", ["time", "v(xafe.outp)", "v(xafe.outn)", "v(xafe.mid)"])
     vdiff = data["v(xafe.outp)"] - data["v(xafe.outn)"]
+    bench.mid = float(data["v(xafe.mid)"][0])
     return data["time"], vdiff - vdiff[0]
 
 
@@ -147,6 +168,14 @@ def predicted_centre(time, response):
     return best - T0, 2 * best_opening
 
 
+def threshold_code(level, vdd, mid):
+    """Error-threshold code whose nominal tap lies nearest a +1 level, all in volts."""
+    if not 0 < mid < vdd:
+        raise ValueError(f"mid {mid} V is not between 0 and vdd {vdd} V")
+    taps = ladder_table.threshold_taps(vdd, mid)
+    return min(range(len(taps)), key=lambda code: abs(taps[code] - level))
+
+
 # front-end ac response
 
 def ctle_ac(bench):
@@ -159,8 +188,8 @@ def ctle_ac(bench):
         "rsn srcn chn 50",
         "cacp chp padp 100n",
         "cacn chn padn 100n",
-        "xafe padp padn 0 0 deven dodd eeven eodd vbn_pi vbn_pk vref vdd_bias "
-        "vdd_term vdd_bias vdd_ctle vdd_slc 0 rx_afe",
+        afe_instance("xafe"),
+        "cload_pk_q pk_q 0 {1f*cscale}",
         supplies(),
         ".ac dec 40 10meg 20g",
         ".control", "run",
@@ -208,17 +237,18 @@ def choose_code(bench, centre):
 
 # the whole lane
 
-def lane_deck(bench, bits, pre, post, code, stop):
+def lane_deck(bench, bits, pre, post, code, threshold_code, stop):
     levels = tx.fir(tx.pattern("prbs7", bits), pre, post)
     q, si, sq = picode.controls(code)
     controls = ["vdd_pi" if bit else "0" for bit in q]
     ports = " ".join(["padp padn ip in qp qn", *controls, "vdd_pi" if si else "0", "vdd_pi" if sq else "0",
                       *[f"d{k}" for k in range(8)], *[f"e{k}" for k in range(8)], "ck2g vdd_bias",
-                      *SUPPLIES.values(), "0"])
+                      training_ports(threshold_code), *SUPPLIES.values(), "0"])
     vectors = ["v(xlane.xafe.outp)", "v(xlane.xafe.outn)", "v(ck2g)", *[f"v(d{k})" for k in range(8)],
-               *[f"i(v{group})" for group in SUPPLIES]]
+               *[f"v(e{k})" for k in range(8)], *[f"i(v{group})" for group in SUPPLIES]]
     text = "\n".join([
-        f"* whole lane, long channel, prbs7, pre {pre}/32, post {post}/32, interpolator code {code}",
+        f"* whole lane, long channel, prbs7, pre {pre}/32, post {post}/32, interpolator code {code}, "
+        f"threshold code {threshold_code}",
         bench.includes(*(spice_level(level) for level in LEVELS), channel("ch_long")),
         tx.subcircuit("bench_tx", levels, t0=T0),
         "xtx txp txn bench_tx",
@@ -231,6 +261,7 @@ def lane_deck(bench, bits, pre, post, code, stop):
         *[f"cload_d{k} d{k} 0 {{1f*cscale}}" for k in range(8)],
         *[f"cload_e{k} e{k} 0 {{1f*cscale}}" for k in range(8)],
         "cload_ck2g ck2g 0 {2f*cscale}",
+        "cload_pk_q pk_q 0 {1f*cscale}",
         "* with no clock the buffer idles at mid-rail, where the operating point of the whole lane does not",
         "* converge, so ck and ckb start from opposite rails and the buffer takes over at the first step",
         ".ic v(xlane.ck)=0 v(xlane.ckb)={vdd}",
@@ -275,17 +306,24 @@ def run(bench, plot=None):
 
     # taps and phase
     pre, post = zero_forcing(h_long)
-    centre, predicted = predicted_centre(time_long, equalised(time_long, response_long, pre, post))
+    shaped = equalised(time_long, response_long, pre, post)
+    centre, predicted = predicted_centre(time_long, shaped)
     with stage("interpolator sweep"):
         code, error = choose_code(bench, T0 + centre)
     figures |= {"tap_pre": pre, "tap_post": post, "pi_code": code, "phase_miss_ps": 1e12 * error,
                 "predicted_eye_mvppd": 1e3 * predicted}
 
+    # error threshold at the equalised +1 level, which stands in for dLev until the logic adapts it
+    level = float(np.interp(T0 + centre, time_long, shaped))
+    threshold = threshold_code(level, bench.vdd, bench.mid)
+    figures |= {"plus_one_level_mv": 1e3 * level, "mid_v": bench.mid, "threshold_code": threshold,
+                "threshold_tap_mv": 1e3 * ladder_table.threshold_taps(bench.vdd, bench.mid)[threshold]}
+
     # lane transient
     first_word = T0 + centre + DESER_LATENCY
     stop = first_word + (COMPARED_BITS + 8) * UI
     bits = int(math.ceil((stop - T0) / UI)) + 4
-    text, vectors = lane_deck(bench, bits, pre, post, code, stop)
+    text, vectors = lane_deck(bench, bits, pre, post, code, threshold, stop)
     with stage(f"lane transient, {bits} bits"):
         bench.ngspice("lane", text)
     data = waves.read_wrdata(bench.folder / "lane.txt", ["time", *vectors])
@@ -295,8 +333,16 @@ def run(bench, plot=None):
     words = measure.sample_words(time, data["v(ck2g)"], [data[f"v(d{k})"] for k in range(8)], bench.vdd)
     edges = measure.crossings(time, data["v(ck2g)"], bench.vdd / 2, "rise")
     received = measure.serialise(words[edges > first_word])
-    errors, compared, _ = measure.compare_prbs(received, tx.prbs7(127), COMPARED_BITS)
+    sent_period = np.array(tx.prbs7(127))
+    errors, compared, lag = measure.compare_prbs(received, sent_period, COMPARED_BITS)
     figures |= {"errors": errors, "bits": compared, "bits_simulated": bits}
+
+    # error slicers against the threshold tap
+    error_words = measure.sample_words(time, data["v(ck2g)"], [data[f"v(e{k})"] for k in range(8)], bench.vdd)
+    error_bits = measure.serialise(error_words[edges > first_word])
+    sent = sent_period[(np.arange(error_bits.size) + lag) % sent_period.size]
+    on_ones, on_zeros = measure.error_shares(sent, error_bits)
+    figures |= {"error_high_on_ones": on_ones, "error_high_on_zeros": on_zeros}
 
     # eye at the slicer input
     symbols = np.array(tx.pattern("prbs7", bits), dtype=float)

@@ -126,6 +126,21 @@ def compare_prbs(received, sent_period, min_bits):
     return errors[lag], int(received.size), lag
 
 
+def error_shares(sent, errors):
+    """Share of error-slicer ones among the bits sent as 1 and among those sent as 0.
+
+    With the error threshold at the mean +1 level, about half the ones and none of the zeros read high.
+    """
+    sent = _bits("sent", sent)
+    errors = _bits("errors", errors)
+    if sent.size != errors.size:
+        raise ValueError(f"errors: {errors.size} bits against {sent.size} sent")
+    ones, zeros = sent == 1, sent == 0
+    if not ones.any() or not zeros.any():
+        raise ValueError("sent: needs both ones and zeros")
+    return float(errors[ones].mean()), float(errors[zeros].mean())
+
+
 def _crossing(position, opening, inner, outer):
     return position[inner] + (position[outer] - position[inner]) * opening[inner] / (
         opening[inner] - opening[outer])

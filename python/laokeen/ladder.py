@@ -1,0 +1,558 @@
+"""Ladder benches: operating point of every tap, reading-tap settling into the comparator, and the error slicer's
+threshold against code."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from laokeen import corners, ladder_gen, ladder_table, ngspice, waves
+
+ROOT = Path(__file__).resolve().parents[2]
+CODES = ladder_table.CODES
+BITS = 6
+EDGE = 20e-12
+SETTLE_MAX_STEP = 5e-12
+SWEEP_MAX_STEP = 2e-12
+SAR_PERIOD = 1e-9
+CODE_DELAY = 50e-12
+SLICER_PERIOD = 125e-12
+STAIR_STEP_TIME = 2 * SLICER_PERIOD
+SOURCE_OHMS = 190
+SWEEP_CODES = [0, 8, 16, 32, 48, 56, 63]
+COARSE_STEP = 6e-3
+FINE_STEP = 1e-3
+FINE_HALF_WIDTH = 4e-3
+WIDENINGS = 3
+
+
+def fet(name, drain, gate, source, kind, nfin):
+    model, bulk = ("nmos_lvt", "0") if kind == "n" else ("pmos_lvt", "vdd")
+    area = f"{nfin}*2.145e-16"
+    return (f"n{name} {drain} {gate} {source} {bulk} {model} l=21n nfin={nfin} "
+            f"asej='{area}' adej='{area}' psej='{nfin}*79n' pdej='{nfin}*79n'")
+
+
+def inverter(name, a, y, nfin=2):
+    return [fet(f"{name}_n", y, a, "0", "n", nfin), fet(f"{name}_p", y, a, "vdd", "p", nfin + 1),
+            f"c{name} {y} 0 {{cwire*cscale}}"]
+
+
+# bench set-up
+
+class Bench:
+    def __init__(self, corner, folder, header, netlist, vdd):
+        self.corner, self.folder, self.header, self.netlist, self.vdd = corner, folder, header, netlist, vdd
+
+    def includes(self, *extra):
+        return "\n".join(f".include {Path(name).resolve()}" for name in [self.header, self.netlist, *extra])
+
+    def ngspice(self, name, text):
+        log, _ = ngspice.run(self.folder, name, text, env=dict(os.environ, SPICE_USERINIT_DIR=str(self.folder)))
+        return log
+
+
+def comparator_load():
+    """The detector's comparator cell, which loads the reading taps."""
+    cell = ROOT / "build" / "xschem" / "cmp.spice"
+    if not cell.exists():
+        raise FileNotFoundError(f"{cell} is missing: run make first")
+    return "cmp", [cell]
+
+
+def standalone(corner, folder, cells):
+    """Header and netlist as signoff would give them, for runs outside signoff."""
+    table = corners.corners()
+    if corner not in table:
+        raise SystemExit(f"unknown corner {corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corners.header(table[corner]))
+    (folder / ".spiceinit").write_text(corners.spiceinit())
+    parts = []
+    for cell in cells:
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: run make first")
+        parts.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return Bench(corner, folder, header, netlist, float(table[corner]["vdd"]))
+
+
+def front(mid_from_ctle=True):
+    """Supplies, the bias cell for vref and the idle front end whose outputs give mid through 20 kOhm per side."""
+    lines = ["vdd vdd 0 {vdd}", "vladder vdd_ladder 0 {vdd}", "ven en 0 {vdd}",
+             "xbias vbn_ctle vbn_pi vbn_pk vref en vdd 0 bias"]
+    if mid_from_ctle:
+        lines += ["xterm padp padn vdd 0 rx_term", "xctle padp padn outp outn vbn_ctle vdd 0 ctle",
+                  "rmidp outp mid {20k*rscale}", "rmidn outn mid {20k*rscale}", "cmid mid 0 {100f*cscale}"]
+    return lines
+
+
+def ladder_instance():
+    pins = " ".join([f"rd{bit}" for bit in range(BITS)] + [f"th{bit}" for bit in range(BITS)])
+    return f"xladder {pins} vref rdp rdn thp thn mid vdd_ladder 0 ladder"
+
+
+def code_levels(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+def code_pwl(schedule, bit, vdd):
+    """PWL points of the inverted drive of one code bit for a schedule of (time, code), with EDGE transitions."""
+    if not schedule or schedule[0][0] != 0:
+        raise ValueError("a code schedule starts at time 0")
+    points = []
+    level = None
+    for time, code in schedule:
+        value = vdd * (1 - code_levels(code)[bit])
+        if level is None:
+            points.append((0.0, value))
+        elif value != level:
+            points += [(time, level), (time + EDGE, value)]
+        level = value
+    return points
+
+
+def code_drivers(prefix, schedule, vdd):
+    """Code pins driven through 2-fin inverters from inverted PWL sources."""
+    lines = []
+    for bit in range(BITS):
+        points = " ".join(f"{time:.6g} {value:.6g}" for time, value in code_pwl(schedule, bit, vdd))
+        lines.append(f"v{prefix}{bit}_in {prefix}{bit}_in 0 pwl({points})")
+        lines += inverter(f"{prefix}{bit}_drive", f"{prefix}{bit}_in", f"{prefix}{bit}")
+    return lines
+
+
+# operating point
+
+MUX_CHECK_CODES = [0, 21, 42, 63]
+
+
+def op_deck(bench, comparator, extra_cells):
+    """One operating point for every string node, then the selector outputs at codes that use every select line."""
+    reading, _, _ = ladder_gen.reading_nets()
+    upper, lower, _, _ = ladder_gen.threshold_nets()
+    nodes = sorted({net for _, net in reading} | set(upper) | set(lower))
+    probes = ["0" if net == "vss" else "$&v(vdd_ladder)" if net == "vdd" else f"$&v(xladder.{net})" for net in nodes]
+    lines = [f"* ladder operating point, {bench.corner}", bench.includes(*extra_cells), *front(), ladder_instance()]
+    for prefix in ("rd", "th"):
+        for bit in range(BITS):
+            lines.append(f"v{prefix}{bit}_in {prefix}{bit}_in 0 {{vdd}}")
+            lines += inverter(f"{prefix}{bit}_drive", f"{prefix}{bit}_in", f"{prefix}{bit}")
+    lines += ["vholdp holdp 0 0.17", "vholdn holdn 0 0.17", "vck ck 0 0",
+              f"xcmp holdp holdn rdp rdn ck cq cqb vdd 0 {comparator}",
+              "xsee inp inn thp thn ck qe qeb vdd 0 slicer", "xseo inp inn thp thn ck qo qob vdd 0 slicer",
+              "rinp mid inp {190*rscale}", "rinn mid inn {190*rscale}"]
+    lines += [".control", "op", "echo \"vref $&v(vref) rtop $&v(xladder.rtop) mid $&v(mid) supply $&i(vladder)\" > op.txt"]
+    lines += [f"echo \"node {net} {probe}\" >> op.txt" for net, probe in zip(nodes, probes)]
+    previous = 0
+    for code in MUX_CHECK_CODES:
+        for bit in range(BITS):
+            if code_levels(code)[bit] != code_levels(previous)[bit]:
+                drive = 0 if code_levels(code)[bit] else bench.vdd
+                lines += [f"alter v{prefix}{bit}_in dc={drive}" for prefix in ("rd", "th")]
+        previous = code
+        lines += ["destroy all", "op",
+                  f"echo \"code {code} rdp $&v(rdp) rdn $&v(rdn) thp $&v(thp) thn $&v(thn)\" >> op.txt"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def parse_op(text):
+    found = re.search(r"^vref (\S+) rtop (\S+) mid (\S+) supply (\S+)$", text, re.M)
+    if not found:
+        raise RuntimeError("the operating point printed no vref line")
+    nodes = {name: float(value) for name, value in re.findall(r"^node (\S+) (\S+)$", text, re.M)}
+    checks = {int(match[0]): [float(value) for value in match[1:]]
+              for match in re.findall(r"^code (\d+) rdp (\S+) rdn (\S+) thp (\S+) thn (\S+)$", text, re.M)}
+    if sorted(checks) != MUX_CHECK_CODES:
+        raise RuntimeError(f"the operating point printed selector outputs for codes {sorted(checks)}")
+    vref, rtop, mid, supply = (float(value) for value in found.groups())
+    return {"vref": vref, "rtop": rtop, "mid": mid, "supply": supply, "nodes": nodes, "checks": checks}
+
+
+def tap_figures(op):
+    """Reading taps, threshold taps and the threshold centre against mid, from the string nodes of each code."""
+    _, reading_positive, reading_negative = ladder_gen.reading_nets()
+    _, _, threshold_positive, threshold_negative = ladder_gen.threshold_nets()
+    nodes = op["nodes"]
+    missing = set(reading_positive + reading_negative + threshold_positive + threshold_negative) - set(nodes)
+    if missing:
+        raise RuntimeError(f"the operating point printed no voltage for {sorted(missing)[:4]}")
+    reading = np.array([nodes[p] - nodes[n] for p, n in zip(reading_positive, reading_negative)])
+    threshold = np.array([nodes[p] - nodes[n] for p, n in zip(threshold_positive, threshold_negative)])
+    centre = np.array([(nodes[p] + nodes[n]) / 2 - op["mid"]
+                       for p, n in zip(threshold_positive, threshold_negative)])
+    return reading, threshold, centre
+
+
+def selector_error(op, reading, threshold):
+    """Largest difference between a selector output and the string taps of its code."""
+    worst = 0.0
+    for code, (rdp, rdn, thp, thn) in op["checks"].items():
+        worst = max(worst, abs(rdp - rdn - reading[code]), abs(thp - thn - threshold[code]))
+    return worst
+
+
+def monotonic(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("monotonic: expected a finite 1-D array of at least two taps")
+    return bool(np.all(np.diff(values) > 0))
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("worst_signed: expected a finite, non-empty 1-D array")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def spread_pct(value, reference):
+    if not np.isfinite(value) or not np.isfinite(reference) or reference == 0:
+        raise ValueError(f"spread of {value} against {reference}")
+    return 100 * (value / reference - 1)
+
+
+def run_op(bench):
+    comparator, extra = comparator_load()
+    bench.ngspice("ladder_op", op_deck(bench, comparator, extra))
+    op = parse_op((bench.folder / "op.txt").read_text())
+    reading, threshold, centre = tap_figures(op)
+    figures = {f"reading_tap_{code:02d}_mv": 1e3 * value for code, value in enumerate(reading)}
+    figures |= {f"threshold_tap_{code:02d}_mv": 1e3 * value for code, value in enumerate(threshold)}
+    nominal = np.array(ladder_table.reading_taps())
+    figures |= {
+        "vref_v": op["vref"], "reading_top_v": op["rtop"], "mid_v": op["mid"],
+        "reading_fullscale_mv": 1e3 * (reading[-1] - reading[0]),
+        "reading_top_against_table_pct": 100 * (reading[-1] / nominal[-1] - 1),
+        "reading_monotonic": int(monotonic(reading)),
+        "reading_below_zero_taps": int(np.sum(reading < -1e-4)),
+        "threshold_top_mv": 1e3 * threshold[-1], "threshold_code0_mv": 1e3 * threshold[0],
+        "threshold_monotonic": int(monotonic(threshold)),
+        "threshold_centre_offset_mv": 1e3 * worst_signed(centre),
+        "selector_error_mv": 1e3 * selector_error(op, reading, threshold),
+        "ladder_power_uw": -1e6 * op["supply"] * bench.vdd}
+    return figures, op
+
+
+# reading-tap settling
+
+def sar_trials(target):
+    """Codes the successive approximation applies while it converges on target."""
+    code_levels(target)
+    trials, code = [], 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        trials.append(trial)
+        if target >= trial:
+            code = trial
+    trials.append(target)
+    return trials
+
+
+def settle_steps(taps, count_per_position=1):
+    """The largest tap steps of each successive-approximation position, and the full-scale steps both ways."""
+    taps = list(taps)
+    if len(taps) != CODES:
+        raise ValueError(f"settle_steps: expected {CODES} taps, got {len(taps)}")
+    by_position = {}
+    for target in range(CODES):
+        trials = sar_trials(target)
+        for position, (before, after) in enumerate(zip(trials, trials[1:])):
+            if before != after:
+                by_position.setdefault(position, set()).add((before, after))
+    steps = []
+    for position in sorted(by_position):
+        ranked = sorted(by_position[position], key=lambda pair: (-abs(taps[pair[1]] - taps[pair[0]]), pair))
+        steps += ranked[:count_per_position]
+    return steps + [(0, CODES - 1), (CODES - 1, 0)]
+
+
+def settle_schedule(steps, hold_before=3, hold_after=4):
+    """(time, code) schedule and the change times of each step, with changes CODE_DELAY after a clock edge."""
+    schedule, changes, time = [(0.0, steps[0][0])], [], 0.0
+    for before, after in steps:
+        schedule.append((time, before))
+        time += hold_before * SAR_PERIOD
+        schedule.append((time + CODE_DELAY, after))
+        changes.append(time + CODE_DELAY)
+        time += hold_after * SAR_PERIOD
+    merged = []
+    for at, code in schedule:
+        if merged and merged[-1][0] == at:
+            merged[-1] = (at, code)
+        else:
+            merged.append((at, code))
+    return merged, changes, time
+
+
+def settling_errors(time, wave, changes, references=None, hold_after=4):
+    """Error of the tap at the clock edge after each change.
+
+    Against references (the operating-point tap of each step's code) where given, otherwise against the same
+    clock phase at the end of the step's hold.
+    """
+    if references is not None and len(references) != len(changes):
+        raise ValueError("settling_errors: one reference is needed for every change")
+    errors = []
+    for index, change in enumerate(changes):
+        sample = change - CODE_DELAY + SAR_PERIOD
+        final = change - CODE_DELAY + hold_after * SAR_PERIOD
+        if time[0] > change or time[-1] < final:
+            raise ValueError(f"settling_errors: waveform does not cover {change:.4g} to {final:.4g} s")
+        reference = np.interp(final, time, wave) if references is None else references[index]
+        errors.append(float(np.interp(sample, time, wave) - reference))
+    return errors
+
+
+def run_settle(bench):
+    comparator, extra = comparator_load()
+    _, op = run_op(bench)
+    reading, _, _ = tap_figures(op)
+    steps = settle_steps(ladder_table.reading_taps())
+    schedule, changes, stop = settle_schedule(steps)
+    lines = [f"* reading-tap settling into the comparator, {bench.corner}", bench.includes(*extra), *front(),
+             ladder_instance(), *code_drivers("rd", schedule, bench.vdd)]
+    lines += [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
+    lines += ["vholdp holdsrcp 0 0.17", "vholdn holdsrcn 0 0.17", "rholdp holdsrcp holdp {10k*rscale}",
+              "rholdn holdsrcn holdn {10k*rscale}", "choldp holdp 0 {50f*cscale}", "choldn holdn 0 {50f*cscale}",
+              f"vckin ckin 0 pulse({{vdd}} 0 0 {EDGE} {EDGE} {SAR_PERIOD / 2 - EDGE} {SAR_PERIOD})",
+              *inverter("ck_drive", "ckin", "ck"),
+              f"xcmp holdp holdn rdp rdn ck cq cqb vdd 0 {comparator}",
+              "vinp inp 0 0.5", "vinn inn 0 0.5",
+              f".tran 1p {stop + 0.1e-9:.6g} 0 {SETTLE_MAX_STEP:.3g}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata settle.txt v(rdp) v(rdn)", ".endc", ".end"]
+    bench.ngspice("ladder_settle", "\n".join(lines))
+    data = waves.read_wrdata(bench.folder / "settle.txt", ["time", "v(rdp)", "v(rdn)"])
+    figures = settle_figures(data["time"], data["v(rdp)"] - data["v(rdn)"], steps, changes,
+                             [reading[after] for _, after in steps])
+    figures["settle_window_ns"] = 1e9 * (SAR_PERIOD - CODE_DELAY)
+    return figures
+
+
+def settle_figures(time, tap, steps, changes, references):
+    """Error of every step against its operating-point tap, the worst of them, and the worst against the tap's own
+    value three clock periods later, which leaves out the part of the kickback that repeats every period."""
+    if len(steps) != len(changes):
+        raise ValueError("settle_figures: one change time is needed for every step")
+    errors = settling_errors(time, tap, changes, references)
+    periodic = settling_errors(time, tap, changes)
+    figures = {f"settle_{before:02d}_to_{after:02d}_mv": 1e3 * error for (before, after), error in zip(steps, errors)}
+    figures["settle_worst_mv"] = 1e3 * max(abs(error) for error in errors)
+    figures["settle_periodic_worst_mv"] = 1e3 * max(abs(error) for error in periodic)
+    return figures
+
+
+# threshold sweep
+
+def staircase(centre, half_width, step):
+    count = int(np.ceil(half_width / step))
+    return [centre + step * index for index in range(-count, count + 1)]
+
+
+def trip_point(levels, decisions):
+    """Input at which decisions go from 0 to 1, midway between the last 0 and the first 1 in order of level.
+
+    Returns None when every decision is the same, so that the caller widens the staircase.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.size < 2 or levels.size != decisions.size:
+        raise ValueError("trip_point: levels and decisions must be 1-D and of one length, at least two")
+    if not np.all(np.isfinite(levels)) or not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("trip_point: levels must be finite and decisions 0 or 1")
+    order = np.argsort(levels, kind="stable")
+    levels, decisions = levels[order], decisions[order]
+    if np.any(np.diff(levels) == 0):
+        raise ValueError("trip_point: repeated level")
+    if np.all(decisions == decisions[0]):
+        return None
+    first_one = int(np.argmax(decisions == 1))
+    if np.any(decisions[first_one:] == 0):
+        raise ValueError("trip_point: decisions are not monotonic in the input")
+    return float((levels[first_one - 1] + levels[first_one]) / 2)
+
+
+def stair_times(count, start):
+    """Change time of each step, and the sampling times of the even and odd slicer within it."""
+    changes = [start + index * STAIR_STEP_TIME for index in range(count)]
+    even = [change + SLICER_PERIOD - 31e-12 + 75e-12 for change in changes]
+    odd = [change + 1.5 * SLICER_PERIOD - 31e-12 + 75e-12 for change in changes]
+    return changes, even, odd
+
+
+def sweep_deck(bench, code, levels, common_mode, name):
+    start = 0.5e-9
+    changes, _, _ = stair_times(len(levels), start)
+    stop = changes[-1] + STAIR_STEP_TIME
+    points = [(0.0, levels[0])]
+    for change, level in zip(changes, levels):
+        points += [(change, points[-1][1]), (change + 10e-12, level)]
+    positive = " ".join(f"{t:.6g} {common_mode + v / 2:.7g}" for t, v in points)
+    negative = " ".join(f"{t:.6g} {common_mode - v / 2:.7g}" for t, v in points)
+    delay = (start + SLICER_PERIOD - 31e-12 - 15e-12) % SLICER_PERIOD
+    lines = [f"* error slicer threshold at code {code}, {bench.corner}", bench.includes(), *front(False),
+             ladder_instance()]
+    lines += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)]
+    lines += [f"vth{bit} th{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(code_levels(code))]
+    lines += [f"vinp srcp 0 pwl({positive})", f"vinn srcn 0 pwl({negative})",
+              f"rinp srcp inp {{{SOURCE_OHMS}*rscale}}", f"rinn srcn inn {{{SOURCE_OHMS}*rscale}}",
+              "rmidp inp mid {20k*rscale}", "rmidn inn mid {20k*rscale}", "cmid mid 0 {100f*cscale}",
+              "cwinp inp 0 {cwire*cscale}", "cwinn inn 0 {cwire*cscale}",
+              f"vckin ckin 0 pulse(0 {{vdd}} {delay:.6g} 15p 15p {SLICER_PERIOD / 2 - 15e-12:.6g} "
+              f"{SLICER_PERIOD:.6g})",
+              *inverter("ck_drive", "ckin", "ckb", 4), *inverter("ckb_drive", "ckb", "ck", 8),
+              "xsee inp inn thp thn ck qe qeb vdd 0 slicer", "xseo inp inn thp thn ckb qo qob vdd 0 slicer",
+              "xle qe ckb ck le vdd 0 latch", "xlo qo ck ckb lo vdd 0 latch",
+              f".tran 1p {stop:.6g} 0 {SWEEP_MAX_STEP:.3g}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {name}.txt v(qe) v(qo) v(ck) v(thp) v(thn)", ".endc", ".end"]
+    return "\n".join(lines), start
+
+
+def sample_decisions(time, wave, times, vdd):
+    """Logic level of wave at each of times, against half the supply."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or min(times) < time[0] or max(times) > time[-1]:
+        raise ValueError("sample_decisions: the waveform does not cover the sampling times")
+    return [int(np.interp(at, time, wave) > vdd / 2) for at in times]
+
+
+def decisions(bench, name, count, start):
+    data = waves.read_wrdata(bench.folder / f"{name}.txt", ["time", "v(qe)", "v(qo)"])
+    _, even, odd = stair_times(count, start)
+    return (sample_decisions(data["time"], data["v(qe)"], even, bench.vdd),
+            sample_decisions(data["time"], data["v(qo)"], odd, bench.vdd))
+
+
+def find_trip(bench, code, expected, common_mode):
+    """Coarse then fine staircase around the expected threshold, widened a bounded number of times."""
+    # the slicer trips a few percent below a large tap, so the search is centred there
+    half_width = 9e-3 + 0.05 * abs(expected)
+    for attempt in range(WIDENINGS):
+        levels = staircase(0.97 * expected, half_width, COARSE_STEP)
+        name = f"sweep_{code:02d}_coarse{attempt}"
+        text, start = sweep_deck(bench, code, levels, common_mode, name)
+        bench.ngspice(name, text)
+        even, odd = decisions(bench, name, len(levels), start)
+        trips = [trip_point(levels, even), trip_point(levels, odd)]
+        if None not in trips:
+            break
+        half_width *= 2.5
+    else:
+        raise RuntimeError(f"code {code}: no trip within {1e3 * half_width:.0f} mV of {1e3 * expected:.1f} mV")
+    centre = round(float(np.mean(trips)) / FINE_STEP) * FINE_STEP
+    levels = staircase(centre, FINE_HALF_WIDTH, FINE_STEP)
+    name = f"sweep_{code:02d}_fine"
+    text, start = sweep_deck(bench, code, levels, common_mode, name)
+    bench.ngspice(name, text)
+    even, odd = decisions(bench, name, len(levels), start)
+    fine = [trip_point(levels, even), trip_point(levels, odd)]
+    if None in fine:
+        raise RuntimeError(f"code {code}: the fine staircase around {1e3 * centre:.1f} mV holds no trip")
+    return fine
+
+
+def run_sweep(bench, op, jobs=2):
+    _, threshold, _ = tap_figures(op)
+    common_mode = op["mid"]
+    with ThreadPoolExecutor(jobs) as pool:
+        found = dict(zip(SWEEP_CODES, pool.map(lambda code: find_trip(bench, code, threshold[code], common_mode),
+                                               SWEEP_CODES)))
+    figures = {}
+    for code in SWEEP_CODES:
+        even, odd = found[code]
+        figures[f"trip_{code:02d}_mv"] = 1e3 * (even + odd) / 2
+        figures[f"trip_{code:02d}_even_odd_mv"] = 1e3 * (even - odd)
+        figures[f"tap_{code:02d}_mv"] = 1e3 * threshold[code]
+    trips = [figures[f"trip_{code:02d}_mv"] for code in SWEEP_CODES]
+    figures["threshold_top_mv"] = trips[-1]
+    figures["trip_monotonic"] = int(monotonic(trips))
+    return figures
+
+
+# plot
+
+def plot(path, tables):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(4.5, 3.2), dpi=100)
+    for corner, (codes, trips) in tables.items():
+        axis.plot(codes, trips, marker="o", markersize=3, label=corner)
+    axis.set_xlabel("threshold code")
+    axis.set_ylabel("error slicer trip (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# entry
+
+CELLS = {"op": ["bias", "rx_term", "ctle", "ladder", "slicer"],
+         "settle": ["bias", "rx_term", "ctle", "ladder", "slicer"],
+         "sweep": ["bias", "rx_term", "ctle", "ladder", "slicer", "latch"]}
+
+
+def bench_for(corner, folder, cells):
+    if "SIGNOFF_HEADER" in os.environ:
+        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        (folder / ".spiceinit").write_text(startup.read_text())
+        return Bench(os.environ["SIGNOFF_CORNER"], folder, Path(os.environ["SIGNOFF_HEADER"]),
+                     Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+    return standalone(corner, folder, cells)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["op", "settle", "sweep"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--plot", type=Path, help="threshold against code, every corner (sweep only)")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once (sweep only)")
+    args = parser.parse_args(argv)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    chosen = ["tt", "ss", "ff"] if args.corner == "all" else [args.corner]
+    tables, typical = {}, None
+    for corner in chosen:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        folder = (args.folder or ROOT / "build" / "ladder") / corner
+        bench = bench_for(corner, folder, CELLS[args.bench])
+        if args.bench == "settle":
+            figures = run_settle(bench)
+        else:
+            figures, op = run_op(bench)
+            if corner == "tt":
+                typical = figures["reading_fullscale_mv"]
+            elif "SIGNOFF_HEADER" not in os.environ:
+                if typical is None:
+                    typical = run_op(bench_for("tt", folder.parent / "tt", CELLS["op"]))[0]["reading_fullscale_mv"]
+                figures["reading_fullscale_spread_pct"] = spread_pct(figures["reading_fullscale_mv"], typical)
+            if args.bench == "sweep":
+                figures = run_sweep(bench, op, args.jobs)
+                tables[corner] = (SWEEP_CODES, [figures[f"trip_{code:02d}_mv"] for code in SWEEP_CODES])
+        # the runs' own CPU counts overlap when two run at once, so the corner is timed as a whole
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_seconds"] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        for name, value in figures.items():
+            print(f"{corner}.{name} = {value:.6g}" if len(chosen) > 1 else f"{name} = {value:.6g}")
+    if args.plot and tables:
+        plot(args.plot, tables)
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds_total = {end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

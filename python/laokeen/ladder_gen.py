@@ -1,0 +1,235 @@
+"""Writes xschem/ladder.sch from the tap tables in laokeen.ladder_table."""
+
+import argparse
+from pathlib import Path
+
+from laokeen import ladder_table
+
+PORTS = ([("ipin", f"rd{bit}") for bit in range(6)] + [("ipin", f"th{bit}") for bit in range(6)]
+         + [("ipin", "vref"), ("opin", "rdp"), ("opin", "rdn"), ("opin", "thp"), ("opin", "thn"),
+            ("ipin", "mid"), ("iopin", "vdd"), ("iopin", "vss")])
+
+READING_OHMS = 8e3
+READING_SWITCH_FINS = (8, 8, 16)
+THRESHOLD_SWITCH_FINS = (2, 2, 4)
+THRESHOLD_HALF_OHMS = 10e3
+COLUMNS = 40
+PITCH_X = 260
+PITCH_Y = 200
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.4 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.count = {}
+        self.labels = 0
+        self.slot = 0
+        self.nets = set()
+        self.devices = []
+
+    def name(self, prefix):
+        self.count[prefix] = self.count.get(prefix, 0) + 1
+        return f"{prefix}{self.count[prefix]}"
+
+    def place(self):
+        row, column = divmod(self.slot, COLUMNS)
+        self.slot += 1
+        return column * PITCH_X, row * PITCH_Y
+
+    def label(self, x, y, net, flip=False):
+        self.labels += 1
+        self.nets.add(net)
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} "
+                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def text(self, x, y, words):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.15 0.15 {{}}")
+
+    def fet(self, kind, drain, gate, source, nfin, reason):
+        x, y = self.place()
+        model, bulk = ("nmos_lvt", "vss") if kind == "n" else ("pmos_lvt", "vdd")
+        name = self.name("N")
+        self.devices.append((name, kind, drain, gate, source, nfin))
+        symbol = "nfet" if kind == "n" else "pfet"
+        self.lines.append(f"C {{asap7/{symbol}.sym}} {x} {y} 0 0 {{name={name} model={model} l=21n nfin={nfin} m=1")
+        self.lines.append(f"comment=\"{reason}\"}}")
+        self.text(x - 60, y + 45, reason)
+        self.label(x + 20, y - 30, drain)
+        self.label(x - 20, y, gate, flip=True)
+        self.label(x + 20, y + 30, source)
+        self.label(x + 20, y, bulk)
+
+    def two_pin(self, symbol, prefix, top, bottom, value, reason=None):
+        x, y = self.place()
+        extra = f"\ncomment=\"{reason}\"" if reason else ""
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={self.name(prefix)} value=\"\\{{{value}\\}}\" m=1{extra}}}")
+        if reason:
+            self.text(x - 60, y + 45, reason)
+        self.label(x, y - 30, top)
+        self.label(x, y + 30, bottom)
+
+    def resistor(self, top, bottom, ohms, reason=None):
+        self.devices.append((f"R{self.count.get('R', 0) + 1}", "r", top, None, bottom, ohms))
+        self.two_pin("res.sym", "R", top, bottom, f"{ohms:.5g}*rscale", reason)
+
+    def capacitor(self, top, bottom, farads, reason=None):
+        self.devices.append((f"C{self.count.get('C', 0) + 1}", "c", top, None, bottom, farads))
+        value = "cwire*cscale" if farads is None else f"{farads:.4g}*cscale"
+        self.two_pin("capa.sym", "C", top, bottom, value, reason)
+
+    def text_block(self, words):
+        self.lines.append(f"T {{{words}}} -800 -1500 0 0 0.4 0.4 {{}}")
+
+    def ports(self):
+        for index, (kind, net) in enumerate(PORTS):
+            self.lines.append(f"C {{{kind}.sym}} -800 {-1400 + 40 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+
+    def wire_loads(self, ports):
+        for net in sorted(self.nets - set(ports) - {"vdd", "vss"}):
+            self.capacitor(net, "vss", None)
+
+
+def inverter(sheet, a, y, reason):
+    sheet.fet("n", y, a, "vss", 1, reason)
+    sheet.fet("p", y, a, "vdd", 1, reason)
+
+
+def nor2(sheet, a, b, y, reason):
+    middle = f"{y}_m"
+    sheet.fet("p", middle, a, "vdd", 2, reason)
+    sheet.fet("p", y, b, middle, 2, "same as the upper pmos")
+    sheet.fet("n", y, a, "vss", 1, reason)
+    sheet.fet("n", y, b, "vss", 1, reason)
+
+
+def decoder(sheet, bits, prefix, complements):
+    """Three 2-to-4 decoders; select prefix{level}_{value} is high when the bit pair equals value."""
+    for bit in bits:
+        inverter(sheet, bit, f"{bit}_b", "one gate load on the code pin")
+    for level in range(3):
+        low, high = bits[2 * level], bits[2 * level + 1]
+        for value in range(4):
+            a = f"{low}_b" if value & 1 else low
+            b = f"{high}_b" if value & 2 else high
+            select = f"{prefix}{level + 1}_{value}"
+            nor2(sheet, a, b, select, "stacked pmos twice the nmos for even edges")
+            if complements:
+                inverter(sheet, select, f"{select}_b", "pmos gate of the transmission gates")
+
+
+def tree(sheet, leaves, side, output, prefix, switch):
+    """Three levels of 4:1 selection from 64 leaf nets to output."""
+    level1 = [f"{side}1_{group}" for group in range(16)]
+    level2 = [f"{side}2_{group}" for group in range(4)]
+    for code, leaf in enumerate(leaves):
+        switch(sheet, leaf, level1[code // 4], f"{prefix}1_{code % 4}", 1)
+    for group, net in enumerate(level1):
+        switch(sheet, net, level2[group // 4], f"{prefix}2_{group % 4}", 2)
+    for group, net in enumerate(level2):
+        switch(sheet, net, output, f"{prefix}3_{group}", 3)
+
+
+def reading_switch(sheet, a, b, select, level):
+    reasons = {1: "nmos alone passes taps under 0.33 V, 8 fins for kickback recovery",
+               2: "same as the leaf switches",
+               3: "comparator kickback recovers before the next edge at ss"}
+    sheet.fet("n", a, select, b, READING_SWITCH_FINS[level - 1], reasons[level])
+
+
+def threshold_switch(sheet, a, b, select, level):
+    fins = THRESHOLD_SWITCH_FINS[level - 1]
+    wider = " at the output, where 200 fF hangs" if level == 3 else ""
+    sheet.fet("n", a, select, b, fins, f"passes the low half of the span{wider}")
+    sheet.fet("p", a, f"{select}_b", b, fins, f"passes the high half of the span{wider}")
+
+
+def reading_nets():
+    """String chain from vss to rtop as (fraction of rtop, net), and the rdp and rdn leaf net of every code."""
+    pairs = ladder_table.reading_nodes()
+    fractions = sorted({round(value, 9) for pair in pairs for value in pair})
+    nets = {fraction: f"rs{index}" for index, fraction in enumerate(fractions)}
+    chain = [(0.0, "vss"), *[(fraction, nets[fraction]) for fraction in fractions], (1.0, "rtop")]
+    positive = [nets[round(high, 9)] for high, _ in pairs]
+    negative = [nets[round(low, 9)] for _, low in pairs]
+    return chain, positive, negative
+
+
+def reading_string(sheet):
+    chain, positive, negative = reading_nets()
+    for (low, bottom), (high, top) in zip(chain, chain[1:]):
+        sheet.resistor(top, bottom, READING_OHMS * (high - low))
+    tree(sheet, positive, "rp", "rdp", "rsel", reading_switch)
+    tree(sheet, negative, "rn", "rdn", "rsel", reading_switch)
+
+
+def reading_buffer(sheet):
+    sheet.fet("n", "rb_tail", "vref", "vss", 2, "about 11 uA, mirrored from the vref diode")
+    sheet.fet("n", "rb_out", "vref", "rb_tail", 16, "16 fins keep the offset near 1% of vref")
+    sheet.fet("n", "rb_mirror", "rtop", "rb_tail", 16, "same as the vref input")
+    sheet.fet("p", "rb_mirror", "rb_mirror", "vdd", 8, "mirror load, wide for matching")
+    sheet.fet("p", "rb_out", "rb_mirror", "vdd", 8, "same as the mirror load")
+    sheet.fet("p", "rtop", "rb_out", "vdd", 60, "density of the mirror load, so no systematic offset")
+    sheet.capacitor("rtop", "vss", 2e-12, "dominant pole of the buffer, holds rtop against kickback")
+
+
+def threshold_nets():
+    """Upper and lower chains from the centre tap tc, and the thp and thn leaf net of every code."""
+    upper = ["tc"] + [f"tu{step}" for step in range(1, ladder_table.THRESHOLD_STEPS)] + ["vdd"]
+    lower = ["tc"] + [f"tl{step}" for step in range(1, ladder_table.THRESHOLD_STEPS)] + ["tbot"]
+    fractions = ladder_table.threshold_fractions()
+    positive = [upper[round(fraction * ladder_table.THRESHOLD_STEPS)] for fraction in fractions]
+    negative = [lower[round(fraction * ladder_table.THRESHOLD_STEPS)] for fraction in fractions]
+    return upper, lower, positive, negative
+
+
+def threshold_string(sheet):
+    upper, lower, positive, negative = threshold_nets()
+    segment = THRESHOLD_HALF_OHMS / ladder_table.THRESHOLD_STEPS
+    for chain in (upper, lower):
+        for inner, outer in zip(chain, chain[1:]):
+            sheet.resistor(outer, inner, segment)
+    tree(sheet, positive, "tp", "thp", "tsel", threshold_switch)
+    tree(sheet, negative, "tn", "thn", "tsel", threshold_switch)
+    sheet.capacitor("thp", "vss", 200e-15, "holds the tap within 3 mVpp against two slicers at 8 GHz")
+    sheet.capacitor("thn", "vss", 200e-15, "same as on thp")
+
+
+def threshold_loop(sheet):
+    sheet.fet("n", "tb_tail", "vref", "vss", 1, "about 5 uA, mirrored from the vref diode")
+    sheet.fet("n", "tb_mirror", "tc", "tb_tail", 4, "centre tap into the mirror side")
+    sheet.fet("n", "tb_gate", "mid", "tb_tail", 4, "senses mid, draws no current from it")
+    sheet.fet("p", "tb_mirror", "tb_mirror", "vdd", 2, "mirror load")
+    sheet.fet("p", "tb_gate", "tb_mirror", "vdd", 2, "same as the mirror load")
+    sheet.fet("n", "tbot", "tb_gate", "vss", 2, "sinks the string current, about 18 uA at tt")
+    sheet.capacitor("tb_gate", "vss", 50e-15, "dominant pole of the centre loop")
+
+
+def build():
+    ladder_table.check()
+    sheet = Sheet()
+    sheet.text_block("generated by python/laokeen/ladder_gen.py from python/laokeen/ladder_table.py, "
+                     "edit those and run make ladder")
+    sheet.ports()
+    reading_buffer(sheet)
+    reading_string(sheet)
+    decoder(sheet, [f"rd{bit}" for bit in range(6)], "rsel", complements=False)
+    threshold_loop(sheet)
+    threshold_string(sheet)
+    decoder(sheet, [f"th{bit}" for bit in range(6)], "tsel", complements=True)
+    sheet.wire_loads([net for _, net in PORTS])
+    return sheet
+
+
+def schematic():
+    return "\n".join(build().lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args()
+    args.out.write_text(schematic())
+
+
+if __name__ == "__main__":
+    main()

@@ -18,7 +18,8 @@ FREQUENCY = 1 / PERIOD
 # code schedule inside one transient
 FIRST_SETTLE = 3e-9
 SETTLE = 0.25e-9
-WINDOW = 2 * PERIOD
+# two whole periods can hold a single rising edge when one lands on the window's end
+WINDOW = 2.5 * PERIOD
 CONTROL_EDGE = 20e-12
 
 # bias reference, 20 uA per fin at tt

@@ -29,6 +29,42 @@ def spiceinit():
                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi"]) + "\n"
 
 
+def standalone(corner, folder, leaves, replace=None):
+    """Header, .spiceinit and leaf netlist in folder as signoff would give them, for runs outside signoff.
+
+    replace maps a leaf to another netlist file. Returns the header, the netlist and the corner's vdd.
+    """
+    table = corners()
+    if corner not in table:
+        raise SystemExit(f"unknown corner {corner}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.spice"
+    header_path.write_text(header(table[corner]))
+    (folder / ".spiceinit").write_text(spiceinit())
+    parts = []
+    for leaf in leaves:
+        path = Path((replace or {}).get(leaf) or ROOT / "build" / "xschem" / f"{leaf}.spice")
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: run make first")
+        parts.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return header_path, netlist, float(table[corner]["vdd"])
+
+
+def from_signoff():
+    """Header, netlist, run folder, corner and vdd that signoff gives a command bench, or None outside signoff."""
+    if "SIGNOFF_HEADER" not in os.environ:
+        return None
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    (folder / ".spiceinit").write_text(startup.read_text())
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), folder,
+            os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("out", type=Path)

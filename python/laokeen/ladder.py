@@ -66,23 +66,8 @@ def comparator_load():
 
 
 def standalone(corner, folder, cells):
-    """Header and netlist as signoff would give them, for runs outside signoff."""
-    table = corners.corners()
-    if corner not in table:
-        raise SystemExit(f"unknown corner {corner}")
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(table[corner]))
-    (folder / ".spiceinit").write_text(corners.spiceinit())
-    parts = []
-    for cell in cells:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing: run make first")
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return Bench(corner, folder, header, netlist, float(table[corner]["vdd"]))
+    header, netlist, vdd = corners.standalone(corner, folder, cells)
+    return Bench(corner, folder, header, netlist, vdd)
 
 
 def front(mid_from_ctle=True):
@@ -506,12 +491,10 @@ CELLS = {"op": ["bias", "rx_term", "ctle", "ladder", "slicer"],
 
 
 def bench_for(corner, folder, cells):
-    if "SIGNOFF_HEADER" in os.environ:
-        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        (folder / ".spiceinit").write_text(startup.read_text())
-        return Bench(os.environ["SIGNOFF_CORNER"], folder, Path(os.environ["SIGNOFF_HEADER"]),
-                     Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+    given = corners.from_signoff()
+    if given:
+        header, netlist, folder, corner, vdd = given
+        return Bench(corner, folder, header, netlist, vdd)
     return standalone(corner, folder, cells)
 
 

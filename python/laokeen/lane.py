@@ -3,7 +3,6 @@
 import argparse
 import contextlib
 import math
-import os
 import re
 import resource
 import sys
@@ -369,24 +368,7 @@ def run(bench, plot=None):
 
 
 def standalone(corner, folder):
-    """Header and netlist as signoff would give them, for runs outside signoff."""
-    folder.mkdir(parents=True, exist_ok=True)
-    table = corners.corners()
-    if corner not in table:
-        raise SystemExit(f"unknown corner {corner}")
-    header = folder / "header.spice"
-    header.write_text(corners.header(table[corner]))
-    (folder / ".spiceinit").write_text(corners.spiceinit())
-    parts = []
-    for leaf in LEAVES:
-        path = ROOT / "build" / "xschem" / f"{leaf}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing: run make first")
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    return header, netlist, float(table[corner]["vdd"])
+    return corners.standalone(corner, folder, LEAVES)
 
 
 def main(argv=None):
@@ -395,12 +377,9 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path, help="eye diagram PNG")
     args = parser.parse_args(argv)
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        (folder / ".spiceinit").write_text(startup.read_text())
+    given = corners.from_signoff()
+    if given:
+        header, netlist, folder, corner, vdd = given
     else:
         corner = args.corner
         folder = args.folder or ROOT / "build" / "lane" / corner

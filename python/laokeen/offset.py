@@ -1,7 +1,6 @@
 """Offset bench: input-referred offset of the data and error slicers over fixed mismatch seeds."""
 
 import argparse
-import os
 import re
 import resource
 import sys
@@ -460,24 +459,7 @@ def record(path, results, seeds):
 
 
 def standalone(corner, folder, netlist=None):
-    """Header and netlist as signoff would give them, for runs outside signoff."""
-    folder.mkdir(parents=True, exist_ok=True)
-    table = corners.corners()
-    if corner not in table:
-        raise SystemExit(f"unknown corner {corner}")
-    header = folder / "header.spice"
-    header.write_text(corners.header(table[corner]))
-    (folder / ".spiceinit").write_text(corners.spiceinit())
-    parts = []
-    for leaf in LEAVES:
-        path = Path(netlist) if leaf == "slicer" and netlist else ROOT / "build" / "xschem" / f"{leaf}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing: run make first")
-        parts.append(path.read_text())
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join(parts))
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    return header, cells, float(table[corner]["vdd"])
+    return corners.standalone(corner, folder, LEAVES, {"slicer": netlist} if netlist else None)
 
 
 def report(figures, per_seed, seeds):
@@ -514,12 +496,9 @@ def main(argv=None):
             if args.record:
                 record(args.record, results, seeds)
         return 0
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        (folder / ".spiceinit").write_text(startup.read_text())
+    given = corners.from_signoff()
+    if given:
+        header, netlist, folder, corner, vdd = given
     else:
         corner = args.corner
         folder = args.folder or ROOT / "build" / "offset" / corner

@@ -1,14 +1,13 @@
 """Interpolator bench: all 64 codes on the transistor clock path with the lane's clock load."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from laokeen import lane, ngspice, pisweep, waves
+from laokeen import corners, lane, ngspice, pisweep, waves
 from laokeen.measure import crossings
 from laokeen.picode import CODES, controls
 from laokeen.rlbench import subckt_ports
@@ -205,11 +204,9 @@ def main(argv=None):
     parser.add_argument("--first-settle", type=float, default=FIRST_SETTLE)
     parser.add_argument("--delays", action="store_true", help="print the delay of every code")
     args = parser.parse_args(argv)
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        (folder / ".spiceinit").write_text(startup.read_text())
+    given = corners.from_signoff()
+    if given:
+        header, netlist, folder = given[:3]
     else:
         folder = args.folder or lane.ROOT / "build" / "pi" / args.corner
         header, netlist, _ = lane.standalone(args.corner, folder)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import decode, ladder_table, pklaw, waves
+from laokeen import corners, decode, ladder_table, pklaw, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 SEEDS = (1, 2, 3, 4, 5)
@@ -388,12 +388,9 @@ def main(argv=None):
     parser.add_argument("--quick", action="store_true",
                         help="20 mV pilots in one polarity and no transistor SAR read, as CI runs it")
     args = parser.parse_args(argv)
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        (folder / ".spiceinit").write_text(startup.read_text())
+    given = corners.from_signoff()
+    if given:
+        header, netlist, folder, corner, vdd = given
     else:
         corner = args.corner
         folder = args.folder or ROOT / "build" / "pkbench" / corner

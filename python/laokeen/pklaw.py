@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -296,22 +295,8 @@ def relative(results):
 
 
 def standalone(corner, folder, leaves=LEAVES):
-    folder.mkdir(parents=True, exist_ok=True)
-    table = corners.corners()
-    if corner not in table:
-        raise SystemExit(f"unknown corner {corner}")
-    header = folder / "header.spice"
-    header.write_text(corners.header(table[corner]))
-    (folder / ".spiceinit").write_text(corners.spiceinit())
-    parts = []
-    for leaf in leaves:
-        path = ROOT / "build" / "xschem" / f"{leaf}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing: run make first")
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return Setup(header, netlist, folder, corner, float(table[corner]["vdd"]))
+    header, netlist, vdd = corners.standalone(corner, folder, leaves)
+    return Setup(header, netlist, Path(folder), corner, vdd)
 
 
 def plot(path, laws):

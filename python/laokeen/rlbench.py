@@ -1,14 +1,13 @@
 """Differential return loss at the receiver pads, into the whole front end."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from laokeen import lane, ngspice
+from laokeen import corners, lane, ngspice
 
 REFERENCE_OHMS = 100.0
 BAND = (0.1e9, 8e9)
@@ -165,11 +164,9 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
     args = parser.parse_args(argv)
-    if "SIGNOFF_HEADER" in os.environ:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        startup = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-        (folder / ".spiceinit").write_text(startup.read_text())
+    given = corners.from_signoff()
+    if given:
+        header, netlist, folder = given[:3]
     else:
         folder = args.folder or lane.ROOT / "build" / "rl" / args.corner
         header, netlist, _ = lane.standalone(args.corner, folder)

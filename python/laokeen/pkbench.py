@@ -364,9 +364,11 @@ def run(header, netlist, folder, corner, vdd, seeds=SEEDS, table=None, full=True
     with ThreadPoolExecutor(PARALLEL) as pool:
         results |= dict(pool.map(one, seeds[1:]))
     failed = {seed: error for seed, error in results.items() if isinstance(error, Exception)}
-    figures = figures_of({seed: result for seed, result in results.items() if seed not in failed})
     for seed, error in failed.items():
         print(f"seed {seed} failed: {error}", file=sys.stderr)
+    if len(failed) == len(results):
+        raise RuntimeError(f"every seed failed, so no reading error can be given ({len(failed)} seeds)")
+    figures = figures_of({seed: result for seed, result in results.items() if seed not in failed})
     if failed:
         figures["failed_seeds"] = len(failed)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -39,3 +39,5 @@ The CTLE boost is the figure that moves most, and it leaves its 6 to 7 dB window
 The return loss depends mostly on the termination and the pad capacitance, so it moves with rscale and cscale and hardly with temperature or supply. Its lowest figure is 9.89 dB at X4, where the resistors and capacitors are both 15% high. The interpolator keeps every step positive at every crossing, and its INL is largest at X3 (4.27° against 3.21° at ss). The clock buffer's edges are slowest at ss, and no crossing is slower. The deserialiser delivers every bit with at least 101.9 ps of setup and 108.1 ps of hold margin. At X2 the deserialiser deck's operating point needed gmin stepping and ngspice printed a singular-matrix warning before completing it. The project's ngspice runner stops on that warning, so the X2 figures were read from the completed run.
 
 The threshold string's top code reaches 260 mV at X3, under the 280 mV that the error slicers need to decide above the short trace's +1 level, and 301 mV at X1. The reach is lowest where slow devices meet low resistors (X3) and highest where fast devices meet high resistors (X4). Two seeds give no offset statistic, so the offset rows only compare one seed across the runs. At every run but X1 the offset of the error slicer at code 63 fell beyond the offset bench's input staircase, so it is not given.
+
+The CTLE's figures were run again on the final front end (the slicer as committed and the training path in `rx_afe`), and the design note on the CTLE at the crossed corners gives them with one attempt at a fix, which was not kept. There the boost reads 7.01, 5.35, 4.59 and 8.42 dB at X1 to X4, and 6.68, 6.22 and 6.19 dB at tt, ss and ff.

@@ -369,7 +369,6 @@ def run(header, netlist, folder, corner, vdd, seeds=SEEDS, table=None, full=True
     if len(failed) == len(results):
         raise RuntimeError(f"every seed failed, so no reading error can be given ({len(failed)} seeds)")
     figures = figures_of({seed: result for seed, result in results.items() if seed not in failed})
-    figures["gear_reruns"] = sum(die.setup.gear_reruns for seed, (die, _) in results.items() if seed not in failed)
     if failed:
         figures["failed_seeds"] = len(failed)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -45,33 +45,15 @@ class Setup:
     vdd: float
     extra: list = field(default_factory=list)
     cpu: float = 0.0
-    gear_reruns: int = 0
 
     def includes(self):
         return "\n".join(f".include {Path(name).resolve()}" for name in [self.header, self.netlist, *self.extra])
 
     def ngspice(self, name, text):
         env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
-        try:
-            log, cpu = ngspice.run(self.folder, name, text, env=env)
-        except RuntimeError as error:
-            # mismatched ff decks can stall on the trapezoidal rule, so such a run is repeated once with gear
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.gear_reruns += 1
-            log, cpu = ngspice.run(self.folder, name, with_gear(text), env=env)
+        log, cpu = ngspice.run(self.folder, name, text, env=env)
         self.cpu += cpu
         return log
-
-
-def with_gear(text):
-    """The deck with gear integration set ahead of its transient line."""
-    lines = text.splitlines()
-    transients = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
-    if len(transients) != 1:
-        raise ValueError(f"deck has {len(transients)} .tran lines, one is needed")
-    lines.insert(transients[0], ".option method=gear")
-    return "\n".join(lines) + "\n"
 
 
 # stimulus

@@ -1,3 +1,3 @@
 # Detector decks stall at ff
 
-In the CI run of the pkdet bench at ff, every seed stopped in its first idle solve with "Timestep too small" at about 1.46 ns, on the bias cell's enable inverter output (`xbias.enb`), so the bench gave no figure at ff (schematic, five seeds, mismatch on the detector and comparator). The same deck of seed 2 runs to the end with `.option method=gear`, in 12 s. The detector benches therefore repeat a run that stops on a time step too small once with gear integration, and the bench prints how many runs needed it (`gear_reruns`). Every other failure still stops the seed.
+In the CI run of the pkdet bench at ff, every seed stopped in its first idle solve with "Timestep too small" at about 1.46 ns, on the bias cell's enable inverter output (`xbias.enb`), so the bench gives no figure at ff (schematic, five seeds, mismatch on the detector and comparator). The first deck of seed 2 runs to the end with `.option method=gear`. A rerun of every stalled deck with gear integration was tried in the bench, and each seed then stalled in a later solve of its idle hold, gear or not (standalone run of `python -m laokeen.pkbench --quick --corner ff`). The rerun was taken out again, and the ff stall is open under the detector's reading-error row.

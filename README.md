@@ -36,9 +36,9 @@ Every figure below comes from the schematic (no block is drawn) and was made by 
 | Error slicer trip at threshold code 63 (mV) | at least 280 (budget) | 368.5 | 318 | 419 | `make threshold-sweep` |
 | Transmitter taps, pre and post (32nds) | | −2, −5 | −2, −6 | −2, −5 | lane |
 | Interpolator code, threshold code | | 1, 17 | 24, 18 | 37, 13 | lane |
-| Bench CPU time of the lane (s) | | 920 | 844 | 892 | lane |
+| Bench CPU time of the lane (s) | | 767 | 694 | 758 | lane |
 
-Each bench figure comes from `signoff run signoff/rx.toml` in CI on a clean clone, except the ff offsets, which come from a standalone run of the offset bench, and the threshold row, which comes from `make threshold-sweep`. The detector bench gives no figure at ss, where two seeds read a zero reference and the others up to 326%, or at ff, where every seed's solve stops on a time step too small. With every wire load doubled at ss the lane makes no error and keeps 150.5 mVppd and 0.842 UI.
+Each bench figure comes from `signoff run signoff/rx.toml` in CI on a clean clone, except the threshold row, which comes from `make threshold-sweep`. That CI run took 113 CPU minutes in all. The detector bench gives no figure at ss, where two seeds read a zero reference and the others up to 326%, or at ff, where every seed's solve stops on a time step too small. With every wire load doubled at ss the lane makes no error and keeps 150.5 mVppd and 0.842 UI.
 
 The lane compares 144 bits of 193 simulated at each corner, and the devices are noiseless in ngspice, so this proves no low error rate. The eye height is the largest opening with a 1/8 UI sampling aperture, which keeps the slicers' own kickback from counting as margin. The energy per bit counts the bias cell and the training path's supply with the detector disabled.
 

@@ -167,7 +167,7 @@ All figures in this section were made by `signoff run signoff/rx.toml` in CI on 
 | Interpolator code | | 1 | 24 | 37 |
 | Equalised +1 level (mV) and threshold code | | 97.6, 17 | 91.0, 18 | 86.8, 13 |
 | Error bits high, of ones sent and of zeros sent | | 0.14, 0 | 0.25, 0 | 0.13, 0 |
-| Bench CPU time (s) | | 920 | 844 | 892 |
+| Bench CPU time (s) | | 767 | 694 | 758 |
 
 The error slicers read high on part of the ones and on none of the zeros, so they decide against the threshold string's tap as intended. Their threshold sits at the mean +1 level and trips about 5 mV above the tap (offset bench), so fewer than half of the ones read high.
 
@@ -201,7 +201,7 @@ The return loss is worst at 8 GHz at every corner. The interpolator's steps run 
 | Data slicer, 3σ with the mean (mV) | at most 12 | 10.91 | 11.01 | 10.75 | `offset` bench, 20 seeds |
 | Error slicer, worst of the mid and top code (mV) | at most 12 | 11.34 | 12.82 (missed) | 10.38 | `offset` bench, 20 seeds |
 
-The tt and ss figures come from `signoff run` in CI. The ff figures come from a standalone run of the same bench (`python -m laokeen.offset --corner ff`), because the CI run that made the others stopped the ff run at its 10-minute time-out on a fully loaded machine. Over 200 seeds at tt (`make offset-sweep`) the data slicer reads 8.50 mV (σ = 2.77 mV) and the error slicer 9.64 and 9.31 mV about the mid and top codes. The fixed seeds 1 to 20 that CI uses draw about 22% wider than the 200.
+Over 200 seeds at tt (`make offset-sweep`) the data slicer reads 8.50 mV (σ = 2.77 mV) and the error slicer 9.64 and 9.31 mV about the mid and top codes. The fixed seeds 1 to 20 that CI uses draw about 22% wider than the 200.
 
 ### Threshold and reading strings
 

@@ -5,12 +5,11 @@ import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, ngspice, waves
+from laokeen import corners, lane, ngspice, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 LEAVES = ["rx_term", "bias", "ctle", "slicer", "latch", "ladder"]
@@ -31,18 +30,7 @@ SWEEP_WORKERS = 2
 STATISTIC = "|mean| + 3*sigma (sample sigma, n-1)"
 
 
-@dataclass
-class Bench:
-    header: Path
-    netlist: Path
-    folder: Path
-    corner: str
-    vdd: float
-    cpu: dict = field(default_factory=dict)
-
-    def includes(self, *extra):
-        return "\n".join(f".include {Path(name).resolve()}" for name in [self.header, self.netlist, *extra])
-
+class Bench(lane.Bench):
     def ngspice(self, name, text):
         try:
             log, self.cpu[name] = ngspice.run(self.folder, name, text)

@@ -7,7 +7,9 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all venv netlists corners channels lane test check slow-temp clean
-all: venv netlists corners channels
+all: venv netlists corners channels model
+
+include model/model.mk
 
 venv: $(VENV)/done
 $(VENV)/done: requirements.txt
@@ -69,3 +71,10 @@ pkdet-sweep: all
 .PHONY: offset-sweep
 offset-sweep: all
 	$(PYTHON) -m laokeen.offset --sweep tt --seeds 200 --record doc/offset_sweep.md
+
+.PHONY: model-params trace-plots
+model-params: all
+	$(PYTHON) -m laokeen.characterise --corner tt --folder $(BUILD)/model_params --out tests/cases/model_tt.params
+
+trace-plots: model
+	$(PYTHON) -m laokeen.trace --params tests/cases/model_tt.params --out-dir doc --binary $(BUILD)/model/Vmodel_top --folder $(BUILD)/trace

@@ -1,8 +1,12 @@
+import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from laokeen import decode, ladder_table
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # 1 mV steps from -8 mV, so code c is centred on c - 7.5 mV
 TAPS = [(code - 8) * 1e-3 for code in range(64)]
@@ -100,10 +104,61 @@ def test_garbled_law_fails(law):
         decode.invert(law, 10.0)
 
 
-@pytest.mark.parametrize("reference", [0.0, -5.0, float("nan")])
+def scale(reference, pol=0):
+    return decode.reference_scale(reference, pol, table=TABLE)
+
+
+# the 5x law reads the 40 mV reference as 8 mV of peak, so 20 mV is scale 2.0 and 80 mV is scale 0.5
+@pytest.mark.parametrize("reference, expected", [(40.0, 1.0), (48.0, 40 / 48), (32.0, 40 / 32), (20.0, 2.0),
+                                                 (80.0, 0.5)])
+def test_reference_inside_the_window_is_accepted(reference, expected):
+    assert scale(reference) == (pytest.approx(expected), True)
+
+
+# below 0.5, above 2.0, at zero, under the baseline, and at the top code
+@pytest.mark.parametrize("reference", [81.0, 400.0, 19.9, 4.0, 0.0, -5.0, float("inf")])
+def test_reference_outside_the_window_falls_back_to_scale_one(reference):
+    assert scale(reference) == (1.0, False)
+    assert peak(50, 10, reference=reference) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("first, second", [(48.0, 100.0), (100.0, 48.0)])
+def test_each_polarity_is_windowed_on_its_own_reference(first, second):
+    # on the polarity 1 law the 40 mV reference reads 16 mV of peak, twice the reading of polarity 0
+    references = {0: first, 1: second}
+    for pol, reference in references.items():
+        accepted = reference == 48.0
+        assert scale(reference, pol)[1] is accepted
+        factor = 40 / 48 if accepted else 1.0
+        assert peak(50, 10, pol=pol, reference=reference) == pytest.approx(factor * peak(50, 10, pol=pol))
+
+
+@pytest.mark.parametrize("reference", [float("nan"), "40", None, True])
 def test_garbled_reference_fails(reference):
     with pytest.raises(ValueError):
-        peak(50, 10, reference=reference)
+        scale(reference)
+    if reference is not None:
+        with pytest.raises(ValueError):
+            peak(50, 10, reference=reference)
+
+
+def test_reference_of_a_bad_polarity_fails():
+    with pytest.raises(ValueError):
+        scale(40.0, pol=2)
+
+
+def test_window_and_scale_format_agree_with_the_logic():
+    package = (ROOT / "rtl" / "rx_ctrl_pkg.sv").read_text()
+    fields = {name: int(value) for name, value in
+              re.findall(r"localparam [^=;]*\b(SlopeFraction|ScaleLow|ScaleHigh) = (?:\d+'d)?(\d+);", package)}
+    assert set(fields) == {"SlopeFraction", "ScaleLow", "ScaleHigh"}
+    one = 1 << fields["SlopeFraction"]
+    assert (fields["ScaleLow"] / one, fields["ScaleHigh"] / one) == decode.SCALE_WINDOW
+    # the decode compares its Q12 scale with the package's bounds and holds no window of its own
+    logic = (ROOT / "rtl" / "pk_decode.sv").read_text()
+    assert "ScaleOne  = 16'd1 << SlopeFraction" in logic
+    assert "multiplier_q < 28'(ScaleLow) || multiplier_q > 28'(ScaleHigh)" in logic
+    assert not re.search(r"localparam[^;]*Scale(Low|High)", logic)
 
 
 def test_default_taps_are_the_ladder_table():

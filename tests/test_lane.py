@@ -19,27 +19,6 @@ def pulse_from_cursors(cursors, peak_at=1e-9, step=0.25e-12):
 CHANNEL = {-2: 0.0, -1: 0.08, 0: 1.0, 1: 0.3, 2: 0.05, 3: 0.0}
 
 
-# cursors
-def test_cursors_known_pulse():
-    time, response = pulse_from_cursors(CHANNEL)
-    found, delay = lane.cursors(time, response)
-    for k in range(-2, 4):
-        assert found[k] == pytest.approx(CHANNEL[k], abs=1e-9)
-    assert delay == pytest.approx(1e-9 - lane.T0, abs=0.5e-12)
-
-
-def test_cursors_pre_and_post_not_swapped():
-    time, response = pulse_from_cursors({-1: 0.3, 0: 1.0, 1: 0.1})
-    found, _ = lane.cursors(time, response)
-    assert found[-1] == pytest.approx(0.3) and found[1] == pytest.approx(0.1)
-
-
-def test_cursors_reject_inverted_pulse():
-    time, response = pulse_from_cursors(CHANNEL)
-    with pytest.raises(RuntimeError):
-        lane.cursors(time, -response)
-
-
 # taps
 def equalised_cursors(h, pre, post):
     main = 32 - abs(pre) - abs(post)
@@ -81,31 +60,6 @@ def test_predicted_centre_of_symmetric_pulse():
     assert opening == pytest.approx(2 * (1.0 - 0.4), rel=1e-3)
 
 
-# interpolator code
-def test_miss_wraps_by_one_ui():
-    assert lane.miss(10e-12, 5e-12) == pytest.approx(5e-12)
-    assert lane.miss(5e-12, 10e-12) == pytest.approx(-5e-12)
-    assert lane.miss(10e-12 + UI, 5e-12) == pytest.approx(5e-12)
-    assert lane.miss(60e-12, 0.0) == pytest.approx(-2.5e-12)
-
-
-def test_interpolate_across_wrap():
-    period = 125e-12
-    measured = {code: (code * period / 64 + 120e-12) % period for code in range(0, 64, 4)}
-    delays = lane.interpolate(measured, 4)
-    assert len(delays) == 64
-    for code in range(64):
-        expected = (code * period / 64 + 120e-12) % period
-        assert (delays[code] - expected + period / 2) % period - period / 2 == pytest.approx(0, abs=1e-15)
-
-
-def test_interpolate_rejects_reversal():
-    measured = {code: code * 125e-12 / 64 for code in range(0, 64, 4)}
-    measured[8], measured[12] = measured[12], measured[8]
-    with pytest.raises(RuntimeError):
-        lane.interpolate(measured, 4)
-
-
 def test_stage_names_start_and_end():
     out = io.StringIO()
     with lane.stage("sweep", out=out):
@@ -142,25 +96,88 @@ def test_threshold_code_refuses_a_mid_outside_the_supply():
         lane.threshold_code(0.1, 0.70, -0.1)
 
 
-def test_training_ports_drive_the_threshold_code_lsb_first():
-    ports = lane.training_ports(5).split()
-    assert ports[8] == "pk_q"
-    assert ports[9:15] == ["0"] * 6
-    assert ports[15:] == ["vdd_pk", "0", "vdd_pk", "0", "0", "0"]
-    assert ports[:8] == ["0"] * 8
 
 
-def test_training_ports_refuse_a_code_out_of_range():
+# model agreement
+def test_model_error_is_relative_to_the_transistors():
+    assert lane.model_error(120.0, 100.0) == pytest.approx(20.0)
+    assert lane.model_error(80.0, 100.0) == pytest.approx(20.0)
+    assert lane.model_error(100.0, 50.0) == pytest.approx(100.0)
+    assert lane.model_error(50.0, 100.0) == pytest.approx(50.0)
+
+
+def test_model_error_refuses_a_closed_or_missing_eye():
     with pytest.raises(ValueError):
-        lane.training_ports(64)
+        lane.model_error(100.0, 0.0)
     with pytest.raises(ValueError):
-        lane.training_ports(-1)
+        lane.model_error(100.0, -10.0)
+    with pytest.raises(ValueError):
+        lane.model_error(float("nan"), 100.0)
 
 
-def test_afe_instance_matches_the_rx_afe_ports():
-    from laokeen import rlbench
-    ports = rlbench.subckt_ports(lane.spice_level("rx_afe").read_text(), "rx_afe")
-    nodes = lane.afe_instance("xafe").split()[1:-1]
-    assert len(nodes) == len(ports)
-    assert dict(zip(ports, nodes))["th0"] == "0"
-    assert dict(zip(ports, nodes))["vdd_pk"] == "vdd_pk"
+# codes from the model
+TRAINED = {"trained": 1.0, "locked": 1.0, "fail": 0.0, "tap_pre": -2.0, "tap_post": -6.0, "pi_code": 37.0,
+           "threshold_code": 14.0, "eye_height_mvppd": 120.0, "eye_width_ui": 0.6, "rp_mv": 90.0,
+           "lock_time_us": 9.0, "cpu_seconds": 1.0}
+
+
+def model_returning(monkeypatch, **changes):
+    calls = []
+
+    def run(folder, name, values, binary=None):
+        calls.append(values)
+        return TRAINED | changes
+
+    monkeypatch.setattr(lane.modelrun, "run", run)
+    return calls
+
+
+def test_train_takes_the_logic_codes_on_the_long_channel(monkeypatch, tmp_path):
+    calls = model_returning(monkeypatch)
+    bench = lane.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7)
+    codes, _ = lane.train(bench, tmp_path / "params.txt")
+    assert codes == {"tap_pre": -2, "tap_post": -6, "pi_code": 37, "threshold_code": 14}
+    assert calls[0]["channel"] == "long" and calls[0]["eye"] == 1
+
+
+@pytest.mark.parametrize("changes", [{"trained": 0.0}, {"locked": 0.0}, {"fail": 1.0}])
+def test_train_refuses_a_run_that_did_not_train(monkeypatch, tmp_path, changes):
+    model_returning(monkeypatch, **changes)
+    bench = lane.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7)
+    with pytest.raises(RuntimeError):
+        lane.train(bench, tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("changes", [{"tap_pre": 2.0}, {"tap_post": 7.0}, {"pi_code": 64.0}, {"threshold_code": 64.0}])
+def test_train_refuses_codes_out_of_range(monkeypatch, tmp_path, changes):
+    model_returning(monkeypatch, **changes)
+    bench = lane.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7)
+    with pytest.raises(ValueError):
+        lane.train(bench, tmp_path / "params.txt")
+
+
+# deserialiser latency
+def test_deser_latency_of_words_every_8_ui():
+    start, lag, latency = 1.0e-9, 16, 253e-12
+    edges = start + (8 * np.arange(10) + 7 + lag) * UI + latency
+    found, spread = lane.deser_latency(edges, lag, start)
+    assert found == pytest.approx(latency, abs=1e-15)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+
+
+def test_deser_latency_wraps_on_the_prbs_period():
+    start, latency = 1.0e-9, 300e-12
+    edges = start + (8 * np.arange(10) + 7 + 120 - 127) * UI + latency
+    found, _ = lane.deser_latency(edges, 120, start)
+    assert found == pytest.approx(latency, abs=1e-15)
+    early, _ = lane.deser_latency(edges, 121, start)
+    assert early == pytest.approx(latency - UI, abs=1e-15)
+
+
+def test_deser_latency_refuses_garbled_edges():
+    with pytest.raises(ValueError):
+        lane.deser_latency([1e-9], 0, 0.0)
+    with pytest.raises(ValueError):
+        lane.deser_latency([2e-9, 1e-9, 3e-9], 0, 0.0)
+    with pytest.raises(ValueError):
+        lane.deser_latency([1e-9, float("nan")], 0, 0.0)

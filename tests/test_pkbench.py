@@ -116,7 +116,7 @@ def fake_results(p_decoded, d_decoded):
             readings[("pilot_p", peak, pol)] = {"decoded_mv": p_decoded(peak, pol), "code": 30}
             readings[("pilot_d", peak, pol)] = {"decoded_mv": d_decoded(peak, pol), "code": 30}
     die = SimpleNamespace(baselines={(0, 0): {"hold_mv": 1.0, "code": 9}},
-                          references={(0, 0): {"reading_mv": 80.0}}, sar={})
+                          references={(0, 0): {"reading_mv": 80.0, "refused": 1}}, sar={})
     return {1: (die, readings)}
 
 
@@ -129,6 +129,7 @@ def test_figures_take_the_worst_error_and_the_p_d_difference():
     assert figures["s1_pilot_d_125mv_pol0_error_pct"] == pytest.approx(-5.0)
     assert figures["s1_baseline_r0_pol0_code"] == 9
     assert figures["s1_reference_r0_pol0_mv"] == 80.0
+    assert figures["s1_reference_r0_pol0_refused"] == 1
 
 
 def test_an_over_range_reading_fails_the_figure():

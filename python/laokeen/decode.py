@@ -8,6 +8,8 @@ from laokeen import ladder_table
 CODES = ladder_table.CODES
 RANGES = (0, 1, 2)
 POLARITIES = (0, 1)
+# reference scales accepted, both bounds included
+SCALE_WINDOW = (0.5, 2.0)
 
 
 class OverRange(ValueError):
@@ -50,14 +52,40 @@ def invert(law, reading_mv):
     return p1 + (reading_mv - r1) * (p2 - p1) / (r2 - r1)
 
 
+def reference_scale(reference_mv, pol, table=None):
+    """Scale of the peak axis from the die's reference reading, and whether the reference was accepted.
+
+    The reading is the reference code less the baseline, in mV of tap, read in the table's reference range
+    and polarity pol. The scale is the peak that the tt law gives for the reference's tt reading over the
+    peak it gives for this reading. As in the logic (pk_decode), a reading at or below zero, an infinite
+    one (the reference at the top code), or a scale outside SCALE_WINDOW is refused: the scale is then 1,
+    so the tt law is used alone, and the second value is False. A reading that is not a number raises.
+    """
+    if table is None:
+        from laokeen import pkdet_table as table
+    if pol not in POLARITIES or isinstance(pol, bool):
+        raise ValueError(f"polarity must be 0 or 1, got {pol!r}")
+    if isinstance(reference_mv, bool) or not isinstance(reference_mv, (int, float)) or math.isnan(reference_mv):
+        raise ValueError(f"reference reading {reference_mv!r} mV is not a number")
+    reference_law = table.LAW[(table.REFERENCE_RANGE, pol)]
+    due = invert(reference_law, table.REFERENCE[(table.REFERENCE_RANGE, pol)])
+    if reference_mv <= 0 or math.isinf(reference_mv):
+        return 1.0, False
+    scale = due / invert(reference_law, reference_mv)
+    low, high = SCALE_WINDOW
+    if not low <= scale <= high:
+        return 1.0, False
+    return scale, True
+
+
 def decode(code, baseline_code, rng, pol, reference_mv=None, table=None, taps=None):
     """Pilot peak in mV from a reading code and the baseline code read idle in the same range and polarity.
 
     The baseline is subtracted as tap voltage from tap voltage before the law is applied. With the die's
-    reference reading (reference code less baseline, in mV of tap, read in the table's reference range and
-    the same polarity) the tt law is rescaled along the peak axis, so that the reference decodes to the
-    peak it reads at tt. The ranges differ only by a capacitive divider ahead of the gain, so one
-    reference range serves all three.
+    reference reading the tt law is rescaled along the peak axis by reference_scale, so that the reference
+    decodes to the peak it reads at tt. The ranges differ only by a capacitive divider ahead of the gain,
+    so one reference range serves all three. A refused reference does not raise: the peak is decoded with
+    scale 1, and reference_scale tells the caller that it was refused.
     """
     if table is None:
         from laokeen import pkdet_table as table
@@ -72,8 +100,4 @@ def decode(code, baseline_code, rng, pol, reference_mv=None, table=None, taps=No
     peak = invert(law, reading_mv)
     if reference_mv is None:
         return peak
-    if not math.isfinite(reference_mv) or reference_mv <= 0:
-        raise ValueError(f"reference reading {reference_mv!r} mV must be positive")
-    reference_law = table.LAW[(table.REFERENCE_RANGE, pol)]
-    scale = invert(reference_law, table.REFERENCE[(table.REFERENCE_RANGE, pol)]) / invert(reference_law, reference_mv)
-    return peak * scale
+    return peak * reference_scale(reference_mv, pol, table)[0]

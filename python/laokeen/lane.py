@@ -1,142 +1,32 @@
-"""Lane bench: front-end characterisation, tap and phase choice, and the whole transistor lane over the long channel."""
+"""Lane bench: the model trained at this corner, then the whole transistor lane over the long channel at its codes."""
 
 import argparse
-import contextlib
+import functools
 import math
-import re
-import resource
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, ladder_table, measure, ngspice, picode, pisweep, tx, waves
+from laokeen import characterise, corners, ladder_table, measure, modelrun, picode, pisweep, tx, waves
+from laokeen.characterise import (LEAVES, ROOT, SUPPLIES, T0, UI, Bench, channel, cpu_seconds, cursors, miss,
+                                  spice_level, supplies, training_ports)
 
-ROOT = Path(__file__).resolve().parents[2]
-UI = 62.5e-12
 BIT_RATE = 1 / UI
-T0 = 100e-12
-LEAVES = ["rx_term", "ctle", "bias", "slicer", "pi", "clkbuf", "latch", "div2", "deser_inv", "pkdet", "cmp", "ladder"]
 LEVELS = ["rx_afe", "rx_clk", "rx_deser", "rx_lane"]
-SUPPLIES = {"term": "vdd_term", "bias": "vdd_bias", "ctle": "vdd_ctle", "slicers": "vdd_slc", "training": "vdd_pk",
-            "pi": "vdd_pi", "clkbuf": "vdd_ckb", "deser": "vdd_des"}
 COUNTED = ["ctle", "slicers", "training", "pi", "clkbuf", "deser", "bias"]
-THRESHOLD_CODES = 64
 COMPARED_BITS = 136
-DESER_LATENCY = 1.5e-9
+# words are read from this long after the first eye centre, past the deserialiser's start-up
+FIRST_WORD = 1.5e-9
 STEP = 2e-12
-SWEEP_STRIDE = 4
 APERTURE = 0.125
+MODEL_BITS = 20000
+MODEL_SEED = 1
+
+stage = functools.partial(characterise.stage, prefix="lane")
 
 
-@dataclass
-class Bench:
-    header: Path
-    netlist: Path
-    folder: Path
-    corner: str
-    vdd: float
-    cpu: dict = field(default_factory=dict)
-    mid: float = 0.0
-
-    def includes(self, *extra):
-        files = [self.header, self.netlist, *extra]
-        return "\n".join(f".include {Path(name).resolve()}" for name in files)
-
-    def ngspice(self, name, text):
-        log, self.cpu[name] = ngspice.run(self.folder, name, text)
-        return log
-
-
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
-@contextlib.contextmanager
-def stage(name, out=sys.stderr):
-    """Names a stage as it starts and gives its ngspice CPU seconds when it ends, so a long run shows progress."""
-    print(f"lane: {name} ...", file=out, flush=True)
-    start = cpu_seconds()
-    yield
-    print(f"lane: {name} done, {cpu_seconds() - start:.0f} CPU s", file=out, flush=True)
-
-
-def spice_level(name):
-    return ROOT / "spice" / f"{name}.spice"
-
-
-def channel(name):
-    path = ROOT / "build" / "channels" / f"{name}.spice"
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing: run make first")
-    return path
-
-
-def supplies():
-    return "\n".join(f"v{group} {net} 0 {{vdd}}" for group, net in SUPPLIES.items())
-
-
-def training_ports(threshold_code=0):
-    """rx_afe training-path ports as trained: detector and comparator disabled, the error threshold at its code.
-
-    pk_q is left to the bench, which loads it.
-    """
-    if not 0 <= threshold_code < THRESHOLD_CODES:
-        raise ValueError(f"threshold code {threshold_code} is outside 0 to {THRESHOLD_CODES - 1}")
-    held = ["0"] * 8
-    reading = ["0"] * 6
-    threshold = ["vdd_pk" if threshold_code >> bit & 1 else "0" for bit in range(6)]
-    return " ".join([*held, "pk_q", *reading, *threshold])
-
-
-def afe_instance(name, ck="0", ckb="0", threshold_code=0):
-    return (f"{name} padp padn {ck} {ckb} deven dodd eeven eodd vbn_pi vbn_pk vref vdd_bias "
-            f"{training_ports(threshold_code)} vdd_term vdd_bias vdd_ctle vdd_slc vdd_pk 0 rx_afe")
-
-
-def front_end(channel_name):
-    """Channel, coupling capacitors and the front end with its slicers held in precharge."""
-    return "\n".join([
-        f"xch txp txn chp chn {channel_name}",
-        "cacp chp padp 100n",
-        "cacn chn padn 100n",
-        afe_instance("xafe"),
-        "cload_pk_q pk_q 0 {1f*cscale}",
-        supplies()])
-
-
-# pulse response and tap choice
-
-def pulse(bench, channel_name, stop=4e-9):
-    name = f"pulse_{channel_name}"
-    source = tx.subcircuit("bench_tx", tx.fir([1] + [0] * 8, 0, 0), t0=T0)
-    text = "\n".join([
-        f"* front-end pulse response, {channel_name}",
-        bench.includes(spice_level("rx_afe"), channel(channel_name)),
-        source,
-        "xtx txp txn bench_tx",
-        front_end(channel_name),
-        f".tran 1p {stop:.4g}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {name}.txt v(xafe.outp) v(xafe.outn) v(xafe.mid)", ".endc", ".end"])
-    bench.ngspice(name, text)
-    data = waves.read_wrdata(bench.folder / f"{name}.txt", ["time", "v(xafe.outp)", "v(xafe.outn)", "v(xafe.mid)"])
-    vdiff = data["v(xafe.outp)"] - data["v(xafe.outn)"]
-    bench.mid = float(data["v(xafe.mid)"][0])
-    return data["time"], vdiff - vdiff[0]
-
-
-def cursors(time, response, span=(-2, 3)):
-    """Cursors h(k) of a pulse response at its peak phase, and the peak time relative to the launch."""
-    peak = int(np.argmax(response))
-    if response[peak] <= 0 or abs(response.min()) > response[peak]:
-        raise RuntimeError("the front-end pulse response has no positive main cursor")
-    at = time[peak]
-    values = {k: float(np.interp(at + k * UI, time, response)) for k in range(span[0], span[1] + 1)}
-    return values, at - T0
-
+# tap choice
 
 def zero_forcing(h):
     """3-tap codes (32nds) that null the first pre- and post-cursor, rounded and clipped to the transmitter's ranges."""
@@ -173,65 +63,6 @@ def threshold_code(level, vdd, mid):
         raise ValueError(f"mid {mid} V is not between 0 and vdd {vdd} V")
     taps = ladder_table.threshold_taps(vdd, mid)
     return min(range(len(taps)), key=lambda code: abs(taps[code] - level))
-
-
-# front-end ac response
-
-def ctle_ac(bench):
-    text = "\n".join([
-        "* ctle ac response with its slicer load",
-        bench.includes(spice_level("rx_afe")),
-        "vinp srcp 0 dc 0 ac 0.5",
-        "vinn srcn 0 dc 0 ac -0.5",
-        "rsp srcp chp 50",
-        "rsn srcn chn 50",
-        "cacp chp padp 100n",
-        "cacn chn padn 100n",
-        afe_instance("xafe"),
-        "cload_pk_q pk_q 0 {1f*cscale}",
-        supplies(),
-        ".ac dec 40 10meg 20g",
-        ".control", "run",
-        "let gain = db((v(xafe.outp)-v(xafe.outn))/(v(padp)-v(padn)))",
-        "meas ac dc_gain find gain at=10meg",
-        "meas ac hf_gain find gain at=8g",
-        "print dc_gain hf_gain",
-        ".endc", ".end"])
-    log = bench.ngspice("ctle_ac", text)
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(dc_gain|hf_gain)\s*=\s*(\S+)", log)}
-    if set(found) != {"dc_gain", "hf_gain"}:
-        raise RuntimeError("ctle_ac printed no gain")
-    return found["dc_gain"], found["hf_gain"] - found["dc_gain"]
-
-
-# interpolator code
-
-def miss(delay, centre):
-    """Signed distance of a ck rising edge from the eye centre, modulo one UI."""
-    return (delay - centre + UI / 2) % UI - UI / 2
-
-
-def interpolate(measured, stride, period=pisweep.PERIOD):
-    """Delay of every code from the delays of every stride-th code, interpolated along the advancing phase."""
-    delays = {}
-    for code in sorted(measured):
-        following = measured[(code + stride) % picode.CODES]
-        advance = (following - measured[code]) % period
-        if not 0 < advance < period / 4:
-            raise RuntimeError(f"interpolator phase does not advance between codes {code} and {code + stride}")
-        for offset in range(stride):
-            delays[code + offset] = measured[code] + advance * offset / stride
-    return delays
-
-
-def choose_code(bench, centre):
-    """Sweep every fourth code on the transistor clock path, then pick the code nearest the eye centre."""
-    swept = list(range(0, picode.CODES, SWEEP_STRIDE))
-    results = pisweep.run_codes(bench.header, bench.netlist, spice_level("rx_clk"), swept, bench.folder / "pisweep",
-                                step=STEP, bias_cell=True)
-    delays = interpolate({code: result["delay"] for code, result in zip(swept, results)}, SWEEP_STRIDE)
-    code = min(delays, key=lambda each: abs(miss(delays[each], centre)))
-    return code, miss(delays[code], centre)
 
 
 # the whole lane
@@ -289,37 +120,60 @@ def plot_eye(path, time, vdiff, start, first, last, found, corner):
     figure.savefig(path)
 
 
-def run(bench, plot=None):
+def train(bench, params, binary=modelrun.BINARY):
+    """Codes and eye that the logic finds on the model over the long channel, with this corner's params."""
+    found = modelrun.run(bench.folder / "model", "train_long",
+                         {"params": params, "channel": "long", "eye": 1, "bits": MODEL_BITS, "seed": MODEL_SEED}, binary)
+    if found["trained"] != 1 or found["locked"] != 1 or found["fail"] != 0:
+        raise RuntimeError(f"the model did not train and lock on the long channel (trained {found['trained']:g}, "
+                           f"locked {found['locked']:g}, fail {found['fail']:g})")
+    codes = {}
+    for name in ("tap_pre", "tap_post", "pi_code", "threshold_code"):
+        if found[name] != round(found[name]):
+            raise ValueError(f"the model's {name} {found[name]:g} is not a whole code")
+        codes[name] = int(round(found[name]))
+    tx.check_taps(codes["tap_pre"], codes["tap_post"])
+    picode.controls(codes["pi_code"])
+    training_ports(codes["threshold_code"])
+    return codes, found
+
+
+def run(bench, plot=None, binary=modelrun.BINARY):
     figures = {}
     start = cpu_seconds()
 
-    with stage("characterisation"):
-        dc_gain, boost = ctle_ac(bench)
-        figures |= {"ctle_dc_gain_db": dc_gain, "ctle_boost_db": boost}
-        time_short, response_short = pulse(bench, "ch_short")
-        h_short, _ = cursors(time_short, response_short)
-        figures["short_h1_h0"] = h_short[1] / h_short[0]
-        time_long, response_long = pulse(bench, "ch_long")
-        h_long, _ = cursors(time_long, response_long)
-        figures |= {f"long_h{k}_mv".replace("-", "m"): 1e3 * value for k, value in h_long.items()}
+    params = bench.folder / "params.txt"
+    summary = characterise.characterise(bench, params, f"the lane bench at {bench.corner}")
+    figures |= {key: summary[key] for key in ("ctle_dc_gain_db", "ctle_boost_db", "short_h1_h0")}
+    time_long, response_long = summary["pulses"]["long"][:2]
+    h_long, _ = cursors(time_long, response_long)
+    figures |= {f"long_h{k}_mv".replace("-", "m"): 1e3 * value for k, value in h_long.items()}
+    delays = summary["delays"]
 
-    # taps and phase
-    pre, post = zero_forcing(h_long)
+    with stage("model training"):
+        codes, model = train(bench, params, binary)
+    pre, post, code, threshold = (codes[name] for name in ("tap_pre", "tap_post", "pi_code", "threshold_code"))
+    figures |= {**codes, "model_rp_mv": model["rp_mv"], "model_lock_time_us": model["lock_time_us"],
+                "model_eye_height_mvppd": model["eye_height_mvppd"], "model_eye_width_ui": model["eye_width_ui"]}
+
+    # zero forcing and the clock-path sweep, printed for comparison only
+    zf_pre, zf_post = zero_forcing(h_long)
+    zf_shaped = equalised(time_long, response_long, zf_pre, zf_post)
+    zf_centre, _ = predicted_centre(time_long, zf_shaped)
+    sweep_code = min(delays, key=lambda each: abs(miss(delays[each], T0 + zf_centre)))
+    zf_level = float(np.interp(T0 + zf_centre, time_long, zf_shaped))
+    figures |= {"zf_pre": zf_pre, "zf_post": zf_post, "sweep_pi_code": sweep_code,
+                "zf_threshold_code": threshold_code(zf_level, bench.vdd, bench.mid)}
+
+    # where the logic's codes sample
     shaped = equalised(time_long, response_long, pre, post)
     centre, predicted = predicted_centre(time_long, shaped)
-    with stage("interpolator sweep"):
-        code, error = choose_code(bench, T0 + centre)
-    figures |= {"tap_pre": pre, "tap_post": post, "pi_code": code, "phase_miss_ps": 1e12 * error,
-                "predicted_eye_mvppd": 1e3 * predicted}
-
-    # error threshold at the equalised +1 level, which stands in for dLev until the logic adapts it
-    level = float(np.interp(T0 + centre, time_long, shaped))
-    threshold = threshold_code(level, bench.vdd, bench.mid)
-    figures |= {"plus_one_level_mv": 1e3 * level, "mid_v": bench.mid, "threshold_code": threshold,
+    figures |= {"phase_miss_ps": 1e12 * miss(delays[code], T0 + centre), "predicted_eye_mvppd": 1e3 * predicted,
+                "plus_one_level_mv": 1e3 * float(np.interp(T0 + centre, time_long, shaped)), "mid_v": bench.mid,
                 "threshold_tap_mv": 1e3 * ladder_table.threshold_taps(bench.vdd, bench.mid)[threshold]}
 
     # lane transient
-    first_word = T0 + centre + DESER_LATENCY
+    first_word = T0 + centre + FIRST_WORD
     stop = first_word + (COMPARED_BITS + 8) * UI
     bits = int(math.ceil((stop - T0) / UI)) + 4
     text, vectors = lane_deck(bench, bits, pre, post, code, threshold, stop)
@@ -335,6 +189,8 @@ def run(bench, plot=None):
     sent_period = np.array(tx.prbs7(127))
     errors, compared, lag = measure.compare_prbs(received, sent_period, COMPARED_BITS)
     figures |= {"errors": errors, "bits": compared, "bits_simulated": bits}
+    latency, spread = deser_latency(edges[edges > first_word], lag, T0 + centre + miss(delays[code], T0 + centre))
+    figures |= {"deser_latency_ps": 1e12 * latency, "deser_latency_spread_ps": 1e12 * spread}
 
     # error slicers against the threshold tap
     error_words = measure.sample_words(time, data["v(ck2g)"], [data[f"v(e{k})"] for k in range(8)], bench.vdd)
@@ -351,6 +207,7 @@ def run(bench, plot=None):
     # the slicers kick their input back as they fire, so the height is the least opening within an aperture
     found = measure.eye(time, vdiff, symbols, UI, T0 + centre - 2 * UI, first, last, 3, aperture=APERTURE)
     figures |= {"eye_height_mvppd": 1e3 * found.height, "eye_width_ui": found.width}
+    figures["model_eye_error_pct"] = model_error(model["eye_height_mvppd"], 1e3 * found.height)
     if plot:
         plot_eye(plot, time, vdiff, T0 + centre - 2 * UI, first, last, found, bench.corner)
 
@@ -362,9 +219,36 @@ def run(bench, plot=None):
     figures |= {f"power_{group}_mw": value for group, value in powers.items()}
 
     cpu = cpu_seconds() - start
-    figures |= {"cpu_seconds": cpu, "cpu_seconds_lane": bench.cpu["lane"],
+    figures |= {f"cpu_seconds_{name.replace(' ', '_')}": value for name, value in summary["cpu"].items()}
+    figures |= {"cpu_seconds_characterisation": summary["cpu_seconds"], "cpu_seconds_model": model["cpu_seconds"],
+                "cpu_seconds": cpu, "cpu_seconds_lane": bench.cpu["lane"],
                 "cpu_seconds_per_bit": cpu / bits, "cpu_seconds_lane_per_bit": bench.cpu["lane"] / bits}
     return figures
+
+
+def deser_latency(edges, lag, start, period=127):
+    """Mean and spread of the time from the decision of each word's last bit to the ck2g edge that presents it.
+
+    The bit at position 7 of the word read at edges[w] is received bit 8w + 7, which was sent as PRBS symbol
+    8w + 7 + lag and decided at start + (8w + 7 + lag) UI, taken modulo one PRBS period because the
+    deserialiser's latency is far shorter.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges: expected at least two rising edges in increasing order")
+    last = 8 * np.arange(edges.size) + 7 + int(lag)
+    latency = (edges - start - last * UI) % (period * UI)
+    return float(latency.mean()), float(np.ptp(latency))
+
+
+def model_error(model_mvppd, transistor_mvppd):
+    """Percentage by which the model's eye height misses the transistors', against an open transistor eye."""
+    model_mvppd, transistor_mvppd = float(model_mvppd), float(transistor_mvppd)
+    if not (math.isfinite(model_mvppd) and math.isfinite(transistor_mvppd)):
+        raise ValueError(f"eye heights {model_mvppd} and {transistor_mvppd} mVppd must be finite")
+    if transistor_mvppd <= 0:
+        raise ValueError(f"the transistor eye is closed ({transistor_mvppd:.3g} mVppd), so no agreement can be taken")
+    return 100 * abs(model_mvppd - transistor_mvppd) / transistor_mvppd
 
 
 def standalone(corner, folder):
@@ -376,6 +260,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path, help="eye diagram PNG")
+    parser.add_argument("--model", type=Path, default=modelrun.BINARY, help="model binary")
     args = parser.parse_args(argv)
     given = corners.from_signoff()
     if given:
@@ -384,7 +269,7 @@ def main(argv=None):
         corner = args.corner
         folder = args.folder or ROOT / "build" / "lane" / corner
         header, netlist, vdd = standalone(corner, folder)
-    figures = run(Bench(header, netlist, folder, corner, vdd), args.plot)
+    figures = run(Bench(header, netlist, Path(folder), corner, vdd), args.plot, args.model)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -160,7 +160,8 @@ class Seed:
             self.hints[("reference", rng, pol)] = result["hold_mv"] - base["hold_mv"]
             code = code_of(result["hold_mv"] / 1e3, self.taps(result))
             reading = 1e3 * (decode.code_centre(code) - decode.code_centre(base["code"]))
-            self.references[(rng, pol)] = result | {"code": code, "reading_mv": reading}
+            refused = not decode.reference_scale(reading, pol, self.table)[1]
+            self.references[(rng, pol)] = result | {"code": code, "reading_mv": reading, "refused": int(refused)}
         return self.references[(rng, pol)]
 
     def read(self, pattern, peak_mv, rng, pol):
@@ -304,6 +305,7 @@ def figures_of(results):
             figures[f"s{seed}_baseline_r{rng}_pol{pol}_code"] = base["code"]
         for (rng, pol), reference in sorted(die.references.items()):
             figures[f"s{seed}_reference_r{rng}_pol{pol}_mv"] = reference["reading_mv"]
+            figures[f"s{seed}_reference_r{rng}_pol{pol}_refused"] = reference["refused"]
         for label in ("baseline", "pilot"):
             if label in die.sar:
                 figures[f"sar_{label}_code"] = die.sar[label]["code"]

@@ -251,7 +251,8 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
     return {"hold_mv": 1e3 * mean, "holdp_mv": 1e3 * (hold + correction),
             "holdn_mv": 1e3 * sample(time, data["v(holdn)"], measured),
             "vref_mv": 1e3 * sample(time, data["v(vref)"], T0 / 2), "drift_mv": 1e3 * samples[-1][1],
-            "gate_error_mv": 1e3 * correction, "gate": data["gate"], "runs": count[0]}
+            "gate_error_mv": 1e3 * correction, "gate": data["gate"], "runs": count[0],
+            "samples": [(float(hold), float(change)) for hold, change in samples]}
 
 
 # the law at one corner

@@ -1,0 +1,369 @@
+import io
+import math
+
+import numpy as np
+import pytest
+
+from laokeen import characterise, pkdet_table
+
+UI = characterise.UI
+T0 = characterise.T0
+LAW = pkdet_table.LAW[(0, 0)]
+
+
+def pulse_from_cursors(cursors, peak_at=1e-9, step=0.25e-12):
+    """Piecewise-linear pulse through the given cursors, one UI apart."""
+    time = np.arange(0, peak_at + 14 * UI, step)
+    every = {k: cursors.get(k, 0.0) for k in range(-6, 14)}
+    knots = [peak_at + k * UI for k in every]
+    return time, np.interp(time, knots, list(every.values()), left=0.0, right=0.0)
+
+
+def decaying_pulse(peak_ui=20, length_ui=48, tail_ui=3.0, dt=1e-12):
+    """Samples from launch of a pulse peaking at peak_ui with an exponential tail of tail_ui."""
+    tau = np.arange(int(round(length_ui * UI / dt))) * dt
+    peak = peak_ui * UI
+    rise = np.exp(-((tau - peak) / (0.6 * UI)) ** 2)
+    fall = np.exp(-(tau - peak) / (tail_ui * UI))
+    return 0.1 * np.where(tau < peak, rise, fall)
+
+
+# resampling
+def test_resample_starts_at_launch_on_a_1_ps_grid():
+    time = np.array([0.0, 50e-12, 100e-12, 3.1e-9])
+    ramp = time * 1e9
+    samples = characterise.resample(time, ramp, start=T0, dt=1e-12)
+    assert samples.size == 3001
+    assert samples[0] == pytest.approx(T0 * 1e9)
+    assert samples[1000] == pytest.approx((T0 + 1e-9) * 1e9)
+    assert samples[-1] == pytest.approx(3.1)
+
+
+def test_resample_uneven_steps():
+    time = np.array([0.0, 1e-10, 1.5e-10, 4e-10, 1e-9])
+    response = np.where(time < 1.2e-10, 0.0, 1.0)
+    samples = characterise.resample(time, response, start=0.0, dt=1e-11)
+    assert samples[10] == pytest.approx(0.0)
+    assert samples[12] == pytest.approx(0.4)
+    assert samples[15] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("time, response, start", [
+    ([0.0, 1e-9, 1e-9], [0.0, 1.0, 2.0], 0.0),
+    ([0.0, 1e-9, 2e-9], [0.0, math.nan, 2.0], 0.0),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0], 0.0),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0, 2.0], 3e-9),
+    ([0.0], [0.0], 0.0),
+])
+def test_resample_refuses_garbled_runs(time, response, start):
+    with pytest.raises(ValueError):
+        characterise.resample(np.array(time), np.array(response), start=start)
+
+
+# pulse checks
+def test_check_pulse_gives_the_tail():
+    samples = decaying_pulse()
+    tail = characterise.check_pulse(samples)
+    assert tail == pytest.approx(math.exp(-(48 - 1 - 20) / 3.0), rel=0.05)
+
+
+def test_check_pulse_refuses_a_pulse_that_ends_too_soon_after_its_peak():
+    with pytest.raises(ValueError, match="UI after its peak"):
+        characterise.check_pulse(decaying_pulse(peak_ui=30, length_ui=48))
+
+
+def test_check_pulse_refuses_a_slow_tail():
+    with pytest.raises(ValueError, match="last UI"):
+        characterise.check_pulse(decaying_pulse(tail_ui=8.0))
+
+
+def test_check_pulse_refuses_inverted_short_or_broken_pulses():
+    samples = decaying_pulse()
+    with pytest.raises(ValueError):
+        characterise.check_pulse(-samples)
+    with pytest.raises(ValueError):
+        characterise.check_pulse(samples[:1000])
+    broken = samples.copy()
+    broken[5] = math.nan
+    with pytest.raises(ValueError):
+        characterise.check_pulse(broken)
+
+
+# cursors
+CHANNEL = {-2: 0.0, -1: 0.08, 0: 1.0, 1: 0.3, 2: 0.05, 3: 0.0}
+
+
+def test_cursors_known_pulse():
+    time, response = pulse_from_cursors(CHANNEL)
+    found, delay = characterise.cursors(time, response)
+    for k in range(-2, 4):
+        assert found[k] == pytest.approx(CHANNEL[k], abs=1e-9)
+    assert delay == pytest.approx(1e-9 - T0, abs=0.5e-12)
+
+
+def test_cursors_pre_and_post_not_swapped():
+    time, response = pulse_from_cursors({-1: 0.3, 0: 1.0, 1: 0.1})
+    found, _ = characterise.cursors(time, response)
+    assert found[-1] == pytest.approx(0.3) and found[1] == pytest.approx(0.1)
+
+
+def test_cursors_reject_inverted_pulse():
+    time, response = pulse_from_cursors(CHANNEL)
+    with pytest.raises(RuntimeError):
+        characterise.cursors(time, -response)
+
+
+# interpolator
+def test_miss_wraps_by_one_ui():
+    assert characterise.miss(10e-12, 5e-12) == pytest.approx(5e-12)
+    assert characterise.miss(5e-12, 10e-12) == pytest.approx(-5e-12)
+    assert characterise.miss(10e-12 + UI, 5e-12) == pytest.approx(5e-12)
+    assert characterise.miss(60e-12, 0.0) == pytest.approx(-2.5e-12)
+
+
+def test_interpolate_across_wrap_stays_within_one_period():
+    period = 125e-12
+    measured = {code: (code * period / 64 + 120e-12) % period for code in range(0, 64, 4)}
+    delays = characterise.interpolate(measured, 4)
+    assert sorted(delays) == list(range(64))
+    for code in range(64):
+        expected = (code * period / 64 + 120e-12) % period
+        assert delays[code] == pytest.approx(expected, abs=1e-15)
+        assert 0 <= delays[code] < period
+
+
+def test_interpolate_rejects_reversal():
+    measured = {code: code * 125e-12 / 64 for code in range(0, 64, 4)}
+    measured[8], measured[12] = measured[12], measured[8]
+    with pytest.raises(RuntimeError):
+        characterise.interpolate(measured, 4)
+
+
+# detector law
+def test_law_reading_interpolates_and_extrapolates_on_the_last_segment():
+    law = [(0, 0), (10, 5), (20, 25)]
+    assert characterise.law_reading(law, [5, 15, 30]) == pytest.approx([2.5, 15, 45])
+
+
+def test_law_reading_refuses_a_falling_law():
+    with pytest.raises(ValueError):
+        characterise.law_reading([(0, 0), (10, 5), (20, 4)], [5])
+
+
+@pytest.mark.parametrize("a, b", [(0.8, 1.3), (1.55, 0.52), (1.0, 2.0)])
+def test_fit_shape_recovers_both_scales(a, b):
+    peaks = np.array([15.0, 20.0, 30.0, 40.0])
+    readings = a * characterise.law_reading(LAW, b * peaks)
+    found_a, found_b = characterise.fit_shape(LAW, list(zip(peaks, readings)))
+    assert found_a == pytest.approx(a, rel=0.01)
+    assert found_b == pytest.approx(b, rel=0.01)
+
+
+def test_fit_shape_refuses_non_positive_points():
+    with pytest.raises(ValueError):
+        characterise.fit_shape(LAW, [(20.0, 10.0), (40.0, -1.0)])
+    with pytest.raises(ValueError):
+        characterise.fit_shape(LAW, [(20.0, 10.0)])
+
+
+def test_corner_law_passes_through_each_point_and_keeps_the_shape_beyond():
+    points = [(20.0, 13.7), (30.0, 40.0), (40.0, 75.35)]
+    law, (a, b) = characterise.corner_law(LAW, points)
+    assert law[0] == (0.0, 0.0)
+    assert all(p2 > p1 and r2 > r1 for (p1, r1), (p2, r2) in zip(law, law[1:]))
+    for peak, reading in points:
+        assert characterise.law_reading(law, [peak])[0] == pytest.approx(reading, rel=1e-9)
+    beyond = 50.0 / b
+    assert beyond > 40.0
+    last = 40.0
+    ratio = 75.35 / (a * characterise.law_reading(LAW, [b * last])[0])
+    assert characterise.law_reading(law, [beyond])[0] == pytest.approx(a * ratio * LAW[-1][1], rel=1e-6)
+
+
+def test_rising_drops_points_past_the_top_of_the_hold():
+    assert characterise.rising([(40, 150.0), (15, 20.0), (50, 149.0), (30, 90.0)]) == [(15, 20.0), (30, 90.0),
+                                                                                       (40, 150.0)]
+
+
+class Table:
+    base = ((0.0, 0.0), (10.0, 7.0), (20.0, 45.0), (30.0, 93.0), (50.0, 152.0))
+    LAW = {(0, 0): base, (1, 0): tuple((2.5 * p, r) for p, r in base), (2, 0): tuple((7.0 * p, r) for p, r in base)}
+    REFERENCE = {(0, 0): 43.7}
+
+
+def test_range_scale_matches_the_peak_axes():
+    assert characterise.range_scale(Table, 1) == pytest.approx(2.5, rel=1e-3)
+    assert characterise.range_scale(Table, 2) == pytest.approx(7.0, rel=1e-3)
+
+
+def test_laws_scale_ranges_and_keep_polarity_where_simulated():
+    found = {"pilot_p": [(15.0, 22.0), (20.0, 45.0), (30.0, 93.0), (40.0, 130.0)],
+             "pilot_d": {0: [(20.0, 36.0), (40.0, 111.0)], 1: [(20.0, 42.0), (40.0, 125.0)]}}
+    result, fits = characterise.laws(found, Table)
+    assert sorted(result) == sorted(characterise.LAW_KEYS)
+    assert result["law_p_0_1"] == result["law_p_0_0"]
+    assert result["law_d_0_1"] != result["law_d_0_0"]
+    for key in ("p_0_0", "p_0_1", "d_0_0", "d_0_1"):
+        base = result[f"law_{key}"]
+        letter, _, pol = key.split("_")
+        for rng, scale in ((1, 2.5), (2, 7.0)):
+            scaled = result[f"law_{letter}_{rng}_{pol}"]
+            assert [p for p, _ in scaled] == pytest.approx([scale * p for p, _ in base], rel=1e-3)
+            assert [r for _, r in scaled] == [r for _, r in base]
+    assert characterise.law_reading(result["law_d_0_0"], [20.0])[0] == pytest.approx(36.0)
+    assert characterise.law_reading(result["law_d_0_1"], [20.0])[0] == pytest.approx(42.0)
+    assert characterise.law_reading(result["law_d_2_1"], [280.0])[0] == pytest.approx(125.0, rel=1e-3)
+
+
+# hold settling
+def settling_samples(tau, settled=0.15, period=2e-9, holds=(0.12, 0.14, 0.16, 0.2)):
+    shrink = math.exp(-period / tau)
+    return [(hold, -(1 - shrink) * (hold - settled)) for hold in holds]
+
+
+@pytest.mark.parametrize("tau", [10e-9, 40e-9])
+def test_settle_time_from_the_drift_slope(tau):
+    assert characterise.settle_time(settling_samples(tau)) == pytest.approx(tau, rel=1e-6)
+    assert characterise.settle_time(settling_samples(tau)[::-1]) == pytest.approx(tau, rel=1e-6)
+
+
+def test_settle_time_uses_the_narrowest_bracket():
+    samples = settling_samples(10e-9, holds=(0.149, 0.151)) + [(0.05, 0.02), (0.3, -0.05)]
+    assert characterise.settle_time(samples) == pytest.approx(10e-9, rel=1e-6)
+
+
+def test_settle_time_refuses_samples_that_do_not_bracket_or_do_not_settle():
+    with pytest.raises(ValueError):
+        characterise.settle_time([(0.1, 1e-3), (0.2, 2e-3)])
+    with pytest.raises(ValueError):
+        characterise.settle_time([(0.1, -1e-3), (0.2, 1e-3)])
+    with pytest.raises(ValueError):
+        characterise.settle_time([(0.1, 1e-3), (0.2, math.nan)])
+
+
+# corner values
+def test_coupling_tau_of_the_long_channel():
+    tau = characterise.coupling_tau(1.0)
+    assert tau == pytest.approx(100e-9 * (50 + 50 + 0.902), rel=1e-3)
+    assert characterise.coupling_tau(1.15) - tau == pytest.approx(100e-9 * 7.5, rel=1e-6)
+    with pytest.raises(ValueError):
+        characterise.coupling_tau(0.0)
+
+
+def test_corner_params_take_the_last_value(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include x.pm\n.param vdd=0.665\n.param rscale=1.15\n.param cscale=1.15\n.param rscale=1.2\n")
+    assert characterise.corner_params(header) == {"vdd": 0.665, "rscale": 1.2, "cscale": 1.15}
+    header.write_text(".param vdd=0.7\n.param cscale=1\n")
+    with pytest.raises(ValueError, match="rscale"):
+        characterise.corner_params(header)
+
+
+# params file
+def entries():
+    values = {key: [1.0] * count for key, count in characterise.FIXED_COUNTS.items()}
+    values["pi_delay_ps"] = [1.953125 * code for code in range(64)]
+    values |= {key: list(decaying_pulse()) for key in characterise.PULSE_KEYS}
+    values |= {key: [0.0, 0.0, 10.0, 7.5, 20.0, 44.7] for key in characterise.LAW_KEYS}
+    return [(key, value, "assumed") for key, value in values.items()]
+
+
+def test_params_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, entries(), "generated by a test")
+    text = path.read_text().splitlines()
+    assert text[0] == "# generated by a test"
+    found = characterise.read_params(path)
+    for key, values, _ in entries():
+        assert found[key] == pytest.approx(values, rel=1e-8)
+    assert text[text.index("# assumed") + 1].startswith("corner_index 1 ")
+
+
+@pytest.mark.parametrize("key, values", [
+    ("vdd", [math.nan]),
+    ("mid", [math.inf]),
+    ("pi_delay_ps", [1.0] * 63),
+    ("reading_taps_mv", [1.0] * 65),
+    ("baseline_mv", [0.0] * 5),
+    ("pulse_long", [0.1] * 100),
+    ("law_p_0_0", [1.0, 0.0, 10.0, 7.5]),
+    ("law_d_2_1", [0.0, 0.0, 10.0, 7.5, 20.0, 7.0]),
+    ("law_p_1_0", [0.0, 0.0, 10.0]),
+])
+def test_params_writer_refuses_bad_values(tmp_path, key, values):
+    given = [(name, values if name == key else value, how) for name, value, how in entries()]
+    with pytest.raises(ValueError):
+        characterise.write_params(tmp_path / "params.txt", given, "test")
+
+
+def test_params_writer_refuses_missing_duplicated_or_unknown_keys(tmp_path):
+    with pytest.raises(ValueError):
+        characterise.write_params(tmp_path / "params.txt", entries()[1:], "test")
+    with pytest.raises(ValueError):
+        characterise.write_params(tmp_path / "params.txt", entries() + entries()[:1], "test")
+    with pytest.raises(ValueError):
+        characterise.write_params(tmp_path / "params.txt", entries() + [("extra", [1.0], "assumed")], "test")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("vdd 1 1", "vdd 2 1"),
+    lambda text: text.replace("vdd 1 1", "vdd 1 one"),
+    lambda text: text.replace("vdd 1 1", "vdd"),
+    lambda text: text.replace("mid 1 1\n", ""),
+    lambda text: text + "vdd 1 1\n",
+])
+def test_params_reader_refuses_garbled_files(tmp_path, edit):
+    path = tmp_path / "params.txt"
+    characterise.write_params(path, entries(), "test")
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(ValueError):
+        characterise.read_params(path)
+
+
+def test_params_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        characterise.read_params(tmp_path / "none.txt")
+
+
+def test_stage_records_its_cpu_seconds():
+    out, record = io.StringIO(), {}
+    with characterise.stage("pulse long", out=out, record=record):
+        pass
+    assert out.getvalue().splitlines()[0] == "characterise: pulse long ..."
+    assert record["pulse long"] >= 0
+
+
+# front-end ports
+def test_training_ports_drive_the_threshold_code_lsb_first():
+    ports = characterise.training_ports(5).split()
+    assert ports[8] == "pk_q"
+    assert ports[9:15] == ["0"] * 6
+    assert ports[15:] == ["vdd_pk", "0", "vdd_pk", "0", "0", "0"]
+    assert ports[:8] == ["0"] * 8
+
+
+def test_training_ports_refuse_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        characterise.training_ports(64)
+    with pytest.raises(ValueError):
+        characterise.training_ports(-1)
+
+
+def test_afe_instance_matches_the_rx_afe_ports():
+    from laokeen import rlbench
+    ports = rlbench.subckt_ports(characterise.spice_level("rx_afe").read_text(), "rx_afe")
+    nodes = characterise.afe_instance("xafe").split()[1:-1]
+    assert len(nodes) == len(ports)
+    assert dict(zip(ports, nodes))["th0"] == "0"
+    assert dict(zip(ports, nodes))["vdd_pk"] == "vdd_pk"
+
+
+def test_pilot_d_takes_the_pilot_p_law_on_a_scaled_peak_axis():
+    law_p = [(0.0, 0.0), *((float(p), float(r)) for p, r in Table.base[1:])]
+    points = [(20.0 / 0.85, 45.0), (30.0 / 0.85, 93.0)]
+    found = {"pilot_p": law_p[1:], "pilot_d": {0: points, 1: points}}
+    result, fits = characterise.laws(found, Table)
+    assert fits["d0"][0] == 1.0
+    assert fits["d0"][1] == pytest.approx(0.85, rel=2e-3)
+    assert characterise.law_reading(result["law_d_0_0"], [10.0 / 0.85])[0] == pytest.approx(7.0, rel=1e-2)
+    assert characterise.law_reading(result["law_d_0_0"], [50.0 / 0.85])[0] == pytest.approx(152.0, rel=1e-2)

@@ -18,13 +18,13 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks training
      - A search may end at a limit with a status bit. Training fails only when rP after the search is under its minimum register or a state times out.
      - Model rows trained_short, trained_long and train_fail_24db at every corner, and logic-bench cases with a code held at each limit.
-     - no (pending ``rx_ctrl``, ``model``)
+     - yes: the model rows trained_short and trained_long at tt, ss and ff, and the logic-bench cases post_at_plus_limit, post_at_minus_limit and pre_at_limit
    * - R2
      - Pilot P as a lone +1 every 16 UI has a mean that the coupling capacitors remove, so rP reads low against the idle baseline and the post tap stops short.
      - blocks training
      - Both pilots have zero mean. The bench transmitter sends pilot P as +1, 15 idle, -1, 15 idle.
      - Pattern tests of the bench transmitter (zero mean of every pilot), and the model bench with the coupling capacitor in the pulse.
-     - transmitter yes, model no
+     - yes: the bench transmitter, the model bench with the coupling capacitors in the characterised pulse, and the logic-bench case dc_coupled, whose codes equal those of the AC-coupled run
    * - R3
      - A purely geometric ladder has no tap near zero, so a 40 mVppd pilot reads 43% low after baseline subtraction.
      - blocks pkdet_error
@@ -42,7 +42,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks trained_short
      - A second detector range of about x0.4, and a six-step successive approximation that always ends.
      - pkdet bench at 620 mVppd in the low range, and logic-bench cases with clipped readings and a stuck comparator.
-     - detector ranges yes (three). Logic no (pending ``rx_ctrl``)
+     - yes: three detector ranges, and the logic-bench cases over_range, cmp_stuck_0 and cmp_stuck_1, each ending without a hang
    * - R6
      - A CTLE boost above 7 dB over-equalises the short trace beyond what the +6/32 post tap can undo.
      - blocks trained_short
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - minor
      - Text corrected.
      - cdr_slips rows at +200 and -200 ppm.
-     - no (pending ``model``)
+     - yes: the model rows cdr_slips_plus and cdr_slips_minus at tt, ss and ff
    * - R10
      - The detector had no bias pin.
      - minor
@@ -90,13 +90,13 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks lock on the short trace
      - The threshold selector gets its own 64 coarser taps reaching above about 280 mV. The reading selector keeps its fine taps.
      - Ladder operating point of the top threshold tap, and model trained_short with lock.
-     - ladder yes: 368.5, 318 and 419 mV at code 63 at tt, ss and ff. Model no (pending ``model``)
+     - yes: 368.5, 318 and 419 mV at code 63 at tt, ss and ff, and the model row trained_short with lock at every corner
    * - D4
      - Loading the best code straight after the phase scan can jump 180 degrees and put a runt pulse on ck, which clocks the dividers, the deserialiser and rx_ctrl itself.
      - blocks lock
      - Every interpolator code change, the scan and the return included, is one step modulo 64 at the loop's rate (at most 32 steps, 128 ns, for the return).
      - Logic-bench assertion that consecutive codes differ by at most one step.
-     - no (pending ``pi_code_single_step``)
+     - yes: the model asserts every code change, and the logic-bench case pi_two_step_fault shows that the assertion fires on a two-step jump
    * - D5
      - A mismatch seed started from the nominal settled hold barely moves in a short run, so a seed whose hold would settle 20% low reads almost no error.
      - blocks pkdet_error
@@ -108,7 +108,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks pkdet_error yield
      - The 1 mV steps reach at least -8 mV, taking codes from the top of the reading range, and a baseline at code 0 fails training.
      - pkdet bench with seeds past 3 sigma, and a logic-bench case with a baseline at code 0.
-     - ladder yes (8 fine steps below zero, to -16 mV). The failure on a baseline at code 0 belongs to the logic (pending ``ladder_baseline_range``)
+     - yes: 8 fine steps below zero (to -16 mV), and the logic-bench case baseline_bottom, which fails training with cause 2
    * - F1
      - One decode table taken from the tt law cannot hold the detector at ss, because the rectifier's pilot penalty moves about 30 mV in the hold domain from 25 to 100 C, and a gain mirrored from the bias cell moves by -16 to -31% at ss.
      - blocks pkdet_error
@@ -132,7 +132,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks trained_short
      - A third range. The ranges are a capacitive divider at 1, 0.36 and 0.125 of the gain, so 311 mV stays below the top code.
      - ``make pkdet-law`` from 20 to 311 mV in each range and polarity.
-     - law yes at tt, ss and ff; model trained_short not built (pending ``model``)
+     - yes: the law from 20 to 311 mV at tt, ss and ff, the model row trained_short at every corner, and the logic-bench case over_range
    * - F5
      - vref cannot drive a string that settles within one SAR step into the comparator.
      - blocks the reading
@@ -157,3 +157,55 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - One rule per fin from the kit's design rules, set in the project's device symbols (datasheet, Devices).
      - The lane at every corner, which prints the CTLE's boost and the short channel's h1/h0.
      - yes: see the datasheet's results
+
+Training on the model
+---------------------
+
+The logic and the model brought two faults of the training plan to light, T1 and T2, which changed the plan. The changed plan was then given, with the requirements and the detector's simulated laws, to one reviewer who had no part in it and who worked cases by reading, numpy estimates and runs of the model (T3 to T6). The figures come from the model with parameters from the schematic at each corner, and from its assumed noise of 1 mV rms, 0.5 ps rms jitter and 0.5 mV rms on each comparator decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - T1
+     - The detector reads pilot D's positive peak like pilot P at 0.82 to 0.90 of its peak and its negative peak at 0.90 to 0.96, because the chain's own bandwidth adds a post-cursor to the -1, +1 pair. Comparing raw codes, the search drove the long channel at tt to pre -2/32 and post -7/32 with a 133.3 mVppd eye, against -1/32 and -4/32 and 173.0 mVppd with equal laws.
+     - blocks the trained eye
+     - The search compares decoded peaks, with pilot D's multiplied by kD+ = 1 + 5/32 in the positive polarity and kD- = 1 + 2/32 in the negative one (READING register). Both readings of a difference stay in one range and polarity, and the decode table now takes part in the codes.
+     - The logic-bench cases short and long, the model row trained_long at every corner, and the lane's eye on the logic's codes.
+     - yes
+   * - T2
+     - At ss the reference reads 2.26 mV above idle on the foot of its law (42.8 mV at tt), which gives a scale of about 6.6 and readings far too high, and the first logic failed training on it at ss.
+     - blocks every model row at ss
+     - A reference at or below its baseline, at the top code, or with a scale outside 0.5 to 2.0 is refused. The decode then keeps scale 1, STATUS bit 13 is set, and training goes on. ``decode.py`` takes the same window.
+     - The logic-bench case reference_out_of_window, the model rows at ss, and ``tests/test_decode.py``.
+     - yes
+   * - T3
+     - The window passes a reference that reads half its due, and the 24 dB channel then trains at tt and ff, with rP of 50.0 and 49.4 mV against the 45 mV minimum.
+     - blocks train_fail_24db on such a die
+     - A second check on dLev, which the error slicers measure against the threshold string. Training fails when the threshold code is under the level minimum (11 codes) once the loop has settled. The rP minimum stays at 45.0 mV, between the two channels' rP at every corner, and a reference at the window's other end (scale 0.5) would leave the long channel's rP above 51 mV (the model's rP over eight seeds, scaled by that bound).
+     - The logic-bench case fail_24db_reference_low, and the model row train_fail_24db at every corner.
+     - yes: settled codes over 8 seeds are 5 to 8 for the 24 dB channel and 14 to 19 for the long one at tt, ss and ff
+   * - T4
+     - The rP figures that set the 45 mV minimum were out of date. Over 8 seeds the minimum lay 19.7% above the 24 dB channel's largest rP and 17.6% below the long channel's smallest.
+     - minor
+     - Superseded by T3, whose margins are recorded per corner.
+     - Model runs over seeds 1 to 8 at tt, ss and ff.
+     - yes
+   * - T5
+     - With the reference refused, every ss reading decodes 33 to 46% low, so the detector's reading error cannot meet 10% at ss with this decode, and ``decode.py`` had no window, so the detector bench applied a scale that the logic never uses.
+     - blocks pkdet_error at ss
+     - ``decode.py`` takes the logic's window. A reference read at two amplitudes (about 20 and 60 mV), fitting a gain and an offset, would hold the ss law within 0.2% in range 0 and 2.6% in range 1 on the simulated laws. It is not built.
+     - The detector bench at ss with the logic's decode.
+     - window yes. Two-point reference no (pending ``rx:spec:pkdet_error``)
+   * - T6
+     - At ss the fixed kD factors do not balance the search at zero cursor, so the long channel trains to -2/-7, -2/-6 or -3/-5 (133.9 to 146.3 mVppd) against 156.7 mVppd at -1/-5, depending on the detector noise seed.
+     - minor: the eye stays far above 40 mVppd
+     - None. The two-point reference of T5 would remove the part that comes from the law's shape, and a probe whose decoded difference lies within two steps could be read three times.
+     - The model row trained_long and the lane's eye at ss.
+     - recorded

@@ -63,7 +63,7 @@ module rx_ctrl
 
   // registers
   logic [15:0] timeout_scale, bias_wait;
-  logic [7:0]  rp_floor, settle, threshold_step;
+  logic [7:0]  rp_minimum, settle, threshold_step;
   logic [5:0]  level_minimum;
   logic [3:0]  lock_length, d_plus, d_minus;
   logic [15:0] status, taps, codes, prbs_count;
@@ -190,7 +190,7 @@ module rx_ctrl
     .rst_n               (rst_core_n),
     .bias_wait,
     .timeout_scale,
-    .rp_floor,
+    .rp_minimum,
     .level_minimum,
     .threshold_code      (lad_th),
     .lock_length,
@@ -272,7 +272,7 @@ module rx_ctrl
     .base1           ({2'd0, baselines[23:18], 2'd0, baselines[17:12]}),
     .base2           ({2'd0, baselines[35:30], 2'd0, baselines[29:24]}),
     .prbs_count,
-    .rp_floor,
+    .rp_minimum,
     .level_minimum,
     .settle,
     .d_plus,

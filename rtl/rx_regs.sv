@@ -18,7 +18,7 @@ module rx_regs
   input  logic [15:0] base1,
   input  logic [15:0] base2,
   input  logic [15:0] prbs_count,
-  output logic [7:0]  rp_floor,
+  output logic [7:0]  rp_minimum,
   output logic [5:0]  level_minimum,
   output logic [7:0]  settle,
   output logic [3:0]  d_plus,
@@ -30,14 +30,14 @@ module rx_regs
 );
 
   logic [15:0] timeout_scale_q, bias_wait_q;
-  logic [7:0]  rp_floor_q, settle_q, threshold_step_q;
+  logic [7:0]  rp_minimum_q, settle_q, threshold_step_q;
   logic [5:0]  level_minimum_q;
   logic [3:0]  d_plus_q, d_minus_q, lock_length_q;
   logic [15:0] rdata_q, rdata_d;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rp_floor_q       <= RpFloorDefault;
+      rp_minimum_q       <= RpMinimumDefault;
       level_minimum_q  <= LevelMinimumDefault;
       settle_q         <= SettleDefault;
       d_plus_q         <= DPlusDefault;
@@ -49,7 +49,7 @@ module rx_regs
     end else if (reg_we) begin
       unique case (reg_addr)
         AddrMinimum: begin
-          rp_floor_q      <= reg_wdata[7:0];
+          rp_minimum_q      <= reg_wdata[7:0];
           level_minimum_q <= reg_wdata[13:8];
         end
         AddrReading: begin
@@ -81,7 +81,7 @@ module rx_regs
       AddrBase1:     rdata_d = base1;
       AddrBase2:     rdata_d = base2;
       AddrPrbsCount: rdata_d = prbs_count;
-      AddrMinimum:   rdata_d = {2'd0, level_minimum_q, rp_floor_q};
+      AddrMinimum:   rdata_d = {2'd0, level_minimum_q, rp_minimum_q};
       AddrReading:   rdata_d = {d_minus_q, d_plus_q, settle_q};
       AddrTimeout:   rdata_d = timeout_scale_q;
       AddrBiasWait:  rdata_d = bias_wait_q;
@@ -99,7 +99,7 @@ module rx_regs
   end
 
   assign reg_rdata      = rdata_q;
-  assign rp_floor       = rp_floor_q;
+  assign rp_minimum       = rp_minimum_q;
   assign level_minimum  = level_minimum_q;
   assign settle         = settle_q;
   assign d_plus         = d_plus_q;

@@ -6,7 +6,7 @@ module train_seq
 
   input  logic [15:0]       bias_wait,
   input  logic [15:0]       timeout_scale,
-  input  logic [7:0]        rp_floor,
+  input  logic [7:0]        rp_minimum,
   input  logic [5:0]        level_minimum,
   input  logic [5:0]        threshold_code,
   input  logic [3:0]        lock_length,
@@ -462,7 +462,7 @@ module train_seq
         end else if (decode_done) begin
           busy_d  = 1'b0;
           rp_mv_d = decode_value;
-          if (decode_value < {5'd0, rp_floor, 3'd0}) begin
+          if (decode_value < {5'd0, rp_minimum, 3'd0}) begin
             fail_d  = 1'b1;
             cause_d = CauseRpLow;
             step_d  = SqHalt;

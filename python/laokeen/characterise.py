@@ -648,13 +648,7 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, help="run folder")
     parser.add_argument("--out", type=Path, help="params file, by default params.txt in the run folder")
     args = parser.parse_args(argv)
-    given = corners.from_signoff()
-    if given:
-        header, netlist, folder, corner, vdd = given
-    else:
-        corner = args.corner
-        folder = args.folder or ROOT / "build" / "characterise" / corner
-        header, netlist, vdd = corners.standalone(corner, folder, LEAVES)
+    header, netlist, folder, corner, vdd = corners.bench_setup(args.corner, args.folder, "characterise", LEAVES)
     out = args.out or Path(folder) / "params.txt"
     command = "python -m laokeen.characterise " + " ".join(argv if argv is not None else sys.argv[1:])
     summary = characterise(Bench(header, netlist, Path(folder), corner, vdd), out, command.strip())

@@ -77,3 +77,17 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+def bench_setup(corner, folder, name, leaves):
+    """Header, netlist, run folder, corner and vdd: from signoff when it runs the bench, else standalone.
+
+    A standalone run without a folder goes to build/NAME/CORNER.
+    """
+    given = from_signoff()
+    if given:
+        return given
+    folder = Path(folder) if folder else ROOT / "build" / name / corner
+    header, netlist, vdd = standalone(corner, folder, leaves)
+    return header, netlist, folder, corner, vdd
+

@@ -262,13 +262,7 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="eye diagram PNG")
     parser.add_argument("--model", type=Path, default=modelrun.BINARY, help="model binary")
     args = parser.parse_args(argv)
-    given = corners.from_signoff()
-    if given:
-        header, netlist, folder, corner, vdd = given
-    else:
-        corner = args.corner
-        folder = args.folder or ROOT / "build" / "lane" / corner
-        header, netlist, vdd = standalone(corner, folder)
+    header, netlist, folder, corner, vdd = corners.bench_setup(args.corner, args.folder, "lane", LEAVES)
     figures = run(Bench(header, netlist, Path(folder), corner, vdd), args.plot, args.model)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from laokeen import characterise, corners, modelrun
 
-ROOT = Path(__file__).resolve().parents[2]
 BITS = 1_000_000
 SEED = 1
 CASES = {
@@ -78,13 +77,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--model", type=Path, default=modelrun.BINARY, help="model binary")
     args = parser.parse_args(argv)
-    given = corners.from_signoff()
-    if given:
-        header, netlist, folder, corner, vdd = given
-    else:
-        corner = args.corner
-        folder = args.folder or ROOT / "build" / "model_bench" / corner
-        header, netlist, vdd = corners.standalone(corner, folder, characterise.LEAVES)
+    header, netlist, folder, corner, vdd = corners.bench_setup(args.corner, args.folder, "model_bench", characterise.LEAVES)
     found = run(characterise.Bench(header, netlist, Path(folder), corner, vdd), args.bits, binary=args.model)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

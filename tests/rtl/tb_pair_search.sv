@@ -43,7 +43,7 @@ module tb_pair_search;
     .rst_n,
     .bias_wait      (16'd4),
     .timeout_scale  (16'hFFFF),
-    .rp_floor       (8'd0),
+    .rp_minimum       (8'd0),
     .level_minimum  (6'd0),
     .threshold_code (6'd0),
     .lock_length    (4'd10),

@@ -1,6 +1,6 @@
 # laokeen receiver slice
 
-laokeen receives 16 Gb/s NRZ (UI = 62.5 ps) from a backplane and delivers 8 data and 8 error bits at 2 GHz to the logic, which will make the last 1:2 to a 16-bit word at 1 GHz. The slice is half-rate. A fixed source-degenerated CTLE drives four slicers, two for data and two for errors, clocked on both edges of an 8 GHz clock from a current-mode phase interpolator. Each slicer is a resistor-loaded preamplifier ahead of a StrongARM. The data slicers decide against the data common mode, and the error slicers against a threshold from the ladder. A CMOS deserialiser brings the four 8 Gb/s streams down to 2 GHz. For training, a peak detector on the CTLE output, a comparator clocked at 1 GHz and the ladder's reading string digitise the pilot peaks. The design uses the ASAP7 low-threshold devices (`nmos_lvt`, `pmos_lvt`, l = 21 nm) at 0.7 V ±5% from 0 to 100 °C. Nothing is drawn, so every figure here comes from the schematic.
+laokeen receives 16 Gb/s NRZ (UI = 62.5 ps) from a backplane and delivers 8 data and 8 error bits at 2 GHz to the logic, `rx_ctrl`, which makes the last 1:2 to a 16-bit word at 1 GHz, trains the link partner's FIR and recovers the clock. The slice is half-rate. A fixed source-degenerated CTLE drives four slicers, two for data and two for errors, clocked on both edges of an 8 GHz clock from a current-mode phase interpolator. Each slicer is a resistor-loaded preamplifier ahead of a StrongARM. The data slicers decide against the data common mode, and the error slicers against a threshold from the ladder. A CMOS deserialiser brings the four 8 Gb/s streams down to 2 GHz. For training, a peak detector on the CTLE output, a comparator clocked at 1 GHz and the ladder's reading string digitise the pilot peaks. The design uses the ASAP7 low-threshold devices (`nmos_lvt`, `pmos_lvt`, l = 21 nm) at 0.7 V ±5% from 0 to 100 °C. Nothing is drawn, so every figure here comes from the schematic.
 
 ![Eye at the slicer input, long channel, typical corner](eye_long_tt.png)
 
@@ -134,7 +134,7 @@ Training starts when reset is released. Every state has a time-out, counted in t
 | 4 | Post | bisects the post-cursor code on the sign of e1 | 256 |
 | 5 | Pre | bisects the pre-cursor magnitude on the sign of e−1 | 192 |
 | 6 | PostCheck | reads e1 again at the final codes and moves post by at most one step | 64 |
-| 7 | RpCheck | reads rP at the final codes and compares it with the rP floor | 32 |
+| 7 | RpCheck | reads rP at the final codes and compares it with the rP minimum | 32 |
 | 8 | Prbs | requests PRBS7 and waits for it to arrive | 8 |
 | 9 | Level | sets dLev from rP and adapts it at the starting phase | 32 |
 | 10 | Scan | steps through the 64 interpolator codes, counting ones above dLev | 32 |
@@ -147,7 +147,7 @@ A reading raises `pk_rst` for 4 cycles, waits the settle time of the READING reg
 
 The tap search compares pilot P with pilot D in one range and polarity. e1 = rP − kD+·rD+ with both read in the positive polarity, and e−1 = rP′ − kD−·rD− with both read in the negative one, where each reading is decoded first. A positive e1 lowers the post-cursor code and a positive e−1 raises the pre-cursor magnitude. The post code is bisected over −11 to +6, then the pre magnitude over 0 to 4, then e1 is read once more at the final codes and post moves by one step if it asks to. A search that ends at a limit with its error still pointing outward keeps that code and sets its status bit. Equal readings end a bisection at the code under test. kD+ and kD− (1 + n/32, n = 5 and 2 at reset) correct the detector's lower reading of pilot D, whose positive peak follows its −1 symbol (the Training section of Known limits gives the figures).
 
-Training fails when a baseline sits at the bottom code (D6) or at the top code, when rP after the search is under the rP floor, when the +1 level that dLev settles to is under the level minimum, or when a state times out. The 24 dB channel fails on the level minimum, which the error slicers measure against the threshold string, so the detector's law and reference do not decide it.
+Training fails when a baseline sits at the bottom code (D6) or at the top code, when rP after the search is under the rP minimum, when the +1 level that dLev settles to is under the level minimum, or when a state times out. The rP minimum (45.0 mV at reset) lies between the 24 dB channel's trained rP (37.6 mV at most, at tt) and the 14 dB channel's (53.9 mV at least, at ss) at every corner, and the 24 dB channel normally fails on it. The level minimum (11 threshold codes at reset) is measured by the error slicers against the threshold string, so the detector's law and reference do not enter it, and it fails the 24 dB channel where a reference that reads low within its window lifts the decoded rP over its minimum.
 
 ### Reference window
 
@@ -174,7 +174,7 @@ The lock check counts the PRBS7 checker's errors over 2^n words (n = 10 at reset
 | 0x6 | REFERENCE | ro | reference codes in range 0, [5:0] positive and [13:8] negative polarity | 0 |
 | 0x7, 0x8, 0x9 | BASE0, BASE1, BASE2 | ro | baseline codes of ranges 0, 1 and 2, same layout | 0 |
 | 0xA | PRBSCOUNT | ro | PRBS7 error count, saturating, cleared at the start of the lock check and at lock | 0 |
-| 0xB | MINIMUM | rw | [7:0] rP floor in 1/2 mV, [13:8] level minimum in threshold codes | 32, 11 |
+| 0xB | MINIMUM | rw | [7:0] rP minimum in 1/2 mV, [13:8] level minimum in threshold codes | 90, 11 |
 | 0xC | READING | rw | [7:0] settle time in cycles, [11:8] n of kD+, [15:12] n of kD− | 100, 5, 2 |
 | 0xD | TIMEOUT | rw | cycles per time-out tick | 64 |
 | 0xE | BIASWAIT | rw | bias start-up wait in cycles | 1000 |
@@ -183,7 +183,7 @@ The lock check counts the PRBS7 checker's errors over 2^n words (n = 10 at reset
 | STATUS bit | Meaning |
 |---|---|
 | 0, 1, 2 | trained, locked, fail |
-| 5:3 | fail cause: 0 none, 1 time-out, 2 baseline at the bottom code, 3 baseline at the top code, 4 +1 level under the level minimum, 5 rP under the rP floor |
+| 5:3 | fail cause: 0 none, 1 time-out, 2 baseline at the bottom code, 3 baseline at the top code, 4 +1 level under the level minimum, 5 rP under the rP minimum |
 | 6, 7 | post at its limit, pre at its limit |
 | 8 | a reading was over range |
 | 12:9 | sequencer state |
@@ -220,7 +220,7 @@ A slip is counted after lock when the transmitter symbol nearest a sample (its t
 
 ![Interpolator code at +200 ppm, long channel, tt, model](cdr_200ppm.png)
 
-The two plots are written by `make trace-plots` (`python -m laokeen.trace`) from the model with `tests/cases/model_tt.params`. The training trace shows the readings, the tap codes and the interpolator code from reset to lock. At +200 ppm the code falls by one step every 9.77 ns after lock, against 9.77 ns expected for a faster link partner.
+The two plots are written by `make trace-plots` (`python -m laokeen.trace`) from the model with `tests/cases/model_tt.params`. The training trace shows the readings, the tap codes and the interpolator code from reset to lock. At +200 ppm the code falls by one step every 9.76 ns after lock, against 9.77 ns expected for a faster link partner.
 
 ## Normal operation
 
@@ -238,27 +238,60 @@ The channels are the project's own RLGC fits of stripline with skin and dielectr
 |---|---|---|
 | ch_short | 4.0 | Short trace |
 | ch_long | 14.0 | Backplane, every lane run |
-| ch_24db | 23.9 | Training must report failure (model, not built yet) |
+| ch_24db | 23.9 | Training must report failure (model) |
 
 ## Benches
 
-Every bench below is a command bench of `signoff/rx.toml`, run by `signoff run` at tt, ss and ff on the schematic.
+Every bench below is a command bench of `signoff/rx.toml`, run by `signoff run` at tt, ss and ff on the schematic, except the logic bench, which no corner bears on.
 
 | Bench | What it runs | Prints |
 |---|---|---|
-| lane | The whole transistor slice over the long channel | errors, bits, eye_height_mvppd, eye_width_ui, energy_pj_per_bit, the characterisation and the codes used |
+| model | The characterisation at the corner, then the model with `rx_ctrl` on the short, long and 24 dB channels and at +200 and −200 ppm, 10^6 bits each | trained_short, trained_long, lock_time_short_us, lock_time_long_us, fail_24db, slips_plus_200ppm, slips_minus_200ppm, cdr_bits, the codes and rP found on each channel, short_h1_h0 |
+| lane | The characterisation, training on the model over the long channel, then the whole transistor slice over the long channel at the codes found | errors, bits, eye_height_mvppd, eye_width_ui, energy_pj_per_bit, model_eye_error_pct, the codes used, and zero-forcing's taps and the clock-path sweep's code for comparison |
+| logic | `rx_ctrl` around the model with `tests/cases/model_tt.params`, one case a run (below) | cases, failures, and each case's result |
 | rl | `rx_afe` from the pads through 50 Ω per side, AC from 0.1 to 8 GHz, slicer clocks held low and high | rl_min_db, rl_min_ghz, input impedance at 8 GHz |
 | pi | `rx_clk` with the bias cell, the lane's clock load (four slicers, two retiming latches and the first divider), codes 0 to 63 and back to 0, one code every four periods | reversals, inl_deg, step_max_deg, step_min_deg |
 | offset | 20 mismatch seeds of the slicer behind 190 Ω per side, clocked at 8 GHz, loaded by a latch, on a slow input staircase: data slicer at mid, error slicer at a mid and the top threshold code of the ladder | each seed's offset, data_3sigma_mv, error_3sigma_mv |
 | pkdet | Five mismatch seeds of the detector, comparator and the ladder's buffer, pilots from a source with the CTLE's output impedance, four slicers clocked at 8 GHz on the same node, each hold solved for zero drift | error_pct, pd_difference_pct, each seed's baseline, reference and error |
 
-### Lane
+### Model and lane
 
-The lane bench first characterises the front end: the CTLE's AC response from the pad with everything on its output as load, and the pulse response at the slicer input for a full-swing 1 UI pulse through the short and the long channel. It then sets the transmitter taps by zero-forcing the first pre- and post-cursor of the long channel's pulse, rounded to the transmitter's steps. It sweeps every fourth interpolator code on the transistor clock path, interpolates between them, and chooses the code whose ck edge lands nearest the centre of the eye predicted from the equalised pulse. The error threshold code is the ladder code whose nominal tap, 2·(vdd − mid)·code/63 with `mid` from the pulse run, lies nearest the equalised pulse's +1 level. These three choices stand in for the training logic, the CDR and the dLev loop, which are not built yet. The detector is disabled and the comparator's clock held low, as once trained. `make lane` prints each stage as it starts and its CPU seconds when it ends.
+Both benches characterise the blocks at their corner into their own run folder (about 2 CPU minutes, `python -m laokeen.characterise`), because benches share no results. The model bench then runs the model binary five times. The lane bench trains on the model over the long channel with 20000 PRBS bits after lock and takes the pre- and post-cursor codes, the interpolator code and the threshold code that `rx_ctrl` found, and the model's eye at those codes. It then runs the whole transistor lane with those codes, and `model_eye_error_pct` is the model's eye height less the transistors', over the transistors'. Zero-forcing on the simulated pulse and the clock-path sweep's choice of code are printed beside them, and used for nothing. The detector is disabled and the comparator's clock held low in the lane, as once trained. `make lane` prints each stage as it starts and its CPU seconds when it ends.
 
-The lane transient then carries a PRBS7 through the bench transmitter, the long channel, the 100 nF coupling capacitors and `rx_lane`. The bits are read from d0 to d7 at each rising edge of ck2g, once the first PRBS bits have passed the deserialiser, and at least 136 are compared with the PRBS at its best alignment. The error bits are read the same way and counted against the bits sent. The eye is measured on the differential waveform at the slicer input against the symbols sent, over every whole-UI delay and 64 phases per UI. The eye height is the largest opening when each phase is held to the least opening within a 1/8 UI aperture around it, and the width is measured between the zero crossings of the opening. The energy per bit counts the CTLE, slicers, training path, interpolator, clock buffer, deserialiser and bias from their own supply pins, and leaves out the termination divider and the bench clocks.
+The lane transient carries a PRBS7 through the bench transmitter, the long channel, the 100 nF coupling capacitors and `rx_lane`. The bits are read from d0 to d7 at each rising edge of ck2g, once the first PRBS bits have passed the deserialiser, and at least 136 are compared with the PRBS at its best alignment. The error bits are read the same way and counted against the bits sent. The eye is measured on the differential waveform at the slicer input against the symbols sent, over every whole-UI delay and 64 phases per UI. The eye height is the largest opening when each phase is held to the least opening within a 1/8 UI aperture around it, and the width is measured between the zero crossings of the opening. The energy per bit counts the CTLE, slicers, training path, interpolator, clock buffer, deserialiser and bias from their own supply pins, and leaves out the termination divider and the bench clocks.
 
 Note that the simulated devices are noiseless. A run of a few hundred bits with no error shows that the lane works and what margin it has, and proves no low error rate.
+
+### Logic
+
+The logic bench (`python -m laokeen.logicbench`) runs the model binary once for each case and judges each by its own rule. A case that fails is listed as a miss and counted in `failures`, and no case is dropped.
+
+| Case | Set-up | Passes when |
+|---|---|---|
+| short, long | the channel, 10^5 bits | trained, locked, no fail, lock within 20 µs, no error |
+| fail_24db | 24 dB channel | fail, never trained, ended before the cycle limit |
+| fail_24db_reference_low | 24 dB channel, reference at half its due | fail on the level minimum, never trained |
+| plus_200ppm, minus_200ppm | long channel, ±200 ppm, 10^6 bits | locked, no slip, no error |
+| post_at_plus_limit | short channel with a −0.4 echo of the pulse one UI late | trained at post +6/32 with STATUS bit 6 |
+| post_at_minus_limit | long channel with a +0.5 echo one UI late | trained at post −11/32 with STATUS bit 6 |
+| pre_at_limit | long channel with a +0.3 echo one UI early | trained at pre −4/32 with STATUS bit 7 |
+| over_range | short channel at twice the swing | training ends, STATUS bit 8 |
+| cmp_stuck_0, cmp_stuck_1 | comparator stuck | fail within the time-outs |
+| baseline_bottom | baseline 40 mV low | fail with cause 2 |
+| reference_out_of_window | long channel, reference at 5% of its due | trained and locked with STATUS bit 13 |
+| dc_coupled | long channel without the coupling capacitors | taps within one step of the AC-coupled run |
+| pi_phase_shifted | interpolator phases moved by a quarter period | trained and locked |
+| pi_two_step_fault | a two-step code jump forced into the model | the single-step assertion fires |
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds and reruns against the row named. Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Row that must fail | Caught in CI |
+|---|---|---|---|
+| fault_circuit | the slicer's second preamplifier load drawn at 1200 Ω against 1100 Ω | slicer_offset_data | yes |
+| fault_logic | the Mueller-Muller vote inside a word takes the data bit after the error bit instead of the one before, which turns the phase detector's sign round | logic_failures | yes |
+| fault_circuit_model | both CTLE load resistors entered as 19 Ω instead of 190 Ω, which the model bench takes up through its own characterisation | trained_long | yes |
 
 ### Offset
 
@@ -270,37 +303,57 @@ Each seed's holds are found by a zero-drift solve: short runs of one pilot perio
 
 ## Results
 
-Every figure comes from the schematic (tt: tt models, 0.70 V, 25 °C; ss: ss models, 0.665 V, 100 °C, resistors and capacitors +15%; ff: ff models, 0.735 V, 0 °C, resistors and capacitors −15%).
+Every figure comes from the schematic or from the model, as each table says (tt: tt models, 0.70 V, 25 °C; ss: ss models, 0.665 V, 100 °C, resistors and capacitors +15%; ff: ff models, 0.735 V, 0 °C, resistors and capacitors −15%).
 
-All figures in this section were made by `signoff run signoff/rx.toml` in CI on a clean clone, each by the bench named. The lane compares 144 bits of 193 simulated at each corner.
+All figures in this section were made by `signoff run signoff/rx.toml` in CI on a clean clone, each by the bench named. The lane compares 144 bits of 193 simulated at each corner, at the codes that `rx_ctrl` found on the model at the same corner.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 |
-| Eye height at the slicer input (mVppd) | at least 40 at ss | 167.2 | 150.3 | 146.0 |
-| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.870 | 0.842 | 0.871 |
-| Energy per bit (pJ) | at most 0.6 at tt | 0.246 | 0.189 | 0.337 |
+| Eye height at the slicer input (mVppd) | at least 40 at ss | 179.3 | 139.6 | 154.5 |
+| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.904 | 0.814 | 0.877 |
+| Model's eye height at the same codes (mVppd) | | 173.0 | 133.9 | 151.2 |
+| Model against transistors on eye height (%) | at most 20 | 3.5 | 4.1 | 2.1 |
+| Energy per bit (pJ) | at most 0.6 at tt | 0.247 | 0.189 | 0.336 |
 | CTLE boost at 8 GHz over DC, whole front end as load (dB) | 6 to 7 | 6.68 | 6.22 | 6.19 |
 | CTLE DC gain (dB) | −3 to 0 | −0.87 | −1.60 | −0.57 |
-| Short channel zero-tap h1/h0 | at least −0.23 | −0.182 | −0.134 | −0.175 |
-| Transmitter taps, pre and post (32nds) | | −2, −5 | −2, −6 | −2, −5 |
-| Interpolator code | | 1 | 24 | 37 |
-| Equalised +1 level (mV) and threshold code | | 97.6, 17 | 91.0, 18 | 86.8, 13 |
-| Error bits high, of ones sent and of zeros sent | | 0.14, 0 | 0.25, 0 | 0.13, 0 |
-| Bench CPU time (s) | | 767 | 694 | 758 |
+| Short channel zero-tap h1/h0 | at least −0.23 | −0.181 | −0.131 | −0.174 |
+| Transmitter taps found, pre and post (32nds) | | −1, −4 | −2, −7 | 0, −5 |
+| Taps by zero-forcing, for comparison | | −2, −5 | −2, −6 | −2, −5 |
+| Interpolator code found, and the clock-path sweep's | | 1, 33 | 55, 24 | 36, 4 |
+| Threshold code found | | 19 | 18 | 14 |
+| Error bits high, of ones sent and of zeros sent | | 0.21, 0 | 0.11, 0 | 0.30, 0 |
+| Bench CPU time (s) | | 363 | 332 | 362 |
 
-The error slicers read high on part of the ones and on none of the zeros, so they decide against the threshold string's tap as intended. Their threshold sits at the mean +1 level and trips about 5 mV above the tap (offset bench), so fewer than half of the ones read high.
+The lane samples where the Mueller-Muller loop locks, where h1 equals h−1, and not at the eye's centre that the sweep aims at, and its eye height is measured at the best phase of the waveform. The model's eye is its own noiseless eye at the same codes, so the agreement compares the front-end model with the transistors and not the noise assumptions.
+
+| Figure (model) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Trained and locked, short channel | yes | yes | yes | yes |
+| Trained and locked, long channel | yes | yes | yes | yes |
+| Reset to locked, short channel (µs) | at most 20 | 13.52 | 11.59 | 13.45 |
+| Reset to locked, long channel (µs) | at most 20 | 11.58 | 10.94 | 11.67 |
+| Training reports failure, 24 dB channel | yes | yes (cause 5) | yes (cause 5) | yes (cause 5) |
+| Slips at +200 ppm and −200 ppm, each in 10^6 bits | 0 | 0, 0 | 0, 0 | 0, 0 |
+| Bit errors in those 2·10^6 bits (estimate) | | 0 | 0 | 0 |
+| Short channel taps and threshold code found | | −1, +5, 30 | 0, +3, 38 | 0, +5, 25 |
+| Decoded rP, short, long and 24 dB channels (mV) | | 187.3, 111.3, 37.6 | 123.9, 53.9, 21.4 | 162.3, 95.4, 34.9 |
+| Settled threshold code, 24 dB channel | under 11 | 7 | 7 | 6 |
+
+At ss the detector's reference is refused (STATUS bit 13) and readings decode with the bare tt law, so rP reads about 35% low there. The model's errors and slips assume the noise and jitter of the Model section and prove no rate below one in the bits simulated. The logic bench passes all 17 of its cases (`signoff run`, logic bench, model with `tests/cases/model_tt.params`).
+
+The error slicers read high on part of the ones and on none of the zeros, so they decide against the threshold string's tap as dLev sets it. dLev follows the median of the +1 level, so about half of the ones read high in the model, and fewer in the lane, whose threshold trips a few millivolts above its tap (offset bench).
 
 | Supply group | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|
 | CTLE | 1.340 | 0.959 | 1.887 |
-| Slicers (four, preamplifiers included) | 1.263 | 1.014 | 1.628 |
+| Slicers (four, preamplifiers included) | 1.266 | 1.012 | 1.632 |
 | Training path (detector disabled, comparator held, ladder) | 0.053 | 0.042 | 0.070 |
-| Interpolator | 0.939 | 0.729 | 1.356 |
-| Clock buffer | 0.181 | 0.151 | 0.233 |
-| Deserialiser | 0.059 | 0.056 | 0.064 |
+| Interpolator | 0.939 | 0.728 | 1.345 |
+| Clock buffer | 0.181 | 0.151 | 0.232 |
+| Deserialiser | 0.060 | 0.052 | 0.069 |
 | Bias | 0.107 | 0.080 | 0.146 |
-| Total | 3.943 | 3.031 | 5.385 |
+| Total | 3.946 | 3.025 | 5.380 |
 
 The energy per bit is the total divided by 16 Gb/s. The termination divider and the bench clocks are left out.
 
@@ -349,17 +402,17 @@ The law below comes from `make pkdet-law` (schematic, zero-drift solve, no misma
 | Chain gain at DC and at 8 GHz | 9.1, 5.7 | 6.2, 3.6 | 9.9, 7.0 |
 | Pilot D against pilot P at 20 mV | 15% low | | |
 
-The `pkdet` bench in CI (`signoff run`, five seeds, 20 mV pilots P and D in the positive polarity, schematic) gives these figures against the 10% limit.
+The `pkdet` bench in CI (`signoff run`, five seeds, 20 mV pilots P and D in the positive polarity, schematic) decodes as the logic does, with the reference window, and gives these figures against the 10% limit.
 
-| Seed | Baseline at tt (mV) | Reference at tt (mV) | Pilot P error at tt (%) | Pilot D error at tt (%) |
-|---|---|---|---|---|
-| 1 | 1.18 | 8.0 | −1.2 | −22.0 |
-| 2 | −3.23 | 12.0 | −7.0 | −31.1 |
-| 3 | 1.41 | 64.1 | −7.5 | −23.0 |
-| 4 | −0.48 | 2.0 | −1.2 | −1.2 |
-| 5 | 4.16 | 18.0 | +19.1 | −1.2 |
+| Seed | Baseline at tt (mV) | Reference at tt (mV) | Pilot P error at tt (%) | Pilot D error at tt (%) | Pilot P error at ss (%) |
+|---|---|---|---|---|---|
+| 1 | 1.18 | 8.0 | −1.2 | −22.0 | −73.2 |
+| 2 | −3.23 | 12.0 | −7.0 | −31.1 | −73.2 |
+| 3 | 1.41 | 64.1 | −7.5 | −23.0 | −42.3 |
+| 4 | −0.48 | 2.0, refused | −86.6 | −86.6 | −86.6 |
+| 5 | 4.16 | 18.0 | +19.1 | −1.2 | −32.1 |
 
-The worst error at tt is 31.1%, and pilot D reads up to 24.2% of the peak below pilot P. At ss seeds 2 and 4 read a reference of zero, which the decode refuses, and the others read up to 326% high, so the bench stops with no figure. At ff every seed's solve stops with a time step too small (a standalone run of the same bench), and the ss run with doubled wire load loses four of its five seeds in the same way as ss. Baselines sit within a few millivolts of zero, of both signs, so the auto-zero holds them inside the reading string's fine steps. The row stays open after three recorded attempts (`doc/notes/pkdet-error-attempts.md`), with the chain's gain at ss, pilot D's deficit, the reference's spread under mismatch and the gain stages' offset at DC as the causes found.
+The worst error is 86.6% at tt and 100% at ss, where every seed refuses its reference. Seed 4 reads its pilots one code above its baseline, because mismatch leaves its gain chain with almost no gain, and its reference of 2 mV no longer scales that up. At ff every seed's solve stops with a time step too small, so the bench gives no figure there, and the ss run with doubled wire load reads up to 100% low. Pilot D reads up to 24.2% of the peak below pilot P at tt, which the logic corrects in its tap search (Logic). Baselines sit within a few millivolts of zero, of both signs, so the auto-zero holds them inside the reading string's fine steps. The row stays open after three recorded attempts (`doc/notes/pkdet-error-attempts.md`), with the chain's gain at ss, pilot D's deficit, the reference's spread under mismatch and the gain stages' offset at DC as the causes found. A reference read at two amplitudes would fit the ss law far better (design review, T5), and is not built.
 
 ## Crossed corners
 
@@ -367,21 +420,24 @@ The corners above move models, supply, temperature and the resistor and capacito
 
 ## Doubled wire load
 
-With every wire load doubled (cwire = 0.3 fF) at ss, the lane makes no error in 144 bits (`signoff run`, lane bench, schematic).
+With every wire load doubled (cwire = 0.3 fF) at ss, the lane makes no error in 144 bits (`signoff run`, lane bench, schematic). Both columns come from the same CI run, each lane at the codes that `rx_ctrl` found on the model characterised at its own wire load.
 
 | Figure | cwire 0.15 fF | cwire 0.3 fF | Change |
 |---|---|---|---|
-| Eye height (mVppd) | 150.3 | 150.5 | +0.2 |
-| Eye width (UI) | 0.842 | 0.842 | 0.000 |
-| Detector reading error (%) | not measured | not measured | |
+| Eye height (mVppd) | 139.6 | 141.8 | +2.2 |
+| Eye width (UI) | 0.814 | 0.819 | +0.005 |
+| Detector reading error (%) | 100 | 100 | 0 |
 
-The height moves by less than the spread that a change of the interpolator code gives (code 52 against 24 here), so the wire load moves the eye by less than the measurement resolves. The detector's reading error is not measured at either load at ss, because seeds of the detector bench fail there (see Detector).
+The eye moves by less than a change of the codes found moves it, so the wire load moves the eye by less than the measurement resolves. The detector's reading error is 100% at ss at both loads (pkdet bench, schematic), where every seed refuses its reference (see Detector).
 
 ## Known limits of this cut
 
 | Item | Status |
 |---|---|
 | Detector error | The reading error is far over 10%. At ss the chain's gain falls so far that a 20 mV pilot sits on the foot of the law and the reference pulse reads almost nothing. Pilot D reads 15 to 22% low against pilot P at 20 mV, because the chain's bandwidth lets the first symbol's response still decay when the second peaks. The reference pulse moves with mismatch (2 to 64 mV across the tt seeds against 43.7 mV nominal), so its correction makes some readings worse. The comparator decides late for large readings (4 mV at a 100 mV difference), because its two pairs sit at different common modes. |
+| Tap search at ss | The fixed factors kD+ and kD− correct pilot D at tt and ff, but at ss the search settles on −2/−7 for the long channel (133.9 mVppd in the model) against 156.7 mVppd at the best taps, −1/−5, and the short channel's pre search ends at 0 with its limit bit (design review, T6). |
+| Reference at ss | The detector's reference reads 2.3 mV above idle at ss and is refused, so rP and the other readings decode with the bare tt law, about 35% low. Training does not depend on their absolute value. |
+| Reset test and flow | The Icarus reset test and the OpenROAD flow of `rx_ctrl` are not built, so its timing is unproven. Yosys with `read_slang` maps it to about 7350 generic cells. |
 | Error slicer offset at ss | 12.83 mV about the top threshold code and 12.37 mV about the mid code at ss, on the 20 fixed seeds, after three recorded attempts (`doc/notes/slicer-error-offset.md`). |
 | Clock edges at ss | With junction areas the clock buffer's ck rises in 17 to 20 ps (20 to 80%) at ss against the 15 ps budget. The lane makes no error there. |
 | Ladder power | The ladder has no enable, so its reading string and buffer draw power after training (53 µW at tt in all). |

@@ -114,7 +114,8 @@ def plot_eye(path, time, vdiff, start, first, last, found, corner):
         axes.plot(1e12 * (time[inside] - centre - k * UI), 1e3 * vdiff[inside], color="tab:blue", linewidth=0.5, alpha=0.4)
     axes.set_xlabel("time from eye centre (ps)")
     axes.set_ylabel("slicer input (mV differential)")
-    axes.set_title(f"long channel, {corner}, schematic: {1e3 * found.height:.0f} mVppd in a {APERTURE:g} UI aperture, {found.width:.2f} UI")
+    axes.set_title(f"long channel, {corner}, schematic, logic's codes: {1e3 * found.height:.0f} mVppd, {found.width:.2f} UI",
+                   fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)

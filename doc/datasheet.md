@@ -4,7 +4,7 @@ laokeen receives 16 Gb/s NRZ (UI = 62.5 ps) from a backplane and delivers 8 data
 
 ![Eye at the slicer input, long channel, typical corner](eye_long_tt.png)
 
-The eye above is written by `make lane PLOT=doc/eye_long_tt.png` (python/laokeen/lane.py) from the typical-corner lane, and the channel plot below by `make doc/channel_loss.png` (python/laokeen/channel.py).
+The eye above is written by `make lane PLOT=doc/eye_long_tt.png` (python/laokeen/lane.py) from the typical-corner lane at the codes that `rx_ctrl` found on the model, and the channel plot below by `make doc/channel_loss.png` (python/laokeen/channel.py).
 
 ## Devices
 

@@ -188,9 +188,9 @@ The logic and the model brought two faults of the training plan to light, T1 and
    * - T3
      - The window passes a reference that reads half its due, and the 24 dB channel then trains at tt and ff, with rP of 50.0 and 49.4 mV against the 45 mV minimum.
      - blocks train_fail_24db on such a die
-     - A second check on dLev, which the error slicers measure against the threshold string. Training fails when the threshold code is under the level minimum (11 codes) once the loop has settled. The rP minimum stays at 45.0 mV, between the two channels' rP at every corner, and a reference at the window's other end (scale 0.5) would leave the long channel's rP above 51 mV (the model's rP over eight seeds, scaled by that bound).
+     - The 24 dB failure is decided on dLev, which the error slicers measure against the threshold string. Training fails when the threshold code is under the level minimum (11 codes) once the loop has settled. rP stays as a minimum of 16 mV for a dead detector or channel. An rP minimum of 45 mV kept between the two channels' rP at tt, ss and ff was tried as well, with the level minimum as a second check, and failed the long channel with every wire load doubled at ss, where its rP decodes to 43.1 mV.
      - The logic-bench case fail_24db_reference_low, and the model row train_fail_24db at every corner.
-     - yes: settled codes over 8 seeds are 5 to 8 for the 24 dB channel and 14 to 19 for the long one at tt, ss and ff
+     - yes: settled codes over 8 seeds are 5 to 8 for the 24 dB channel and 14 to 19 for the long one at tt, ss and ff, and 8 and 17 at ss with doubled wire load (seed 1)
    * - T4
      - The rP figures that set the 45 mV minimum were out of date. Over 8 seeds the minimum lay 19.7% above the 24 dB channel's largest rP and 17.6% below the long channel's smallest.
      - minor

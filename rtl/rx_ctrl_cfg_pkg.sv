@@ -53,7 +53,7 @@ package rx_ctrl_cfg_pkg;
   localparam logic [3:0] AddrLevel     = 4'hF;
 
   // register defaults
-  localparam logic [7:0]  RpMinimumDefault       = 8'd90;
+  localparam logic [7:0]  RpMinimumDefault       = 8'd32;
   localparam logic [5:0]  LevelMinimumDefault  = 6'd11;
   localparam logic [7:0]  SettleDefault        = 8'd100;
   localparam logic [3:0]  DPlusDefault         = 4'd5;

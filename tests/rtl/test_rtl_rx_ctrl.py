@@ -29,9 +29,7 @@ def run(icarus, *plusargs):
 
 ST_BIAS, ST_BASELINE, ST_RP_CHECK, ST_SETTLE, ST_LOCK_CHECK, ST_LOCKED = 0, 2, 7, 12, 13, 14
 CAUSE_TIMEOUT, CAUSE_BASELINE_LOW, CAUSE_BASELINE_HIGH, CAUSE_LEVEL_LOW, CAUSE_RP_LOW = 1, 2, 3, 4, 5
-RP_MINIMUM, LEVEL_MINIMUM = 90, 11
-# an rP minimum of 16 mV, under the weak channel's rP, so that its case reaches the level check
-LOW_MINIMUM = 32
+RP_MINIMUM, LEVEL_MINIMUM = 32, 11
 
 
 @pytest.fixture(scope="module")
@@ -102,16 +100,16 @@ def test_time_out_names_its_state(icarus):
 
 
 def test_weak_channel_fails_on_the_level_minimum(icarus):
-    # 0.4 of the swing leaves dLev near 40 mV, under 11 steps of 6 mV, while rP stays above a lowered rP minimum
-    result = run(icarus, "swing=0.4", f"minimum={(LEVEL_MINIMUM << 8) | LOW_MINIMUM}")
+    # 0.4 of the swing leaves dLev near 40 mV, under 11 steps of 6 mV, while rP stays above its minimum
+    result = run(icarus, "swing=0.4")
     assert (result["trained"], result["locked"], result["fail"]) == (0, 0, 1)
     assert (result["cause"], result["state"]) == (CAUSE_LEVEL_LOW, ST_SETTLE)
     assert 4 <= result["threshold"] < LEVEL_MINIMUM
-    assert result["register_3"] > 8 * LOW_MINIMUM and result["train_cycle"] < 0
+    assert result["register_3"] > 8 * RP_MINIMUM and result["train_cycle"] < 0
 
 
 def test_level_minimum_is_the_register_field(normal, icarus):
-    lowered = run(icarus, "swing=0.4", f"minimum={(4 << 8) | LOW_MINIMUM}")
+    lowered = run(icarus, "swing=0.4", f"minimum={(4 << 8) | RP_MINIMUM}")
     assert (lowered["trained"], lowered["locked"], lowered["fail"]) == (1, 1, 0)
     raised = run(icarus, f"minimum={((normal['threshold'] + 3) << 8) | RP_MINIMUM}")
     assert (raised["trained"], raised["fail"], raised["cause"], raised["state"]) == (0, 1, CAUSE_LEVEL_LOW, ST_SETTLE)

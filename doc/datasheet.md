@@ -147,7 +147,7 @@ A reading raises `pk_rst` for 4 cycles, waits the settle time of the READING reg
 
 The tap search compares pilot P with pilot D in one range and polarity. e1 = rP − kD+·rD+ with both read in the positive polarity, and e−1 = rP′ − kD−·rD− with both read in the negative one, where each reading is decoded first. A positive e1 lowers the post-cursor code and a positive e−1 raises the pre-cursor magnitude. The post code is bisected over −11 to +6, then the pre magnitude over 0 to 4, then e1 is read once more at the final codes and post moves by one step if it asks to. A search that ends at a limit with its error still pointing outward keeps that code and sets its status bit. Equal readings end a bisection at the code under test. kD+ and kD− (1 + n/32, n = 5 and 2 at reset) correct the detector's lower reading of pilot D, whose positive peak follows its −1 symbol (the Training section of Known limits gives the figures).
 
-Training fails when a baseline sits at the bottom code (D6) or at the top code, when rP after the search is under the rP minimum, when the +1 level that dLev settles to is under the level minimum, or when a state times out. The rP minimum (45.0 mV at reset) lies between the 24 dB channel's trained rP (37.6 mV at most, at tt) and the 14 dB channel's (53.9 mV at least, at ss) at every corner, and the 24 dB channel normally fails on it. The level minimum (11 threshold codes at reset) is measured by the error slicers against the threshold string, so the detector's law and reference do not enter it, and it fails the 24 dB channel where a reference that reads low within its window lifts the decoded rP over its minimum.
+Training fails when a baseline sits at the bottom code (D6) or at the top code, when rP after the search is under the rP minimum, when the +1 level that dLev settles to is under the level minimum, or when a state times out. The 24 dB channel fails on the level minimum (11 threshold codes at reset), which the error slicers measure against the threshold string, so the detector's law and reference do not decide it. The rP minimum (16 mV at reset) only catches a dead detector or channel, because rP is decoded through the detector's law, which moves too far with the corner for rP to separate the channels. A minimum of 45 mV between the two channels' rP at tt, ss and ff failed the long channel with every wire load doubled at ss, where its rP decodes to 43.1 mV (design review, T3).
 
 ### Reference window
 
@@ -174,7 +174,7 @@ The lock check counts the PRBS7 checker's errors over 2^n words (n = 10 at reset
 | 0x6 | REFERENCE | ro | reference codes in range 0, [5:0] positive and [13:8] negative polarity | 0 |
 | 0x7, 0x8, 0x9 | BASE0, BASE1, BASE2 | ro | baseline codes of ranges 0, 1 and 2, same layout | 0 |
 | 0xA | PRBSCOUNT | ro | PRBS7 error count, saturating, cleared at the start of the lock check and at lock | 0 |
-| 0xB | MINIMUM | rw | [7:0] rP minimum in 1/2 mV, [13:8] level minimum in threshold codes | 90, 11 |
+| 0xB | MINIMUM | rw | [7:0] rP minimum in 1/2 mV, [13:8] level minimum in threshold codes | 32, 11 |
 | 0xC | READING | rw | [7:0] settle time in cycles, [11:8] n of kD+, [15:12] n of kD− | 100, 5, 2 |
 | 0xD | TIMEOUT | rw | cycles per time-out tick | 64 |
 | 0xE | BIASWAIT | rw | bias start-up wait in cycles | 1000 |
@@ -333,7 +333,7 @@ The lane samples where the Mueller-Muller loop locks, where h1 equals h−1, and
 | Trained and locked, long channel | yes | yes | yes | yes |
 | Reset to locked, short channel (µs) | at most 20 | 13.52 | 11.59 | 13.45 |
 | Reset to locked, long channel (µs) | at most 20 | 11.58 | 10.94 | 11.67 |
-| Training reports failure, 24 dB channel | yes | yes (cause 5) | yes (cause 5) | yes (cause 5) |
+| Training reports failure, 24 dB channel | yes | yes (cause 4) | yes (cause 4) | yes (cause 4) |
 | Slips at +200 ppm and −200 ppm, each in 10^6 bits | 0 | 0, 0 | 0, 0 | 0, 0 |
 | Bit errors in those 2·10^6 bits (estimate) | | 0 | 0 | 0 |
 | Short channel taps and threshold code found | | −1, +5, 30 | 0, +3, 38 | 0, +5, 25 |

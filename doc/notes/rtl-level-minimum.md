@@ -18,7 +18,6 @@ The level minimum resets to 11. The 24 dB channel's largest code (8, at ss) lies
 
 With `+reference_scale=0.5` and the same seeds, rP of the 24 dB channel reads 48.4 to 50.0 mV at tt and 48.5 to 49.4 mV at ff, above the old minimum, while its threshold code stays at 6 to 7 (tt), 6 to 8 (ss) and 4 to 6 (ff). It fails with cause 4 on every seed at every corner. The long channel settles at 13 to 19 and trains on every seed. The change moves no trained code. The same 72 runs on the build before it (`build/rtl3/model/Vmodel_top`) gave the same taps, rP, interpolator codes, eyes and lock times on every run. At tt the long channel trains to −1/−4 on 7 seeds with a model eye of 173.0 mVppd and locks in 10.9 to 11.7 µs, and every run that locked counted 20000 bits with no errors.
 
-## rP minimum kept between the channels
+## An rP minimum between the channels, tried
 
-The rP check was first lowered to a floor of 16 mV. It now resets to 45.0 mV (MINIMUM[7:0] = 90), between the 24 dB channel's trained rP (37.6 mV at most, tt) and the 14 dB channel's (52.9 mV at least, ss) over seeds 1 to 8 at every corner, so that the 24 dB channel fails on rP (cause 5) as the plan has it, and the level minimum stays as the second check that catches it when a reference reading low within its window lifts rP over 45 mV (`fail_24db_reference_low` of the logic bench, cause 4). A reference at the other end of the window, which scales the readings by 0.5, would leave the long channel's rP above 51 mV. With the CI corners' parameter files (`signoff run`, model bench) the 24 dB channel fails with cause 5 at tt, ss and ff, and the long and short channels train and lock.
-
+An rP minimum of 45.0 mV (MINIMUM[7:0] = 90) lies between the 24 dB channel's trained rP (37.6 mV at most, tt) and the 14 dB channel's (52.9 mV at least, ss) over seeds 1 to 8 at tt, ss and ff, and was tried with the level minimum kept as a second check. In the clean-clone CI run (`signoff run`, lane bench at ss with cwire = 0.3 fF) the long channel then failed training with cause 5, because with every wire load doubled the detector's law at ss reads lower and the long channel's rP decodes to 43.1 mV, so the lane had no codes to run with. With the rP minimum at 16 mV the same parameter file trains the long channel (threshold code 17, model eye 136.9 mVppd) and fails the 24 dB channel on the level minimum (code 8). The rP minimum stays at 16 mV.

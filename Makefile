@@ -66,11 +66,17 @@ pkdet-law: all
 	$(PYTHON) -m laokeen.pktable $(BUILD)/pkdet_law/tt.json
 
 pkdet-sweep: all
-	$(PYTHON) -m laokeen.pkbench --corner tt --seeds 50 --folder $(BUILD)/pkdet_sweep --record doc/pkdet_sweep.md
+	$(PYTHON) -m laokeen.pkbench --corner tt --folder $(BUILD)/pkdet_sweep --record doc/pkdet_sweep.md
 
 .PHONY: offset-sweep
 offset-sweep: all
 	$(PYTHON) -m laokeen.offset --sweep tt --seeds 200 --record doc/offset_sweep.md
+
+.PHONY: margin-plot
+margin-plot: all
+	$(PYTHON) -m laokeen.lane --corner tt --folder $(BUILD)/margin/lane_tt
+	$(PYTHON) -m laokeen.lane --corner ss --folder $(BUILD)/margin/lane_ss
+	$(PYTHON) -m laokeen.margin --run $(BUILD)/margin/lane_tt --run $(BUILD)/margin/lane_ss --plot doc/margin_long.png
 
 .PHONY: model-params trace-plots
 model-params: all

@@ -299,7 +299,7 @@ The offset bench hangs the 20 seeds of one configuration and one circuit with no
 
 ### pkdet
 
-Each seed's holds are found by a zero-drift solve: short runs of one pilot period from holds below and above the expected one give the hold whose drift over a period is zero, for the idle baseline, the reference and each pilot. The reading is the code of the ladder's reading taps (scaled by the corner's vref) that brackets the solved hold, decoded as in the decode section. In CI the bench reads the 20 mV pilots P and D in the positive polarity, where the law is flattest and the two pilots differ most. With `--full` (and in `make pkdet-sweep`) it reads 20, 30, 60 and 125 mV in both polarities, and reads the first seed's baseline and 20 mV pilot again by successive approximation at 1 GHz through the ladder and comparator cells. The full scope takes about 45 minutes a seed, which CI cannot afford.
+Each seed's holds are found by a zero-drift solve: short runs of one pilot period from holds below and above the expected one give the hold whose drift over a period is zero, for the idle baseline, the reference and each pilot. The reading is the code of the ladder's reading taps (scaled by the corner's vref) that brackets the solved hold, decoded as in the decode section. In CI the bench reads the 20 mV pilots P and D in the positive polarity, where the law is flattest and the two pilots differ most. With `--full` (and in `make pkdet-sweep`) it reads 20, 30, 60 and 125 mV in both polarities, and reads the first seed's baseline and 20 mV pilot again by successive approximation at 1 GHz through the ladder and comparator cells. The full scope took 40 CPU minutes for five seeds at tt (`make pkdet-sweep`, recorded in `doc/pkdet_sweep.md`), which CI cannot afford at three corners. That run read pilots P and D from 20 to 125 mV in both polarities with a worst error of 100% (seed 5, negative polarity, 125 mV) and a worst difference of 50% between P and D at equal peaks, and on its first seed the transistor SAR read through the comparator and ladder gave codes 13 (baseline) and 18 (20 mV pilot P) against 8 and 12 from the solved holds, so the comparator's offset moved both by five or six codes and the pilot decoded 5.4% high.
 
 ## Results
 

@@ -416,7 +416,7 @@ The worst error is 86.6% at tt and 100% at ss, where every seed refuses its refe
 
 ## Crossed corners
 
-The corners above move models, supply, temperature and the resistor and capacitor spread together. Four crossings that the specification's ranges allow were run once outside CI on the shortest bench of each block, and `doc/crossed_corners.md` records them. Return loss (9.89 dB at worst), the interpolator (no reversal, 4.27° at worst) and the deserialiser (no wrong bit) hold at every crossing. The CTLE's boost leaves its 6 to 7 dB budget where the resistors and capacitors move against the devices (5.17 dB with ff devices at 100 °C and 0.665 V, 4.43 dB with ss devices and resistors and capacitors −15%, 8.27 dB with ff devices at 0 °C and +15%), and the threshold string reaches 260 mV at the second of these against the 280 mV that the error slicers need. Both stand in `signoff/pending`.
+The corners above move models, supply, temperature and the resistor and capacitor spread together. Four crossings that the specification's ranges allow were run outside CI on the shortest bench of each block, in two rounds that `doc/crossed_corners.md` records. Return loss (9.89 dB at worst), the interpolator (no reversal, 4.27° at worst) and the deserialiser (no wrong bit) hold at every crossing. With the lane's real clock load the clock buffer's ck rises in at most 12.7 ps (20 to 80%) at ss and at the crossings, against its 15 ps budget. The threshold string reaches 257 mV with ss devices, 0.665 V, 100 °C and resistors and capacitors −15%, where the model characterised at that crossing settles dLev at 106 to 131 mV on the short channel, so the reach suffices there. The CTLE's boost leaves its 6 to 7 dB budget where the resistors and capacitors move against the devices (4.59 to 8.42 dB over the four crossings with the committed cell). Three recorded attempts did not bring it in without moving the output common mode or the long channel's equalisation, so the item stays in `signoff/pending`.
 
 ## Doubled wire load
 
@@ -439,7 +439,6 @@ The eye moves by less than a change of the codes found moves it, so the wire loa
 | Reference at ss | The detector's reference reads 2.3 mV above idle at ss and is refused, so rP and the other readings decode with the bare tt law, about 35% low. Training does not depend on their absolute value. |
 | Reset test and flow | The Icarus reset test and the OpenROAD flow of `rx_ctrl` are not built, so its timing is unproven. Yosys with `read_slang` maps it to about 7350 generic cells. |
 | Error slicer offset at ss | 12.83 mV about the top threshold code and 12.37 mV about the mid code at ss, on the 20 fixed seeds, after three recorded attempts (`doc/notes/slicer-error-offset.md`). |
-| Clock edges at ss | With junction areas the clock buffer's ck rises in 17 to 20 ps (20 to 80%) at ss against the 15 ps budget. The lane makes no error there. |
 | Ladder power | The ladder has no enable, so its reading string and buffer draw power after training (53 µW at tt in all). |
 | CTLE boost | The boost holds 6.19 to 6.68 dB at tt, ss and ff with the whole front end as load, because R, C and the tail current move together over the corners. At the crossed corners it does not (4.59 to 8.42 dB), and one attempt at a fix was not kept (`doc/notes/frontend-ctle-crossed-corners.md`). |
 | Operating point | With no clock the clock buffer idles at mid-rail, where the operating point of the whole lane does not converge. The lane deck therefore starts ck and ckb from opposite rails (an initial condition, released at the first step). |

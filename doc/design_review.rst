@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks pkdet_error in CI
      - Five fixed seeds in CI (see D5 for how each seed starts), the 50-seed sweep as a make target, and the doubled-wire detector row at ss only.
      - A timed pkdet run at tt, then the whole of CI inside 30 minutes.
-     - partly: CI runs five seeds at every corner with the 20 mV pilots in one polarity. The full bench takes about 45 minutes a seed (pending ``pkdet_bench_scope``)
+     - partly: CI runs five seeds at every corner with the 20 mV pilots in one polarity. The full scope ran once at tt (``make pkdet-sweep``, five seeds, 40 CPU minutes) and read up to 100% off (pending ``rx:spec:pkdet_error``)
    * - R9
      - One interpolator step every 4 ns tracks 488 ppm, not the 600 ppm first written.
      - minor
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - blocks lock on the short trace
      - A threshold string of its own in the ladder, centred on ``mid`` by a loop, with thp - thn = 2(vdd - mid) code/63. The slicer sums the threshold in its preamplifier on two tails.
      - Threshold against code of the error slicer at tt, ss and ff (``make threshold-sweep``).
-     - yes: monotonic, 368.5, 318 and 419 mV at code 63 at tt, ss and ff. The crossing of ss devices with low resistors reaches 260 mV (pending ``crossing_threshold_reach``)
+     - yes: monotonic, 368.5, 318 and 419 mV at code 63 at tt, ss and ff. The crossing of ss devices with low resistors reaches 257 mV, where the short channel's dLev settles at 106 to 131 mV in the model characterised at that crossing
    * - F4
      - With gain ahead of the rectifier the short trace's readings clip in both ranges.
      - blocks trained_short

@@ -2,6 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
 BUILD := build
+PYTHON_EXE ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -77,6 +78,13 @@ margin-plot: all
 	$(PYTHON) -m laokeen.lane --corner tt --folder $(BUILD)/margin/lane_tt
 	$(PYTHON) -m laokeen.lane --corner ss --folder $(BUILD)/margin/lane_ss
 	$(PYTHON) -m laokeen.margin --run $(BUILD)/margin/lane_tt --run $(BUILD)/margin/lane_ss --plot doc/margin_long.png
+
+.PHONY: flow flow-plot
+flow:
+	flow/run.sh
+
+flow-plot:
+	$(PYTHON_EXE) -m laokeen.flow plot --out doc/rx_ctrl_layout.png
 
 .PHONY: model-params trace-plots
 model-params: all

@@ -55,7 +55,12 @@ module word_deser (
     end
   end
 
-  assign ck1g       = ck1g_q;
+  // a named inverter drives ck1g, since the tree builder fails on a generated clock at the divider flop's own pin
+`ifdef SYNTHESIS
+  INVx3_ASAP7_75t_L u_ck1g_driver (.A(~ck1g_q), .Y(ck1g));
+`else
+  assign ck1g = ck1g_q;
+`endif
   assign rst_core_n = rst_core_q;
   assign word_data  = word_data_q;
   assign word_err   = word_err_q;

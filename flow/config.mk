@@ -1,0 +1,42 @@
+project := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+export PLATFORM = asap7
+export DESIGN_NAME = rx_ctrl
+export DESIGN_NICKNAME = rx_ctrl
+
+# packages first, then the modules
+packages := $(project)/rtl/rx_ctrl_cfg_pkg.sv $(project)/rtl/rx_ctrl_pkg.sv
+export VERILOG_FILES = $(packages) $(filter-out $(packages),$(sort $(wildcard $(project)/rtl/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(project)/flow/rx_ctrl.sdc
+
+# low-threshold cells, as the rest of the slice
+export ASAP7_USE_VT = LVT
+
+# synthesis on the slow library, timing at both ends
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# abc would otherwise take the first period in the SDC, which is ck2g's
+export ABC_CLOCK_PERIOD_IN_PS = 1000
+# left to abc, because the kit's full adder cells turn every adder into a ripple chain
+export ADDER_MAP_FILE =
+
+# floorplan
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+
+# ck1g's driver and port net
+export PRE_GLOBAL_PLACE_TCL = $(project)/flow/keep_ck1g.tcl
+export PRE_CTS_TCL = $(project)/flow/pre_cts.tcl
+
+# repair
+export HOLD_SLACK_MARGIN = 10
+export SETUP_SLACK_MARGIN = 10
+
+# detailed route
+export OR_SEED = 7

@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+if [[ -z ${WORK_HOME:-} ]]; then
+  WORK_HOME=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
+  WORK_HOME=${WORK_HOME:-$root/build/flow}
+fi
+cores=$(nproc)
+(( cores > 4 )) && cores=4
+
+export WORK_HOME
+export NUM_CORES=${NUM_CORES:-$cores}
+export TMPDIR=/tmp
+
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" "${@:-finish}"

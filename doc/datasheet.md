@@ -189,6 +189,50 @@ The lock check counts the PRBS7 checker's errors over 2^n words (n = 10 at reset
 | 12:9 | sequencer state |
 | 13 | reference refused |
 
+### Reset
+
+`rst_n` clears every register asynchronously, and `word_deser` retimes its release on `ck2g`. The reset bench (`python -m laokeen.resetbench`, Icarus Verilog 13 on the RTL) holds `rst_n` low from time zero with `din`, `ein` and `cmp` unknown, because the slicers and the comparator decide nothing until they are clocked. It then runs 400 cycles of `ck1g` with random data, a comparator that stays unknown until the first edge of `ck1g`, a second reset half-way through and the host reading every register in turn, and it counts the output bits that are ever unknown between edges of `ck2g` from the first edge under reset. The committed RTL gives 0 of 99 bits. A copy of the RTL whose data word loses its reset gives 16, which the bench's own tests check.
+
+## Layout of rx_ctrl
+
+`rx_ctrl` is the slice's one drawn block. The kit has no drawn analog cells, so every analog figure comes from the schematic, with every wire load doubled as the stand-in for layout (Doubled wire load). `flow/run.sh` takes `rx_ctrl` through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform asap7) with `flow/config.mk` and `flow/rx_ctrl.sdc`, from Yosys's `read_slang` to a routed and filled layout. The cells are the kit's low-threshold ones, as in the rest of the slice. Synthesis maps onto the slow library (`CORNER = WC`), and placement, the clock trees and routing are repaired at both the slow library (0.63 V, 100 °C) and the fast one (0.77 V, 0 °C), which span more than the specification's ±5% of supply. The adders are left to ABC, because the platform's full-adder map makes every adder a ripple chain (design note on setup at the slow corner).
+
+| Constraint | Value |
+|---|---|
+| ck2g | 500 ps on port `ck2g` |
+| ck1g | ck2g divided by 2, generated on the inverter `u_word_deser.u_ck1g_driver` after the divider |
+| Uncertainty | 10 ps setup, 5 ps hold |
+| Derate | 5%, early and late, on cells and nets |
+| din, ein | valid from 150 ps before to 100 ps after the ck2g edge |
+| rst_n | 40% of a ck2g period late, 10% early |
+| cmp | 50% of a ck1g period late, 5% early, against ck1g at its port |
+| reg_addr, reg_wdata, reg_we | 40% late, 5% early, against ck1g at its port |
+| Every other output | 40% of a ck1g period before the next ck1g edge at its port, 5% hold |
+| ck1g output | 40% of a ck2g period |
+| Input transition, output load | 20 ps, 5 fF |
+| Hold margin of the repairs | 10 ps |
+
+The word and the core reset pass from ck2g registers to ck1g ones and load only on the ck2g edges where ck1g falls, so a hold multicycle of one ck2g period moves their hold check to the edge at which they load (design note on hold at the ck2g to ck1g crossing). `word_deser` places the ck1g inverter by name under `SYNTHESIS` only, and two hooks of the flow keep the tree builder from cloning it and the port buffer off its net (design note on where ck1g is made).
+
+The `flow` bench runs the script to the floorplan, reads the constraints back in one timing session a corner and checks that both clocks have their periods on their pins, that every port has its delays against its clock and that nothing is unconstrained, then runs to the end and times the routed layout again one corner at a time, with the parasitics that the flow extracts. Its slacks must agree with the flow's own report within 25 ps, and its count of routing violations with the router's.
+
+| Figure | Value |
+|---|---|
+| Cells after synthesis (Yosys, asap7 low-threshold) | 8199 (1082 µm²) |
+| Instances after the flow, taps and fillers aside | 9713, of them 932 flip-flops and 75 clock buffers |
+| Cell area, core area, utilisation | 1172 µm², 2378 µm², 49% |
+| Die | 53.0 µm square |
+| Worst setup slack, slow corner (ns) | 0.0172 |
+| Worst hold slack, slow corner (ns) | 0.0113 |
+| Worst setup slack, fast corner (ns) | 0.1211 |
+| Worst hold slack, fast corner (ns) | 0.0172 |
+| Routing violations after detailed routing | 0 |
+| CPU time of the bench | about 34 CPU minutes, 14 minutes on three cores |
+
+The figures come from the routed layout with the flow's extracted parasitics, in a run of the flow bench on three cores (`python -m laokeen.flow`). The worst setup path at the slow corner ends in the loop's level count (`data` into `cdr`'s `level_q`), the worst hold path there runs from `reg_addr` into a register, and at the fast corner setup is set by the word's error bits and hold by the reset synchroniser. The release run's figures are given in Results.
+
+![rx_ctrl routed, metal layers](rx_ctrl_layout.png)
+
 ## Model
 
 The model (`model/rx_model.sv`, with `model/model_top.sv` around `rx_ctrl`) is real-number SystemVerilog with assertions. Verilator 5.046 builds it (`make model`, `--binary --timing --assert`), and 10^6 bits take about 3 CPU seconds. It evaluates the signal only where a decision is made. At a slicer decision at time t the CTLE output is
@@ -242,7 +286,7 @@ The channels are the project's own RLGC fits of stripline with skin and dielectr
 
 ## Benches
 
-Every bench below is a command bench of `signoff/rx.toml`, run by `signoff run` at tt, ss and ff on the schematic, except the logic bench, which no corner bears on.
+Every bench below is a command bench of `signoff/rx.toml`, run by `signoff run` at tt, ss and ff on the schematic, except the logic, reset and flow benches, which no corner bears on and which run once with their rows at tt.
 
 | Bench | What it runs | Prints |
 |---|---|---|
@@ -253,6 +297,8 @@ Every bench below is a command bench of `signoff/rx.toml`, run by `signoff run` 
 | pi | `rx_clk` with the bias cell, the lane's clock load (four slicers, two retiming latches and the first divider), codes 0 to 63 and back to 0, one code every four periods | reversals, inl_deg, step_max_deg, step_min_deg |
 | offset | 20 mismatch seeds of the slicer behind 190 Ω per side, clocked at 8 GHz, loaded by a latch, on a slow input staircase: data slicer at mid, error slicer at a mid and the top threshold code of the ladder | each seed's offset, data_3sigma_mv, error_3sigma_mv |
 | pkdet | Five mismatch seeds of the detector, comparator and the ladder's buffer, pilots from a source with the CTLE's output impedance, four slicers clocked at 8 GHz on the same node, each hold solved for zero drift | error_pct, pd_difference_pct, each seed's baseline, reference and error |
+| reset | `rx_ctrl` in Icarus (`benches/rx_ctrl_reset.sv`): reset from time zero with `din`, `ein` and `cmp` unknown, 400 cycles of `ck1g` with random inputs and a second reset half-way, every register read in turn | unknown_outputs (output bits ever unknown from the first ck2g edge under reset), samples, register_reads |
+| flow | `rx_ctrl` through the kit's stock OpenROAD flow (`flow/run.sh`), then one timing session a corner on the routed layout | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, route_violations |
 
 ### Model and lane
 
@@ -292,6 +338,9 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | fault_circuit | the slicer's second preamplifier load drawn at 1200 Ω against 1100 Ω | slicer_offset_data | yes |
 | fault_logic | the Mueller-Muller vote inside a word takes the data bit after the error bit instead of the one before, which turns the phase detector's sign round | logic_failures | yes |
 | fault_circuit_model | both CTLE load resistors entered as 19 Ω instead of 190 Ω, which the model bench takes up through its own characterisation | trained_long | yes |
+| fault_layout | the flow configuration loses its override of `ADDER_MAP_FILE`, so every adder becomes a ripple chain of the kit's full-adder cells | setup_slack_slow | release run only |
+
+fault_layout reruns the whole flow (about 60 CPU minutes with the slip in place, where repair works hardest), so it runs only under `signoff run --release`, which keeps CI within its CPU budget. Under the slip the flow bench gave −1.135 ns of setup slack at the slow corner and −0.132 ns at the fast one, with hold and routing clean (a copy of the project, flow bench on three cores). A slip that loosens the constraints, such as ck2g written as 5000 ps, is refused by the flow bench after the floorplan with no figures printed, which sign-off counts as an error of the row rather than a catch. The flow bench's own tests apply that slip (`tests/faults/flow_ck2g_period.patch`) to a copy and check the refusal.
 
 ### Offset
 
@@ -356,6 +405,12 @@ The error slicers read high on part of the ones and on none of the zeros, so the
 | Total | 3.946 | 3.025 | 5.380 |
 
 The energy per bit is the total divided by 16 Gb/s. The termination divider and the bench clocks are left out.
+
+### Margin against sampling phase
+
+The margin scan (`make margin-plot`, `python -m laokeen.margin`) gives the inner opening of the long channel's eye against sampling phase at the trained codes, from point samples of the schematic lane's slicer input (lane runs at tt and ss in `build/margin`, the same codes as the CI lane) and from the model's characterised pulse at the same codes. At tt the schematic opening at the locked phase is 185 mVppd (179 mVppd within the 1/8 UI aperture), and the eye is open from 0.47 UI before to 0.43 UI after that phase (0.90 UI), against 178 mVppd and 0.90 UI from the model. At ss the schematic gives 142 mVppd (140 mVppd with the aperture) and 0.81 UI, from 0.38 UI before to 0.43 UI after, against 141 mVppd and 0.81 UI from the model. Both corners sample on the eye's peak. The model's estimated error rate stays under 10^-12 over 0.71 UI at tt and 0.59 UI at ss, assuming 1 mV rms noise, 0.5 ps rms jitter and ±12 mV of slicer offset over one PRBS7 period, with no bits simulated for it.
+
+![Long channel, inner opening against sampling phase](margin_long.png)
 
 ### Return loss and interpolator
 
@@ -427,6 +482,7 @@ With every wire load doubled (cwire = 0.3 fF) at ss, the lane makes no error in 
 | Eye height (mVppd) | 139.6 | 141.8 | +2.2 |
 | Eye width (UI) | 0.814 | 0.819 | +0.005 |
 | Detector reading error (%) | 100 | 100 | 0 |
+| Model against transistors on eye height (%) | 4.1 | 3.5 | −0.6 |
 
 The eye moves by less than a change of the codes found moves it, so the wire load moves the eye by less than the measurement resolves. The detector's reading error is 100% at ss at both loads (pkdet bench, schematic), where every seed refuses its reference (see Detector).
 
@@ -437,7 +493,6 @@ The eye moves by less than a change of the codes found moves it, so the wire loa
 | Detector error | The reading error is far over 10%. At ss the chain's gain falls so far that a 20 mV pilot sits on the foot of the law and the reference pulse reads almost nothing. Pilot D reads 15 to 22% low against pilot P at 20 mV, because the chain's bandwidth lets the first symbol's response still decay when the second peaks. The reference pulse moves with mismatch (2 to 64 mV across the tt seeds against 43.7 mV nominal), so its correction makes some readings worse. The comparator decides late for large readings (4 mV at a 100 mV difference), because its two pairs sit at different common modes. |
 | Tap search at ss | The fixed factors kD+ and kD− correct pilot D at tt and ff, but at ss the search settles on −2/−7 for the long channel (133.9 mVppd in the model) against 156.7 mVppd at the best taps, −1/−5, and the short channel's pre search ends at 0 with its limit bit (design review, T6). |
 | Reference at ss | The detector's reference reads 2.3 mV above idle at ss and is refused, so rP and the other readings decode with the bare tt law, about 35% low. Training does not depend on their absolute value. |
-| Reset test and flow | The Icarus reset test and the OpenROAD flow of `rx_ctrl` are not built, so its timing is unproven. Yosys with `read_slang` maps it to about 7350 generic cells. |
 | Error slicer offset at ss | 12.83 mV about the top threshold code and 12.37 mV about the mid code at ss, on the 20 fixed seeds, after three recorded attempts (`doc/notes/slicer-error-offset.md`). |
 | Ladder power | The ladder has no enable, so its reading string and buffer draw power after training (53 µW at tt in all). |
 | CTLE boost | The boost holds 6.19 to 6.68 dB at tt, ss and ff with the whole front end as load, because R, C and the tail current move together over the corners. At the crossed corners it does not (4.59 to 8.42 dB), and one attempt at a fix was not kept (`doc/notes/frontend-ctle-crossed-corners.md`). |

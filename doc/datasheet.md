@@ -229,7 +229,7 @@ The `flow` bench runs the script to the floorplan, reads the constraints back in
 | Routing violations after detailed routing | 0 |
 | CPU time of the bench | about 34 CPU minutes, 14 minutes on three cores |
 
-The figures come from the routed layout with the flow's extracted parasitics, in a run of the flow bench on three cores (`python -m laokeen.flow`). The worst setup path at the slow corner ends in the loop's level count (`data` into `cdr`'s `level_q`), the worst hold path there runs from `reg_addr` into a register, and at the fast corner setup is set by the word's error bits and hold by the reset synchroniser. The release run's figures are given in Results.
+The figures come from the routed layout with the flow's extracted parasitics, in a run of the flow bench on three cores (`python -m laokeen.flow`). The worst setup path at the slow corner ends in the loop's level count (`data` into `cdr`'s `level_q`), the worst hold path there runs from `reg_addr` into a register, and at the fast corner setup is set by the word's error bits and hold by the reset synchroniser. The release run of `signoff run --release` gave the same five figures (`doc/release.md`).
 
 ![rx_ctrl routed, metal layers](rx_ctrl_layout.png)
 

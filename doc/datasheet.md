@@ -340,7 +340,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | fault_circuit_model | both CTLE load resistors entered as 19 Ω instead of 190 Ω, which the model bench takes up through its own characterisation | trained_long | yes |
 | fault_layout | the flow configuration loses its override of `ADDER_MAP_FILE`, so every adder becomes a ripple chain of the kit's full-adder cells | setup_slack_slow | release run only |
 
-fault_layout reruns the whole flow (about 60 CPU minutes with the slip in place, where repair works hardest), so it runs only under `signoff run --release`, which keeps CI within its CPU budget. Under the slip the flow bench gave −1.135 ns of setup slack at the slow corner and −0.132 ns at the fast one, with hold and routing clean (a copy of the project, flow bench on three cores). A slip that loosens the constraints, such as ck2g written as 5000 ps, is refused by the flow bench after the floorplan with no figures printed, which sign-off counts as an error of the row rather than a catch. The flow bench's own tests apply that slip (`tests/faults/flow_ck2g_period.patch`) to a copy and check the refusal.
+fault_layout reruns the whole flow (about 60 CPU minutes with the slip in place, where repair works hardest), so it runs only under `signoff run --release`, which keeps CI within its CPU budget. Under the slip the flow bench gave −1.135 ns of setup slack at the slow corner and −0.132 ns at the fast one, with hold and routing clean (a copy of the project that also held an eye monitor not in this release, flow bench on three cores). A slip that loosens the constraints, such as ck2g written as 5000 ps, is refused by the flow bench after the floorplan with no figures printed, which sign-off counts as an error of the row rather than a catch. The flow bench's own tests apply that slip (`tests/faults/flow_ck2g_period.patch`) to a copy and check the refusal.
 
 ### Offset
 

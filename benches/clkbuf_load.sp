@@ -26,7 +26,7 @@ xbuf outp outn ck ckb vdd_ckb 0 clkbuf
 
 * front end on an idle line, as trained, with its four slicers and the detector's gates on ck and ckb
 xafe padp padn ck ckb deven dodd eeven eodd vbn vbn_pk vref vdd_bias
-+ lo lo lo lo lo lo lo lo pk_q lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo pk_q lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + vdd_term vdd_bias vdd_ctle vdd_slc vdd_pk 0 rx_afe
 cload_pk_q pk_q 0 {1f*cscale}
 

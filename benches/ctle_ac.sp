@@ -24,7 +24,7 @@ ccn linen padn 100n
 
 * front end as trained, detector disabled and comparator held
 xafe padp padn ck ckb deven dodd eeven eodd vbn_pi vbn_pk vref en
-+ lo lo lo lo lo lo lo lo pk_q lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo pk_q lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + vdd_term vdd_bias vdd_ctle vdd_slc vdd_pk 0 rx_afe
 cload_pk_q pk_q 0 {1f*cscale}
 

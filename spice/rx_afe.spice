@@ -1,7 +1,7 @@
 * analog front end: termination, bias, ctle, the four slicers and the training path
 .subckt rx_afe padp padn ck ckb deven dodd eeven eodd vbn_pi vbn_pk vref en
-+ pk_en pk_rst pk_pol pk_rng0 pk_rng1 pk_ref pk_refck ck1g pk_q
-+ rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5
++ pk_en pk_rst pk_pol pk_rng0 pk_rng1 pk_ref pk_dbl pk_refck ck1g pk_q
++ rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 rf0 rf1 rf2 rf3
 + vdd_term vdd_bias vdd_ctle vdd_slc vdd_pk vss
 xterm padp padn vdd_term vss rx_term
 xbias vbn_ctle vbn_pi vbn_pk vref en vdd_bias vss bias

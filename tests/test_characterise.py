@@ -336,10 +336,11 @@ def test_stage_records_its_cpu_seconds():
 # front-end ports
 def test_training_ports_drive_the_threshold_code_lsb_first():
     ports = characterise.training_ports(5).split()
-    assert ports[8] == "pk_q"
-    assert ports[9:15] == ["0"] * 6
-    assert ports[15:] == ["vdd_pk", "0", "vdd_pk", "0", "0", "0"]
-    assert ports[:8] == ["0"] * 8
+    assert ports[9] == "pk_q"
+    assert ports[10:16] == ["0"] * 6
+    assert ports[16:22] == ["vdd_pk", "0", "vdd_pk", "0", "0", "0"]
+    assert ports[:9] == ["0"] * 9
+    assert ports[22:] == ["0"] * 4
 
 
 def test_training_ports_refuse_a_code_out_of_range():

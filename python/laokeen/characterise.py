@@ -127,10 +127,11 @@ def training_ports(threshold_code=0):
     """
     if not 0 <= threshold_code < THRESHOLD_CODES:
         raise ValueError(f"threshold code {threshold_code} is outside 0 to {THRESHOLD_CODES - 1}")
-    held = ["0"] * 8
+    held = ["0"] * 9
     reading = ["0"] * 6
     threshold = ["vdd_pk" if threshold_code >> bit & 1 else "0" for bit in range(6)]
-    return " ".join([*held, "pk_q", *reading, *threshold])
+    reference = ["0"] * 4
+    return " ".join([*held, "pk_q", *reading, *threshold, *reference])
 
 
 def afe_instance(name, ck="0", ckb="0", threshold_code=0):

@@ -18,7 +18,8 @@ CLOCK_STATES = {"ck_low": "0", "ck_high": "{vdd}"}
 PADS = {"padp": "padp", "padn": "padn"}
 HELD = {"ck": "ck", "ckb": "ckb", "en": "vdd_bias", "vss": "0",
         "pk_en": "vdd_pk", "pk_rst": "0", "pk_pol": "0", "pk_rng0": "0", "pk_rng1": "0", "pk_ref": "0",
-        "pk_refck": "0", "ck1g": "0", **{f"rd{bit}": "0" for bit in range(6)}, **{f"th{bit}": "0" for bit in range(6)}}
+        "pk_dbl": "0", "pk_refck": "0", "ck1g": "0", **{f"rd{bit}": "0" for bit in range(6)},
+        **{f"th{bit}": "0" for bit in range(6)}, **{f"rf{bit}": "0" for bit in range(4)}}
 OUTPUTS = {"deven", "dodd", "eeven", "eodd", "vbn_pi", "vbn_pk", "vref", "pk_q"}
 
 

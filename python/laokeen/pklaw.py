@@ -16,14 +16,20 @@ from laokeen import corners, ngspice, tx, waves
 ROOT = Path(__file__).resolve().parents[2]
 UI = tx.UI
 PERIOD = tx.PILOT_PERIOD * UI
-T0 = 100e-12
+# the shaped pilots start within their rest symbols, so the coupling capacitors start settled
+T0 = 400e-12
 STEP = 5e-12
+PWL_STEP = 4e-12
 CLOCK_STEP = 5e-12
+PWL_STEP = 4e-12
 SOURCE_OHMS = 190
 CTLE_DROP = 0.18
 CLOCK_OHMS = 50
 CLOCK_EDGE = 12e-12
 LEAVES = ["pkdet", "bias"]
+REFERENCE_MV = 42.7
+STAND_IN_OHMS = 40e3
+RESERVE_FARADS = 1e-12
 RANGES = (0, 1, 2)
 POLARITIES = (0, 1)
 PEAKS_MV = {0: [10, 15, 20, 25, 30, 40, 50],
@@ -33,7 +39,7 @@ PILOT_D_PEAKS_MV = {0: [20, 40], 1: [60, 125], 2: [125, 311]}
 DRIFT_TOLERANCE = 0.1e-3
 SOLVE_RUNS = 8
 PARALLEL = 2
-PROBES = ["v(holdp)", "v(holdn)", "v(xd.o2)", "v(xd.vf)", "v(vref)"]
+PROBES = ["v(holdp)", "v(holdn)", "v(xd.peak)", "v(xd.vfollow)", "v(vref)"]
 
 
 @dataclass
@@ -58,10 +64,60 @@ class Setup:
 
 # stimulus
 
-def pilot_sources(pattern, peak, periods, prefix="src"):
-    """EMF per side about the ctle output common mode, each behind the ctle's output resistance."""
-    symbols = tx.pattern(pattern, periods * tx.PILOT_PERIOD + 2) if pattern != "idle" else [0] * 4
-    points = tx.waveform([float(level) for level in symbols], amplitude=peak / 2, t0=T0)
+def periodic(pattern, pulse, dt=1e-12):
+    """One pilot period of a pattern built from a sampled pulse response, its +1 symbol's main cursor at time 0.
+
+    Each symbol adds the pulse shifted by its UI, and every part of the pulse beyond one period folds back
+    into it, as in a pilot that has run for long.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
+        raise ValueError("a pulse response is a 1-D array of finite samples")
+    if pattern not in ("pilot_p", "pilot_d"):
+        raise ValueError(f"a shaped pilot is pilot_p or pilot_d, not {pattern!r}")
+    peak = int(np.argmax(pulse))
+    if pulse[peak] <= 0 or abs(pulse.min()) > pulse[peak]:
+        raise ValueError("the pulse response has no positive main cursor")
+    times = (np.arange(pulse.size) - peak) * dt
+    grid = np.arange(int(round(PERIOD / dt))) * dt
+    wave = np.zeros(grid.size)
+    folds = range(-int(times[-1] // PERIOD) - 1, int(-times[0] // PERIOD) + 2)
+    for symbol, level in enumerate(tx.pattern(pattern, tx.PILOT_PERIOD)):
+        for fold in folds:
+            if level:
+                wave += level * np.interp(grid - symbol * UI + fold * PERIOD, times, pulse, left=0.0, right=0.0)
+    return wave
+
+
+def shaped_points(pattern, pulse, peak, periods, dt=1e-12, step=PWL_STEP):
+    """PWL points of a shaped pilot scaled to its largest differential peak, the first symbol's cursor at T0 + UI/2.
+
+    The points are step apart with the cursors on them, because every point of a PWL source is a time step
+    of its own.
+    """
+    wave = periodic(pattern, pulse, dt)
+    top = float(np.max(np.abs(wave)))
+    wave = wave * peak / top
+    stop = T0 + periods * PERIOD + 2 * UI
+    times = T0 + UI / 2 + step * np.arange(-int((T0 + UI / 2) // step), int((stop - T0) // step) + 1)
+    times = np.concatenate([[0.0], times[times > 0]])
+    cursor = T0 + UI / 2
+    grid = np.arange(wave.size + 1) * dt
+    samples = np.interp((times - cursor) % PERIOD, grid, np.append(wave, wave[0]))
+    return list(zip(times, samples))
+
+
+def pilot_sources(pattern, peak, periods, prefix="src", shape=None):
+    """EMF per side about the ctle output common mode, each behind the ctle's output resistance.
+
+    A shape (the pulse response at the ctle output, 1 ps samples) makes the pilot from that pulse, scaled so
+    that its largest differential peak is the peak given; without one the symbols are rectangles.
+    """
+    if shape is not None and pattern != "idle":
+        points = [(time, value / 2) for time, value in shaped_points(pattern, shape, peak, periods)]
+    else:
+        symbols = tx.pattern(pattern, periods * tx.PILOT_PERIOD + 2) if pattern != "idle" else [0] * 4
+        points = tx.waveform([float(level) for level in symbols], amplitude=peak / 2, t0=T0)
     return "\n".join([f"v{prefix}p {prefix}p {prefix}cm pwl("] + tx.pwl_lines(points, 1.0)
                      + [f"v{prefix}n {prefix}n {prefix}cm pwl("] + tx.pwl_lines(points, -1.0)
                      + [f"v{prefix}cm {prefix}cm 0 {{vdd-{CTLE_DROP}}}",
@@ -75,21 +131,37 @@ def clock_sources(running):
         return "\n".join(["vck ckr 0 {vdd}", "vckb ckbr 0 0", "vrefck refckr 0 0",
                           *[f"r{name} {name}r {name} {CLOCK_OHMS}" for name in ("ck", "ckb", "refck")]])
     high = 2 * UI / 2 - CLOCK_EDGE
+    # the gate rises a UI and a half ahead of T0, so the generator's first +1 follows T0
     return "\n".join([
         f"vck ckr 0 pulse(0 {{vdd}} 0 {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {high:.4g} {2 * UI:.4g})",
         f"vckb ckbr 0 pulse({{vdd}} 0 0 {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} {high:.4g} {2 * UI:.4g})",
-        f"vrefck refckr 0 pulse(0 {{vdd}} {T0 + 3 * UI:.4g} 20p 20p {PERIOD / 2 - 20e-12:.4g} {PERIOD:.4g})",
+        f"vrefck refckr 0 pulse(0 {{vdd}} {T0 - 1.5 * UI:.4g} 20p 20p {PERIOD / 2 - 20e-12:.4g} {PERIOD:.4g})",
         *[f"r{name} {name}r {name} {CLOCK_OHMS}" for name in ("ck", "ckb", "refck")]])
 
 
-def controls(rng, pol, ref):
+def stand_in(amplitude, vref=0.34):
+    """Reference taps hung from vref by a plain resistor string with 1 pF on each, for design runs only.
+
+    rfm sits at vref/2 and rfp - rfn is the amplitude at the nominal vref.
+    """
+    if not 0 < amplitude < vref:
+        raise ValueError(f"reference amplitude {amplitude:g} V is outside 0 to {vref:g} V")
+    middle = STAND_IN_OHMS * amplitude / vref / 2
+    outer = STAND_IN_OHMS / 2 - middle
+    return "\n".join([f"rrf1 vref rfp {{{outer:.6g}*rscale}}", f"rrf2 rfp rfm {{{middle:.6g}*rscale}}",
+                      f"rrf3 rfm rfn {{{middle:.6g}*rscale}}", f"rrf4 rfn 0 {{{outer:.6g}*rscale}}",
+                      *[f"c{name} {name} 0 {{{RESERVE_FARADS:g}*cscale}}" for name in ("rfp", "rfm", "rfn")]])
+
+
+def controls(rng, pol, ref, dbl=False):
     level = lambda bit: "{vdd}" if bit else "0"
     return "\n".join([f"vpol pol 0 {level(pol)}", f"vrng0 rng0 0 {level(rng == 1)}",
-                      f"vrng1 rng1 0 {level(rng == 2)}", f"vref ref 0 {level(ref)}", "vrst rst 0 0",
-                      "ven en 0 {vdd}"])
+                      f"vrng1 rng1 0 {level(rng == 2)}", f"vref ref 0 {level(ref)}", f"vdbl dbl 0 {level(dbl)}",
+                      "vrst rst 0 0", "ven en 0 {vdd}"])
 
 
-def deck(setup, title, pattern, peak, rng, pol, hold, gate, periods, ref=False, load=""):
+def deck(setup, title, pattern, peak, rng, pol, hold, gate, periods, ref=False, load="", shape=None, dbl=False,
+         amplitude=REFERENCE_MV / 1e3):
     running = ref or bool(load)
     stop = T0 + periods * PERIOD + UI
     return "\n".join([
@@ -97,12 +169,16 @@ def deck(setup, title, pattern, peak, rng, pol, hold, gate, periods, ref=False, 
         setup.includes(),
         "vdd vdd 0 {vdd}",
         "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
-        pilot_sources(pattern, peak, periods),
+        stand_in(amplitude),
+        pilot_sources(pattern, peak, periods, shape=shape),
         clock_sources(running),
-        controls(rng, pol, ref),
-        "xd inp inn pol rng0 rng1 ref rst en vbn_pk holdp holdn vdd 0 ck ckb refck vref pkdet",
+        controls(rng, pol, ref, dbl),
+        "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet",
         load,
-        f".ic v(holdp)={hold:.6f} v(xd.gp)={gate:.6f}",
+        # the reference flops start at rest, as the gate has left them, because the operating point may
+        # pick either state of a latch
+        f".ic v(holdp)={hold:.6f} v(xd.gp)={gate:.6f} "
+        + "".join(f" v(xd.{flop})=0 v(xd.{flop}_m)=0" for flop in ("fa", "fb", "fc")),
         f".tran {CLOCK_STEP if running else STEP:.3g} {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {title.split()[0]}.txt {' '.join(PROBES)}", ".endc", ".end"])
@@ -206,13 +282,14 @@ def zero_bracketed(samples):
 
 
 def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, gate=None, skip=1,
-          runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0):
+          runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0, shape=None, dbl=False,
+          amplitude=REFERENCE_MV / 1e3):
     """Settled hold difference by the zero-drift solve, from runs of skip + 1 pilot periods.
 
-    The auto-zero node starts where the 2 Mohm auto-zero would leave it, at vf plus the idle value of o2 less
-    its mean over a pilot period, so a short run needs no reset phase. Without a gate level a first run
-    finds it. A gate level that turns out wrong by some amount moves the settled hold by the same amount,
-    because the follower's gate and source move together, so the result is corrected by it.
+    The auto-zero node starts where the reset leaves it, at vfollow with the peak-hold idle, so a short
+    run needs no reset phase. Without a gate level a first run finds it. A gate level that turns out wrong
+    by some amount moves the settled hold by the same amount, because the follower's gate and source move
+    together, so the result is corrected by it.
     """
     first = T0 if ref else (T0 - UI if pattern == "pilot_d" else T0 - UI / 2)
     measured = first + skip * PERIOD
@@ -221,18 +298,17 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
 
     def run(hold, level, tag):
         text = deck(setup, f"{name}_{tag} {pattern} {1e3 * peak:g} mV range {rng} pol {pol}", pattern, peak,
-                    rng, pol, hold, level, skip + 1, ref, load)
+                    rng, pol, hold, level, skip + 1, ref, load, shape, dbl, amplitude)
         setup.ngspice(f"{name}_{tag}", text)
         data = waves.read_wrdata(setup.folder / f"{name}_{tag}.txt", ["time", *PROBES])
         time = data["time"]
-        data["vf"] = sample(time, data["v(xd.vf)"], T0 / 2)
-        data["gate"] = data["vf"] + sample(time, data["v(xd.o2)"], T0 / 2) - period_mean(time, data["v(xd.o2)"], measured)
+        data["gate"] = sample(time, data["v(xd.vfollow)"], T0 / 2)
         data["gate_error"] = data["gate"] - level
         return data
 
     if gate is None:
         count[0] += 1
-        data = run(start if start is not None else 0.1, 0.19, "a")
+        data = run(start if start is not None else 0.1, 0.2, "a")
         gate = data["gate"]
         start = sample(data["time"], data["v(holdn)"], T0 / 2) - 10e-3 if start is None else start
 

@@ -52,7 +52,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/asap7/*.sym)
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: ladder threshold-sweep
+.PHONY: ladder threshold-sweep ladder-reference
 ladder: xschem/ladder.sch
 netlists: ladder
 xschem/ladder.sch: python/laokeen/ladder_gen.py python/laokeen/ladder_table.py $(VENV)/done
@@ -60,6 +60,9 @@ xschem/ladder.sch: python/laokeen/ladder_gen.py python/laokeen/ladder_table.py $
 
 threshold-sweep: all
 	$(PYTHON) -m laokeen.ladder sweep --corner all --plot doc/threshold_code.png
+
+ladder-reference: all
+	$(PYTHON) -m laokeen.ladder reference --corner all --record doc/ladder_reference.md
 
 .PHONY: pkdet-law pkdet-sweep
 pkdet-law: all

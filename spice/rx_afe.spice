@@ -21,7 +21,7 @@ xseo outp outn thp thn ckb eodd eoddb vdd_slc vss slicer
 * training path
 xpk outp outn pk_pol pk_rng0 pk_rng1 pk_ref pk_rst pk_en vbn_pk holdp holdn vdd_pk vss ck ckb pk_refck vref pkdet
 xcmp holdp holdn rdp rdn ck1g pk_q pk_qb vdd_pk vss cmp
-xlad rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 vref rdp rdn thp thn mid vdd_pk vss ladder
+xlad rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 rf0 rf1 rf2 rf3 vref rdp rdn thp thn rfp rfn rfm mid vdd_pk vss ladder
 
 cw1 outp vss {cwire*cscale}
 cw2 outn vss {cwire*cscale}
@@ -38,4 +38,7 @@ cw12 holdn vss {cwire*cscale}
 cw13 rdp vss {cwire*cscale}
 cw14 rdn vss {cwire*cscale}
 cw15 pk_qb vss {cwire*cscale}
+cw16 rfp vss {cwire*cscale}
+cw17 rfn vss {cwire*cscale}
+cw18 rfm vss {cwire*cscale}
 .ends rx_afe

@@ -14,9 +14,47 @@ def test_reading_table_rules():
     assert sum(tap < 0 for tap in taps) >= 8
     assert taps[0] == pytest.approx(-16e-3)
     assert all(b > a for a, b in zip(taps, taps[1:]))
-    geometric = [b / a for a, b in zip(taps, taps[1:]) if a > ladder_table.READING_FINE_ABOVE * 2e-3 - 1e-9]
-    assert max(geometric) <= 1.065
-    assert taps[-1] == pytest.approx(ladder_table.READING_TOP)
+    assert taps[20] == pytest.approx(24e-3) and taps[21] - taps[20] < 2e-3
+    geometric = [b / a for a, b in zip(taps, taps[1:]) if a > 24e-3 - 1e-9]
+    assert max(geometric) <= 1.04
+    assert all((b - a) / b <= 0.04 for a, b in zip(taps[20:], taps[21:]))
+    assert taps[-1] == pytest.approx(0.128)
+
+
+def test_largest_step_ratio():
+    taps = ladder_table.reading_taps()
+    assert ladder_table.largest_step_ratio(taps) == pytest.approx(ladder_table.geometric_ratio())
+    stretched = list(taps)
+    stretched[40] *= 1.03
+    assert ladder_table.largest_step_ratio(stretched) == pytest.approx(1.03 * ladder_table.geometric_ratio())
+    with pytest.raises(ValueError):
+        ladder_table.largest_step_ratio(taps[:40])
+    with pytest.raises(ValueError):
+        ladder_table.largest_step_ratio([-tap for tap in taps])
+
+
+def test_reference_table():
+    amplitudes = ladder_table.check_reference()
+    assert len(amplitudes) == 16 and amplitudes[ladder_table.REFERENCE_REST_CODE] == 0
+    assert amplitudes[1] == pytest.approx(14e-3)
+    assert amplitudes[15] == pytest.approx(318.3e-3, abs=0.05e-3)
+    assert [b / a for a, b in zip(amplitudes[1:], amplitudes[2:])] == pytest.approx([1.25] * 14)
+    for (high, low), amplitude in zip(ladder_table.reference_nodes(), amplitudes):
+        assert (high - low) * ladder_table.REFERENCE_VOLTAGE == pytest.approx(amplitude)
+        assert (high + low) / 2 == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("name, value", [("REFERENCE_SMALLEST", 0.2), ("REFERENCE_RATIO", 0.9),
+                                         ("REFERENCE_AMPLITUDES", (0.0,) * 16)])
+def test_reference_check_refuses_broken_constants(monkeypatch, name, value):
+    if name != "REFERENCE_AMPLITUDES":
+        smallest = value if name == "REFERENCE_SMALLEST" else ladder_table.REFERENCE_SMALLEST
+        ratio = value if name == "REFERENCE_RATIO" else ladder_table.REFERENCE_RATIO
+        value = tuple(0.0 if code == 0 else smallest * ratio ** (code - 1) for code in range(16))
+        name = "REFERENCE_AMPLITUDES"
+    monkeypatch.setattr(ladder_table, name, value)
+    with pytest.raises(ValueError):
+        ladder_table.check()
 
 
 def test_reading_nodes_are_symmetric_about_the_centre():
@@ -95,14 +133,44 @@ def test_string_resistances(sheet):
     resistors = [d for d in sheet.devices if d[1] == "r"]
     reading = [d for d in resistors if d[2] == "rtop" or d[2].startswith("rs")]
     assert sum(d[5] for d in reading) == pytest.approx(ladder_gen.READING_OHMS)
-    threshold = [d for d in resistors if d not in reading]
+    reference = [d for d in resistors if d[2] in ("ftop", "rfm") or d[2].startswith("fs")]
+    assert len(reference) == 32
+    assert sum(d[5] for d in reference) == pytest.approx(ladder_gen.REFERENCE_OHMS)
+    threshold = [d for d in resistors if d not in reading and d not in reference]
     assert sum(d[5] for d in threshold) == pytest.approx(2 * ladder_gen.THRESHOLD_HALF_OHMS)
 
 
 def test_output_loads_are_symmetric(sheet):
-    loads = {d[2]: d[5] for d in sheet.devices if d[1] == "c" and d[2] in ("rdp", "rdn", "thp", "thn")}
+    outputs = ("rdp", "rdn", "thp", "thn", "rfp", "rfn", "rfm")
+    loads = {d[2]: d[5] for d in sheet.devices if d[1] == "c" and d[2] in outputs and d[5] is not None}
     assert loads.get("thp") and loads.get("thp") == loads.get("thn")
     assert loads.get("rdp") == loads.get("rdn")
+    assert loads.get("rfp") == loads.get("rfn") == ladder_gen.RESERVE_FARADS
+    assert loads.get("rfm") == ladder_gen.REST_RESERVE_FARADS
+
+
+@pytest.mark.parametrize("code", range(ladder_table.REFERENCE_CODES))
+def test_every_rf_code_selects_its_own_taps(sheet, code):
+    chain, positive, negative = ladder_gen.reference_nets()
+    fraction = {net: value for value, net in chain}
+    for output, expected in (("rfp", positive), ("rfn", negative)):
+        switches = [d for d in sheet.devices if d[1] == "n" and d[4] == output and d[3].startswith("fon")]
+        assert len(switches) == ladder_table.REFERENCE_CODES
+        conducting = [d for d in switches if d[3] == f"fon{code}"]
+        assert len(conducting) == 1 and conducting[0][2] == expected[code]
+    high, low = ladder_table.reference_nodes()[code]
+    assert fraction[positive[code]] == pytest.approx(high, abs=1e-8)
+    assert fraction[negative[code]] == pytest.approx(low, abs=1e-8)
+    assert (positive[code] == negative[code] == "rfm") == (code == ladder_table.REFERENCE_REST_CODE)
+
+
+def test_rf_decode_is_one_hot(sheet):
+    nor = {d[2]: set() for d in sheet.devices if d[1] == "n" and d[2].startswith("fon") and d[4] == "vss"}
+    for d in sheet.devices:
+        if d[1] == "n" and d[2] in nor and d[4] == "vss":
+            nor[d[2]].add(d[3])
+    for code in range(ladder_table.REFERENCE_CODES):
+        assert nor[f"fon{code}"] == {f"fsel1_{code % 4}_b", f"fsel2_{code // 4}_b"}
 
 
 def test_schematic_text(sheet):
@@ -321,3 +389,171 @@ def test_stair_sampling_avoids_the_input_changes():
 def test_staircase_is_centred():
     levels = ladder.staircase(0.1, 0.012, 0.006)
     assert levels == pytest.approx([0.088, 0.094, 0.1, 0.106, 0.112])
+
+
+# reference string
+
+def test_ladder_instance_ports():
+    line = ladder.ladder_instance()[0]
+    pins = line.split()[1:-1]
+    assert len(pins) == len(ladder_gen.PORTS)
+    assert pins[12:16] == ["rf0", "rf1", "rf2", "rf3"] and pins[-6:-3] == ["rfp", "rfn", "rfm"]
+    assert "vrf3 rf3 0 {vdd*1}" in ladder.ladder_instance(8)
+
+
+def test_reference_errors_known_answer():
+    assert ladder.reference_errors(0.1, 0.1, 0.346) == pytest.approx((0.0, 0.0))
+    # vref 2% high moves the absolute error and leaves the ratio
+    assert ladder.reference_errors(0.102, 0.1, 0.346 * 1.02) == pytest.approx((0.0, 2.0))
+    assert ladder.reference_errors(0.2, 0.1, 0.346) == pytest.approx((100.0, 100.0))
+    assert ladder.reference_errors(-0.1, 0.1, 0.346) == pytest.approx((-200.0, -200.0))
+
+
+@pytest.mark.parametrize("arguments", [(math.nan, 0.1, 0.346), (0.1, 0.0, 0.346), (0.1, 0.1, 0.0),
+                                       (0.1, 0.1, math.inf)])
+def test_reference_errors_refuse_bad_input(arguments):
+    with pytest.raises(ValueError):
+        ladder.reference_errors(*arguments)
+
+
+def reference_points(errors=None, vref=0.346, rest=0.0, levels=(0.665, 0.7, 0.735)):
+    """Operating points from the table, with a relative error on chosen codes and an offset on rfm."""
+    points = {}
+    for supply in levels:
+        for code, amplitude in enumerate(ladder_table.REFERENCE_AMPLITUDES):
+            amplitude *= 1 + (errors or {}).get(code, 0.0)
+            centre = vref / 2
+            points[(supply, code)] = (vref, centre + amplitude / 2, centre - amplitude / 2, centre + rest, vref)
+    return points
+
+
+def test_reference_figures_known_answer():
+    figures = ladder.reference_figures(reference_points(vref=0.346 * 1.01, rest=0.5e-3))
+    assert figures["reference_ratio_error_pct"] == pytest.approx(-100 * 0.01 / 1.01, abs=1e-9)
+    assert figures["reference_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["reference_rest_offset_mv"] == pytest.approx(0.5)
+    assert figures["reference_rest_amplitude_mv"] == pytest.approx(0.0)
+    assert figures["vref_735mv_v"] == pytest.approx(0.346 * 1.01)
+
+
+@pytest.mark.parametrize("errors, worst", [({3: 0.01, 9: -0.015}, -1.5), ({3: 0.015, 9: -0.01}, 1.5)])
+def test_reference_figures_worst_in_either_order(errors, worst):
+    figures = ladder.reference_figures(reference_points(errors))
+    assert figures["reference_ratio_error_pct"] == pytest.approx(worst)
+    assert figures["reference_error_pct"] == pytest.approx(worst)
+
+
+def test_reference_figures_swapped_outputs():
+    points = {key: (vref, rfn, rfp, rfm, top) for key, (vref, rfp, rfn, rfm, top) in reference_points().items()}
+    assert ladder.reference_figures(points)["reference_error_pct"] == pytest.approx(-200.0)
+
+
+def reference_text(points, nodes=("rs0", "rs1")):
+    lines = ["reference"]
+    lines += [f"ref {supply} {code} {' '.join(f'{value:.9g}' for value in values)}"
+              for (supply, code), values in points.items()]
+    lines += [f"node {net} 0.1" for net in nodes]
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_reference_round_trip():
+    points = reference_points({5: 0.01})
+    parsed, nodes = ladder.parse_reference(reference_text(points), (0.665, 0.7, 0.735))
+    assert parsed.keys() == points.keys()
+    assert parsed[(0.7, 5)] == pytest.approx(points[(0.7, 5)])
+    assert nodes == {"rs0": 0.1, "rs1": 0.1}
+
+
+@pytest.mark.parametrize("garble", ["drop", "nan", "empty", "supply"])
+def test_garbled_reference_run_fails(garble):
+    text = reference_text(reference_points())
+    if garble == "drop":
+        text = text.replace("ref 0.7 9 ", "rex 0.7 9 ")
+    elif garble == "nan":
+        text = text.replace("ref 0.7 9 0.346", "ref 0.7 9 nan")
+    elif garble == "empty":
+        text = ""
+    with pytest.raises(RuntimeError):
+        levels = (0.665, 0.7, 0.75) if garble == "supply" else (0.665, 0.7, 0.735)
+        ladder.parse_reference(text, levels)
+
+
+def exponential_step(tau, start, final, change=1e-9, stop=30e-9):
+    time = np.linspace(0, stop, 300001)
+    wave = np.where(time < change, start, final + (start - final) * np.exp(-(time - change) / tau))
+    return time, wave
+
+
+@pytest.mark.parametrize("start, final", [(0.01, 0.1), (0.3, 0.1)])
+def test_settle_time_of_a_known_exponential(start, final):
+    tau = 1e-9
+    time, wave = exponential_step(tau, start, final)
+    expected = tau * math.log(abs(final - start) / (0.005 * final))
+    assert ladder.settle_time(time, wave, 1e-9, 30e-9, final) == pytest.approx(expected, rel=1e-3)
+    time, wave = exponential_step(2 * tau, start, final)
+    assert ladder.settle_time(time, wave, 1e-9, 30e-9, final) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_settle_time_against_a_wrong_final_value():
+    time, wave = exponential_step(1e-9, 0.01, 0.1)
+    assert ladder.settle_time(time, wave, 1e-9, 30e-9, 0.102) == math.inf
+    assert ladder.settle_time(time, wave, 1e-9, 30e-9, -0.1) == math.inf
+    assert ladder.settle_time(time, np.full_like(time, 0.1), 1e-9, 30e-9, 0.1) == 0.0
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "final", "order", "window"])
+def test_settle_time_refuses_bad_input(case):
+    time, wave = exponential_step(1e-9, 0.01, 0.1)
+    change, end, final = 1e-9, 30e-9, 0.1
+    if case == "short":
+        time, wave = time[:1000], wave[:1000]
+    elif case == "nan":
+        wave = wave.copy()
+        wave[5] = math.nan
+    elif case == "final":
+        final = 0.0
+    elif case == "order":
+        time = time[::-1]
+    else:
+        change, end = 20e-9, 10e-9
+    with pytest.raises(ValueError):
+        ladder.settle_time(time, wave, change, end, final)
+
+
+def test_reference_schedule():
+    schedule, changes, stop = ladder.reference_schedule([0, 3, 15], 10e-9)
+    assert schedule == [(0.0, 0), (10e-9, 3), (20e-9, 15)] and changes == [10e-9, 20e-9]
+    assert stop == pytest.approx(30e-9)
+    for sequence in ([0], [0, 16], [-1, 3]):
+        with pytest.raises(ValueError):
+            ladder.reference_schedule(sequence)
+    points = ladder.code_pwl(schedule, 3, 0.7, ladder.REFERENCE_BITS)
+    assert points == [(0.0, 0.7), (20e-9, 0.7), (20e-9 + ladder.EDGE, 0.0)]
+
+
+@pytest.mark.parametrize("taus, worst", [((1e-9, 2e-9), 2e-9), ((2e-9, 1e-9), 2e-9)])
+def test_reference_settle_worst_in_either_order(taus, worst):
+    sequence, finals = [0, 1, 2], {1: 0.1, 2: 0.05}
+    schedule, changes, stop = ladder.reference_schedule(sequence, 30e-9)
+    time = np.linspace(0, stop, 300001)
+    wave = np.zeros_like(time)
+    level = 0.0
+    for change, code, tau in zip(changes, sequence[1:], taus):
+        after = time >= change
+        wave[after] = finals[code] + (level - finals[code]) * np.exp(-(time[after] - change) / tau)
+        level = finals[code]
+    figures = ladder.reference_settle_figures(time, wave, sequence, changes, stop, finals)
+    assert figures["reference_settle_ns"] == pytest.approx(1e9 * worst * math.log(200), rel=1e-3)
+    with pytest.raises(ValueError):
+        ladder.reference_settle_figures(time, wave, sequence, changes[:1], stop, finals)
+
+
+def test_reference_record():
+    figures = ladder.reference_figures(reference_points())
+    figures |= {f"reference_{code:02d}_mv": 1e3 * ladder_table.REFERENCE_AMPLITUDES[code] for code in range(1, 16)}
+    figures |= {"reference_settle_ns": 3.0, "reading_step_ratio_max": 1.04}
+    text = ladder.reference_record({"tt": (figures, None), "ss": (figures, None)})
+    assert text.splitlines()[0].startswith("# ") and "generated by `make ladder-reference`" in text.splitlines()[0]
+    assert "| Figure | tt | ss |" in text and "| 15 | 318.323 | 318.323 | 318.323 |" in text
+    with pytest.raises(KeyError):
+        ladder.reference_record({"tt": ({}, None)})

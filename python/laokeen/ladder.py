@@ -2,6 +2,7 @@
 threshold against code."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -16,6 +17,7 @@ from laokeen import corners, ladder_gen, ladder_table, ngspice, waves
 ROOT = Path(__file__).resolve().parents[2]
 CODES = ladder_table.CODES
 BITS = 6
+REFERENCE_BITS = 4
 EDGE = 20e-12
 SETTLE_MAX_STEP = 5e-12
 SWEEP_MAX_STEP = 2e-12
@@ -80,25 +82,32 @@ def front(mid_from_ctle=True):
     return lines
 
 
-def ladder_instance():
-    pins = " ".join([f"rd{bit}" for bit in range(BITS)] + [f"th{bit}" for bit in range(BITS)])
-    return f"xladder {pins} vref rdp rdn thp thn mid vdd_ladder 0 ladder"
+def ladder_instance(reference_code=0):
+    """The ladder with its rf pins held at a code and a wire load on each reference output."""
+    pins = " ".join([f"rd{bit}" for bit in range(BITS)] + [f"th{bit}" for bit in range(BITS)]
+                    + [f"rf{bit}" for bit in range(REFERENCE_BITS)])
+    lines = [f"xladder {pins} vref rdp rdn thp thn rfp rfn rfm mid vdd_ladder 0 ladder"]
+    if reference_code is not None:
+        levels = code_levels(reference_code, REFERENCE_BITS)
+        lines += [f"vrf{bit} rf{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(levels)]
+    lines += [f"cw{net} {net} 0 {{cwire*cscale}}" for net in ("rfp", "rfn", "rfm")]
+    return lines
 
 
-def code_levels(code):
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} outside 0 to {CODES - 1}")
-    return [(code >> bit) & 1 for bit in range(BITS)]
+def code_levels(code, bits=BITS):
+    if not 0 <= code < 1 << bits:
+        raise ValueError(f"code {code} outside 0 to {(1 << bits) - 1}")
+    return [(code >> bit) & 1 for bit in range(bits)]
 
 
-def code_pwl(schedule, bit, vdd):
+def code_pwl(schedule, bit, vdd, bits=BITS):
     """PWL points of the inverted drive of one code bit for a schedule of (time, code), with EDGE transitions."""
     if not schedule or schedule[0][0] != 0:
         raise ValueError("a code schedule starts at time 0")
     points = []
     level = None
     for time, code in schedule:
-        value = vdd * (1 - code_levels(code)[bit])
+        value = vdd * (1 - code_levels(code, bits)[bit])
         if level is None:
             points.append((0.0, value))
         elif value != level:
@@ -107,11 +116,11 @@ def code_pwl(schedule, bit, vdd):
     return points
 
 
-def code_drivers(prefix, schedule, vdd):
+def code_drivers(prefix, schedule, vdd, bits=BITS):
     """Code pins driven through 2-fin inverters from inverted PWL sources."""
     lines = []
-    for bit in range(BITS):
-        points = " ".join(f"{time:.6g} {value:.6g}" for time, value in code_pwl(schedule, bit, vdd))
+    for bit in range(bits):
+        points = " ".join(f"{time:.6g} {value:.6g}" for time, value in code_pwl(schedule, bit, vdd, bits))
         lines.append(f"v{prefix}{bit}_in {prefix}{bit}_in 0 pwl({points})")
         lines += inverter(f"{prefix}{bit}_drive", f"{prefix}{bit}_in", f"{prefix}{bit}")
     return lines
@@ -128,7 +137,7 @@ def op_deck(bench, comparator, extra_cells):
     upper, lower, _, _ = ladder_gen.threshold_nets()
     nodes = sorted({net for _, net in reading} | set(upper) | set(lower))
     probes = ["0" if net == "vss" else "$&v(vdd_ladder)" if net == "vdd" else f"$&v(xladder.{net})" for net in nodes]
-    lines = [f"* ladder operating point, {bench.corner}", bench.includes(*extra_cells), *front(), ladder_instance()]
+    lines = [f"* ladder operating point, {bench.corner}", bench.includes(*extra_cells), *front(), *ladder_instance()]
     for prefix in ("rd", "th"):
         for bit in range(BITS):
             lines.append(f"v{prefix}{bit}_in {prefix}{bit}_in 0 {{vdd}}")
@@ -308,7 +317,7 @@ def run_settle(bench):
     steps = settle_steps(ladder_table.reading_taps())
     schedule, changes, stop = settle_schedule(steps)
     lines = [f"* reading-tap settling into the comparator, {bench.corner}", bench.includes(*extra), *front(),
-             ladder_instance(), *code_drivers("rd", schedule, bench.vdd)]
+             *ladder_instance(), *code_drivers("rd", schedule, bench.vdd)]
     lines += [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
     lines += ["vholdp holdsrcp 0 0.17", "vholdn holdsrcn 0 0.17", "rholdp holdsrcp holdp {10k*rscale}",
               "rholdn holdsrcn holdn {10k*rscale}", "choldp holdp 0 {50f*cscale}", "choldn holdn 0 {50f*cscale}",
@@ -337,6 +346,225 @@ def settle_figures(time, tap, steps, changes, references):
     figures["settle_worst_mv"] = 1e3 * max(abs(error) for error in errors)
     figures["settle_periodic_worst_mv"] = 1e3 * max(abs(error) for error in periodic)
     return figures
+
+
+# reference string
+
+SUPPLY_ENDS = (0.95, 1.0, 1.05)
+NOMINAL_SUPPLY = 0.70
+REFERENCE_TOLERANCE = 0.005
+REFERENCE_HOLD = 25e-9
+REFERENCE_MAX_STEP = 50e-12
+REFERENCE_SEQUENCE = [0, 1, 2, 7, 8, 14, 15, 1, 15]
+
+
+def supplies():
+    return [round(NOMINAL_SUPPLY * end, 4) for end in SUPPLY_ENDS]
+
+
+def reference_op_deck(bench, levels):
+    """Operating points of every rf code at each supply, and the reading string's nodes at the first supply."""
+    reading, _, _ = ladder_gen.reading_nets()
+    nodes = [net for _, net in reading if net != "vss"]
+    lines = [f"* ladder reference amplitudes, {bench.corner}", bench.includes(), *front(),
+             *ladder_instance(reference_code=None)]
+    lines += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)] + [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
+    for bit in range(REFERENCE_BITS):
+        lines.append(f"vrf{bit}_in rf{bit}_in 0 {{vdd}}")
+        lines += inverter(f"rf{bit}_drive", f"rf{bit}_in", f"rf{bit}")
+    lines += [".control", "echo \"reference\" > reference.txt"]
+    for index, supply in enumerate(levels):
+        lines += [f"alter {source} dc={supply}" for source in ("vdd", "vladder", "ven")]
+        for code in range(ladder_table.REFERENCE_CODES):
+            for bit, level in enumerate(code_levels(code, REFERENCE_BITS)):
+                lines.append(f"alter vrf{bit}_in dc={0 if level else supply}")
+            lines += ["destroy all", "op",
+                      f"echo \"ref {supply} {code} $&v(vref) $&v(rfp) $&v(rfn) $&v(rfm) $&v(xladder.ftop)\" "
+                      ">> reference.txt"]
+            if index == 0 and code == 0:
+                lines += [f"echo \"node {net} $&v(xladder.{net})\" >> reference.txt" for net in nodes]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def parse_reference(text, levels):
+    """{(supply, code): (vref, rfp, rfn, rfm, top)} and the reading string's nodes, every one required."""
+    points = {}
+    for supply, code, *values in re.findall(r"^ref (\S+) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        points[(float(supply), int(code))] = tuple(float(value) for value in values)
+    expected = {(float(supply), code) for supply in levels for code in range(ladder_table.REFERENCE_CODES)}
+    if set(points) != expected:
+        missing = sorted(expected - set(points))[:3]
+        raise RuntimeError(f"the reference run printed {len(points)} of {len(expected)} points, missing {missing}")
+    if not all(np.isfinite(value) for values in points.values() for value in values):
+        raise RuntimeError("the reference run printed a value that is not a number")
+    nodes = {name: float(value) for name, value in re.findall(r"^node (\S+) (\S+)$", text, re.M)}
+    return points, nodes
+
+
+def reference_errors(amplitude, table, vref, table_vref=ladder_table.REFERENCE_VOLTAGE):
+    """Error in percent of an amplitude against its table value scaled by vref (ratio) and against the table alone."""
+    if not all(np.isfinite([amplitude, table, vref])) or table <= 0 or vref <= 0:
+        raise ValueError(f"reference error of {amplitude} against {table} at vref {vref}")
+    return 100 * (amplitude / (table * vref / table_vref) - 1), 100 * (amplitude / table - 1)
+
+
+def reference_figures(points):
+    """Worst ratio and absolute errors, the rest tap's offset and the rest code's amplitude, over supply and code."""
+    ratio, absolute, rest, zero = [], [], [], []
+    figures = {}
+    for (supply, code), (vref, rfp, rfn, rfm, _) in sorted(points.items()):
+        table = ladder_table.REFERENCE_AMPLITUDES[code]
+        rest.append(rfm - (rfp + rfn) / 2)
+        if code == ladder_table.REFERENCE_REST_CODE:
+            zero.append(rfp - rfn)
+            figures[f"vref_{1e3 * supply:.0f}mv_v"] = vref
+            continue
+        errors = reference_errors(rfp - rfn, table, vref)
+        ratio.append(errors[0])
+        absolute.append(errors[1])
+    if not ratio or not zero:
+        raise ValueError("reference_figures: no amplitude or no rest code among the points")
+    figures |= {"reference_ratio_error_pct": worst_signed(ratio), "reference_error_pct": worst_signed(absolute),
+                "reference_rest_offset_mv": 1e3 * worst_signed(rest),
+                "reference_rest_amplitude_mv": 1e3 * worst_signed(zero)}
+    return figures
+
+
+def settle_time(time, wave, change, end, final, tolerance=REFERENCE_TOLERANCE):
+    """Time from change until wave stays within tolerance of final, up to end; inf where it is outside at end."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("settle_time: time and wave must be finite 1-D arrays of one length")
+    if not np.all(np.diff(time) > 0) or time[0] > change or time[-1] < end or end <= change:
+        raise ValueError(f"settle_time: waveform does not cover {change:.4g} to {end:.4g} s")
+    if not np.isfinite(final) or final == 0:
+        raise ValueError(f"settle_time: final value {final} has no relative band")
+    inside = (time >= change) & (time <= end)
+    window, values = time[inside], wave[inside]
+    outside = np.abs(values - final) > tolerance * abs(final)
+    if outside[-1]:
+        return math.inf
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    # the crossing back into the band, interpolated between the samples around it
+    band = final + math.copysign(tolerance * abs(final), values[last] - final)
+    t1, t2, v1, v2 = window[last], window[last + 1], values[last], values[last + 1]
+    return float(t1 + (band - v1) * (t2 - t1) / (v2 - v1) - change)
+
+
+def reference_schedule(sequence=REFERENCE_SEQUENCE, hold=REFERENCE_HOLD):
+    """(time, code) schedule, the change times, and the time at which the run ends."""
+    if len(sequence) < 2 or any(not 0 <= code < ladder_table.REFERENCE_CODES for code in sequence):
+        raise ValueError(f"reference sequence {sequence} needs at least two codes of 0 to "
+                         f"{ladder_table.REFERENCE_CODES - 1}")
+    changes = [hold * (index + 1) for index in range(len(sequence) - 1)]
+    schedule = [(0.0, sequence[0])] + list(zip(changes, sequence[1:]))
+    return schedule, changes, changes[-1] + hold
+
+
+def reference_settle_deck(bench, schedule, stop):
+    """rf code steps with the present detector cell's input on rfp and rfn, range 2 where its load is largest."""
+    lines = [f"* reference settling after rf code changes, {bench.corner}", bench.includes(), *front(),
+             *ladder_instance(reference_code=None), *code_drivers("rf", schedule, bench.vdd, REFERENCE_BITS)]
+    lines += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)] + [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
+    lines += ["vpk_on pk_on 0 {vdd}", "vpk_off pk_off 0 0",
+              "xpk rfp rfn pk_off pk_off pk_on pk_off pk_off pk_on vbn_pk holdp holdn vdd 0 pk_off pk_off pk_off vref pkdet",
+              f".tran 2p {stop:.6g} 0 {REFERENCE_MAX_STEP:.3g}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata reference_settle.txt v(rfp) v(rfn) v(rfm)", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def reference_settle_figures(time, amplitude, sequence, changes, stop, finals):
+    """Settling time of rfp - rfn after each code change, in ns, and the worst of them."""
+    if len(changes) != len(sequence) - 1:
+        raise ValueError("reference_settle_figures: one change is needed between every two codes")
+    ends = changes[1:] + [stop]
+    figures = {}
+    for before, after, change, end in zip(sequence, sequence[1:], changes, ends):
+        figures[f"reference_settle_{before:02d}_to_{after:02d}_ns"] = 1e9 * settle_time(
+            time, amplitude, change, end, finals[after])
+    figures["reference_settle_ns"] = max(figures.values())
+    return figures
+
+
+def run_reference(bench, jobs=2):
+    levels = supplies()
+    if not any(abs(level - bench.vdd) < 1e-6 for level in levels):
+        raise RuntimeError(f"the corner's supply {bench.vdd} V is not among {levels}")
+    schedule, changes, stop = reference_schedule()
+
+    def op():
+        bench.ngspice("ladder_reference", reference_op_deck(bench, levels))
+        return parse_reference((bench.folder / "reference.txt").read_text(), levels)
+
+    def settle():
+        bench.ngspice("ladder_reference_settle", reference_settle_deck(bench, schedule, stop))
+        return waves.read_wrdata(bench.folder / "reference_settle.txt", ["time", "v(rfp)", "v(rfn)"])
+
+    with ThreadPoolExecutor(jobs) as pool:
+        op_job, settle_job = pool.submit(op), pool.submit(settle)
+        (points, nodes), data = op_job.result(), settle_job.result()
+    figures = reference_figures(points)
+    nominal = min(levels, key=lambda level: abs(level - bench.vdd))
+    for code in range(1, ladder_table.REFERENCE_CODES):
+        vref, rfp, rfn, _, _ = points[(nominal, code)]
+        figures[f"reference_{code:02d}_mv"] = 1e3 * (rfp - rfn)
+    finals = {code: points[(nominal, code)][1] - points[(nominal, code)][2]
+              for code in range(ladder_table.REFERENCE_CODES)}
+    figures |= reference_settle_figures(data["time"], data["v(rfp)"] - data["v(rfn)"], REFERENCE_SEQUENCE,
+                                        changes, stop, finals)
+    _, positive, negative = ladder_gen.reading_nets()
+    missing = set(positive + negative) - set(nodes) - {"vss"}
+    if missing:
+        raise RuntimeError(f"the reference run printed no voltage for {sorted(missing)[:4]}")
+    nodes["vss"] = 0.0
+    taps = [nodes[p] - nodes[n] for p, n in zip(positive, negative)]
+    figures["reading_step_ratio_max"] = ladder_table.largest_step_ratio(taps)
+    figures["reading_step_ratio_table"] = ladder_table.largest_step_ratio(ladder_table.reading_taps())
+    return figures, points
+
+
+def reference_record(recorded):
+    """Markdown page of the reference figures of every corner run."""
+    corners_run = list(recorded)
+    levels = supplies()
+    lines = ["# Ladder reference amplitudes (generated by `make ladder-reference`, so edit the bench and not this page)",
+             "",
+             "The figures come from `python -m laokeen.ladder reference --corner all --record doc/ladder_reference.md` "
+             "on the schematic. The ladder takes vref from the bias cell and mid from an idle CTLE, and each corner "
+             f"ran at its own process and temperature with the supply at {', '.join(f'{level:g}' for level in levels)} V. "
+             "The ratio error compares rfp - rfn with its table value scaled by vref over "
+             f"{1e3 * ladder_table.REFERENCE_VOLTAGE:g} mV, the vref that the table assumes, so it leaves out vref's "
+             "own movement. The absolute error compares it with the table value alone. Each is the worst over the "
+             "15 amplitudes and the three supplies.",
+             "",
+             "| Figure | " + " | ".join(corners_run) + " |",
+             "|---|" + "---|" * len(corners_run)]
+
+    def row(label, name, digits):
+        return f"| {label} | " + " | ".join(f"{recorded[corner][0][name]:.{digits}f}" for corner in corners_run) + " |"
+
+    lines += [row(f"vref at {level:g} V (V)", f"vref_{1e3 * level:.0f}mv_v", 4) for level in levels]
+    lines += [row("Ratio error, worst (%)", "reference_ratio_error_pct", 2),
+              row("Absolute error, worst (%)", "reference_error_pct", 2),
+              row("Rest tap rfm against (rfp + rfn)/2, worst (mV)", "reference_rest_offset_mv", 3),
+              row("rfp - rfn at the rest code, worst (mV)", "reference_rest_amplitude_mv", 3),
+              row("Settling of rfp - rfn to 0.5% after a code change, worst (ns)", "reference_settle_ns", 2),
+              row("Reading string, largest step ratio above the fine segment", "reading_step_ratio_max", 4)]
+    lines += ["", "Amplitudes at each corner's own supply (mV):", "",
+              "| rf code | Table | " + " | ".join(corners_run) + " |", "|---|---|" + "---|" * len(corners_run)]
+    for code in range(1, ladder_table.REFERENCE_CODES):
+        values = " | ".join(f"{recorded[corner][0][f'reference_{code:02d}_mv']:.3f}" for corner in corners_run)
+        lines.append(f"| {code} | {1e3 * ladder_table.REFERENCE_AMPLITUDES[code]:.3f} | {values} |")
+    lines += ["", "The settling run steps the rf code through "
+              f"{', '.join(str(code) for code in REFERENCE_SEQUENCE)}, {1e9 * REFERENCE_HOLD:g} ns apart, and takes "
+              "the last time that rfp - rfn lies outside 0.5% of its operating point. The present detector cell's "
+              "inputs (range 2, where its input capacitance is largest) load rfp and rfn in that run as an "
+              "approximation only. The revised detector's reference switch and the droop of rfp - rfn during a "
+              "reference pulse were not simulated here.", ""]
+    return "\n".join(lines)
 
 
 # threshold sweep
@@ -388,7 +616,7 @@ def sweep_deck(bench, code, levels, common_mode, name):
     negative = " ".join(f"{t:.6g} {common_mode - v / 2:.7g}" for t, v in points)
     delay = (start + SLICER_PERIOD - 31e-12 - 15e-12) % SLICER_PERIOD
     lines = [f"* error slicer threshold at code {code}, {bench.corner}", bench.includes(), *front(False),
-             ladder_instance()]
+             *ladder_instance()]
     lines += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)]
     lines += [f"vth{bit} th{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(code_levels(code))]
     lines += [f"vinp srcp 0 pwl({positive})", f"vinn srcn 0 pwl({negative})",
@@ -487,7 +715,8 @@ def plot(path, tables):
 
 CELLS = {"op": ["bias", "rx_term", "ctle", "ladder", "slicer"],
          "settle": ["bias", "rx_term", "ctle", "ladder", "slicer"],
-         "sweep": ["bias", "rx_term", "ctle", "ladder", "slicer", "latch"]}
+         "sweep": ["bias", "rx_term", "ctle", "ladder", "slicer", "latch"],
+         "reference": ["bias", "rx_term", "ctle", "ladder", "pkdet"]}
 
 
 def bench_for(corner, folder, cells):
@@ -500,21 +729,25 @@ def bench_for(corner, folder, cells):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["op", "settle", "sweep"])
+    parser.add_argument("bench", choices=["op", "settle", "sweep", "reference"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path, help="threshold against code, every corner (sweep only)")
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once (sweep only)")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once")
+    parser.add_argument("--record", type=Path, help="markdown page of the reference figures (reference only)")
     args = parser.parse_args(argv)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     chosen = ["tt", "ss", "ff"] if args.corner == "all" else [args.corner]
-    tables, typical = {}, None
+    tables, typical, recorded = {}, None, {}
     for corner in chosen:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         folder = (args.folder or ROOT / "build" / "ladder") / corner
         bench = bench_for(corner, folder, CELLS[args.bench])
         if args.bench == "settle":
             figures = run_settle(bench)
+        elif args.bench == "reference":
+            figures, points = run_reference(bench, args.jobs)
+            recorded[corner] = (figures, points)
         else:
             figures, op = run_op(bench)
             if corner == "tt":
@@ -533,6 +766,8 @@ def main(argv=None):
             print(f"{corner}.{name} = {value:.6g}" if len(chosen) > 1 else f"{name} = {value:.6g}")
     if args.plot and tables:
         plot(args.plot, tables)
+    if args.record and recorded:
+        args.record.write_text(reference_record(recorded))
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds_total = {end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime:.6g}")
 

@@ -6,13 +6,18 @@ from pathlib import Path
 from laokeen import ladder_table
 
 PORTS = ([("ipin", f"rd{bit}") for bit in range(6)] + [("ipin", f"th{bit}") for bit in range(6)]
+         + [("ipin", f"rf{bit}") for bit in range(4)]
          + [("ipin", "vref"), ("opin", "rdp"), ("opin", "rdn"), ("opin", "thp"), ("opin", "thn"),
-            ("ipin", "mid"), ("iopin", "vdd"), ("iopin", "vss")])
+            ("opin", "rfp"), ("opin", "rfn"), ("opin", "rfm"), ("ipin", "mid"), ("iopin", "vdd"), ("iopin", "vss")])
 
 READING_OHMS = 8e3
 READING_SWITCH_FINS = (8, 8, 16)
 THRESHOLD_SWITCH_FINS = (2, 2, 4)
 THRESHOLD_HALF_OHMS = 10e3
+REFERENCE_OHMS = 2e3
+REFERENCE_SWITCH_FINS = 48
+RESERVE_FARADS = 2e-12
+REST_RESERVE_FARADS = 1e-12
 COLUMNS = 40
 PITCH_X = 260
 PITCH_Y = 200
@@ -103,10 +108,10 @@ def nor2(sheet, a, b, y, reason):
 
 
 def decoder(sheet, bits, prefix, complements):
-    """Three 2-to-4 decoders; select prefix{level}_{value} is high when the bit pair equals value."""
+    """2-to-4 decoders, one per bit pair; select prefix{level}_{value} is high when the pair equals value."""
     for bit in bits:
         inverter(sheet, bit, f"{bit}_b", "one gate load on the code pin")
-    for level in range(3):
+    for level in range(len(bits) // 2):
         low, high = bits[2 * level], bits[2 * level + 1]
         for value in range(4):
             a = f"{low}_b" if value & 1 else low
@@ -204,6 +209,45 @@ def threshold_loop(sheet):
     sheet.capacitor("tb_gate", "vss", 50e-15, "dominant pole of the centre loop")
 
 
+def reference_nets():
+    """String chain from vss to ftop as (fraction of ftop, net), and the rfp and rfn tap of every rf code."""
+    pairs = ladder_table.reference_nodes()
+    fractions = sorted({round(value, 9) for pair in pairs for value in pair})
+    centre = round(ladder_table.REFERENCE_CENTRE, 9)
+    nets = {fraction: "rfm" if fraction == centre else f"fs{index}" for index, fraction in enumerate(fractions)}
+    chain = [(0.0, "vss"), *[(fraction, nets[fraction]) for fraction in fractions], (1.0, "ftop")]
+    positive = [nets[round(high, 9)] for high, _ in pairs]
+    negative = [nets[round(low, 9)] for _, low in pairs]
+    return chain, positive, negative
+
+
+def reference_buffer(sheet):
+    # four times the reading buffer, so the poles and the current densities stay the same
+    sheet.fet("n", "fb_tail", "vref", "vss", 8, "about 44 uA, mirrored from the vref diode")
+    sheet.fet("n", "fb_out", "vref", "fb_tail", 64, "64 fins hold the input offset sigma near 2.7 mV")
+    sheet.fet("n", "fb_mirror", "ftop", "fb_tail", 64, "same as the vref input")
+    sheet.fet("p", "fb_mirror", "fb_mirror", "vdd", 32, "mirror load, wide for matching")
+    sheet.fet("p", "fb_out", "fb_mirror", "vdd", 32, "same as the mirror load")
+    sheet.fet("p", "ftop", "fb_out", "vdd", 240, "density of the mirror load, so no systematic offset")
+    sheet.capacitor("ftop", "vss", 8e-12, "dominant pole, four times the reading buffer's for a quarter of its load")
+
+
+def reference_string(sheet):
+    chain, positive, negative = reference_nets()
+    for (low, bottom), (high, top) in zip(chain, chain[1:]):
+        sheet.resistor(top, bottom, REFERENCE_OHMS * (high - low))
+    for code, (high, low) in enumerate(zip(positive, negative)):
+        select = f"fon{code}"
+        nor2(sheet, f"fsel1_{code % 4}_b", f"fsel2_{code // 4}_b", select, "stacked pmos twice the nmos for even edges")
+        reason = "one level of switches, so the pulse current crosses one channel of about 0.4 kOhm at ss"
+        sheet.fet("n", high, select, "rfp", REFERENCE_SWITCH_FINS, reason)
+        sheet.fet("n", low, select, "rfn", REFERENCE_SWITCH_FINS, "same as the rfp switch")
+    reason = "pilot D's doublet takes 1.5 x 5 fF x A from each side, about 0.75% of A at 2 pF"
+    sheet.capacitor("rfp", "vss", RESERVE_FARADS, reason)
+    sheet.capacitor("rfn", "vss", RESERVE_FARADS, "same as on rfp")
+    sheet.capacitor("rfm", "vss", REST_RESERVE_FARADS, "both inputs return to rest together, so their charges cancel")
+
+
 def build():
     ladder_table.check()
     sheet = Sheet()
@@ -216,6 +260,9 @@ def build():
     threshold_loop(sheet)
     threshold_string(sheet)
     decoder(sheet, [f"th{bit}" for bit in range(6)], "tsel", complements=True)
+    reference_buffer(sheet)
+    decoder(sheet, [f"rf{bit}" for bit in range(4)], "fsel", complements=True)
+    reference_string(sheet)
     sheet.wire_loads([net for _, net in PORTS])
     return sheet
 

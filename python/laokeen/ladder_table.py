@@ -1,20 +1,29 @@
-"""Tap tables of the ladder's reading and threshold strings."""
+"""Tap tables of the ladder's reading, threshold and reference strings."""
 
 CODES = 64
 
 # reading string: fine steps across the idle baseline, geometric above
 READING_FINE_STEP = 2e-3
 READING_FINE_BELOW = 8
-READING_FINE_ABOVE = 15
-READING_TOP = 0.16
-READING_MAX_RATIO = 1.065
+READING_FINE_ABOVE = 12
+READING_TOP = 0.128
+READING_MAX_RATIO = 1.04
 
-# the reading taps scale with vref, whose tt value this table assumes
+# the reading and reference taps scale with vref, whose tt value the tables assume
 REFERENCE_VOLTAGE = 0.346
 READING_CENTRE = 0.5
 
 # threshold string: uniform steps over the half span from mid to vdd
 THRESHOLD_STEPS = CODES - 1
+
+# reference string: rfp - rfn of each rf code, code 0 being the rest level
+REFERENCE_CODES = 16
+REFERENCE_REST_CODE = 0
+REFERENCE_SMALLEST = 14e-3
+REFERENCE_RATIO = 1.25
+REFERENCE_AMPLITUDES = tuple(0.0 if code == REFERENCE_REST_CODE else REFERENCE_SMALLEST * REFERENCE_RATIO ** (code - 1)
+                             for code in range(REFERENCE_CODES))
+REFERENCE_CENTRE = 0.5
 
 
 def geometric_ratio():
@@ -33,11 +42,26 @@ def reading_taps():
     return taps
 
 
+def largest_step_ratio(taps):
+    """Largest ratio of a tap to the one below it above the fine segment."""
+    first = READING_FINE_BELOW + READING_FINE_ABOVE
+    taps = list(taps)
+    if len(taps) != CODES or any(tap <= 0 for tap in taps[first:]):
+        raise ValueError(f"expected {CODES} taps, positive from code {first}")
+    return max(high / low for low, high in zip(taps[first:], taps[first + 1:]))
+
+
 def reading_nodes():
     """rdp and rdn of every code as fractions of the buffered vref."""
     centre = READING_CENTRE * REFERENCE_VOLTAGE
     return [((centre + tap / 2) / REFERENCE_VOLTAGE, (centre - tap / 2) / REFERENCE_VOLTAGE)
             for tap in reading_taps()]
+
+
+def reference_nodes():
+    """rfp and rfn of every rf code as fractions of the buffered vref, symmetric about the rest tap."""
+    return [(REFERENCE_CENTRE + amplitude / 2 / REFERENCE_VOLTAGE, REFERENCE_CENTRE - amplitude / 2 / REFERENCE_VOLTAGE)
+            for amplitude in REFERENCE_AMPLITUDES]
 
 
 def threshold_fractions():
@@ -47,6 +71,19 @@ def threshold_fractions():
 
 def threshold_taps(vdd, mid):
     return [2 * (vdd - mid) * fraction for fraction in threshold_fractions()]
+
+
+def check_reference():
+    """Raises where a constant breaks a rule of the reference string."""
+    amplitudes = REFERENCE_AMPLITUDES
+    if len(amplitudes) != REFERENCE_CODES or amplitudes[REFERENCE_REST_CODE] != 0:
+        raise ValueError(f"the reference needs {REFERENCE_CODES} amplitudes with zero at the rest code")
+    if any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
+        raise ValueError("reference amplitudes do not rise with the code")
+    for high, low in reference_nodes():
+        if not 0 < low <= high < 1:
+            raise ValueError("a reference tap falls outside the buffered vref")
+    return amplitudes
 
 
 def check():
@@ -66,4 +103,5 @@ def check():
     for high, low in reading_nodes():
         if not 0 < low < 1 or not 0 < high < 1:
             raise ValueError("a reading tap falls outside the buffered vref")
+    check_reference()
     return taps

@@ -189,7 +189,8 @@ def threshold_ladder(code):
         "rmidp srcp mid {20k*rscale}",
         "rmidn srcn mid {20k*rscale}",
         "cmid mid vss {100f*cscale}",
-        f"xladder vss vss vss vss vss vss {' '.join(ladder_bits(code))} vref rdp rdn thp thn mid vdd vss ladder",
+        f"xladder vss vss vss vss vss vss {' '.join(ladder_bits(code))} vss vss vss vss vref rdp rdn thp thn rfp rfn rfm "
+        "mid vdd vss ladder",
         "cthp thp vss {cwire*cscale}",
         "cthn thn vss {cwire*cscale}"])
 
@@ -203,7 +204,8 @@ def ladder_threshold(bench, code, common):
         "vss vss 0 0",
         f"vmid mid 0 {common:.5f}",
         "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd vss bias",
-        f"xladder vss vss vss vss vss vss {' '.join(ladder_bits(code))} vref rdp rdn thp thn mid vdd vss ladder",
+        f"xladder vss vss vss vss vss vss {' '.join(ladder_bits(code))} vss vss vss vss vref rdp rdn thp thn rfp rfn rfm "
+        "mid vdd vss ladder",
         ".control", "op", "print v(thp)-v(thn)", ".endc", ".end"])
     log = bench.ngspice(f"threshold_{code}", text)
     found = re.search(r"(?m)^v\(thp\)-v\(thn\)\s*=\s*(\S+)", log)

@@ -6,7 +6,7 @@ from laokeen import decode, pkdet_table
 
 # codes of the default tables: baselines near zero, a reference reading 20% high on the die
 BASE = {(0, 0): 9, (0, 1): 7, (1, 0): 8, (1, 1): 9, (2, 0): 8, (2, 1): 8}
-REFERENCE_CODES = {0: 37, 1: 36}
+REFERENCE_CODES = {0: 41, 1: 40}
 
 
 def reference_mv_of(code, pol):
@@ -30,7 +30,7 @@ def run(icarus, vectors, reference=True):
 
 
 CASES = [(code, BASE[(rng, pol)], rng, pol)
-         for code, rng, pol in [(30, 0, 0), (40, 0, 1), (52, 0, 0), (23, 1, 0), (45, 1, 1), (34, 2, 0), (60, 2, 1),
+         for code, rng, pol in [(30, 0, 0), (40, 0, 1), (52, 0, 0), (24, 1, 0), (45, 1, 1), (34, 2, 0), (60, 2, 1),
                                 (62, 2, 0), (12, 0, 0)]]
 
 
@@ -83,24 +83,27 @@ def run_ops(icarus, ops):
     return rows
 
 
-def scale_of(code, pol):
-    """Reference scale by the tt law for a reference code over the polarity's range 0 baseline."""
-    reading = 1e3 * (decode.code_centre(code) - decode.code_centre(BASE[(0, pol)]))
+def scale_of(code, pol, base=None):
+    """Reference scale by the tt law for a reference code over a baseline, the polarity's range 0 one by default."""
+    base = BASE[(0, pol)] if base is None else base
+    reading = 1e3 * (decode.code_centre(code) - decode.code_centre(base))
     law = pkdet_table.LAW[(0, pol)]
     return decode.invert(law, pkdet_table.REFERENCE[(0, pol)]) / decode.invert(law, reading)
 
 
 PILOT = (30, BASE[(0, 0)], 0, 0)
-GOOD = 37
+GOOD = 41
+# no reading code under the top one lies below the window over a baseline at code 9, so this one sits on code 1
+LOW, LOW_BASE = 62, 1
 
 
 def test_window_codes_lie_where_the_tests_need_them():
     assert 1.8 < scale_of(13, 0) < 2.0 and 2.2 < scale_of(12, 0)
-    assert 0.5 < scale_of(57, 0) < 0.55 and scale_of(60, 0) < 0.45
+    assert 0.5 < scale_of(61, 0) < 0.55 and scale_of(LOW, 0, LOW_BASE) < 0.46
     assert 0.85 < scale_of(GOOD, 0) < 0.95
 
 
-@pytest.mark.parametrize("reference", [13, 57])
+@pytest.mark.parametrize("reference", [13, 61])
 def test_reference_inside_the_window_scales(icarus, reference):
     rows = run_ops(icarus, [(1, reference, BASE[(0, 0)], 0, 0), (0, *PILOT)])
     assert rows[0][6] == 0
@@ -109,10 +112,11 @@ def test_reference_inside_the_window_scales(icarus, reference):
 
 
 # above 2.0, below 0.5, at the baseline, under it and at the top code
-@pytest.mark.parametrize("reference", [12, 60, BASE[(0, 0)], 5, 63])
-def test_reference_outside_the_window_falls_back_to_scale_one(icarus, reference):
+@pytest.mark.parametrize("reference, base", [(12, BASE[(0, 0)]), (LOW, LOW_BASE), (BASE[(0, 0)], BASE[(0, 0)]),
+                                             (5, BASE[(0, 0)]), (63, BASE[(0, 0)])])
+def test_reference_outside_the_window_falls_back_to_scale_one(icarus, reference, base):
     # a good reference first, so the fallback must also undo a scale already held
-    ops = [(1, GOOD, BASE[(0, 0)], 0, 0), (0, *PILOT), (1, reference, BASE[(0, 0)], 0, 0), (0, *PILOT)]
+    ops = [(1, GOOD, BASE[(0, 0)], 0, 0), (0, *PILOT), (1, reference, base, 0, 0), (0, *PILOT)]
     rows = run_ops(icarus, ops)
     assert rows[0][6] == 0 and rows[2][6] == 1
     assert rows[1][5] / 16 == pytest.approx(decode.decode(*PILOT) * scale_of(GOOD, 0), rel=3e-3, abs=0.1)
@@ -129,10 +133,12 @@ def test_window_is_held_per_polarity(icarus):
 
 
 # the same references through decode.py: its window must refuse exactly those that the logic refuses
-@pytest.mark.parametrize("reference", [12, 13, GOOD, 57, 60, BASE[(0, 0)], 5, 63])
-def test_reference_decode_agrees_with_the_logic(icarus, reference):
-    rows = run_ops(icarus, [(1, reference, BASE[(0, 0)], 0, 0), (0, *PILOT)])
-    reading = math.inf if reference == 63 else reference_mv_of(reference, 0)
+@pytest.mark.parametrize("reference, base", [(12, BASE[(0, 0)]), (13, BASE[(0, 0)]), (GOOD, BASE[(0, 0)]),
+                                             (61, BASE[(0, 0)]), (LOW, LOW_BASE), (BASE[(0, 0)], BASE[(0, 0)]),
+                                             (5, BASE[(0, 0)]), (63, BASE[(0, 0)])])
+def test_reference_decode_agrees_with_the_logic(icarus, reference, base):
+    rows = run_ops(icarus, [(1, reference, base, 0, 0), (0, *PILOT)])
+    reading = math.inf if reference == 63 else 1e3 * (decode.code_centre(reference) - decode.code_centre(base))
     scale, accepted = decode.reference_scale(reading, 0)
     assert rows[0][6] == (0 if accepted else 1)
     assert rows[1][5] / 16 == pytest.approx(decode.decode(*PILOT, reading), rel=3e-3, abs=0.1)

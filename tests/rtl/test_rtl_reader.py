@@ -26,7 +26,7 @@ def reading_cycles(settle, readings=1):
     return readings * (RESET_CYCLES + settle + 1 + SAR_CYCLES) + 1
 
 
-@pytest.mark.parametrize("hold_mv", [-30.0, -15.5, 0.5, 5.0, 37.5, 100.0, 159.0])
+@pytest.mark.parametrize("hold_mv", [-30.0, -15.5, 0.5, 5.0, 37.5, 100.0, 127.0])
 def test_sar_converges_in_range_zero(icarus, hold_mv):
     result = read(icarus, hold_mv)
     assert (result["code"], result["range"], result["over"]) == (expected_code(hold_mv), 0, 0)

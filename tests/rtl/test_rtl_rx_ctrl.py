@@ -59,10 +59,10 @@ def test_registers_hold_defaults_and_results(normal):
     assert normal["register_13"] == 64 and normal["register_14"] == 1000
     assert normal["register_15"] == (10 << 8) | 96
     assert normal["refused"] == 0
-    # baselines of 1.0 to 3.0 mV sit on codes 8 and 9, the reference on code 32
+    # baselines of 1.0 to 3.0 mV sit on codes 8 and 9, the reference on codes 35 and 36
     for address in (7, 8, 9):
         assert all(code in (8, 9) for code in (normal[f"register_{address}"] & 63, normal[f"register_{address}"] >> 8))
-    assert normal["register_6"] == (32 << 8) | 32
+    assert normal["register_6"] == (36 << 8) | 35
     # decoded rP near the trained main cursor of the toy channel, about 100 mV
     assert 90 * 16 < normal["register_3"] < 110 * 16
 

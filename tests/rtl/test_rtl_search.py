@@ -55,11 +55,11 @@ BASE_CODE, REFERENCE_CODE = 9, 32
 
 
 def pair_search(icarus, p_code, d_code, correction=None, p_range=0, d_range=0, d_plus=None, d_minus=None,
-                reference=REFERENCE_CODE):
+                reference=REFERENCE_CODE, base=BASE_CODE):
     d_plus = correction if d_plus is None else d_plus
     d_minus = correction if d_minus is None else d_minus
     plusargs = [f"p_code={p_code}", f"d_code={d_code}", f"d_plus={d_plus}", f"d_minus={d_minus}",
-                f"p_range={p_range}", f"d_range={d_range}", f"base={BASE_CODE}", f"reference={reference}"]
+                f"p_range={p_range}", f"d_range={d_range}", f"base={base}", f"reference={reference}"]
     text = icarus.run("tb_pair_search.sv", "tb_pair_search", plusargs)
     names = ["post", "pre", "post_limit", "pre_limit", "probes", "probe", "rp_mv", "rd_pos_mv", "rd_neg_mv",
              "reference_refused"]
@@ -71,12 +71,12 @@ def pair_search(icarus, p_code, d_code, correction=None, p_range=0, d_range=0, d
     return result
 
 
-def reference_mv(code=REFERENCE_CODE):
-    return 1e3 * (decode.code_centre(code) - decode.code_centre(BASE_CODE))
+def reference_mv(code=REFERENCE_CODE, base=BASE_CODE):
+    return 1e3 * (decode.code_centre(code) - decode.code_centre(base))
 
 
-def decoded(code, rng, pol, reference=REFERENCE_CODE):
-    return decode.decode(code, BASE_CODE, rng, pol, reference_mv(reference) if reference is not None else None)
+def decoded(code, rng, pol, reference=REFERENCE_CODE, base=BASE_CODE):
+    return decode.decode(code, base, rng, pol, reference_mv(reference, base) if reference is not None else None)
 
 
 # e1 > 0 on every probe walks post down to -11 and pre up to 4, e1 < 0 the other way
@@ -169,11 +169,13 @@ def test_readings_in_two_ranges_are_compared_in_one(icarus):
     assert result["rd_pos_mv"] / 16 == pytest.approx(decoded(39, 1, 0) * 1.15625, rel=3e-3, abs=0.1)
 
 
-# reference codes against the baseline at code 9: scales of 2.46, 1.94, 0.92, 0.52 and 0.44 by the tt law
-@pytest.mark.parametrize("reference, refused", [(13, 0), (37, 0), (57, 0), (12, 1), (60, 1), (9, 1), (5, 1), (63, 1)])
-def test_refused_reference_trains_on_the_bare_law(icarus, reference, refused):
-    result = pair_search(icarus, 40, 39, 5, reference=reference)
+# reference codes against the baseline at code 9: scales of 2.46, 1.94, 0.92 and 0.54 by the tt law, and 0.45
+# for code 62 over a baseline at code 1, since no code under the top one reads below 0.5 over code 9
+@pytest.mark.parametrize("reference, refused, base", [(13, 0, 9), (41, 0, 9), (61, 0, 9), (12, 1, 9), (62, 1, 1),
+                                                      (9, 1, 9), (5, 1, 9), (63, 1, 9)])
+def test_refused_reference_trains_on_the_bare_law(icarus, reference, refused, base):
+    result = pair_search(icarus, 40, 39, 5, reference=reference, base=base)
     assert result["reference_refused"] == refused
     assert (result["post"], result["pre"]) == BELOW
-    expected = decoded(40, 0, 0, None if refused else reference)
+    expected = decoded(40, 0, 0, None if refused else reference, base)
     assert result["rp_mv"] / 16 == pytest.approx(expected, rel=3e-3, abs=0.1)

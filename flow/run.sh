@@ -6,7 +6,8 @@ if [[ -z ${WORK_HOME:-} ]]; then
   WORK_HOME=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
   WORK_HOME=${WORK_HOME:-$root/build/flow}
 fi
-cores=$(nproc)
+# nproc obeys the OMP_NUM_THREADS=1 that signoff sets, so the cores of the machine are counted instead
+cores=$(nproc --all)
 (( cores > 4 )) && cores=4
 
 export WORK_HOME

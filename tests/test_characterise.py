@@ -325,6 +325,89 @@ def test_params_reader_refuses_a_missing_file(tmp_path):
         characterise.read_params(tmp_path / "none.txt")
 
 
+def test_params_keys_keep_only_the_pulses_asked_for():
+    keys = characterise.params_keys(["long"])
+    assert "pulse_long" in keys
+    assert "pulse_short" not in keys and "pulse_24db" not in keys
+    assert set(characterise.KEYS) - set(keys) == {"pulse_short", "pulse_24db"}
+    assert characterise.params_keys() == characterise.KEYS
+
+
+@pytest.mark.parametrize("channels", [[], ["medium"], ["long", "ch_long"]])
+def test_params_keys_refuse_unknown_or_no_channels(channels):
+    with pytest.raises(ValueError):
+        characterise.params_keys(channels)
+
+
+def test_params_of_the_long_channel_alone_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    required = characterise.params_keys(["long"])
+    given = [entry for entry in entries() if entry[0] not in ("pulse_short", "pulse_24db")]
+    characterise.write_params(path, given, "test", required)
+    found = characterise.read_params(path, required)
+    assert set(found) == set(required)
+    assert found["pulse_long"] == pytest.approx(list(decaying_pulse()), rel=1e-8)
+    with pytest.raises(ValueError, match="pulse_short"):
+        characterise.read_params(path)
+    with pytest.raises(ValueError, match="pulse_short"):
+        characterise.write_params(path, given, "test")
+
+
+def test_params_of_the_long_channel_still_need_its_pulse(tmp_path):
+    required = characterise.params_keys(["long"])
+    given = [entry for entry in entries() if not entry[0].startswith("pulse_")]
+    with pytest.raises(ValueError, match="pulse_long"):
+        characterise.write_params(tmp_path / "params.txt", given, "test", required)
+
+
+def fake_blocks(monkeypatch, simulated):
+    """Stands in for every simulation of characterise(), and lists the pulses asked for."""
+    def pulse(bench, channel_name):
+        simulated.append(channel_name)
+        bench.mid, bench.vref = 0.52, 0.34
+        samples = decaying_pulse()
+        return T0 + 1e-12 * np.arange(samples.size), samples
+
+    def laws(found):
+        return {key: [(0.0, 0.0), (10.0, 7.5), (20.0, 44.7)] for key in characterise.LAW_KEYS}, {"p": (1.0, 1.0)}
+
+    detector = {"idle": {"hold_mv": 300.0}, "pilot_p": [(20, 10.0)], "pilot_d": {0: [], 1: []},
+                "settle_up": [5e-9], "reference": 12.0}
+    monkeypatch.setattr(characterise, "ctle_ac", lambda bench: (-1.0, 6.5))
+    monkeypatch.setattr(characterise, "pulse", pulse)
+    monkeypatch.setattr(characterise, "sweep", lambda bench: {code: 1.953125e-12 * code for code in range(64)})
+    monkeypatch.setattr(characterise, "detector", lambda bench: detector)
+    monkeypatch.setattr(characterise, "laws", laws)
+
+
+def fake_bench(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n")
+    return characterise.Bench(header, tmp_path / "cells.spice", tmp_path, "tt", 0.7)
+
+
+def test_characterise_simulates_and_writes_only_the_channels_asked_for(monkeypatch, tmp_path):
+    simulated = []
+    fake_blocks(monkeypatch, simulated)
+    path = tmp_path / "params.txt"
+    summary = characterise.characterise(fake_bench(tmp_path), path, "a test", out=io.StringIO(), channels=("long",))
+    assert simulated == ["ch_long"]
+    assert list(summary["pulses"]) == ["long"]
+    assert "short_h1_h0" not in summary
+    found = characterise.read_params(path, characterise.params_keys(["long"]))
+    assert "pulse_short" not in found and "pulse_24db" not in found
+
+
+def test_characterise_simulates_every_channel_by_default(monkeypatch, tmp_path):
+    simulated = []
+    fake_blocks(monkeypatch, simulated)
+    path = tmp_path / "params.txt"
+    summary = characterise.characterise(fake_bench(tmp_path), path, "a test", out=io.StringIO())
+    assert simulated == ["ch_short", "ch_long", "ch_24db"]
+    assert "short_h1_h0" in summary
+    assert set(characterise.read_params(path)) == set(characterise.KEYS)
+
+
 def test_stage_records_its_cpu_seconds():
     out, record = io.StringIO(), {}
     with characterise.stage("pulse long", out=out, record=record):

@@ -462,6 +462,14 @@ def laws(found, table=pkdet_table):
 
 # params file
 
+def params_keys(channels=tuple(CHANNELS)):
+    """Keys of a params file that holds the pulses of these channels only."""
+    unknown = [name for name in channels if name not in CHANNELS]
+    if unknown or not channels:
+        raise ValueError(f"channels {list(channels)}: expected one or more of {', '.join(CHANNELS)}")
+    return tuple(key for key in KEYS if key not in PULSE_KEYS or key.removeprefix("pulse_") in channels)
+
+
 def flatten(pairs):
     return [value for pair in pairs for value in pair]
 
@@ -491,11 +499,11 @@ def number(value):
     return f"{value:.9g}"
 
 
-def write_params(path, entries, title):
+def write_params(path, entries, title, required=KEYS):
     """Writes (key, values, how) entries, each under a comment saying how its value was found."""
     keys = [key for key, _, _ in entries]
     duplicated = sorted({key for key in keys if keys.count(key) > 1})
-    missing = [key for key in KEYS if key not in keys]
+    missing = [key for key in required if key not in keys]
     if duplicated or missing:
         raise ValueError(f"params: duplicated {duplicated}, missing {missing}")
     lines = [f"# {title}"]
@@ -507,7 +515,7 @@ def write_params(path, entries, title):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
+def read_params(path, required=KEYS):
     """Values of every key of a params file, checked as the writer checks them."""
     path = Path(path)
     if not path.is_file():
@@ -527,7 +535,7 @@ def read_params(path):
         if fields[0] in values:
             raise ValueError(f"{path}: {fields[0]} given twice")
         values[fields[0]] = validate(fields[0], given)
-    missing = [key for key in KEYS if key not in values]
+    missing = [key for key in required if key not in values]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     return values
@@ -535,8 +543,12 @@ def read_params(path):
 
 # the whole characterisation
 
-def characterise(bench, path, command, out=sys.stderr):
-    """Simulates the blocks at the bench's corner and writes the params file. Returns a summary."""
+def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS)):
+    """Simulates the blocks at the bench's corner and writes the params file. Returns a summary.
+
+    The params file holds the pulses of the given channels only, and the model then runs on those alone.
+    """
+    required = params_keys(channels)
     cpu = {}
     summary = {"cpu": cpu}
     params = corner_params(bench.header)
@@ -546,14 +558,16 @@ def characterise(bench, path, command, out=sys.stderr):
     summary |= {"ctle_dc_gain_db": dc_gain_db, "ctle_boost_db": boost_db}
 
     pulses = {}
-    for name, channel_name in CHANNELS.items():
+    for name in channels:
+        channel_name = CHANNELS[name]
         with stage(f"pulse {name}", out, record=cpu):
             time, response = pulse(bench, channel_name)
         samples = resample(time, response)
         summary[f"{name}_tail_pct"] = 100 * check_pulse(samples, name=channel_name)
         pulses[name] = (time, response, samples)
-    h_short, _ = cursors(*pulses["short"][:2])
-    summary["short_h1_h0"] = h_short[1] / h_short[0]
+    if "short" in pulses:
+        h_short, _ = cursors(*pulses["short"][:2])
+        summary["short_h1_h0"] = h_short[1] / h_short[0]
     summary["pulses"] = pulses
 
     with stage("interpolator sweep", out, record=cpu):
@@ -583,13 +597,14 @@ def characterise(bench, path, command, out=sys.stderr):
     entries = [
         ("corner_index", [CORNER_INDEX.get(bench.corner, 3)], f"corner {bench.corner}"),
         ("vdd", [bench.vdd], "corner supply"),
-        ("mid", [bench.mid], "simulated, the data common mode at the operating point of the short channel's pulse run"),
+        ("mid", [bench.mid], "simulated, the data common mode at the operating point of the pulse runs, which the "
+                            "coupling capacitors make the same for every channel"),
         ("ui_ps", [1e12 * UI], "nominal"),
         ("pulse_dt_ps", [1e12 * PULSE_DT], "nominal, the pulses' sample spacing"),
         *[(f"pulse_{name}", pulses[name][2],
            f"simulated, {CHANNELS[name]} through the front end to the CTLE output at {1e12 * PULSE_STEP:g} ps steps, "
            f"resampled from launch, last UI at {summary[f'{name}_tail_pct']:.2f}% of the peak")
-          for name in CHANNELS],
+          for name in channels],
         ("dc_gain", [10 ** (dc_gain_db / 20)], "simulated, pads to CTLE output at 10 MHz (ac)"),
         ("coupling_tau_ns", [1e9 * tau],
          "computed, 100 nF in series with the 50 ohm source, the long channel's DC leg resistance and the "
@@ -619,7 +634,7 @@ def characterise(bench, path, command, out=sys.stderr):
         ("jitter_ps", [JITTER_PS], "assumed"),
         ("detector_noise_mv", [DETECTOR_NOISE_MV], "assumed"),
     ]
-    write_params(path, entries, f"generated by {command}, do not edit")
+    write_params(path, entries, f"generated by {command}, do not edit", required)
     summary["cpu_seconds"] = sum(cpu.values())
     return summary
 

@@ -22,6 +22,8 @@ STEP = 2e-12
 APERTURE = 0.125
 MODEL_BITS = 20000
 MODEL_SEED = 1
+# the model trains on the long channel alone, so the other channels' pulses are not simulated
+CHANNELS = ("long",)
 
 stage = functools.partial(characterise.stage, prefix="lane")
 
@@ -144,8 +146,8 @@ def run(bench, plot=None, binary=modelrun.BINARY):
     start = cpu_seconds()
 
     params = bench.folder / "params.txt"
-    summary = characterise.characterise(bench, params, f"the lane bench at {bench.corner}")
-    figures |= {key: summary[key] for key in ("ctle_dc_gain_db", "ctle_boost_db", "short_h1_h0")}
+    summary = characterise.characterise(bench, params, f"the lane bench at {bench.corner}", channels=CHANNELS)
+    figures |= {key: summary[key] for key in ("ctle_dc_gain_db", "ctle_boost_db")}
     time_long, response_long = summary["pulses"]["long"][:2]
     h_long, _ = cursors(time_long, response_long)
     figures |= {f"long_h{k}_mv".replace("-", "m"): 1e3 * value for k, value in h_long.items()}

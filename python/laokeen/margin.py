@@ -196,7 +196,7 @@ def read_run(folder):
         if model[name] != value:
             raise ValueError(f"{folder}: the deck has {name} {value}, the model's log {model[name]:g}")
 
-    params = characterise.read_params(folder / "params.txt")
+    params = characterise.read_params(folder / "params.txt", characterise.params_keys(["long"]))
     index = int(params["corner_index"][0])
     if index not in CORNERS:
         raise ValueError(f"{folder}: corner index {index} is not a known corner")

@@ -19,7 +19,7 @@ xsee outp outn thp thn ck eeven eevenb vdd_slc vss slicer
 xseo outp outn thp thn ckb eodd eoddb vdd_slc vss slicer
 
 * training path
-xpk outp outn pk_ref pk_dbl pk_pol pk_rng0 pk_rng1 pk_rst pk_en vbn_pk ck ckb pk_refck vref vref vref holdp holdn vdd_pk vss pkdet
+xpk outp outn pk_ref pk_dbl pk_pol pk_rng0 pk_rng1 pk_rst pk_en vbn_pk ck ckb pk_refck rfp rfn rfm holdp holdn vdd_pk vss pkdet
 xcmp holdp holdn rdp rdn ck1g pk_q pk_qb vdd_pk vss cmp
 xlad rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 rf0 rf1 rf2 rf3 vref rdp rdn thp thn rfp rfn rfm mid vdd_pk vss ladder
 

@@ -95,3 +95,7 @@ model-params: all
 
 trace-plots: model
 	$(PYTHON) -m laokeen.trace --params tests/cases/model_tt.params --out-dir doc --binary $(BUILD)/model/Vmodel_top --folder $(BUILD)/trace
+
+.PHONY: pkdet-shape
+pkdet-shape: all
+	$(PYTHON) -m laokeen.pkshape --corners tt,ss,ff --folder $(BUILD)/pkdet_shape --record doc/pkdet_shape.md

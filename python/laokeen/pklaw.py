@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, ngspice, tx, waves
+from laokeen import corners, ladder_table, ngspice, tx, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 UI = tx.UI
@@ -26,10 +26,8 @@ SOURCE_OHMS = 190
 CTLE_DROP = 0.18
 CLOCK_OHMS = 50
 CLOCK_EDGE = 12e-12
-LEAVES = ["pkdet", "bias"]
+LEAVES = ["pkdet", "bias", "ladder"]
 REFERENCE_MV = 42.7
-STAND_IN_OHMS = 40e3
-RESERVE_FARADS = 1e-12
 RANGES = (0, 1, 2)
 POLARITIES = (0, 1)
 PEAKS_MV = {0: [10, 15, 20, 25, 30, 40, 50],
@@ -139,18 +137,21 @@ def clock_sources(running):
         *[f"r{name} {name}r {name} {CLOCK_OHMS}" for name in ("ck", "ckb", "refck")]])
 
 
-def stand_in(amplitude, vref=0.34):
-    """Reference taps hung from vref by a plain resistor string with 1 pF on each, for design runs only.
+def reference_code(amplitude):
+    """The ladder's rf code whose reference amplitude is the one given, within 1%."""
+    amplitudes = ladder_table.REFERENCE_AMPLITUDES
+    code = min(range(len(amplitudes)), key=lambda index: abs(amplitudes[index] - amplitude))
+    if code == ladder_table.REFERENCE_REST_CODE or abs(amplitudes[code] / amplitude - 1) > 0.01:
+        raise ValueError(f"no reference amplitude of the ladder is within 1% of {1e3 * amplitude:g} mV")
+    return code
 
-    rfm sits at vref/2 and rfp - rfn is the amplitude at the nominal vref.
-    """
-    if not 0 < amplitude < vref:
-        raise ValueError(f"reference amplitude {amplitude:g} V is outside 0 to {vref:g} V")
-    middle = STAND_IN_OHMS * amplitude / vref / 2
-    outer = STAND_IN_OHMS / 2 - middle
-    return "\n".join([f"rrf1 vref rfp {{{outer:.6g}*rscale}}", f"rrf2 rfp rfm {{{middle:.6g}*rscale}}",
-                      f"rrf3 rfm rfn {{{middle:.6g}*rscale}}", f"rrf4 rfn 0 {{{outer:.6g}*rscale}}",
-                      *[f"c{name} {name} 0 {{{RESERVE_FARADS:g}*cscale}}" for name in ("rfp", "rfm", "rfn")]])
+
+def reference_taps(amplitude):
+    """The ladder on the bias cell's vref, its reference string at the amplitude's code and its other strings idle."""
+    code = reference_code(amplitude)
+    bits = [f"vrf{bit} rf{bit} 0 {{vdd}}" if code >> bit & 1 else f"vrf{bit} rf{bit} 0 0" for bit in range(4)]
+    return "\n".join([*bits, f"xlad {' '.join(['0'] * 12)} rf0 rf1 rf2 rf3 vref rdp rdn thp thn rfp rfn rfm srccm vdd 0 "
+                              "ladder"])
 
 
 def controls(rng, pol, ref, dbl=False):
@@ -169,11 +170,13 @@ def deck(setup, title, pattern, peak, rng, pol, hold, gate, periods, ref=False, 
         setup.includes(),
         "vdd vdd 0 {vdd}",
         "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
-        stand_in(amplitude),
+        reference_taps(amplitude) if ref else "",
         pilot_sources(pattern, peak, periods, shape=shape),
         clock_sources(running),
         controls(rng, pol, ref, dbl),
-        "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet",
+        # without the reference the generator is idle and disconnected, so its taps sit on vref
+        f"xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck {'rfp rfn rfm' if ref else 'vref vref vref'} "
+        "holdp holdn vdd 0 pkdet",
         load,
         # the reference flops start at rest, as the gate has left them, because the operating point may
         # pick either state of a latch
@@ -181,7 +184,11 @@ def deck(setup, title, pattern, peak, rng, pol, hold, gate, periods, ref=False, 
         + "".join(f" v(xd.{flop})=0 v(xd.{flop}_m)=0" for flop in ("fa", "fb", "fc")),
         f".tran {CLOCK_STEP if running else STEP:.3g} {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {title.split()[0]}.txt {' '.join(PROBES)}", ".endc", ".end"])
+        f"wrdata {title.split()[0]}.txt {' '.join(probes(ref))}", ".endc", ".end"])
+
+
+def probes(ref):
+    return PROBES + (["v(rfp)", "v(rfn)"] if ref else [])
 
 
 # measurements
@@ -300,7 +307,7 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
         text = deck(setup, f"{name}_{tag} {pattern} {1e3 * peak:g} mV range {rng} pol {pol}", pattern, peak,
                     rng, pol, hold, level, skip + 1, ref, load, shape, dbl, amplitude)
         setup.ngspice(f"{name}_{tag}", text)
-        data = waves.read_wrdata(setup.folder / f"{name}_{tag}.txt", ["time", *PROBES])
+        data = waves.read_wrdata(setup.folder / f"{name}_{tag}.txt", ["time", *probes(ref)])
         time = data["time"]
         data["gate"] = sample(time, data["v(xd.vfollow)"], T0 / 2)
         data["gate_error"] = data["gate"] - level
@@ -328,6 +335,7 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
             "holdn_mv": 1e3 * sample(time, data["v(holdn)"], measured),
             "vref_mv": 1e3 * sample(time, data["v(vref)"], T0 / 2), "drift_mv": 1e3 * samples[-1][1],
             "gate_error_mv": 1e3 * correction, "gate": data["gate"], "runs": count[0],
+            "reference_mv": 1e3 * sample(time, data["v(rfp)"] - data["v(rfn)"], T0 / 2) if ref else 0.0,
             "samples": [(float(hold), float(change)) for hold, change in samples]}
 
 

@@ -136,7 +136,9 @@ def test_string_resistances(sheet):
     reference = [d for d in resistors if d[2] in ("ftop", "rfm") or d[2].startswith("fs")]
     assert len(reference) == 32
     assert sum(d[5] for d in reference) == pytest.approx(ladder_gen.REFERENCE_OHMS)
-    threshold = [d for d in resistors if d not in reading and d not in reference]
+    degeneration = [d for d in resistors if d[4].startswith("fb_")]
+    assert len(degeneration) == 3
+    threshold = [d for d in resistors if d not in reading + reference + degeneration]
     assert sum(d[5] for d in threshold) == pytest.approx(2 * ladder_gen.THRESHOLD_HALF_OHMS)
 
 
@@ -557,3 +559,25 @@ def test_reference_record():
     assert "| Figure | tt | ss |" in text and "| 15 | 318.323 | 318.323 | 318.323 |" in text
     with pytest.raises(KeyError):
         ladder.reference_record({"tt": ({}, None)})
+
+
+def test_mismatch_statistics():
+    mean, sigma, spread = ladder.mismatch_statistics([1.0, -1.0, 3.0, -3.0])
+    assert mean == pytest.approx(0.0) and sigma == pytest.approx(math.sqrt(20 / 3))
+    assert spread == pytest.approx(3 * math.sqrt(20 / 3))
+    assert ladder.mismatch_statistics([-2.0, -4.0])[2] == pytest.approx(3.0 + 3 * math.sqrt(2))
+    assert ladder.mismatch_statistics([2.0, 4.0])[2] == pytest.approx(3.0 + 3 * math.sqrt(2))
+    for errors in ([1.0], [1.0, math.nan], [[1.0, 2.0]]):
+        with pytest.raises(ValueError):
+            ladder.mismatch_statistics(errors)
+
+
+def test_mismatch_deck(tmp_path):
+    bench = ladder.Bench("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7)
+    lines = [".subckt ladder a b vdd vss", "N1 a b vss vss nmos_lvt l=21n nfin=4 m=1", "R1 a b {1k*rscale} m=1",
+             ".ends ladder"]
+    deck = ladder.mismatch_deck(bench, 3, lines)
+    assert " ladder_seed3\n" in deck and "echo \"seed 3 " in deck
+    cell = (tmp_path / "ladder_seed3.spice").read_text()
+    assert ".subckt ladder_seed3 a b vdd vss" in cell and "delvtrand=" in cell
+    assert "vrf3 rf3 0 {vdd*1}" in deck

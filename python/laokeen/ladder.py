@@ -1,5 +1,5 @@
-"""Ladder benches: operating point of every tap, reading-tap settling into the comparator, and the error slicer's
-threshold against code."""
+"""Ladder benches: operating point of every tap, reading-tap settling into the comparator, the error slicer's
+threshold against code, and the reference amplitudes."""
 
 import argparse
 import math
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, ladder_gen, ladder_table, ngspice, waves
+from laokeen import corners, ladder_gen, ladder_table, ngspice, offset, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 CODES = ladder_table.CODES
@@ -526,6 +526,49 @@ def run_reference(bench, jobs=2):
     return figures, points
 
 
+def mismatch_deck(bench, seed, ladder_lines):
+    """The ladder with delvtrand on every device, at the top rf code, for one seed."""
+    name = f"ladder_seed{seed}"
+    lines, _ = offset.with_mismatch(ladder_lines, name, np.random.default_rng(seed))
+    cell = bench.folder / f"{name}.spice"
+    cell.write_text("\n".join(lines) + "\n")
+    instance, *rest = ladder_instance(ladder_table.REFERENCE_CODES - 1)
+    deck = [f"* reference amplitude with mismatch, seed {seed}, {bench.corner}", bench.includes(cell), *front(),
+            f"{instance.rsplit(' ', 1)[0]} {name}", *rest]
+    deck += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)] + [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
+    deck += [".control", "op", f"echo \"seed {seed} $&v(vref) $&v(rfp) $&v(rfn)\" > {name}.txt", ".endc", ".end"]
+    return "\n".join(deck)
+
+
+def mismatch_statistics(errors):
+    """Mean, sample sigma and |mean| + 3 sigma of the seeds' errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("mismatch_statistics: expected at least two finite errors")
+    mean, sigma = float(errors.mean()), float(errors.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def run_mismatch(bench, seeds, jobs=2):
+    text = Path(bench.netlist).read_text()
+    ladder_lines = offset.subcircuit(text, "ladder")
+    table = ladder_table.REFERENCE_AMPLITUDES[-1]
+
+    def one(seed):
+        bench.ngspice(f"ladder_seed{seed}", mismatch_deck(bench, seed, ladder_lines))
+        found = re.search(r"^seed (\d+) (\S+) (\S+) (\S+)$", (bench.folder / f"ladder_seed{seed}.txt").read_text(), re.M)
+        if not found or int(found[1]) != seed:
+            raise RuntimeError(f"the mismatch run of seed {seed} printed no amplitude")
+        vref, rfp, rfn = (float(value) for value in found.groups()[1:])
+        return reference_errors(rfp - rfn, table, vref)[0]
+
+    with ThreadPoolExecutor(jobs) as pool:
+        errors = list(pool.map(one, seeds))
+    mean, sigma, spread = mismatch_statistics(errors)
+    return {"reference_mismatch_seeds": len(errors), "reference_mismatch_mean_pct": mean,
+            "reference_mismatch_sigma_pct": sigma, "reference_mismatch_3sigma_pct": spread}
+
+
 def reference_record(recorded):
     """Markdown page of the reference figures of every corner run."""
     corners_run = list(recorded)
@@ -553,6 +596,16 @@ def reference_record(recorded):
               row("rfp - rfn at the rest code, worst (mV)", "reference_rest_amplitude_mv", 3),
               row("Settling of rfp - rfn to 0.5% after a code change, worst (ns)", "reference_settle_ns", 2),
               row("Reading string, largest step ratio above the fine segment", "reading_step_ratio_max", 4)]
+    if all("reference_mismatch_seeds" in recorded[corner][0] for corner in corners_run):
+        lines += [row("Top amplitude's ratio error with mismatch, mean (%)", "reference_mismatch_mean_pct", 2),
+                  row("Top amplitude's ratio error with mismatch, sigma (%)", "reference_mismatch_sigma_pct", 2),
+                  row("Top amplitude's ratio error with mismatch, abs(mean) + 3 sigma (%)",
+                      "reference_mismatch_3sigma_pct", 2)]
+        seeds = {recorded[corner][0]["reference_mismatch_seeds"] for corner in corners_run}
+        lines += ["", f"The mismatch rows come from {', '.join(str(seed) for seed in sorted(seeds))} fixed seeds "
+                  "(numpy seeds from 1) at each corner's own supply, with delvtrand drawn for every device of the "
+                  "ladder at 15 mV over the square root of its fins, and rf code 15. The reference buffer's offset "
+                  "is nearly all of it, because no current flows in the switches."]
     lines += ["", "Amplitudes at each corner's own supply (mV):", "",
               "| rf code | Table | " + " | ".join(corners_run) + " |", "|---|---|" + "---|" * len(corners_run)]
     for code in range(1, ladder_table.REFERENCE_CODES):
@@ -735,6 +788,7 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="threshold against code, every corner (sweep only)")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once")
     parser.add_argument("--record", type=Path, help="markdown page of the reference figures (reference only)")
+    parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds of the top amplitude (reference only)")
     args = parser.parse_args(argv)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     chosen = ["tt", "ss", "ff"] if args.corner == "all" else [args.corner]
@@ -747,6 +801,8 @@ def main(argv=None):
             figures = run_settle(bench)
         elif args.bench == "reference":
             figures, points = run_reference(bench, args.jobs)
+            if args.seeds:
+                figures |= run_mismatch(bench, range(1, args.seeds + 1), args.jobs)
             recorded[corner] = (figures, points)
         else:
             figures, op = run_op(bench)

@@ -15,6 +15,7 @@ READING_SWITCH_FINS = (8, 8, 16)
 THRESHOLD_SWITCH_FINS = (2, 2, 4)
 THRESHOLD_HALF_OHMS = 10e3
 REFERENCE_OHMS = 2e3
+REFERENCE_LOAD_OHMS = 680
 REFERENCE_SWITCH_FINS = 48
 RESERVE_FARADS = 2e-12
 REST_RESERVE_FARADS = 1e-12
@@ -222,13 +223,19 @@ def reference_nets():
 
 
 def reference_buffer(sheet):
-    # four times the reading buffer, so the poles and the current densities stay the same
-    sheet.fet("n", "fb_tail", "vref", "vss", 8, "about 44 uA, mirrored from the vref diode")
-    sheet.fet("n", "fb_out", "vref", "fb_tail", 64, "64 fins hold the input offset sigma near 2.7 mV")
-    sheet.fet("n", "fb_mirror", "ftop", "fb_tail", 64, "same as the vref input")
-    sheet.fet("p", "fb_mirror", "fb_mirror", "vdd", 32, "mirror load, wide for matching")
-    sheet.fet("p", "fb_out", "fb_mirror", "vdd", 32, "same as the mirror load")
-    sheet.fet("p", "ftop", "fb_out", "vdd", 240, "density of the mirror load, so no systematic offset")
+    x, y = sheet.place()
+    sheet.text(x - 60, y, "own buffer, so the reference's pulse current and code steps stay off the reading taps, "
+                          "which the comparator reads during calibration")
+    # the buffer's offset scales every amplitude, so its pairs are wide and its loads degenerated
+    sheet.fet("n", "fb_tail", "vref", "vss", 32, "about 180 uA, mirrored from the vref diode")
+    sheet.fet("n", "fb_out", "vref", "fb_tail", 512, "input offset sigma near 0.9 mV, 0.3% of vref")
+    sheet.fet("n", "fb_mirror", "ftop", "fb_tail", 512, "same as the vref input")
+    sheet.fet("p", "fb_mirror", "fb_mirror", "fb_mirror_s", 128, "mirror load")
+    sheet.fet("p", "fb_out", "fb_mirror", "fb_out_s", 128, "same as the mirror load")
+    sheet.resistor("vdd", "fb_mirror_s", REFERENCE_LOAD_OHMS, "60 mV of degeneration cuts the loads' share of the offset")
+    sheet.resistor("vdd", "fb_out_s", REFERENCE_LOAD_OHMS, "same as the mirror load's")
+    sheet.fet("p", "ftop", "fb_out", "fb_pass_s", 240, "density of the mirror load, so no systematic offset")
+    sheet.resistor("vdd", "fb_pass_s", REFERENCE_LOAD_OHMS * 128 / 240, "same drop as the loads' at its current")
     sheet.capacitor("ftop", "vss", 8e-12, "dominant pole, four times the reading buffer's for a quarter of its load")
 
 

@@ -376,7 +376,11 @@ def fake_blocks(monkeypatch, simulated):
     monkeypatch.setattr(characterise, "ctle_ac", lambda bench: (-1.0, 6.5))
     monkeypatch.setattr(characterise, "pulse", pulse)
     monkeypatch.setattr(characterise, "sweep", lambda bench: {code: 1.953125e-12 * code for code in range(64)})
-    monkeypatch.setattr(characterise, "detector", lambda bench: detector)
+    def fake_detector(bench, shape=None):
+        simulated.append(("detector", None if shape is None else len(shape)))
+        return detector
+
+    monkeypatch.setattr(characterise, "detector", fake_detector)
     monkeypatch.setattr(characterise, "laws", laws)
 
 
@@ -391,7 +395,7 @@ def test_characterise_simulates_and_writes_only_the_channels_asked_for(monkeypat
     fake_blocks(monkeypatch, simulated)
     path = tmp_path / "params.txt"
     summary = characterise.characterise(fake_bench(tmp_path), path, "a test", out=io.StringIO(), channels=("long",))
-    assert simulated == ["ch_long"]
+    assert simulated == ["ch_long", ("detector", len(summary["pulses"]["long"][2]))]
     assert list(summary["pulses"]) == ["long"]
     assert "short_h1_h0" not in summary
     found = characterise.read_params(path, characterise.params_keys(["long"]))
@@ -403,7 +407,7 @@ def test_characterise_simulates_every_channel_by_default(monkeypatch, tmp_path):
     fake_blocks(monkeypatch, simulated)
     path = tmp_path / "params.txt"
     summary = characterise.characterise(fake_bench(tmp_path), path, "a test", out=io.StringIO())
-    assert simulated == ["ch_short", "ch_long", "ch_24db"]
+    assert simulated == ["ch_short", "ch_long", "ch_24db", ("detector", len(summary["pulses"]["long"][2]))]
     assert "short_h1_h0" in summary
     assert set(characterise.read_params(path)) == set(characterise.KEYS)
 

@@ -40,7 +40,8 @@ TERMINATION_OHMS = 50.0
 HOLD_FARADS = 100e-15
 BLEED_OHMS = 2e6
 
-# detector points in range 0
+# detector points in range 0, pilots shaped by the long channel's pulse where the bench simulated it
+SHAPE_CHANNEL = "long"
 PILOT_P_PEAKS_MV = (15, 20, 30, 40, 50)
 PILOT_D_PEAKS_MV = (20, 40)
 POLARITIES = (0, 1)
@@ -399,8 +400,12 @@ def solve(setup, *args, **options):
     return result, result["samples"]
 
 
-def detector(bench):
-    """Settled holds in range 0: idle, pilot P and the reference in polarity 0, pilot D in both polarities."""
+def detector(bench, shape=None):
+    """Settled holds in range 0: idle, pilot P and the reference in polarity 0, pilot D in both polarities.
+
+    With a shape (the equalised pulse at the CTLE output, 1 ps samples) the pilots are built from that pulse,
+    as training sees them, instead of from rectangles.
+    """
     setup = pklaw.Setup(bench.header, bench.netlist, bench.folder, bench.corner, bench.vdd)
     idle, _ = solve(setup, "idle_r0_p0", "idle", 0.0, 0, 0, skip=0)
     gate, floor = idle["gate"], idle["holdp_mv"] / 1e3
@@ -409,7 +414,7 @@ def detector(bench):
     start = floor - 5e-3
     for peak in PILOT_P_PEAKS_MV:
         result, samples = solve(setup, f"pilot_p_{peak}_r0_p0", "pilot_p", peak / 1e3, 0, 0, start=start, gate=gate,
-                                skip=0)
+                                skip=0, shape=shape)
         found["pilot_p"].append((peak, result["hold_mv"] - idle["hold_mv"]))
         found["settle_up"].append(settle_time(samples))
         start = result["holdp_mv"] / 1e3 - 5e-3
@@ -420,7 +425,7 @@ def detector(bench):
         for peak in PILOT_D_PEAKS_MV:
             start = floor + 0.5e-3 * float(law_reading(p_law, peak))
             result, _ = solve(setup, f"pilot_d_{peak}_r0_p{pol}", "pilot_d", peak / 1e3, 0, pol, start=start,
-                              gate=gate, skip=0)
+                              gate=gate, skip=0, shape=shape)
             found["pilot_d"][pol].append((peak, result["hold_mv"] - idle["hold_mv"]))
 
     start = floor + 0.5e-3 * pkdet_table.REFERENCE[(0, 0)]
@@ -575,7 +580,7 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
     summary["delays"] = delays
 
     with stage("detector", out, record=cpu):
-        found = detector(bench)
+        found = detector(bench, shape=pulses[SHAPE_CHANNEL][2] if SHAPE_CHANNEL in pulses else None)
     law_values, fits = laws(found)
     settle_up = max(found["settle_up"])
     settle_down = HOLD_FARADS * params["cscale"] * BLEED_OHMS * params["rscale"]
@@ -587,11 +592,13 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
     threshold_step = 2 * (bench.vdd - bench.mid) / ladder_table.THRESHOLD_STEPS
     summary |= {"mid_v": bench.mid, "vref_v": bench.vref, "threshold_step_mv": 1e3 * threshold_step,
                 "coupling_tau_ns": 1e9 * tau}
+    shaped = (f"with {CHANNELS[SHAPE_CHANNEL]}'s equalised pulse shape" if SHAPE_CHANNEL in pulses
+              else "with rectangular symbols")
     law_comments = {
-        "p": f"pilot P simulated in range 0, polarity 0 at {', '.join(map(str, PILOT_P_PEAKS_MV))} mV peak by "
+        "p": f"pilot P {shaped} simulated in range 0, polarity 0 at {', '.join(map(str, PILOT_P_PEAKS_MV))} mV peak by "
              "zero-drift solves, the tt table's shape fitted to them between and beyond, polarity 1 taken as "
              "polarity 0",
-        "d": f"pilot D simulated in range 0 at {', '.join(map(str, PILOT_D_PEAKS_MV))} mV peak in each polarity "
+        "d": f"pilot D {shaped} simulated in range 0 at {', '.join(map(str, PILOT_D_PEAKS_MV))} mV peak in each polarity "
              "by zero-drift solves, this corner's pilot P law on a peak axis fitted to them between and beyond"}
     scaled = ", ranges 1 and 2 the range-0 law on a peak axis scaled by the tt table's ratio of ranges"
     entries = [

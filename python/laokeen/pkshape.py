@@ -23,6 +23,8 @@ FLATNESS_LIMIT_PCT = 10.0
 BELOW = 4e-3
 SOLVE_RUNS = 8
 PARALLEL = 3
+# reading over peak of the first point of each range, a guess that only sets where its solve starts
+HINT_RATIO = {0: 1.5, 1: 0.6, 2: 0.22}
 COMMAND = "make pkdet-shape"
 
 
@@ -168,32 +170,37 @@ class Corner:
         return row
 
 
-def corner_run(corner, folder, parallel=PARALLEL, codes=REFERENCE_CODES, pilot_d_codes=PILOT_D_CODES, out=sys.stdout):
+def corner_run(corner, folder, parallel=PARALLEL, codes=REFERENCE_CODES, pilot_d_codes=PILOT_D_CODES):
+    """Every point at one corner. Each range is a series in rising amplitude, every point starting from the
+    reading of the last, and the ranges run side by side."""
     folder = Path(folder)
     shapes, pulse_cpu = pulses(corner, folder / "pulses")
     setup = pklaw.standalone(corner, folder / "law")
     run = Corner(setup, shapes)
-    for rng in sorted({range_of(1e3 * ladder_table.REFERENCE_AMPLITUDES[code]) for code in codes}):
+    jobs = sorted([(code, False) for code in codes] + [(code, True) for code in pilot_d_codes])
+    series = {}
+    for code, dbl in jobs:
+        series.setdefault(range_of(1e3 * ladder_table.REFERENCE_AMPLITUDES[code]), []).append((code, dbl))
+    for rng in sorted(series):
         run.baseline(rng)
 
-    # a point's reading is about its amplitude times the gain of its range, so each hint is a guess of that
-    hints = {0: 2.3, 1: 0.9, 2: 0.37}
-    jobs = [(code, False) for code in codes] + [(code, True) for code in pilot_d_codes]
-
-    def one(job):
-        code, dbl = job
-        amplitude_mv = 1e3 * ladder_table.REFERENCE_AMPLITUDES[code]
-        return run.point(code, hints[range_of(amplitude_mv)] * amplitude_mv, dbl)
+    def one(rng):
+        rows, ratio = [], HINT_RATIO[rng]
+        for code, dbl in series[rng]:
+            amplitude_mv = 1e3 * ladder_table.REFERENCE_AMPLITUDES[code]
+            row = run.point(code, ratio * amplitude_mv, dbl)
+            ratio = row["reference"] / row["peak_mv"]
+            rows.append(row)
+        return rows
 
     with ThreadPoolExecutor(parallel) as pool:
-        rows = list(pool.map(one, jobs))
+        rows = [row for group in pool.map(one, sorted(series)) for row in group]
     flatness = {}
     for rng in range(3):
         frequencies, gains = chain_ac(setup, rng)
         flatness[rng] = flatness_pct(frequencies, gains)
     for row in rows:
-        shapes_read = [row[key] for key in ("long", "short", "reference") if key in row]
-        row["spread_pct"] = spread_pct(shapes_read)
+        row["spread_pct"] = spread_pct([row[key] for key in ("long", "short", "reference") if key in row])
     return {"corner": corner, "rows": rows, "flatness": flatness,
             "idle_mv": {rng: result["hold_mv"] for rng, result in run.idle.items()},
             "cpu_seconds": setup.cpu + pulse_cpu}
@@ -281,19 +288,28 @@ def main(argv=None):
     parser.add_argument("--record", type=Path, help="markdown record to write")
     parser.add_argument("--parallel", type=int, default=PARALLEL, help="ngspice runs at once")
     parser.add_argument("--codes", help="reference codes, comma separated, instead of the full set")
+    parser.add_argument("--collect", action="store_true",
+                        help="write the record from the corners' results already in the folder")
     args = parser.parse_args(argv)
     codes = tuple(int(code) for code in args.codes.split(",")) if args.codes else REFERENCE_CODES
     pilot_d = PILOT_D_CODES if not args.codes else tuple(code for code in PILOT_D_CODES if code in codes)
 
     results = []
     for corner in args.corners.split(","):
-        result = corner_run(corner, args.folder / corner, args.parallel, codes, pilot_d)
-        (args.folder / f"{corner}.json").write_text(json.dumps(result, indent=1))
+        if args.collect:
+            path = args.folder / f"{corner}.json"
+            if not path.is_file():
+                parser.error(f"{path} is missing: run that corner first")
+            result = json.loads(path.read_text())
+            result["flatness"] = {int(rng): value for rng, value in result["flatness"].items()}
+        else:
+            result = corner_run(corner, args.folder / corner, args.parallel, codes, pilot_d)
+            (args.folder / f"{corner}.json").write_text(json.dumps(result, indent=1))
         results.append(result)
     figures = report(results)
     print(f"cpu_seconds_children = {cpu_seconds():.1f}")
     if args.record:
-        command = COMMAND if not args.codes and args.corners == "tt,ss,ff" else \
+        command = COMMAND if not args.codes and args.corners == "tt,ss,ff" and not args.collect else \
             "python -m laokeen.pkshape " + " ".join(argv if argv is not None else sys.argv[1:])
         record(args.record, results, figures, command)
 

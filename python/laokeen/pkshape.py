@@ -139,7 +139,9 @@ class Corner:
 
     def baseline(self, rng):
         if rng not in self.idle:
-            result = pklaw.solve(self.setup, f"idle_r{rng}", "idle", 0.0, rng, 0, skip=0, gate=self.gate)
+            known = [result["holdp_mv"] / 1e3 - BELOW for result in self.idle.values()]
+            result = pklaw.solve(self.setup, f"idle_r{rng}", "idle", 0.0, rng, 0, skip=0, gate=self.gate,
+                                 start=known[0] if known else None, second=2 * BELOW if known else None)
             self.gate = result["gate"]
             self.idle[rng] = result
         return self.idle[rng]

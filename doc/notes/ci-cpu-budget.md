@@ -1,0 +1,84 @@
+# CI CPU budget
+
+CI runs `make check`, which builds the project, runs the unit tests and then `signoff run signoff/rx.toml`. signoff starts the runs of its benches in the order of the configuration, bench by bench and corner by corner, eight at a time on this eight-core machine, and it starts the fault reruns only after the last bench has ended. This was found with a throwaway configuration whose command benches only slept and logged their start times (twelve benches of one corner, then two benches at three corners and two faults): the first eight runs started together in the configuration's order, the others as runs ended, and the faults began after every bench had finished. The benches in `signoff/rx.toml` are therefore listed with the longest runs first, and the flow leads.
+
+signoff sets `OMP_NUM_THREADS=1` for every command, and `nproc` obeys it, so the flow used to route on one thread. `flow/run.sh` now sizes `NUM_CORES` by `nproc --all`, capped at 4. The flow was not run after this change, so its CPU and wall time with four threads are not measured.
+
+## CPU of each bench at tt
+
+Every run below simulated the schematic netlists (the logic bench the model, the reset bench the RTL). They were taken while other simulations kept about seven of the eight cores busy, which makes CPU seconds somewhat longer than on an idle machine.
+
+| Bench | Runs in CI | CPU at tt (min) | Architecture, Budgets (min per run) | Command |
+|---|---|---|---|---|
+| lane | 4 | 13.1 | 8 | `signoff sim signoff/rx.toml lane --corner tt` |
+| model | 3 | 6.4 | 5 | `PYTHONPATH=python build/venv/bin/python -m laokeen.modelbench --corner tt --folder build/ci_model_tt` |
+| offset | 3 | 5.8 | 6 | `signoff sim signoff/rx.toml offset --corner tt` |
+| pi | 3 | 2.9 | 1 | `signoff sim signoff/rx.toml pi --corner tt` |
+| rl | 3 | 0.24 | 1 | `signoff sim signoff/rx.toml rl --corner tt` |
+| logic | 1 | 0.53 | 4 with reset | `signoff sim signoff/rx.toml logic` |
+| reset | 1 | 0.04 | 4 with logic | `signoff sim signoff/rx.toml reset` |
+| pkdet | 4 | not run | 12 | |
+| flow | 1 | not run | 35 | |
+
+The model bench spends 5.9 of its 6.4 minutes in the characterisation (three pulses 2.4, interpolator sweep 1.4, detector 2.1) and 0.5 in the five model runs.
+
+## Lane
+
+The lane trains the model on the long channel alone, and the model reads only the pulse of the channel it runs, so the lane now characterises the long channel's pulse and leaves out the short and 24 dB ones. `characterise()` takes the channels as a keyword (all three by default) and writes a params file that holds those pulses only.
+
+| Stage | CPU s before | CPU s after |
+|---|---|---|
+| CTLE ac | 2 | 3 |
+| pulse, short channel | 41 | |
+| pulse, long channel | 52 | 46 |
+| pulse, 24 dB channel | 48 | |
+| interpolator sweep | 78 | 77 |
+| detector | 122 | 117 |
+| model training | 1 | 1 |
+| lane transient, 193 bits | 551 | 542 |
+| whole bench | 896 | 786 |
+
+Both runs came from `signoff sim signoff/rx.toml lane --corner tt`. Apart from the CPU figures, the 50 other figures that both runs print are equal to the last digit: no errors in 144 bits, 179.289 mVppd and 0.903861 UI of eye, the codes −1, −4, 1 and 19, and 0.246626 pJ/bit. The lane no longer prints short_h1_h0, which the model bench prints at tt, ss and ff from the same pulse deck (−0.180636 at tt).
+
+The lane transient is now 2.81 CPU s a bit, and it alone exceeds the lane's 8 minutes. Its run length is set by the 144 bits that it compares after 1.5 ns of deserialiser start-up, so shortening it would change the bits and eye figures, and it was left as it is.
+
+## Faults
+
+A fault reruns its row's bench at every corner in a patched copy, after every bench of the run has ended, so it costs that bench's CPU three times over and adds its wall time to the end of CI.
+
+| Fault | Slip | Row | Bench | CPU (min) |
+|---|---|---|---|---|
+| fault_circuit_model | both CTLE load resistors at 19 Ω instead of 190 Ω | trained_long | model | about 19.3 |
+| fault_logic | the Mueller-Muller vote takes the data bit after the error bit | logic_failures | logic, once | about 1.2 |
+| fault_circuit | each termination resistor at 100 Ω, the differential value, instead of 50 Ω per side | return_loss | rl | about 1 |
+| fault_layout | the flow loses its adder map | setup_slack_slow | flow, `--release` only | |
+
+fault_circuit used to be the slicer's second preamplifier load at 1200 Ω, caught by slicer_offset_data on the offset bench at about 14 CPU minutes. The termination slip is caught by the rl bench, which takes about 15 CPU seconds a corner.
+
+| Corner | return_loss, clean (dB) | return_loss, patched (dB) |
+|---|---|---|
+| tt | 11.78 | 6.71 |
+| ss | 10.04 | 5.47 |
+| ff | 13.14 | 8.47 |
+
+The clean figures came from `signoff sim signoff/rx.toml rl --corner NAME` in the project, and the patched ones from the same command in a copy with `tests/faults/termination_per_pair.patch` applied and `make netlists` run. The row's limit is 8 dB, so the slip fails it at tt and ss. signoff's own fault check was also run once, on a copy of the project with a configuration that held only the rl bench and this fault (`signoff run CONFIG --only spec,faults`). It caught the fault (5.47 dB at ss, two of three corners outside), in 48 s and 1.5 CPU minutes including the clean rows.
+
+fault_circuit_model stays on the model bench, because no cheaper bench has a row of the model. fault_logic already reruns the logic bench once, after `make model` (0.7 CPU minutes).
+
+## Estimate of a whole CI run
+
+| Part | CPU (min) | From |
+|---|---|---|
+| build (`make all`) | 1.6 | measured |
+| unit tests | 6 | the release CI |
+| flow | 35 | Architecture, Budgets |
+| lane, 4 runs | 52 | 13.1 at tt |
+| pkdet, 4 runs | 48 | Architecture, Budgets |
+| model, 3 runs | 19 | 6.4 at tt |
+| offset, 3 runs | 17 | 5.8 at tt |
+| pi, 3 runs | 9 | 2.9 at tt |
+| rl, logic and reset | 1.3 | measured at tt |
+| faults | 21 | the table above |
+| total | about 211 | |
+
+This is over the 150 CPU minutes that a two-core machine allows. Against the Budgets table, the lanes are 20 minutes over, the model bench 4 and the interpolator bench 6, and the table itself adds up to about 158 minutes before the unit tests and the faults, of which the model bench's rerun alone takes 19. A list-scheduling estimate with these figures, the flow on four threads and perfect sharing of the cores gives about 24.5 minutes of benches and 6.6 minutes of faults on eight cores, so about 39 minutes with the build and the unit tests, against 30. None of this was checked by a whole `signoff run`.

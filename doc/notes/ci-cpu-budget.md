@@ -1,6 +1,6 @@
 # CI CPU budget
 
-CI runs `make check`, which builds the project, runs the unit tests and then `signoff run signoff/rx.toml`. signoff starts the runs of its benches in the order of the configuration, bench by bench and corner by corner, eight at a time on this eight-core machine, and it starts the fault reruns only after the last bench has ended. This was found with a throwaway configuration whose command benches only slept and logged their start times (twelve benches of one corner, then two benches at three corners and two faults): the first eight runs started together in the configuration's order, the others as runs ended, and the faults began after every bench had finished. The benches in `signoff/rx.toml` are therefore listed with the longest runs first, and the flow leads.
+CI (`.ci/run`) takes the steps of `make check`: it builds the project, runs the unit tests and runs `signoff run signoff/rx.toml`. signoff starts the runs of its benches in the order of the configuration, bench by bench and corner by corner, eight at a time on this eight-core machine, and it starts the fault reruns only after the last bench has ended. This was found with a throwaway configuration whose command benches only slept and logged their start times (twelve benches of one corner, then two benches at three corners and two faults): the first eight runs started together in the configuration's order, the others as runs ended, and the faults began after every bench had finished. The benches in `signoff/rx.toml` are therefore listed with the longest runs first, and the flow leads.
 
 signoff sets `OMP_NUM_THREADS=1` for every command, and `nproc` obeys it, so the flow used to route on one thread. `flow/run.sh` now sizes `NUM_CORES` by `nproc --all`, capped at 4. The flow was not run after this change, so its CPU and wall time with four threads are not measured.
 
@@ -70,7 +70,7 @@ fault_circuit_model stays on the model bench, because no cheaper bench has a row
 | Part | CPU (min) | From |
 |---|---|---|
 | build (`make all`) | 1.6 | measured |
-| unit tests | 6 | the release CI |
+| unit tests | 11.5 | measured |
 | flow | 35 | Architecture, Budgets |
 | lane, 4 runs | 52 | 13.1 at tt |
 | pkdet, 4 runs | 48 | Architecture, Budgets |
@@ -79,6 +79,8 @@ fault_circuit_model stays on the model bench, because no cheaper bench has a row
 | pi, 3 runs | 9 | 2.9 at tt |
 | rl, logic and reset | 1.3 | measured at tt |
 | faults | 21 | the table above |
-| total | about 211 | |
+| total | about 217 | |
 
-This is over the 150 CPU minutes that a two-core machine allows. Against the Budgets table, the lanes are 20 minutes over, the model bench 4 and the interpolator bench 6, and the table itself adds up to about 158 minutes before the unit tests and the faults, of which the model bench's rerun alone takes 19. A list-scheduling estimate with these figures, the flow on four threads and perfect sharing of the cores gives about 24.5 minutes of benches and 6.6 minutes of faults on eight cores, so about 39 minutes with the build and the unit tests, against 30. None of this was checked by a whole `signoff run`.
+This is over the 150 CPU minutes that a two-core machine allows. Against the Budgets table, the lanes are 20 minutes over, the model bench 4 and the interpolator bench 6, and the table itself adds up to about 158 minutes before the unit tests and the faults, of which the model bench's rerun alone takes 19. The unit tests (918 tests, `build/venv/bin/python -m pytest -q -x tests -p no:cacheprovider`) took 11.1 minutes on one core, 2.1 of them in the flow's floorplan test and most of the rest in the logic's tests under `tests/rtl`. Run ahead of signoff, as `make check` runs them, they add their whole time to CI, so `.ci/run` starts them in the background after the build and waits for them after signoff's run. Either way fails CI when a test fails.
+
+A list-scheduling estimate with these figures, the flow on four threads and perfect sharing of the cores gives about 24.5 minutes of benches and 6.6 minutes of faults on eight cores. With the build and the unit tests ahead of signoff that makes about 44 minutes, and with the unit tests beside it about 34 minutes, against 30. None of this was checked by a whole CI run.

@@ -140,6 +140,14 @@ def test_train_takes_the_logic_codes_on_the_long_channel(monkeypatch, tmp_path):
     assert calls[0]["channel"] == "long" and calls[0]["eye"] == 1
 
 
+def test_the_lane_characterises_the_pulse_of_the_channel_it_trains_on(monkeypatch, tmp_path):
+    calls = model_returning(monkeypatch)
+    bench = lane.Bench(tmp_path / "h", tmp_path / "n", tmp_path, "tt", 0.7)
+    lane.train(bench, tmp_path / "params.txt")
+    assert list(lane.CHANNELS) == [calls[0]["channel"]]
+    assert "pulse_long" in lane.characterise.params_keys(lane.CHANNELS)
+
+
 @pytest.mark.parametrize("changes", [{"trained": 0.0}, {"locked": 0.0}, {"fail": 1.0}])
 def test_train_refuses_a_run_that_did_not_train(monkeypatch, tmp_path, changes):
     model_returning(monkeypatch, **changes)

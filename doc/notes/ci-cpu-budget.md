@@ -81,6 +81,6 @@ fault_circuit_model stays on the model bench, because no cheaper bench has a row
 | faults | 21 | the table above |
 | total | about 217 | |
 
-This is over the 150 CPU minutes that a two-core machine allows. Against the Budgets table, the lanes are 20 minutes over, the model bench 4 and the interpolator bench 6, and the table itself adds up to about 158 minutes before the unit tests and the faults, of which the model bench's rerun alone takes 19. The unit tests (918 tests, `build/venv/bin/python -m pytest -q -x tests -p no:cacheprovider`) took 11.1 minutes on one core, 2.1 of them in the flow's floorplan test and most of the rest in the logic's tests under `tests/rtl`. Run ahead of signoff, as `make check` runs them, they add their whole time to CI, so `.ci/run` starts them in the background after the build and waits for them after signoff's run. Either way fails CI when a test fails.
+This is over the 150 CPU minutes that a two-core machine allows. Against the Budgets table, the lanes are 20 minutes over, the model bench 4 and the interpolator bench 6, and the table itself adds up to about 158 minutes before the unit tests and the faults, of which the model bench's rerun alone takes 19. The unit tests (918 tests, `build/venv/bin/python -m pytest -q -x tests -p no:cacheprovider`) took 11.1 minutes on one core, 2.1 of them in the flow's floorplan test and most of the rest in the logic's tests under `tests/rtl`. Run ahead of signoff, as `make check` runs them, they add their whole time to CI, so `.ci/run` starts them in the background after the build and waits for them after signoff's run. A failed test fails CI in both cases.
 
 A list-scheduling estimate with these figures, the flow on four threads and perfect sharing of the cores gives about 24.5 minutes of benches and 6.6 minutes of faults on eight cores. With the build and the unit tests ahead of signoff that makes about 44 minutes, and with the unit tests beside it about 34 minutes, against 30. None of this was checked by a whole CI run.

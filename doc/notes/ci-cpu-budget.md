@@ -2,7 +2,19 @@
 
 CI (`.ci/run`) takes the steps of `make check`: it builds the project, runs the unit tests and runs `signoff run signoff/rx.toml`. signoff starts the runs of its benches in the order of the configuration, bench by bench and corner by corner, eight at a time on this eight-core machine, and it starts the fault reruns only after the last bench has ended. This was found with a throwaway configuration whose command benches only slept and logged their start times (twelve benches of one corner, then two benches at three corners and two faults): the first eight runs started together in the configuration's order, the others as runs ended, and the faults began after every bench had finished. The benches in `signoff/rx.toml` are therefore listed with the longest runs first, and the flow leads.
 
-signoff sets `OMP_NUM_THREADS=1` for every command, and `nproc` obeys it, so the flow used to route on one thread. `flow/run.sh` now sizes `NUM_CORES` by `nproc --all`, capped at 4. The flow was not run after this change, so its CPU and wall time with four threads are not measured.
+signoff sets `OMP_NUM_THREADS=1` for every command, and `nproc` obeys it, so the flow used to route on one thread. `flow/run.sh` now sizes `NUM_CORES` by `nproc --all`, capped at 4.
+
+## Flow on more than one thread
+
+The flow bench was run once on two threads (`NUM_CORES=2 signoff sim signoff/rx.toml flow`), because four would have taken more cores than this work could use. It gave the release's figures (setup slack 0.0172 ns at the slow corner and 0.1211 ns at the fast one, hold slack 0.0113 and 0.0172 ns, no routing violations) in 43.1 minutes and 77.5 CPU minutes. Detailed routing took 29.3 of those minutes and 56 of the CPU minutes. It was then run again from the same global route on one thread (`flow/run.sh do-5_2_route` with `NUM_CORES=1`, in a copy of that run's work folder).
+
+| Step of detailed routing | One thread, CPU = wall (min) | Two threads, CPU (min) | Two threads, wall (min) |
+|---|---|---|---|
+| pin access | 5.0 | 5.3 | 2.8 |
+| first iteration | 15.7 | 17.6 | 9.1 |
+| second iteration | over 15.3 | 18.8 | 9.6 |
+
+Two threads therefore route about 1.6 to 1.7 times as fast for about 12% more CPU. The release CI's whole flow took 37 CPU minutes on one core, about half of what the two-thread run took here on a machine that other simulations kept busy. A run with `OMP_WAIT_POLICY=PASSIVE` used the same 1.9 cores during its first iteration, so the extra CPU is not threads spinning at barriers, and that run was stopped. Four threads were not measured.
 
 ## CPU of each bench at tt
 
@@ -18,7 +30,7 @@ Every run below simulated the schematic netlists (the logic bench the model, the
 | logic | 1 | 0.53 | 4 with reset | `signoff sim signoff/rx.toml logic` |
 | reset | 1 | 0.04 | 4 with logic | `signoff sim signoff/rx.toml reset` |
 | pkdet | 4 | not run | 12 | |
-| flow | 1 | not run | 35 | |
+| flow | 1 | 77.5 on two threads | 35 | `NUM_CORES=2 signoff sim signoff/rx.toml flow` |
 
 The model bench spends 5.9 of its 6.4 minutes in the characterisation (three pulses 2.4, interpolator sweep 1.4, detector 2.1) and 0.5 in the five model runs.
 
@@ -79,8 +91,8 @@ fault_circuit_model stays on the model bench, because no cheaper bench has a row
 | pi, 3 runs | 9 | 2.9 at tt |
 | rl, logic and reset | 1.3 | measured at tt |
 | faults | 21 | the table above |
-| total | about 217 | |
+| total | about 217, or about 260 with the flow as measured on two threads | |
 
 This is over the 150 CPU minutes that a two-core machine allows. Against the Budgets table, the lanes are 20 minutes over, the model bench 4 and the interpolator bench 6, and the table itself adds up to about 158 minutes before the unit tests and the faults, of which the model bench's rerun alone takes 19. The unit tests (918 tests, `build/venv/bin/python -m pytest -q -x tests -p no:cacheprovider`) took 11.1 minutes on one core, 2.1 of them in the flow's floorplan test and most of the rest in the logic's tests under `tests/rtl`. Run ahead of signoff, as `make check` runs them, they add their whole time to CI, so `.ci/run` starts them in the background after the build and waits for them after signoff's run. A failed test fails CI in both cases.
 
-A list-scheduling estimate with these figures, the flow on four threads and perfect sharing of the cores gives about 24.5 minutes of benches and 6.6 minutes of faults on eight cores. With the build and the unit tests ahead of signoff that makes about 44 minutes, and with the unit tests beside it about 34 minutes, against 30. None of this was checked by a whole CI run.
+A list-scheduling estimate with these figures, the flow at 35 CPU minutes on four threads and perfect sharing of the cores gives about 24.5 minutes of benches and 6.6 minutes of faults on eight cores. With the build and the unit tests ahead of signoff that makes about 44 minutes, and with the unit tests beside it about 34 minutes, against 30. With the flow at 87 CPU minutes on four threads (the two-thread run plus 12%), the flow ends last at about 32 minutes and CI takes about 40. None of this was checked by a whole CI run.

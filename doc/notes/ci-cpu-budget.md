@@ -12,9 +12,9 @@ The flow bench was run once on two threads (`NUM_CORES=2 signoff sim signoff/rx.
 |---|---|---|---|
 | pin access | 5.0 | 5.3 | 2.8 |
 | first iteration | 15.7 | 17.6 | 9.1 |
-| second iteration | over 15.3 | 18.8 | 9.6 |
+| second iteration | 16.8 | 18.8 | 9.6 |
 
-Two threads therefore route about 1.6 to 1.7 times as fast for about 12% more CPU. The release CI's whole flow took 37 CPU minutes on one core, about half of what the two-thread run took here on a machine that other simulations kept busy. A run with `OMP_WAIT_POLICY=PASSIVE` used the same 1.9 cores during its first iteration, so the extra CPU is not threads spinning at barriers, and that run was stopped. Four threads were not measured.
+Two threads therefore route about 1.7 times as fast for about 12% more CPU. The one-thread run was stopped after its second iteration. The release CI's whole flow took 37 CPU minutes on one core, about half of what the two-thread run took here on a machine that other simulations kept busy. A run with `OMP_WAIT_POLICY=PASSIVE` used the same 1.9 cores during its first iteration, so the extra CPU is not threads spinning at barriers, and that run was stopped. Four threads were not measured.
 
 ## CPU of each bench at tt
 

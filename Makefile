@@ -24,10 +24,17 @@ lane: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# the unit tests run beside signoff, because ahead of it their minutes on one core add to the wall time
+check: all
+	@rm -f $(BUILD)/check_pytest.log; \
+	$(PYTHON) -m pytest -q tests > $(BUILD)/check_pytest.log 2>&1 & tests=$$!; \
+	verdict=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || verdict=1; done; \
+	wait $$tests || verdict=1; \
+	cat $(BUILD)/check_pytest.log; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$verdict
 
 channels: $(BUILD)/channels/ch_long.spice
 $(BUILD)/channels/ch_long.spice: python/laokeen/channel.py $(VENV)/done

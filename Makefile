@@ -62,7 +62,7 @@ threshold-sweep: all
 	$(PYTHON) -m laokeen.ladder sweep --corner all --plot doc/threshold_code.png
 
 ladder-reference: all
-	$(PYTHON) -m laokeen.ladder reference --corner all --seeds 20 --record doc/ladder_reference.md
+	$(PYTHON) -m laokeen.ladder reference --corner all --seeds 20 --droop --record doc/ladder_reference.md
 
 .PHONY: pkdet-law pkdet-sweep
 pkdet-law: all

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from laokeen import ladder, ladder_gen, ladder_table
+from laokeen import ladder, ladder_gen, ladder_table, pklaw
 
 
 # tap tables
@@ -581,3 +581,109 @@ def test_mismatch_deck(tmp_path):
     cell = (tmp_path / "ladder_seed3.spice").read_text()
     assert ".subckt ladder_seed3 a b vdd vss" in cell and "delvtrand=" in cell
     assert "vrf3 rf3 0 {vdd*1}" in deck
+
+
+# droop during reference pulses
+
+def test_window_mean_known_answer():
+    time = np.linspace(0, 1e-9, 101)
+    assert ladder.window_mean(time, 2 * time / 1e-9, 0.2e-9, 0.6e-9) == pytest.approx(0.8)
+    assert ladder.window_mean(time, np.full(101, 0.3), 0.0, 1e-9) == pytest.approx(0.3)
+    for begin, end in ((-0.1e-9, 0.5e-9), (0.5e-9, 1.2e-9), (0.6e-9, 0.2e-9)):
+        with pytest.raises(ValueError):
+            ladder.window_mean(time, time, begin, end)
+    with pytest.raises(ValueError):
+        ladder.window_mean(time, np.full(101, np.nan), 0.2e-9, 0.6e-9)
+
+
+def pulses(static, changes, start=1e-9, step=1e-12, stop=5e-9):
+    """Amplitude held at static, with a triangular excursion of each relative change, one per ns from start."""
+    time = np.arange(0, stop, step)
+    wave = np.full(time.size, static)
+    for index, change in enumerate(changes):
+        centre = start + index * 1e-9 + 0.1e-9
+        wave += static * change * np.clip(1 - np.abs(time - centre) / 50e-12, 0, None)
+    return time, wave
+
+
+def test_droop_known_answer():
+    time, wave = pulses(0.3, [-0.01, -0.004])
+    assert ladder.droop_pct(time, wave, 0.9e-9, 0.3) == pytest.approx(-1.0, abs=1e-6)
+    time, wave = pulses(0.3, [-0.02])
+    assert ladder.droop_pct(time, wave, 0.9e-9, 0.3) == pytest.approx(-2.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("changes, worst", [([-0.01, 0.03], 3.0), ([0.03, -0.01], 3.0), ([-0.03, 0.01], -3.0),
+                                            ([0.01, -0.03], -3.0)])
+def test_droop_worst_in_either_order(changes, worst):
+    time, wave = pulses(0.07, changes)
+    assert ladder.droop_pct(time, wave, 0.9e-9, 0.07) == pytest.approx(worst, abs=1e-6)
+
+
+def test_droop_leaves_out_what_comes_before_the_pulses():
+    time, wave = pulses(0.3, [-0.01, -0.05])
+    assert ladder.droop_pct(time, wave, 1.5e-9, 0.3) == pytest.approx(-5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["static", "negative", "start", "nan", "length"])
+def test_droop_refuses_bad_input(case):
+    time, wave = pulses(0.3, [-0.01])
+    static, start = 0.3, 0.9e-9
+    if case == "static":
+        static = 0.0
+    elif case == "negative":
+        static = -0.3
+    elif case == "start":
+        start = 6e-9
+    elif case == "nan":
+        wave[10] = np.nan
+    else:
+        wave = wave[:-1]
+    with pytest.raises(ValueError):
+        ladder.droop_pct(time, wave, start, static)
+
+
+def test_droop_figures_take_the_static_value_before_the_generator():
+    time = np.arange(0, pklaw.T0 + 3 * pklaw.PERIOD, 1e-12)
+    wave = np.where(time < pklaw.T0 - 1.5 * pklaw.UI, 0.2, 0.198)
+    static, droop = ladder.droop_figures(time, wave, pklaw.T0 + 3 * pklaw.PERIOD)
+    assert static == pytest.approx(0.2) and droop == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        ladder.droop_figures(time, wave, pklaw.T0 + 4 * pklaw.PERIOD)
+
+
+def test_droop_deck_runs_the_generator_from_the_ladder(tmp_path):
+    bench = ladder.Bench("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7)
+    text, stop = ladder.droop_deck(bench, 8, True, "droop")
+    instance = next(line for line in text.splitlines() if line.startswith("xpk "))
+    ports = instance.split()[1:-1]
+    assert instance.split()[-1] == "pkdet" and len(ports) == 20
+    assert ports[2:4] == ["pk_ref", "pk_dbl"] and ports[12:16] == ["refck", "rfp", "rfn", "rfm"]
+    assert "vpk_ref pk_ref 0 {vdd}" in text and "vpk_dbl pk_dbl 0 {vdd}" in text
+    assert "vrefck refckr 0 pulse(" in text and "rck ckr ck 50" in text
+    assert "vrf3 rf3 0 {vdd*1}" in text and "vrf0 rf0 0 {vdd*0}" in text
+    assert stop == pytest.approx(pklaw.T0 + ladder.DROOP_PERIODS * pklaw.PERIOD)
+    pilot_p, _ = ladder.droop_deck(bench, 15, False, "droop")
+    assert "vpk_dbl pk_dbl 0 0" in pilot_p and "vrf3 rf3 0 {vdd*1}" in pilot_p
+
+
+def test_settle_deck_uses_the_detector_ports(tmp_path):
+    bench = ladder.Bench("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 0.7)
+    schedule, _, stop = ladder.reference_schedule()
+    text = ladder.reference_settle_deck(bench, schedule, stop)
+    instance = next(line for line in text.splitlines() if line.startswith("xpk "))
+    assert len(instance.split()) == 22 and "vck ckr 0 {vdd}" in text
+
+
+def test_reference_record_with_droop():
+    figures = ladder.reference_figures(reference_points())
+    figures |= {f"reference_{code:02d}_mv": 1e3 * ladder_table.REFERENCE_AMPLITUDES[code] for code in range(1, 16)}
+    figures |= {"reference_settle_ns": 3.0, "reading_step_ratio_max": 1.04, "reference_droop_pct": -1.5}
+    figures |= {f"droop_{pattern}_{code:02d}_pct": -1.0 for pattern in ladder.DROOP_PATTERNS
+                for code in ladder.DROOP_CODES}
+    text = ladder.reference_record({"tt": (figures, None), "ss": (figures, None)})
+    assert "| reference_droop_pct, worst (%) | -1.500 | -1.500 |" in text
+    assert "| Droop, pilot D, rf code 8 (%) | -1.000 | -1.000 |" in text
+    del figures["droop_pilot_d_08_pct"]
+    with pytest.raises(KeyError):
+        ladder.reference_record({"tt": (figures, None)})

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, ladder_gen, ladder_table, ngspice, offset, waves
+from laokeen import corners, ladder_gen, ladder_table, ngspice, offset, pklaw, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 CODES = ladder_table.CODES
@@ -464,15 +464,29 @@ def reference_schedule(sequence=REFERENCE_SEQUENCE, hold=REFERENCE_HOLD):
     return schedule, changes, changes[-1] + hold
 
 
+def detector(dbl=False, running=False):
+    """The detector on the idle CTLE output with its reference selected, range 2, and its clocks behind 50 ohm.
+
+    Stopped clocks leave the generator at rest, so rfp and rfn see only its open switches.
+    """
+    level = lambda bit: "{vdd}" if bit else "0"
+    lines = [f"vpk_ref pk_ref 0 {{vdd}}", f"vpk_dbl pk_dbl 0 {level(dbl)}", "vpk_pol pk_pol 0 0",
+             "vpk_rng0 pk_rng0 0 0", "vpk_rng1 pk_rng1 0 {vdd}", "vpk_rst pk_rst 0 0", "vpk_en pk_en 0 {vdd}",
+             pklaw.clock_sources(running),
+             "xpk outp outn pk_ref pk_dbl pk_pol pk_rng0 pk_rng1 pk_rst pk_en vbn_pk ck ckb refck rfp rfn rfm "
+             "holdp holdn vdd 0 pkdet"]
+    # the generator's flops start at rest, because the operating point may pick either state of a latch
+    lines.append(".ic" + "".join(f" v(xpk.{flop})=0 v(xpk.{flop}_m)=0" for flop in ("fa", "fb", "fc")))
+    return lines
+
+
 def reference_settle_deck(bench, schedule, stop):
-    """rf code steps with the present detector cell's input on rfp and rfn, range 2 where its load is largest."""
+    """rf code steps with the detector's reference switches on rfp, rfn and rfm, its generator at rest."""
     lines = [f"* reference settling after rf code changes, {bench.corner}", bench.includes(), *front(),
              *ladder_instance(reference_code=None), *code_drivers("rf", schedule, bench.vdd, REFERENCE_BITS)]
     lines += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)] + [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
-    lines += ["vpk_on pk_on 0 {vdd}", "vpk_off pk_off 0 0",
-              "xpk rfp rfn pk_off pk_off pk_on pk_off pk_off pk_on vbn_pk holdp holdn vdd 0 pk_off pk_off pk_off vref pkdet",
-              f".tran 2p {stop:.6g} 0 {REFERENCE_MAX_STEP:.3g}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "run", "wrdata reference_settle.txt v(rfp) v(rfn) v(rfm)", ".endc", ".end"]
+    lines += [*detector(), f".tran 2p {stop:.6g} 0 {REFERENCE_MAX_STEP:.3g}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata reference_settle.txt v(rfp) v(rfn) v(rfm)", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -524,6 +538,85 @@ def run_reference(bench, jobs=2):
     figures["reading_step_ratio_max"] = ladder_table.largest_step_ratio(taps)
     figures["reading_step_ratio_table"] = ladder_table.largest_step_ratio(ladder_table.reading_taps())
     return figures, points
+
+
+# droop during reference pulses
+
+DROOP_CODES = (8, 15)
+DROOP_PATTERNS = {"pilot_p": False, "pilot_d": True}
+DROOP_PERIODS = 3
+DROOP_STEP = 5e-12
+
+
+def droop_deck(bench, code, dbl, name):
+    """The ladder at one rf code driving the detector's generator, which runs from T0 in one pattern."""
+    stop = pklaw.T0 + DROOP_PERIODS * pklaw.PERIOD
+    lines = [f"* reference droop at rf code {code}, {'pilot D' if dbl else 'pilot P'}, {bench.corner}",
+             bench.includes(), *front(), *ladder_instance(code), *detector(dbl, running=True)]
+    lines += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)] + [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
+    lines += [f".tran {DROOP_STEP:.3g} {stop:.6g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {name}.txt v(rfp) v(rfn) v(xpk.selp) v(xpk.seln)", ".endc", ".end"]
+    return "\n".join(lines), stop
+
+
+def window_mean(time, wave, begin, end):
+    """Time average of wave from begin to end."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("window_mean: time and wave must be finite 1-D arrays of one length")
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"window_mean: waveform does not cover {begin:.4g} to {end:.4g} s")
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate([[begin], time[inside], [end]])
+    values = np.interp(grid, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (end - begin))
+
+
+def droop_pct(time, amplitude, start, static):
+    """Largest change of the amplitude from its static value after start, in percent of it, with its sign."""
+    time, amplitude = np.asarray(time, dtype=float), np.asarray(amplitude, dtype=float)
+    if time.ndim != 1 or time.shape != amplitude.shape or not np.all(np.isfinite(amplitude)):
+        raise ValueError("droop_pct: time and amplitude must be finite 1-D arrays of one length")
+    if not np.isfinite(static) or static <= 0:
+        raise ValueError(f"droop_pct: static amplitude {static} is not positive")
+    after = time >= start
+    if np.count_nonzero(after) < 2 or time[0] > start:
+        raise ValueError(f"droop_pct: waveform does not cover the pulses from {start:.4g} s")
+    return 100 * worst_signed(amplitude[after] / static - 1)
+
+
+def droop_figures(time, amplitude, stop):
+    """Static amplitude before the generator starts and the droop over every pulse after it."""
+    # the gate opens 1.5 UI ahead of T0, so the static window ends two UI before it
+    static = window_mean(time, amplitude, pklaw.T0 / 4, pklaw.T0 - 2 * pklaw.UI)
+    if time[-1] < stop - pklaw.UI:
+        raise ValueError(f"droop_figures: the run ended at {time[-1]:.4g} s, before {stop:.4g} s")
+    return static, droop_pct(time, amplitude, pklaw.T0 - 2 * pklaw.UI, static)
+
+
+def run_droop(bench, jobs=2):
+    cases = [(pattern, code) for pattern in DROOP_PATTERNS for code in DROOP_CODES]
+
+    def one(case):
+        pattern, code = case
+        name = f"ladder_droop_{pattern}_{code:02d}"
+        text, stop = droop_deck(bench, code, DROOP_PATTERNS[pattern], name)
+        bench.ngspice(name, text)
+        data = waves.read_wrdata(bench.folder / f"{name}.txt",
+                                 ["time", "v(rfp)", "v(rfn)", "v(xpk.selp)", "v(xpk.seln)"])
+        selected = (data["v(xpk.selp)"] - data["v(xpk.seln)"])[data["time"] > pklaw.T0]
+        if np.ptp(selected) < ladder_table.REFERENCE_AMPLITUDES[code]:
+            raise RuntimeError(f"{name}: the generator put no full pulse on the detector's input")
+        return droop_figures(data["time"], data["v(rfp)"] - data["v(rfn)"], stop)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = dict(zip(cases, pool.map(one, cases)))
+    figures = {}
+    for (pattern, code), (static, droop) in results.items():
+        figures[f"droop_{pattern}_{code:02d}_static_mv"] = 1e3 * static
+        figures[f"droop_{pattern}_{code:02d}_pct"] = droop
+    figures["reference_droop_pct"] = worst_signed([droop for _, droop in results.values()])
+    return figures
 
 
 def mismatch_deck(bench, seed, ladder_lines):
@@ -613,10 +706,21 @@ def reference_record(recorded):
         lines.append(f"| {code} | {1e3 * ladder_table.REFERENCE_AMPLITUDES[code]:.3f} | {values} |")
     lines += ["", "The settling run steps the rf code through "
               f"{', '.join(str(code) for code in REFERENCE_SEQUENCE)}, {1e9 * REFERENCE_HOLD:g} ns apart, and takes "
-              "the last time that rfp - rfn lies outside 0.5% of its operating point. The present detector cell's "
-              "inputs (range 2, where its input capacitance is largest) load rfp and rfn in that run as an "
-              "approximation only. The revised detector's reference switch and the droop of rfp - rfn during a "
-              "reference pulse were not simulated here.", ""]
+              "the last time that rfp - rfn lies outside 0.5% of its operating point. The detector's reference "
+              "switches load rfp, rfn and rfm in that run, with its generator at rest.", ""]
+    if all("reference_droop_pct" in recorded[corner][0] for corner in corners_run):
+        lines += ["## Droop during reference pulses", "",
+                  "The droop run holds the rf code and lets the detector's generator switch rfp, rfn and rfm onto "
+                  f"its input in one pattern for {DROOP_PERIODS} periods of {1e9 * pklaw.PERIOD:g} ns, from an 8 GHz "
+                  "clock and a 500 MHz refck, each behind 50 ohm with real edges. The detector has its reference "
+                  "selected in range 2, and the ladder is loaded by nothing else. The droop is the largest change "
+                  "of rfp - rfn from its value before the generator starts, in percent of that value, at each "
+                  "corner's own supply.", "",
+                  "| Figure | " + " | ".join(corners_run) + " |", "|---|" + "---|" * len(corners_run)]
+        for pattern, label in (("pilot_p", "pilot P"), ("pilot_d", "pilot D")):
+            for code in DROOP_CODES:
+                lines.append(row(f"Droop, {label}, rf code {code} (%)", f"droop_{pattern}_{code:02d}_pct", 3))
+        lines += [row("reference_droop_pct, worst (%)", "reference_droop_pct", 3), ""]
     return "\n".join(lines)
 
 
@@ -769,7 +873,8 @@ def plot(path, tables):
 CELLS = {"op": ["bias", "rx_term", "ctle", "ladder", "slicer"],
          "settle": ["bias", "rx_term", "ctle", "ladder", "slicer"],
          "sweep": ["bias", "rx_term", "ctle", "ladder", "slicer", "latch"],
-         "reference": ["bias", "rx_term", "ctle", "ladder", "pkdet"]}
+         "reference": ["bias", "rx_term", "ctle", "ladder", "pkdet"],
+         "droop": ["bias", "rx_term", "ctle", "ladder", "pkdet"]}
 
 
 def bench_for(corner, folder, cells):
@@ -782,13 +887,14 @@ def bench_for(corner, folder, cells):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["op", "settle", "sweep", "reference"])
+    parser.add_argument("bench", choices=["op", "settle", "sweep", "reference", "droop"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path, help="threshold against code, every corner (sweep only)")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once")
     parser.add_argument("--record", type=Path, help="markdown page of the reference figures (reference only)")
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds of the top amplitude (reference only)")
+    parser.add_argument("--droop", action="store_true", help="add the droop during reference pulses (reference only)")
     args = parser.parse_args(argv)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     chosen = ["tt", "ss", "ff"] if args.corner == "all" else [args.corner]
@@ -803,7 +909,11 @@ def main(argv=None):
             figures, points = run_reference(bench, args.jobs)
             if args.seeds:
                 figures |= run_mismatch(bench, range(1, args.seeds + 1), args.jobs)
+            if args.droop:
+                figures |= run_droop(bench, args.jobs)
             recorded[corner] = (figures, points)
+        elif args.bench == "droop":
+            figures = run_droop(bench, args.jobs)
         else:
             figures, op = run_op(bench)
             if corner == "tt":

@@ -672,7 +672,7 @@ def test_settle_deck_uses_the_detector_ports(tmp_path):
     schedule, _, stop = ladder.reference_schedule()
     text = ladder.reference_settle_deck(bench, schedule, stop)
     instance = next(line for line in text.splitlines() if line.startswith("xpk "))
-    assert len(instance.split()) == 22 and "vck ckr 0 {vdd}" in text
+    assert len(instance.split()) == 22 and "vck ckr 0 {vdd}" in text and ".option method=gear" in text
 
 
 def test_reference_record_with_droop():

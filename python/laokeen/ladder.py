@@ -485,7 +485,9 @@ def reference_settle_deck(bench, schedule, stop):
     lines = [f"* reference settling after rf code changes, {bench.corner}", bench.includes(), *front(),
              *ladder_instance(reference_code=None), *code_drivers("rf", schedule, bench.vdd, REFERENCE_BITS)]
     lines += [f"vrd{bit} rd{bit} 0 0" for bit in range(BITS)] + [f"vth{bit} th{bit} 0 0" for bit in range(BITS)]
-    lines += [*detector(), f".tran 2p {stop:.6g} 0 {REFERENCE_MAX_STEP:.3g}", ".control", "set wr_singlescale",
+    # trapezoidal integration stalls on the bias cell's enable node at a code change, gear does not
+    lines += [*detector(), f".tran 2p {stop:.6g} 0 {REFERENCE_MAX_STEP:.3g}", ".option method=gear", ".control",
+              "set wr_singlescale",
               "set wr_vecnames", "run", "wrdata reference_settle.txt v(rfp) v(rfn) v(rfm)", ".endc", ".end"]
     return "\n".join(lines)
 

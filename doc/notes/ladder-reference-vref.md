@@ -10,4 +10,4 @@ The whole of the difference is vref, which the bias cell lets follow the supply 
 | ss | 0.3416 | 0.3496 | 0.3575 |
 | ff | 0.3340 | 0.3408 | 0.3475 |
 
-At each corner's own supply vref stays within −1.3% and +0.5% of 346 mV, as the note on vref at the slow corner records, but the specification's supply range applies at every process corner and temperature. The ladder cannot remove this, because its amplitudes are ratios of vref by design. The fix is a vref whose current does not follow the supply, in the bias cell, and until then the reference amplitude misses its ±2% at the supply's ends. The droop during a reference pulse comes on top and is measured only when the revised detector is in place.
+At each corner's own supply vref stays within −1.3% and +0.5% of 346 mV, as the note on vref at the slow corner records, but the specification's supply range applies at every process corner and temperature. The ladder cannot remove this, because its amplitudes are ratios of vref by design. A vref whose current does not follow the supply was tried in the bias cell and did not meet ±2% either, because the supply term is what cancels the diode's process spread (vref cannot be made supply-independent in the bias cell). Until a reference with its own process compensation is placed, the reference amplitude misses its ±2% at the supply's ends. The droop during a reference pulse comes on top and is recorded in Ladder reference amplitudes (Droop during reference pulses).

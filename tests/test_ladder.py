@@ -687,3 +687,15 @@ def test_reference_record_with_droop():
     del figures["droop_pilot_d_08_pct"]
     with pytest.raises(KeyError):
         ladder.reference_record({"tt": (figures, None)})
+
+
+def test_reference_record_names_its_options():
+    figures = ladder.reference_figures(reference_points())
+    figures |= {f"reference_{code:02d}_mv": 1e3 * ladder_table.REFERENCE_AMPLITUDES[code] for code in range(1, 16)}
+    figures |= {"reference_settle_ns": 3.0, "reading_step_ratio_max": 1.04}
+    assert "reference --corner all --record" in ladder.reference_record({"tt": (figures, None)})
+    figures |= {"reference_mismatch_seeds": 20, "reference_mismatch_mean_pct": 0.1,
+                "reference_mismatch_sigma_pct": 0.3, "reference_mismatch_3sigma_pct": 1.0, "reference_droop_pct": -1.0}
+    figures |= {f"droop_{pattern}_{code:02d}_pct": -1.0 for pattern in ladder.DROOP_PATTERNS
+                for code in ladder.DROOP_CODES}
+    assert "reference --corner all --seeds 20 --droop --record" in ladder.reference_record({"tt": (figures, None)})

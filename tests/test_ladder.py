@@ -699,3 +699,15 @@ def test_reference_record_names_its_options():
     figures |= {f"droop_{pattern}_{code:02d}_pct": -1.0 for pattern in ladder.DROOP_PATTERNS
                 for code in ladder.DROOP_CODES}
     assert "reference --corner all --seeds 20 --droop --record" in ladder.reference_record({"tt": (figures, None)})
+
+
+def test_droop_section_replaces_only_the_droop():
+    figures = {"reference_droop_pct": -1.25} | {f"droop_{pattern}_{code:02d}_pct": -0.5
+                                                for pattern in ladder.DROOP_PATTERNS for code in ladder.DROOP_CODES}
+    section = ladder.droop_record({"tt": figures, "ff": figures})
+    page = "# Ladder reference amplitudes\n\nbody\n\n" + ladder.DROOP_HEADING + "\n\nold figures\n"
+    text = ladder.replace_droop(page, section)
+    assert text.startswith("# Ladder reference amplitudes\n\nbody\n\n") and "old figures" not in text
+    assert "| reference_droop_pct, worst (%) | -1.250 | -1.250 |" in text and "| Figure | tt | ff |" in text
+    with pytest.raises(ValueError):
+        ladder.replace_droop("# a page without droop\n", section)

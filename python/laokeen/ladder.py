@@ -664,6 +664,37 @@ def run_mismatch(bench, seeds, jobs=2):
             "reference_mismatch_sigma_pct": sigma, "reference_mismatch_3sigma_pct": spread}
 
 
+DROOP_HEADING = "## Droop during reference pulses"
+
+
+def droop_record(recorded):
+    """Markdown section of the droop figures of every corner run."""
+    corners_run = list(recorded)
+
+    def row(label, name, digits):
+        return f"| {label} | " + " | ".join(f"{recorded[corner][name]:.{digits}f}" for corner in corners_run) + " |"
+
+    lines = [DROOP_HEADING, "",
+             "The droop run holds the rf code and lets the detector's generator switch rfp, rfn and rfm onto its "
+             f"input in one pattern for {DROOP_PERIODS} periods of {1e9 * pklaw.PERIOD:g} ns, from an 8 GHz clock "
+             "and a 500 MHz refck, each behind 50 ohm with real edges. The detector has its reference selected in "
+             "range 2, and the ladder is loaded by nothing else. The droop is the largest change of rfp - rfn from "
+             "its value before the generator starts, in percent of that value, at each corner's own supply.", "",
+             "| Figure | " + " | ".join(corners_run) + " |", "|---|" + "---|" * len(corners_run)]
+    for pattern, label in (("pilot_p", "pilot P"), ("pilot_d", "pilot D")):
+        for code in DROOP_CODES:
+            lines.append(row(f"Droop, {label}, rf code {code} (%)", f"droop_{pattern}_{code:02d}_pct", 3))
+    lines += [row("reference_droop_pct, worst (%)", "reference_droop_pct", 3), ""]
+    return "\n".join(lines)
+
+
+def replace_droop(page, section):
+    """The page with its droop section, which ends it, replaced by section."""
+    if DROOP_HEADING not in page:
+        raise ValueError("the page has no droop section to replace")
+    return page[:page.index(DROOP_HEADING)] + section
+
+
 def reference_record(recorded):
     """Markdown page of the reference figures of every corner run."""
     corners_run = list(recorded)
@@ -716,18 +747,7 @@ def reference_record(recorded):
               "the last time that rfp - rfn lies outside 0.5% of its operating point. The detector's reference "
               "switches load rfp, rfn and rfm in that run, with its generator at rest.", ""]
     if all("reference_droop_pct" in recorded[corner][0] for corner in corners_run):
-        lines += ["## Droop during reference pulses", "",
-                  "The droop run holds the rf code and lets the detector's generator switch rfp, rfn and rfm onto "
-                  f"its input in one pattern for {DROOP_PERIODS} periods of {1e9 * pklaw.PERIOD:g} ns, from an 8 GHz "
-                  "clock and a 500 MHz refck, each behind 50 ohm with real edges. The detector has its reference "
-                  "selected in range 2, and the ladder is loaded by nothing else. The droop is the largest change "
-                  "of rfp - rfn from its value before the generator starts, in percent of that value, at each "
-                  "corner's own supply.", "",
-                  "| Figure | " + " | ".join(corners_run) + " |", "|---|" + "---|" * len(corners_run)]
-        for pattern, label in (("pilot_p", "pilot P"), ("pilot_d", "pilot D")):
-            for code in DROOP_CODES:
-                lines.append(row(f"Droop, {label}, rf code {code} (%)", f"droop_{pattern}_{code:02d}_pct", 3))
-        lines += [row("reference_droop_pct, worst (%)", "reference_droop_pct", 3), ""]
+        lines.append(droop_record({corner: figures for corner, (figures, _) in recorded.items()}))
     return "\n".join(lines)
 
 
@@ -899,13 +919,14 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--plot", type=Path, help="threshold against code, every corner (sweep only)")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once")
-    parser.add_argument("--record", type=Path, help="markdown page of the reference figures (reference only)")
+    parser.add_argument("--record", type=Path,
+                        help="markdown page of the reference figures, or its droop section (reference, droop)")
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds of the top amplitude (reference only)")
     parser.add_argument("--droop", action="store_true", help="add the droop during reference pulses (reference only)")
     args = parser.parse_args(argv)
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     chosen = ["tt", "ss", "ff"] if args.corner == "all" else [args.corner]
-    tables, typical, recorded = {}, None, {}
+    tables, typical, recorded, droops = {}, None, {}, {}
     for corner in chosen:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         folder = (args.folder or ROOT / "build" / "ladder") / corner
@@ -921,6 +942,7 @@ def main(argv=None):
             recorded[corner] = (figures, points)
         elif args.bench == "droop":
             figures = run_droop(bench, args.jobs)
+            droops[corner] = figures
         else:
             figures, op = run_op(bench)
             if corner == "tt":
@@ -941,6 +963,8 @@ def main(argv=None):
         plot(args.plot, tables)
     if args.record and recorded:
         args.record.write_text(reference_record(recorded))
+    elif args.record and droops:
+        args.record.write_text(replace_droop(args.record.read_text(), droop_record(droops)))
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds_total = {end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime:.6g}")
 

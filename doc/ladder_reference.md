@@ -47,8 +47,8 @@ The droop run holds the rf code and lets the detector's generator switch rfp, rf
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Droop, pilot P, rf code 8 (%) | -0.949 | -0.816 | -0.872 |
-| Droop, pilot P, rf code 15 (%) | -0.784 | -0.807 | -0.841 |
-| Droop, pilot D, rf code 8 (%) | -1.590 | -1.458 | -1.777 |
-| Droop, pilot D, rf code 15 (%) | -1.607 | -1.478 | -1.729 |
-| reference_droop_pct, worst (%) | -1.607 | -1.478 | -1.777 |
+| Droop, pilot P, rf code 8 (%) | -0.788 | -0.820 | -0.862 |
+| Droop, pilot P, rf code 15 (%) | -0.773 | -0.811 | -0.838 |
+| Droop, pilot D, rf code 8 (%) | -1.595 | -1.531 | -1.769 |
+| Droop, pilot D, rf code 15 (%) | -1.613 | -1.545 | -1.735 |
+| reference_droop_pct, worst (%) | -1.613 | -1.545 | -1.769 |

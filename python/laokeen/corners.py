@@ -7,10 +7,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "rx.limits.toml"
+CONFIG = ROOT / "signoff" / "rx.toml"
 
 
 def corners(path=LIMITS):
     return {corner["name"]: corner for corner in tomllib.loads(Path(path).read_text())["corner"]}
+
+
+def spice_options(path=CONFIG):
+    """The options that signoff's configuration gives every simulation, for runs outside signoff."""
+    return tomllib.loads(Path(path).read_text()).get("spice", {}).get("options", "")
 
 
 def header(corner, params=None):
@@ -18,7 +24,7 @@ def header(corner, params=None):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     values = dict(corner.get("params", {})) | dict(params or {})
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
-             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+             f".option seed=1 {spice_options()}".rstrip(), f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {name}={value}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 

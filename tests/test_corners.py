@@ -31,4 +31,4 @@ def test_garbled_or_missing_configuration_fails(tmp_path):
 
 
 def test_project_configuration_shunts_every_node():
-    assert "rshunt=1e12" in corners.spice_options()
+    assert "rshunt=1e12" in corners.spice_options().split()

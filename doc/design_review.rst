@@ -47,7 +47,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A CTLE boost above 7 dB over-equalises the short trace beyond what the +6/32 post tap can undo.
      - blocks trained_short
      - Boost 6 to 7 dB at every corner. The short channel's zero-tap h1/h0 must be at least -0.23.
-     - The lane bench prints ctle_boost_db (with the four slicers as load) and short_h1_h0 from its own characterisation at every corner.
+     - The lane bench prints ctle_boost_db (with the four slicers as load) and the model bench short_h1_h0, each from its own characterisation at every corner.
      - yes: 6.37 to 6.89 dB and -0.14 to -0.19 over tt, ss and ff
    * - R7
      - Two slicer input pairs with a 3 fF input budget give about 12.5 mV of offset at 3 sigma, over the 12 mV limit.
@@ -155,7 +155,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - No device set its junction area and perimeter, so drains such as the CTLE output missed several fF.
      - blocks the lane rows' validity and R6's window
      - One rule per fin from the kit's design rules, set in the project's device symbols (datasheet, Devices).
-     - The lane at every corner, which prints the CTLE's boost and the short channel's h1/h0.
+     - The lane at every corner, which prints the CTLE's boost, and the model bench, which prints the short channel's h1/h0.
      - yes: see the datasheet's results
 
 Training on the model
@@ -209,3 +209,103 @@ The logic and the model brought two faults of the training plan to light, T1 and
      - None. The two-point reference of T5 would remove the part that comes from the law's shape, and a probe whose decoded difference lies within two steps could be read three times.
      - The model row trained_long and the lane's eye at ss.
      - recorded
+
+Review of the release
+---------------------
+
+The release was reviewed by a clean-clone CI run, by reading the detector, the logic and the model, by runs of the built model binary with its detector parameters moved within the spread of the detector sweep, and by a run of the committed detector on pilots with the channels' equalised pulse shapes (H1 to H8). The revised plan was then given with the requirements to a second reviewer with no part in it, who worked by reading and numpy models of the pulses, followers and logic (H10 to H14). The detector, the ladder, the decode and the detector bench were rebuilt on it. The logic's calibration of each die and the model's die layer are not built yet, and each finding that waits for them stands in ``signoff/pending`` under the key named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - H1
+     - The first detector read a pulse's width as much as its peak. At tt a 20 mV pilot P held 44.8 mV above idle as a rectangle, 26.6 mV with the long channel's equalised pulse and 29.2 mV with the short trace's, and every law and bench used rectangles.
+     - blocks pkdet_error, and made the model's detector read the long channel up to 2.7 times too high
+     - A chain flat to 12 GHz and a fast peak-hold ahead of the slow rectifier. The detector bench and the characterisation build the pilots from the channels' equalised pulses.
+     - ``make pkdet-shape`` (Detector shape sensitivity), the detector bench with both shapes at every corner, and the characterisation's pilots shaped by the long channel's pulse.
+     - yes. The shapes read within 9.6% at tt, 33.1% at ss and 10.5% at ff against 2% (pending ``pkdet_shape_sensitivity``)
+   * - H2
+     - The reference was a capacitor ratio to device capacitance, driven weakly, and read 2 to 67 mV over five tt seeds.
+     - blocks pkdet_error
+     - A reference string on a buffered vref with 15 amplitudes, switched onto the detector's input through switches equal to the signal's.
+     - ``make ladder-reference`` (Ladder reference amplitudes) at every corner and supply end, with the droop during the detector's own pulses.
+     - yes. Ratios hold within 0.22%, but vref follows the supply and the amplitudes reach −3.68% to +3.35%, and pilot D's pulses droop them by up to 1.77% (pending ``reference_amplitude``)
+   * - H3
+     - The DC-coupled chain amplified its stages' offsets, so its gain ran from 2.1 to 11.3 over five tt seeds.
+     - blocks pkdet_error with mismatch
+     - Stages AC-coupled to one another on a constant-gm core.
+     - The detector bench prints each seed's chain gain and last-stage operating point.
+     - yes. The core's current spread under mismatch was estimated by hand at about 15% at 3 sigma, not simulated
+   * - H4
+     - Fixed pilot D factors make the trained taps depend on each die's ratio of pilot D to pilot P.
+     - blocks trained_long on real dies
+     - The die calibrates a table per range, polarity and pattern, and pilot D decodes through its own. ``decode.py`` does so. The logic still uses kD.
+     - Logic-bench cases at the sweep's extreme dies, and the model bench on eight dies a corner.
+     - no (pending ``logic_die_calibration``)
+   * - H5
+     - The 24 dB verdict sampled a dithering dLev once, and a failed lock left trained set.
+     - blocks train_fail_24db
+     - The verdict on dLev averaged over at least 64 windows, trained only with locked, fail clears both.
+     - Logic-bench case on the 24 dB channel with pilot D read high, seeds 1 to 20.
+     - no (pending ``logic_level_verdict``)
+   * - H6
+     - The model held only the nominal tt detector, on which the logic's constants were tuned.
+     - makes the model rows say nothing of real dies
+     - A die layer drawn from the recorded detector sweep.
+     - The model bench's worst die at every corner.
+     - no (pending ``model_die_layer``)
+   * - H7
+     - A data path stuck at 0 trained and locked.
+     - production escape
+     - A run of eight or more equal bits is an error, and the level verdict needs a minimum count of ones.
+     - Logic-bench cases with data stuck at 0 and at 1.
+     - no (pending ``logic_stuck_data``)
+   * - H8
+     - The logic-bench case pi_two_step_fault could not fail on any logic.
+     - bench integrity
+     - The case moves to the model's own tests, and a planted patch in ``cdr.sv`` shows the assertion.
+     - The patch as a test of the logic bench.
+     - no (pending ``logic_single_step_patch``)
+   * - H9
+     - Work kept on a branch never lands.
+     - lost work
+     - Unfinished work is finished on main or recorded in a note.
+     - none
+     - not applicable
+   * - H10
+     - A plain follower cannot catch a short peak and stretch it at once, because its decay current also sets its transconductance.
+     - blocks pkdet_error
+     - An amplifier comparing input and hold drives the follower, which decays at about 0.1 mV/ps. Its gain reaches 4 to 9 at the low common mode (not 10), and a 3 fF feedforward capacitor from a pair of its own carries the edges around it.
+     - ``make pkdet-shape`` at every corner.
+     - yes, limit missed as under H1
+   * - H11
+     - A single reference pulse in 32 UI reads 3% low through the coupling, a table point carries a whole quantisation step, and vref and droop each had their own share.
+     - blocks pkdet_error
+     - Reference patterns as pilot P and pilot D (zero mean), reading steps of at most 4% (3.97% built), every reading and table point the mean of four conversions.
+     - The detector bench with each seed's own calibration, and the ladder's reference record.
+     - yes in ``decode.py`` and the detector bench. The logic's four conversions wait for its calibration (pending ``logic_die_calibration``)
+   * - H12
+     - Calibration points 1.6 apart left every range top extrapolated, and a range used on the 24 dB channel was never calibrated.
+     - blocks pkdet_error and the dLev start
+     - 15 amplitudes 1.25 apart, a range calibrated the first time a reading lands in it, and a reading above the largest calibrated amplitude read again in the next range.
+     - ``tests/test_decode.py``, the detector bench, and logic-bench cases that print every range calibrated.
+     - yes in ``decode.py`` and the bench. The logic's part is pending (``logic_die_calibration``)
+   * - H13
+     - A run of seven equal bits counted as an error fails good PRBS7.
+     - blocks every training and lock row
+     - A run of eight or more equal bits is the error.
+     - Logic-bench cases with good PRBS7 on both channels and with stuck data.
+     - no (pending ``logic_prbs_run_length``)
+   * - H14
+     - CI would pass its CPU budget.
+     - blocks CI on a two-core machine
+     - The flow starts first on the machine's cores, the circuit fault moves to the return-loss bench, and the lane characterises only the channel it trains on.
+     - CI's printed CPU total.
+     - yes, but the total is over 150 CPU minutes (pending ``ci_cpu_total``)

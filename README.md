@@ -69,7 +69,7 @@ Of the specification's rows, every one is met except two. The detector's reading
 | Command | What it does |
 |---|---|
 | `make lane` | Builds everything and runs the whole lane at the typical corner (`CORNER=ss` or `ff` for the others), printing each stage and its figures. This is the main job. |
-| `make check` | Builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints the open items. CI runs this through `.ci/run`, which also prints the CPU total. |
+| `make check` | Builds everything from source, runs `signoff run` on every configuration in `signoff/` with the unit tests beside it, and prints the open items. CI runs this through `.ci/run`, which also prints the CPU total. |
 | `make pkdet-law` | The detector's law at tt, ss and ff (`doc/pkdet_law.png`), and the decode table from the tt law (`python/laokeen/pkdet_table.py`). |
 | `make pkdet-sweep` | The full detector bench over five seeds at tt, recorded in `doc/pkdet_sweep.md` (40 CPU minutes). |
 | `make offset-sweep` | 200 slicer offset seeds at tt, recorded in `doc/offset_sweep.md`. |

@@ -25,9 +25,9 @@ With the kit's default junction capacitances this puts about 9.2 fF on a 200-fin
 | ctle | Fixed equaliser | inp inn outp outn vbn vdd vss | NMOS pair of 200 fins per side, split tails of 54 fins each (1.92 mA in all at tt), 190 Ω loads, 275 Ω and 330 fF between the sources (zero near 1.75 GHz) |
 | bias | Reference currents | vbn_ctle vbn_pi vbn_pk vref en vdd vss | 22 µA from 21 kΩ into a 40-fin diode, mirrored to diode outputs that carry 20 µA per fin at tt, and vref of about 0.35 V |
 | slicer | Data and error slicer | inp inn thp thn clk q qb vdd vss | Preamplifier of two 160-fin NMOS pairs on two 32-fin mirror tails with 1.1 kΩ loads, then a StrongARM with a 96-fin input pair on a 32-fin tail and a NAND SR latch |
-| pkdet | Peak detector | inp inn pol rng0 rng1 ref rst en vbn holdp holdn vdd vss ck ckb refck vref | Capacitive range divider, three resistor-loaded gain stages on a constant-gm core, auto-zero, follower rectifier into 100 fF with a 2 MΩ bleed, and a reference pulse |
+| pkdet | Peak detector | inp inn ref dbl pol rng0 rng1 rst en vbn ck ckb refck rfp rfn rfm holdp holdn vdd vss | Input select through equal transmission gates, capacitive range divider, four AC-coupled stages on a constant-gm core, fast peak-hold (amplifier-driven follower with a feedforward capacitor, 0.1 mV/ps decay), amplifier-driven slow rectifier into 100 fF with auto-zero, and a reference generator clocked from ck |
 | cmp | Detector comparator | inp inn thp thn clk q qb vdd vss | StrongARM with two 64-fin PMOS pairs on separate tails and a NOR latch, clocked at 1 GHz |
-| ladder | Reading and threshold strings | rd0…rd5 th0…th5 vref rdp rdn thp thn mid vdd vss | 8 kΩ reading string under a buffer on vref, 20 kΩ threshold string centred on mid by a loop, each output through a three-level 4:1 selector tree |
+| ladder | Reading, threshold and reference strings | rd0…rd5 th0…th5 rf0…rf3 vref rdp rdn thp thn rfp rfn rfm mid vdd vss | 8 kΩ reading string under a buffer on vref, 20 kΩ threshold string centred on mid by a loop, 2 kΩ reference string under its own buffer on vref with 2 pF and 1 pF reserve capacitors |
 | pi | Phase interpolator | ip in qp qn q0…q15 si sq outp outn vbn vdd vss | 16 units of 5 fins (about 100 µA each) steered between the I and Q pairs by switching mirror gates, a sign per axis, four 64-fin pairs with 220 Ω loads |
 | clkbuf | CML to CMOS clock buffer | inp inn ck ckb vdd vss | Two chains of an AC-coupled (40 fF) inverter self-biased through 20 kΩ, then inverters of 3, 8 and 24 fins, with 1-fin keepers between the chains |
 | latch | Deserialiser latch | d clk clkb q vdd vss | Transmission-gate latch with a clocked feedback gate, transparent while clk is high |
@@ -44,11 +44,11 @@ The levels above the leaf cells are hand-written SPICE. `rx_afe` holds the termi
 | d0 … d7, e0 … e7 | out | Data and error bits, d0 the earliest in time |
 | ck2g | out | 2 GHz word clock; d and e are stable from 165 ps before to 134 ps after its rising edge |
 | en | in | Bias enable, high for on |
-| pk_en, pk_rst, pk_pol, pk_rng0, pk_rng1, pk_ref | in | Detector enable, reset and auto-zero, polarity, range and reference (CMOS) |
+| pk_en, pk_rst, pk_pol, pk_rng0, pk_rng1, pk_ref, pk_dbl | in | Detector enable, reset and auto-zero, polarity, range, reference select and the reference in pilot D's pattern (CMOS) |
 | pk_refck | in | 500 MHz gate of the detector's reference pulse |
 | ck1g | in | Comparator clock, 1 GHz from the logic |
 | pk_q | out | Comparator decision, high when holdp − holdn > rdp − rdn |
-| rd0 … rd5, th0 … th5 | in | Reading and threshold codes of the ladder, LSB first (CMOS) |
+| rd0 … rd5, th0 … th5, rf0 … rf3 | in | Reading, threshold and reference amplitude codes of the ladder, LSB first (CMOS) |
 | vdd_term, vdd_bias, vdd_ctle, vdd_slc, vdd_pk, vdd_pi, vdd_ckb, vdd_des, vss | supply | One supply per energy group; vdd_pk feeds the detector, comparator and ladder |
 
 ## Slicer
@@ -74,7 +74,21 @@ The detector, comparator and ladder sit on `vdd_pk`. Once trained, the detector 
 
 ### pkdet
 
-The detector takes the CTLE output through 4.5 fF coupling capacitors (at most 4.2 fF of load per side in range 2) into a capacitive divider that sets the range: 1, 0.36 and 0.125 of the gain G for `rng` = 00, 01 and 1x. Three resistor-loaded stages follow, biased from a constant-gm core started from `vbn`, so each gain is close to a ratio of resistors. The chain gain is 9.1, 6.2 and 9.9 at DC and 5.7, 3.6 and 7.0 at 8 GHz at tt, ss and ff. While `rst` is high the chain's offset is stored on a 10 fF capacitor and the hold is discharged. An NMOS follower charges a 100 fF hold with a 2 MΩ bleed, which settles in about 35 ns with 2 mV of ripple, and a replica follower at the idle level gives `holdn`. `pol` swaps the chain's input, so the hold follows the positive peak of inp − inn, or the negative one with `pol` high. While `ref` is high, a pulse from vref is injected for one ck-high phase after each rising edge of `refck` (500 MHz), which reads the detector's own law once after reset. The cell takes 330 µA at tt while enabled.
+The detector reads the peak of a pilot at the CTLE output whatever the pulse's width. Its input select passes either the CTLE output (`ref` low) or its own reference generator (`ref` high) through equal 8-fin transmission gates and a 2 fF series arm into a capacitive divider, which sets the range at gain G, about 0.39 G and about 0.15 G for `rng` = 00, 01 and 1x (ss). Four resistor-loaded stages follow, each AC-coupled to the next through a capacitor and a high-value resistor to its own bias, on tails from a constant-gm core. The last stage takes the polarity (`pol`), so the hold follows the positive peak of inp − inn, or the negative one with `pol` high.
+
+The fast peak-hold is a 16-fin NMOS follower whose gate is driven by a PMOS-input amplifier that compares the chain's output with the hold. At the hold's low common mode the amplifier reaches a gain of 4 to 9, so a 3 fF capacitor from a half-current pair of its own in the last stage carries the edges around it. The hold decays at about 0.1 mV/ps from a 0.4 µA mirror, so its top depends on the peak and not on the pulse's width. The slow rectifier and its idle replica are each driven by a small amplifier into 100 fF, which gives `holdp` and `holdn`. While `rst` is high the rectifier is auto-zeroed and the holds are discharged, and the peak node is emptied for about 1 ns.
+
+The reference generator is clocked from ck and ckb and gated by the 500 MHz `refck`. It switches its input pair between the ladder's reference taps and their rest level in pilot P's pattern (+1, 15 rest, −1, 15 rest) with `dbl` low, or pilot D's (−1, +1, 30 rest) with `dbl` high, through a 0.75 kΩ and 2.5 fF edge. A +1 puts rfp on the positive side and rfn on the negative, and a rest puts rfm on both, so both patterns have zero mean.
+
+| Figure | Value | Source |
+|---|---|---|
+| Load on the CTLE output per side, ranges 0, 1, 2 (ss) | 3.98, 4.60, 4.85 fF | schematic, ac run of the cell |
+| Supply current while enabled (tt) | 1.11 mA | schematic, operating point |
+| Supply current with en low (tt, ss) | 61 nA, 0.68 µA | schematic, operating point |
+| Chain flatness, 0.5 to 12 GHz, worst of the ranges (tt, ss, ff) | 4.1, 12.7, 2.5% | `make pkdet-shape` |
+| Settling within 100 ns of a pilot | not measured | |
+
+The shape sensitivity is recorded in Detector shape sensitivity (`doc/pkdet_shape.md`, written by `make pkdet-shape`). At equal peak, the long channel's pilot P, the short trace's and the reference read within 9.6% of one another at tt, 33.1% at ss and 10.5% at ff, against 2%, after seven recorded attempts (design note on the shape attempts). The short trace reads a nearly constant 3 mV low at tt, and at ss the readings of 5 to 28 mV sit on the rectifier's foot.
 
 ### cmp
 
@@ -82,25 +96,41 @@ The comparator is a StrongARM with a separate tail for each 64-fin PMOS pair and
 
 ### ladder
 
-The reading string hangs from a two-stage buffer that holds its top at vref, so its taps are fixed fractions of vref and do not move with the supply. Its output rdp − rdn is centred at half of vref and rises with the code: 2 mV steps from −16 mV (code 0) to +30 mV (code 23), then 4.3% geometric steps to 160 mV (code 63). The threshold string runs from vdd through 63 equal segments to a centre tap and on through 63 more to an NMOS sink, which a loop drives so that the centre tap equals `mid`. Its output is therefore symmetric about the data common mode, with thp − thn = 2·(vdd − mid)·code/63. Each output passes through a three-level 4:1 selector tree (NMOS switches on the reading string, transmission gates on the threshold string) decoded by NOR gates, and 200 fF on each threshold output holds the tap against the error slicers' kickback. The schematic is written by `python -m laokeen.ladder_gen` from the tables in `python/laokeen/ladder_table.py`.
+The reading string hangs from a two-stage buffer that holds its top at vref, so its taps are fixed fractions of vref and do not move with the supply. Its output rdp − rdn is centred at half of vref and rises with the code: 2 mV steps from −16 mV (code 0) to +24 mV (code 20), then 3.97% geometric steps to 128 mV (code 63). The threshold string runs from vdd through 63 equal segments to a centre tap and on through 63 more to an NMOS sink, which a loop drives so that the centre tap equals `mid`. Its output is therefore symmetric about the data common mode, with thp − thn = 2·(vdd − mid)·code/63. Each of these outputs passes through a three-level 4:1 selector tree (NMOS switches on the reading string, transmission gates on the threshold string) decoded by NOR gates, and 200 fF on each threshold output holds the tap against the error slicers' kickback.
+
+The reference string (2 kΩ) hangs from a buffer of its own on vref, so the reference's pulse current and code steps stay off the reading taps. Code k of `rf` (1 to 15) gives rfp − rfn = 14 mV × 1.25^(k−1), from 14.0 to 318.3 mV, symmetric about the centre tap rfm, and code 0 puts rfp and rfn on rfm. A one-hot decoder drives one level of 48-fin NMOS switches, and 2 pF on rfp and rfn and 1 pF on rfm hold the taps against the detector's reference pulses. The schematic is written by `python -m laokeen.ladder_gen` from the tables in `python/laokeen/ladder_table.py`.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Reference ratio error, worst of 15 codes and 3 supplies (%) | −0.21 | −0.22 | −0.20 | `make ladder-reference` |
+| Reference absolute error, same (%) | −2.30 | +3.35 | −3.68 | `make ladder-reference` |
+| Droop during the detector's pulses, worst of pilot P and D, codes 8 and 15 (%) | −1.61 | −1.54 | −1.77 | `make ladder-reference` |
+| Settling of rfp − rfn to 0.5% after a code change (ns) | 4.90 | 5.74 | 3.74 | `make ladder-reference` |
+| Top amplitude with mismatch, abs(mean) + 3σ, 20 seeds (%) | 1.20 | 1.33 | 1.10 | `make ladder-reference` |
+
+The absolute error comes from vref, which the bias cell lets follow the supply by about 0.2 V/V, and it misses the ±2% that the reference amplitude may take with its droop included. Pilot D's pulses pull each side through the full amplitude, so its droop is twice pilot P's. Both are open (design notes on vref's supply dependence and on the reference droop).
 
 | Port | Direction | Function |
 |---|---|---|
 | rd0 … rd5 | in | Reading code, rd0 the LSB, code 0 the lowest tap |
 | th0 … th5 | in | Threshold code, th0 the LSB, code 0 a zero threshold |
+| rf0 … rf3 | in | Reference amplitude code, rf0 the LSB, code 0 the rest level |
 | vref | in | Reference from the bias cell (gates only) |
 | rdp, rdn | out | Reading tap, to the comparator's threshold input |
 | thp, thn | out | Threshold tap, to both error slicers' threshold inputs |
+| rfp, rfn, rfm | out | Reference taps and their rest level, to the detector's reference generator |
 | mid | in | Data common mode (gate only) |
 | vdd, vss | supply | 53 µW at tt |
 
 ### Decode
 
-A reading is a six-step successive approximation of the hold against the reading taps. Codes are decoded to the centre of their step, and the baseline read on the idle line in the same range and polarity is subtracted tap voltage from tap voltage, before any law is applied. The difference is turned into millivolts of pilot peak by the detector's tt law (`python/laokeen/pkdet_table.py`, generated by `make pkdet-law` with `python -m laokeen.pktable`), rescaled along the peak axis by the ratio of the die's reference reading to the tt one. `python/laokeen/decode.py` holds that function, for the logic and the model to mirror. A reading at the top code is repeated in the next lower-gain range, and one at the top code of the lowest range is over range.
+A reading is a six-step successive approximation of the hold against the reading taps, and a code stands for the centre of its step. Two decodes exist. The logic, `rx_ctrl`, still decodes with the detector's tt law (`python/laokeen/pkdet_table.py`, written by `make pkdet-law` with `python -m laokeen.pktable`), rescaled along the peak axis by the ratio of the die's reference reading to the tt one, and `python/laokeen/law_decode.py` mirrors it for the logic's tests. Pilot D's decoded peak is multiplied by kD+ or kD− before the tap search compares it with pilot P.
 
-![Detector law: hold above idle against pilot peak, each range and polarity, tt, ss and ff](pkdet_law.png)
+The die's own decode is `python/laokeen/decode.py`, which the detector bench uses and which the logic is to follow. Each range, polarity and pattern (pilot P and pilot D) has its own calibration table: the reference read in that pattern at the ladder's amplitudes inside the range, in rising amplitude, each point the reading less the idle baseline of the same range and polarity. Every reading and every table point is the mean of the step centres of four conversions. A pilot's reading less its baseline, tap voltage from tap voltage, is turned into millivolts of pilot peak by linear interpolation in its table, towards zero below the first point. A reading above the largest calibrated amplitude of its range is never extrapolated, and is read again in the next lower-gain range, or taken as over range in the last. A baseline at the bottom or the top code fails training.
 
-The plot is written by `make pkdet-law` (python/laokeen/pklaw.py) from the zero-drift solved holds of the schematic with no mismatch.
+![Detector law: hold above idle against pilot P's peak with rectangular symbols, each range and polarity, tt](pkdet_law.png)
+
+The plot and the tt table come from `python -m laokeen.pklaw --corners tt` and `python -m laokeen.pktable` (the tt part of `make pkdet-law`), from the zero-drift solved holds of the schematic with no mismatch. The ss and ff laws were not run on the revised detector, because the table takes the tt law alone and the characterisation measures each corner's own.
 
 ## Logic
 
@@ -335,7 +365,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Slip | Row that must fail | Caught in CI |
 |---|---|---|---|
-| fault_circuit | the slicer's second preamplifier load drawn at 1200 Ω against 1100 Ω | slicer_offset_data | yes |
+| fault_circuit | each termination resistor drawn at 100 Ω, the differential value, instead of 50 Ω per side | return_loss (6.71 dB at tt and 5.47 dB at ss in a patched copy, `signoff sim`) | yes |
 | fault_logic | the Mueller-Muller vote inside a word takes the data bit after the error bit instead of the one before, which turns the phase detector's sign round | logic_failures | yes |
 | fault_circuit_model | both CTLE load resistors entered as 19 Ω instead of 190 Ω, which the model bench takes up through its own characterisation | trained_long | yes |
 | fault_layout | the flow configuration loses its override of `ADDER_MAP_FILE`, so every adder becomes a ripple chain of the kit's full-adder cells | setup_slack_slow | release run only |

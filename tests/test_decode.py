@@ -1,166 +1,196 @@
-import re
-from pathlib import Path
-from types import SimpleNamespace
+import math
 
 import pytest
 
 from laokeen import decode, ladder_table
 
-ROOT = Path(__file__).resolve().parents[1]
-
-# 1 mV steps from -8 mV, so code c is centred on c - 7.5 mV
-TAPS = [(code - 8) * 1e-3 for code in range(64)]
-LINEAR = ((0.0, 0.0), (10.0, 50.0), (100.0, 500.0))
-TABLE = SimpleNamespace(
-    LAW={(0, 0): LINEAR, (0, 1): ((0.0, 0.0), (10.0, 25.0), (100.0, 250.0)),
-         (1, 0): LINEAR, (1, 1): LINEAR, (2, 0): LINEAR, (2, 1): LINEAR},
-    REFERENCE_RANGE=0, REFERENCE={(0, 0): 40.0, (0, 1): 40.0})
-
-
-def peak(code, baseline, rng=0, pol=0, reference=None):
-    return decode.decode(code, baseline, rng, pol, reference, table=TABLE, taps=TAPS)
+# 2 mV steps from -16 mV, so code c is centred on 2c - 15 mV and the baseline on 5 mV
+TAPS = [(2 * code - 16) * 1e-3 for code in range(64)]
+BASE = (10, 10, 10, 10)
+CURVED = ((10.0, 30.0), (20.0, 50.0), (40.0, 70.0))
+LINEAR = ((10.0, 20.0), (20.0, 40.0), (40.0, 80.0))
+TABLES = {(0, 0, "pilot_p"): CURVED, (0, 0, "pilot_d"): LINEAR,
+          (0, 1, "pilot_p"): ((10.0, 10.0), (20.0, 20.0), (40.0, 40.0)),
+          (1, 0, "pilot_p"): ((40.0, 32.0), (80.0, 64.0), (125.0, 80.0)),
+          (2, 0, "pilot_p"): ((125.0, 40.0), (311.0, 90.0))}
 
 
-def test_code_centre_is_the_middle_of_its_step():
-    assert decode.code_centre(8, TAPS) == pytest.approx(0.5e-3)
-    assert decode.code_centre(0, TAPS) == pytest.approx(-7.5e-3)
+def codes_for(reading_mv, baseline=BASE):
+    """Four codes whose mean reads reading_mv above the baseline on TAPS, to the nearest 0.5 mV."""
+    total = round(2 * reading_mv + sum(baseline))
+    return tuple(total // 4 + (index < total % 4) for index in range(4))
 
 
-def test_known_answer_subtracts_taps_before_the_law():
-    # baseline at +2.5 mV, reading at +42.5 mV: 40 mV of hold is 8 mV of peak on the 5x law
-    assert peak(50, 10) == pytest.approx(8.0)
+def peak(reading_mv, rng=0, pol=0, pattern="pilot_p", tables=TABLES, baseline=BASE):
+    return decode.decode(codes_for(reading_mv, baseline), baseline, rng, pol, pattern, tables, TAPS)
 
 
-def test_negative_baseline_is_subtracted_in_the_tap_domain():
-    # baseline 6 mV below zero still gives the same difference
-    assert peak(32, 2) == pytest.approx(30e-3 * 1e3 / 5)
+# readings
+
+def test_four_conversions_take_the_mean_of_their_step_centres():
+    assert decode.difference((20, 20, 21, 21), BASE, TAPS) == pytest.approx(21.0)
+    assert decode.difference((20, 21, 21, 21), (10, 10, 10, 11), TAPS) == pytest.approx(21.0)
+    assert decode.difference((20, 20, 20, 21), BASE, TAPS) == pytest.approx(20.5)
 
 
-def test_twice_the_reading_decodes_to_twice_the_peak():
-    assert peak(10 + 40, 10) == pytest.approx(2 * peak(10 + 20, 10))
+def test_baseline_is_subtracted_tap_from_tap():
+    assert decode.difference((40,) * 4, (30,) * 4, TAPS) == pytest.approx(20.0)
+    # a baseline below zero volts is subtracted the same way
+    assert decode.difference((12,) * 4, (2,) * 4, TAPS) == pytest.approx(20.0)
 
 
-def test_reading_below_baseline_is_no_pilot():
-    assert peak(5, 10) == 0.0
+def test_top_code_reading_has_no_difference():
+    assert decode.difference((40, 40, 63, 40), BASE, TAPS) is None
 
 
-def test_polarity_uses_its_own_law():
-    assert peak(50, 10, pol=1) == pytest.approx(2 * peak(50, 10, pol=0))
+@pytest.mark.parametrize("baseline", [(0, 10, 10, 10), (10, 10, 10, 63), (0, 0, 0, 0)])
+def test_baseline_at_the_bottom_or_top_code_fails(baseline):
+    with pytest.raises(decode.BaselineFailure):
+        decode.difference((30,) * 4, baseline, TAPS)
 
 
-def test_reference_rescales_the_peak_axis_both_ways():
-    assert peak(50, 10, reference=40.0) == pytest.approx(8.0)
-    # a die whose reference reads 20% high reads every pilot 20% high before the correction
-    assert peak(58, 10, reference=48.0) == pytest.approx(9.6 * 40 / 48)
-    assert peak(42, 10, reference=32.0) == pytest.approx(6.4 * 40 / 32)
-
-
-def test_reference_of_range_zero_corrects_every_range():
-    assert peak(58, 10, rng=2, reference=48.0) == pytest.approx(9.6 * 40 / 48)
-
-
-def test_reference_uses_the_law_of_its_own_polarity():
-    # the same 40 mV reference reads a 16 mV peak on the polarity 1 law, where 20 mV reads 50 mV
-    assert peak(50, 10, pol=1, reference=50.0) == pytest.approx(16.0 * 16.0 / 20.0)
-
-
-def test_the_table_law_itself_is_inverted():
-    law = ((0.0, 0.0), (20.0, 50.0), (40.0, 150.0))
-    assert decode.invert(law, 100.0) == pytest.approx(30.0)
-    assert decode.invert(law, 25.0) == pytest.approx(10.0)
-
-
-@pytest.mark.parametrize("code", [64, -1, 2.5, "12", True, None])
-def test_garbled_codes_fail(code):
+@pytest.mark.parametrize("codes", [(30, 30, 30), (30,) * 5, (30, 30, 30, 64), (30, 30, 30, -1),
+                                   (30, 30, 30, 2.5), (30, 30, 30, True), "3030", None, 30])
+def test_garbled_conversions_fail(codes):
     with pytest.raises(ValueError):
-        peak(code, 10)
+        decode.difference(codes, BASE, TAPS)
+    with pytest.raises(ValueError):
+        decode.difference(BASE, codes, TAPS)
 
 
-def test_top_code_is_over_range():
+# decode
+
+def test_known_answer_on_a_curved_table():
+    assert peak(40.0) == pytest.approx(15.0)
+    assert peak(60.0) == pytest.approx(30.0)
+    assert peak(70.0) == pytest.approx(40.0)
+
+
+def test_below_the_first_point_goes_towards_zero():
+    assert peak(15.0) == pytest.approx(5.0)
+
+
+def test_twice_the_reading_is_twice_the_peak_on_a_straight_table():
+    assert peak(24.0, pattern="pilot_d") == pytest.approx(12.0)
+    assert peak(48.0, pattern="pilot_d") == pytest.approx(24.0)
+
+
+def test_reading_under_its_baseline_is_no_pilot():
+    assert peak(-6.0) == 0.0
+    assert peak(0.0) == 0.0
+
+
+def test_baseline_moves_the_result_the_right_way():
+    high = (20,) * 4
+    assert decode.decode((40,) * 4, high, 0, 0, "pilot_d", TABLES, TAPS) == pytest.approx(20.0)
+    assert decode.decode((40,) * 4, BASE, 0, 0, "pilot_d", TABLES, TAPS) == pytest.approx(30.0)
+
+
+def test_each_polarity_and_pattern_uses_its_own_table():
+    assert peak(30.0, pol=1) == pytest.approx(30.0)
+    assert peak(30.0, pol=0) == pytest.approx(10.0)
+    assert peak(30.0, pattern="pilot_d") == pytest.approx(15.0)
+
+
+def test_reading_between_two_ranges_is_read_again_in_the_next():
+    with pytest.raises(decode.ReadAgain) as raised:
+        peak(72.0)
+    assert raised.value.next_range == 1
+    assert peak(72.0, rng=1) == pytest.approx(102.5)
+    with pytest.raises(decode.ReadAgain) as raised:
+        peak(81.0, rng=1)
+    assert raised.value.next_range == 2
+    assert peak(81.0, rng=2) == pytest.approx(125.0 + 41.0 * 186.0 / 50.0)
+
+
+def test_above_the_last_range_is_over_range():
+    with pytest.raises(decode.OverRange) as raised:
+        peak(95.0, rng=2)
+    assert raised.value.next_range is None
+    assert not isinstance(raised.value, decode.ReadAgain)
+
+
+def test_a_top_code_is_read_again_even_under_the_table_top():
+    with pytest.raises(decode.ReadAgain):
+        decode.decode((30, 30, 30, 63), BASE, 0, 0, "pilot_p", TABLES, TAPS)
     with pytest.raises(decode.OverRange):
-        peak(63, 10)
+        decode.decode((30, 30, 30, 63), BASE, 2, 0, "pilot_p", TABLES, TAPS)
 
 
-def test_baseline_at_code_zero_fails():
+@pytest.mark.parametrize("rng, pol, pattern", [(1, 1, "pilot_p"), (0, 0, "idle"), (3, 0, "pilot_p"),
+                                               (0, 2, "pilot_p"), (True, 0, "pilot_p"), (None, 0, "pilot_p")])
+def test_missing_table_or_bad_selection_fails(rng, pol, pattern):
     with pytest.raises(ValueError):
-        peak(30, 0)
+        decode.decode((30,) * 4, BASE, rng, pol, pattern, TABLES, TAPS)
 
 
-@pytest.mark.parametrize("rng, pol", [(3, 0), (0, 2), (None, 0), (True, 0)])
-def test_bad_range_or_polarity_fails(rng, pol):
+@pytest.mark.parametrize("points", [(), None, ((10.0,),), ((10.0, "x"),), ((10.0, math.nan),),
+                                    ((10.0, 20.0), (math.inf, 40.0)), "10,20"])
+def test_garbled_table_fails(points):
     with pytest.raises(ValueError):
-        peak(30, 10, rng, pol)
+        peak(15.0, tables={(0, 0, "pilot_p"): points})
 
 
-def test_missing_table_entry_fails():
-    table = SimpleNamespace(LAW={}, REFERENCE={}, REFERENCE_RANGE=0)
-    with pytest.raises(KeyError):
-        decode.decode(30, 10, 0, 0, table=table, taps=TAPS)
+@pytest.mark.parametrize("points", [((10.0, 20.0), (20.0, 18.0)), ((10.0, 20.0), (20.0, 20.0)),
+                                    ((10.0, 20.0), (10.0, 30.0)), ((20.0, 40.0), (10.0, 20.0)),
+                                    ((10.0, 0.0), (20.0, 20.0)), ((10.0, -2.0), (20.0, 20.0)),
+                                    ((0.0, 5.0), (20.0, 20.0))])
+def test_table_that_does_not_rise_fails(points):
+    with pytest.raises(ValueError, match="does not rise"):
+        peak(15.0, tables={(0, 0, "pilot_p"): points})
 
 
-@pytest.mark.parametrize("law", [((0.0, 0.0),), ((0.0, 0.0), (10.0, 50.0), (20.0, 40.0)), ((1.0, 1.0), (2.0, 2.0))])
-def test_garbled_law_fails(law):
+# calibration
+
+def flat(points):
+    return [value for point in points for value in point]
+
+
+def test_calibration_points_from_conversions():
+    readings = [(14.0, (24, 24, 24, 25)), (17.5, (30, 30, 30, 30)), (21.875, (34, 34, 33, 34))]
+    assert flat(decode.calibrate(readings, BASE, TAPS)) == pytest.approx([14.0, 28.5, 17.5, 40.0, 21.875, 47.5])
+
+
+def test_calibration_ends_before_the_first_top_code():
+    readings = [(14.0, (24,) * 4), (17.5, (30,) * 4), (21.875, (63, 54, 54, 54)), (27.34, (60,) * 4)]
+    assert flat(decode.calibrate(readings, BASE, TAPS)) == pytest.approx([14.0, 28.0, 17.5, 40.0])
+
+
+def test_calibration_that_does_not_rise_fails():
+    readings = [(14.0, (24,) * 4), (17.5, (24,) * 4)]
+    with pytest.raises(ValueError, match="does not rise"):
+        decode.calibrate(readings, BASE, TAPS)
+
+
+def test_calibration_with_nothing_in_range_fails():
     with pytest.raises(ValueError):
-        decode.invert(law, 10.0)
-
-
-def scale(reference, pol=0):
-    return decode.reference_scale(reference, pol, table=TABLE)
-
-
-# the 5x law reads the 40 mV reference as 8 mV of peak, so 20 mV is scale 2.0 and 80 mV is scale 0.5
-@pytest.mark.parametrize("reference, expected", [(40.0, 1.0), (48.0, 40 / 48), (32.0, 40 / 32), (20.0, 2.0),
-                                                 (80.0, 0.5)])
-def test_reference_inside_the_window_is_accepted(reference, expected):
-    assert scale(reference) == (pytest.approx(expected), True)
-
-
-# below 0.5, above 2.0, at zero, under the baseline, and at the top code
-@pytest.mark.parametrize("reference", [81.0, 400.0, 19.9, 4.0, 0.0, -5.0, float("inf")])
-def test_reference_outside_the_window_falls_back_to_scale_one(reference):
-    assert scale(reference) == (1.0, False)
-    assert peak(50, 10, reference=reference) == pytest.approx(8.0)
-
-
-@pytest.mark.parametrize("first, second", [(48.0, 100.0), (100.0, 48.0)])
-def test_each_polarity_is_windowed_on_its_own_reference(first, second):
-    # on the polarity 1 law the 40 mV reference reads 16 mV of peak, twice the reading of polarity 0
-    references = {0: first, 1: second}
-    for pol, reference in references.items():
-        accepted = reference == 48.0
-        assert scale(reference, pol)[1] is accepted
-        factor = 40 / 48 if accepted else 1.0
-        assert peak(50, 10, pol=pol, reference=reference) == pytest.approx(factor * peak(50, 10, pol=pol))
-
-
-@pytest.mark.parametrize("reference", [float("nan"), "40", None, True])
-def test_garbled_reference_fails(reference):
+        decode.calibrate([(14.0, (63,) * 4)], BASE, TAPS)
     with pytest.raises(ValueError):
-        scale(reference)
-    if reference is not None:
-        with pytest.raises(ValueError):
-            peak(50, 10, reference=reference)
+        decode.calibrate([], BASE, TAPS)
 
 
-def test_reference_of_a_bad_polarity_fails():
+def test_a_die_decodes_its_own_reference_back_to_its_amplitude():
+    readings = [(decode.reference_amplitude(code), codes_for(3 * decode.reference_amplitude(code)))
+                for code in range(1, 5)]
+    table = decode.calibrate(readings, BASE, TAPS)
+    for amplitude, codes in readings:
+        assert decode.decode(codes, BASE, 0, 0, "pilot_p", {(0, 0, "pilot_p"): table}, TAPS) == pytest.approx(amplitude)
+
+
+def test_reference_amplitudes():
+    assert decode.reference_amplitude(0) == 0.0
+    assert decode.reference_amplitude(1) == pytest.approx(14.0)
+    assert decode.reference_amplitude(2) == pytest.approx(17.5)
+    assert decode.reference_amplitude(15) == pytest.approx(14.0 * 1.25 ** 14)
+
+
+@pytest.mark.parametrize("code", [16, -1, 2.0, True, "3"])
+def test_garbled_reference_code_fails(code):
     with pytest.raises(ValueError):
-        scale(40.0, pol=2)
-
-
-def test_window_and_scale_format_agree_with_the_logic():
-    package = (ROOT / "rtl" / "rx_ctrl_pkg.sv").read_text()
-    fields = {name: int(value) for name, value in
-              re.findall(r"localparam [^=;]*\b(SlopeFraction|ScaleLow|ScaleHigh) = (?:\d+'d)?(\d+);", package)}
-    assert set(fields) == {"SlopeFraction", "ScaleLow", "ScaleHigh"}
-    one = 1 << fields["SlopeFraction"]
-    assert (fields["ScaleLow"] / one, fields["ScaleHigh"] / one) == decode.SCALE_WINDOW
-    # the decode compares its Q12 scale with the package's bounds and holds no window of its own
-    logic = (ROOT / "rtl" / "pk_decode.sv").read_text()
-    assert "ScaleOne  = 16'd1 << SlopeFraction" in logic
-    assert "multiplier_q < 28'(ScaleLow) || multiplier_q > 28'(ScaleHigh)" in logic
-    assert not re.search(r"localparam[^;]*Scale(Low|High)", logic)
+        decode.reference_amplitude(code)
 
 
 def test_default_taps_are_the_ladder_table():
     taps = ladder_table.reading_taps()
-    assert decode.code_centre(20) == pytest.approx((taps[20] + taps[21]) / 2)
+    expected = 1e3 * ((taps[30] + taps[31]) / 2 - (taps[12] + taps[13]) / 2)
+    assert decode.difference((30,) * 4, (12,) * 4) == pytest.approx(expected)

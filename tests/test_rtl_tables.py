@@ -2,7 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from laokeen import decode, ladder_table, pkdet_table, rtl_tables
+from laokeen import ladder_table, pkdet_table, rtl_tables
+from laokeen import law_decode as decode
 
 
 def test_committed_package_is_the_generator_output():

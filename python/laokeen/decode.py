@@ -1,103 +1,143 @@
-"""Detector reading decode: tap voltage less baseline tap voltage, then the tt law with the die's reference."""
+"""Detector reading decode through the die's own calibration tables."""
 
 import bisect
 import math
 
 from laokeen import ladder_table
 
-CODES = ladder_table.CODES
 RANGES = (0, 1, 2)
 POLARITIES = (0, 1)
-# reference scales accepted, both bounds included
-SCALE_WINDOW = (0.5, 2.0)
+PATTERNS = ("pilot_p", "pilot_d")
+CONVERSIONS = 4
+
+# reference amplitude code k gives 14 mV x 1.25^(k - 1) of rfp - rfn, code 0 none
+REFERENCE_CODES = 16
+REFERENCE_FIRST_MV = 14.0
+REFERENCE_RATIO = 1.25
 
 
-class OverRange(ValueError):
-    """The reading sits at the top code, so it must be repeated in the next lower-gain range."""
+class BaselineFailure(ValueError):
+    """A baseline at the bottom or top code, which fails training."""
 
 
-def code_centre(code, taps=None):
-    """Centre of the step that a successive-approximation code stands for, in volts of tap.
+class AboveRange(Exception):
+    """A reading at the top code or above the largest amplitude calibrated in its range."""
 
-    Code c means the reading lies between tap c and tap c + 1.
-    """
+    def __init__(self, message, next_range):
+        super().__init__(message)
+        self.next_range = next_range
+
+
+class ReadAgain(AboveRange):
+    """The reading must be taken again in next_range."""
+
+
+class OverRange(AboveRange):
+    """Above the lowest-gain range, so larger than any reading in range."""
+
+
+def reference_amplitude(code):
+    """Nominal rfp - rfn of a reference amplitude code, in mV."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < REFERENCE_CODES:
+        raise ValueError(f"reference code must be an integer from 0 to {REFERENCE_CODES - 1}, got {code!r}")
+    return 0.0 if code == 0 else REFERENCE_FIRST_MV * REFERENCE_RATIO ** (code - 1)
+
+
+def check_codes(codes, taps):
+    if isinstance(codes, (str, bytes)) or not hasattr(codes, "__len__") or len(codes) != CONVERSIONS:
+        raise ValueError(f"a reading is {CONVERSIONS} conversions, got {codes!r}")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < len(taps):
+            raise ValueError(f"reading code {code!r} is not an integer from 0 to {len(taps) - 1}")
+    return tuple(codes)
+
+
+def centre(codes, taps):
+    """Mean of the step centres of the conversions, in V of tap. Code c lies between tap c and tap c + 1."""
+    return sum((taps[code] + taps[code + 1]) / 2 for code in codes) / len(codes)
+
+
+def difference(codes, baseline_codes, taps=None):
+    """Reading less baseline in mV of tap, or None where a conversion sat at the top code."""
     taps = ladder_table.reading_taps() if taps is None else taps
-    if isinstance(code, bool) or not isinstance(code, int):
-        raise ValueError(f"reading code must be an integer, got {code!r}")
-    if not 0 <= code < len(taps):
-        raise ValueError(f"reading code {code} outside 0 to {len(taps) - 1}")
-    if code == len(taps) - 1:
-        raise OverRange(f"code {code} is the top code")
-    return (taps[code] + taps[code + 1]) / 2
+    codes, baseline_codes = check_codes(codes, taps), check_codes(baseline_codes, taps)
+    top = len(taps) - 1
+    if any(code in (0, top) for code in baseline_codes):
+        raise BaselineFailure(f"baseline conversions {baseline_codes} reach the bottom or top code")
+    if top in codes:
+        return None
+    return 1e3 * (centre(codes, taps) - centre(baseline_codes, taps))
 
 
-def invert(law, reading_mv):
-    """Peak in mV whose reading the law gives, by linear interpolation between its points.
+def check_table(points):
+    """The table's points as floats, raising unless the amplitude and the reading both rise from above zero."""
+    try:
+        points = tuple((float(amplitude), float(reading)) for amplitude, reading in points)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"garbled calibration table {points!r}") from error
+    if not points:
+        raise ValueError("an empty calibration table")
+    if not all(math.isfinite(value) for point in points for value in point):
+        raise ValueError("a calibration point is not finite")
+    rows = ((0.0, 0.0),) + points
+    if any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(rows, rows[1:])):
+        raise ValueError("calibration table does not rise: "
+                         + ", ".join(f"{amplitude:.1f} mV reads {reading:.2f} mV" for amplitude, reading in points))
+    return points
 
-    The law is a sequence of (peak_mv, reading_mv) rising in both and starting at (0, 0).
+
+def calibrate(readings, baseline_codes, taps=None):
+    """Table of (amplitude, reading) from reference readings taken in rising amplitude.
+
+    readings holds (amplitude_mv, codes) pairs. The table ends before the first reading at the top code,
+    because the range cannot hold it. A range in which even the first amplitude reads at the top code has
+    no table, and raises.
     """
-    points = sorted(law)
-    if len(points) < 2 or points[0] != (0.0, 0.0):
-        raise ValueError("a law needs at least two points and must start at (0, 0)")
-    peaks = [peak for peak, _ in points]
-    readings = [reading for _, reading in points]
-    if any(b <= a for a, b in zip(readings, readings[1:])) or any(b <= a for a, b in zip(peaks, peaks[1:])):
-        raise ValueError("the law does not rise monotonically")
-    if not math.isfinite(reading_mv):
-        raise ValueError(f"reading {reading_mv!r} is not finite")
-    if reading_mv <= 0:
-        return 0.0
-    index = min(max(bisect.bisect_left(readings, reading_mv), 1), len(readings) - 1)
-    (p1, r1), (p2, r2) = points[index - 1], points[index]
-    return p1 + (reading_mv - r1) * (p2 - p1) / (r2 - r1)
+    points = []
+    for amplitude, codes in readings:
+        reading = difference(codes, baseline_codes, taps)
+        if reading is None:
+            break
+        points.append((amplitude, reading))
+    return check_table(points)
 
 
-def reference_scale(reference_mv, pol, table=None):
-    """Scale of the peak axis from the die's reference reading, and whether the reference was accepted.
+def interpolate(points, reading_mv):
+    """Amplitude whose reading matches, linear between points and towards (0, 0) below the first."""
+    rows = ((0.0, 0.0),) + points
+    readings = [reading for _, reading in rows]
+    index = min(max(bisect.bisect_left(readings, reading_mv), 1), len(rows) - 1)
+    (a1, r1), (a2, r2) = rows[index - 1], rows[index]
+    return a1 + (reading_mv - r1) * (a2 - a1) / (r2 - r1)
 
-    The reading is the reference code less the baseline, in mV of tap, read in the table's reference range
-    and polarity pol. The scale is the peak that the tt law gives for the reference's tt reading over the
-    peak it gives for this reading. As in the logic (pk_decode), a reading at or below zero, an infinite
-    one (the reference at the top code), or a scale outside SCALE_WINDOW is refused: the scale is then 1,
-    so the tt law is used alone, and the second value is False. A reading that is not a number raises.
+
+def above(rng, why):
+    if rng == RANGES[-1]:
+        return OverRange(f"{why} in range {rng}, the last: over range", None)
+    return ReadAgain(f"{why} in range {rng}: read again in range {rng + 1}", rng + 1)
+
+
+def decode(codes, baseline_codes, rng, pol, pattern, tables, taps=None):
+    """Pilot peak in mV from four conversions and the four of the idle baseline in the same range and polarity.
+
+    tables maps (range, polarity, pattern) to the die's calibration points. A reading at or under its
+    baseline is no pilot and decodes to 0.
     """
-    if table is None:
-        from laokeen import pkdet_table as table
-    if pol not in POLARITIES or isinstance(pol, bool):
-        raise ValueError(f"polarity must be 0 or 1, got {pol!r}")
-    if isinstance(reference_mv, bool) or not isinstance(reference_mv, (int, float)) or math.isnan(reference_mv):
-        raise ValueError(f"reference reading {reference_mv!r} mV is not a number")
-    reference_law = table.LAW[(table.REFERENCE_RANGE, pol)]
-    due = invert(reference_law, table.REFERENCE[(table.REFERENCE_RANGE, pol)])
-    if reference_mv <= 0 or math.isinf(reference_mv):
-        return 1.0, False
-    scale = due / invert(reference_law, reference_mv)
-    low, high = SCALE_WINDOW
-    if not low <= scale <= high:
-        return 1.0, False
-    return scale, True
-
-
-def decode(code, baseline_code, rng, pol, reference_mv=None, table=None, taps=None):
-    """Pilot peak in mV from a reading code and the baseline code read idle in the same range and polarity.
-
-    The baseline is subtracted as tap voltage from tap voltage before the law is applied. With the die's
-    reference reading the tt law is rescaled along the peak axis by reference_scale, so that the reference
-    decodes to the peak it reads at tt. The ranges differ only by a capacitive divider ahead of the gain,
-    so one reference range serves all three. A refused reference does not raise: the peak is decoded with
-    scale 1, and reference_scale tells the caller that it was refused.
-    """
-    if table is None:
-        from laokeen import pkdet_table as table
-    if rng not in RANGES or isinstance(rng, bool):
+    if isinstance(rng, bool) or rng not in RANGES:
         raise ValueError(f"range must be one of {RANGES}, got {rng!r}")
-    if pol not in POLARITIES or isinstance(pol, bool):
+    if isinstance(pol, bool) or pol not in POLARITIES:
         raise ValueError(f"polarity must be 0 or 1, got {pol!r}")
-    if baseline_code == 0:
-        raise ValueError("a baseline at code 0 may lie below the string, so the reading is a training failure")
-    law = table.LAW[(rng, pol)]
-    reading_mv = 1e3 * (code_centre(code, taps) - code_centre(baseline_code, taps))
-    peak = invert(law, reading_mv)
-    if reference_mv is None:
-        return peak
-    return peak * reference_scale(reference_mv, pol, table)[0]
+    if pattern not in PATTERNS:
+        raise ValueError(f"pattern must be one of {PATTERNS}, got {pattern!r}")
+    if (rng, pol, pattern) not in tables:
+        raise ValueError(f"range {rng}, polarity {pol}, {pattern} has no calibration table")
+    points = check_table(tables[(rng, pol, pattern)])
+
+    reading = difference(codes, baseline_codes, taps)
+    if reading is None:
+        raise above(rng, "a conversion at the top code")
+    if reading > points[-1][1]:
+        raise above(rng, f"{reading:.2f} mV above the table's top of {points[-1][1]:.2f} mV")
+    if reading <= 0:
+        return 0.0
+    return interpolate(points, reading)

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, decode, ladder_table, pklaw, waves
+from laokeen import corners, ladder_table, pklaw, waves
+from laokeen import law_decode as decode
 
 ROOT = Path(__file__).resolve().parents[2]
 SEEDS = (1, 2, 3, 4, 5)

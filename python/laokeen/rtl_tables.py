@@ -5,7 +5,8 @@ import math
 import sys
 from pathlib import Path
 
-from laokeen import decode, ladder_table, pkdet_table
+from laokeen import ladder_table, pkdet_table
+from laokeen import law_decode as decode
 
 ROOT = Path(__file__).resolve().parents[2]
 DEFAULT_OUT = ROOT / "rtl" / "rx_ctrl_pkg.sv"

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from laokeen import decode, pkdet_table
+from laokeen import law_decode as decode
+from laokeen import pkdet_table
 
 # codes of the default tables: baselines near zero, a reference reading 20% high on the die
 BASE = {(0, 0): 9, (0, 1): 7, (1, 0): 8, (1, 1): 9, (2, 0): 8, (2, 1): 8}

@@ -1,6 +1,7 @@
 import pytest
 
-from laokeen import decode, ladder_table, pkdet_table, rtl_tables
+from laokeen import ladder_table, pkdet_table, rtl_tables
+from laokeen import law_decode as decode
 
 
 def tables():

@@ -1,6 +1,6 @@
 import pytest
 
-from laokeen import decode
+from laokeen import law_decode as decode
 
 
 def search(icarus, *plusargs):

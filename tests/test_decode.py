@@ -117,6 +117,11 @@ def test_a_top_code_is_read_again_even_under_the_table_top():
         decode.decode((30, 30, 30, 63), BASE, 2, 0, "pilot_p", TABLES, TAPS)
 
 
+def test_a_top_code_needs_no_table():
+    with pytest.raises(decode.ReadAgain):
+        decode.decode((30, 30, 30, 63), BASE, 1, 1, "pilot_d", TABLES, TAPS)
+
+
 @pytest.mark.parametrize("rng, pol, pattern", [(1, 1, "pilot_p"), (0, 0, "idle"), (3, 0, "pilot_p"),
                                                (0, 2, "pilot_p"), (True, 0, "pilot_p"), (None, 0, "pilot_p")])
 def test_missing_table_or_bad_selection_fails(rng, pol, pattern):

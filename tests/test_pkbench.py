@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from laokeen import pkbench, pklaw
+from laokeen import decode, ladder_table, pkbench, pklaw
 
 NETLIST = """.subckt pkdet a b vdd vss
 N1 a b vss vss nmos_lvt l=21n nfin=4 m=1 asej='4 *2.145e-16'
@@ -14,41 +14,61 @@ R1 a b {1k*rscale} m=1
 .subckt ladder rd0 rdp vdd vss
 N1 rb_out vref rb_tail vss nmos_lvt l=21n nfin=16 m=1
 N2 rdp rd0 rs1 vss nmos_lvt l=21n nfin=2 m=1
+N3 ftop fb_out vdd vdd pmos_lvt l=21n nfin=240 m=1
 .ends
 .subckt cmp inp inn vdd vss
 N1 x inp ta vdd pmos_lvt l=21n nfin=64 m=2
 .ends
+.subckt slicer inp inn vdd vss
+N1 x inp tail vss nmos_lvt l=21n nfin=160 m=1
+.ends slicer
 """
 
 
-# mismatch
+# netlist
 
 def shifts_of(text):
     return [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
 
 
-def test_mismatch_marks_the_detector_comparator_and_buffer_only():
-    text, shifts = pkbench.mismatch(NETLIST, 1)
-    assert sorted(shifts) == ["cmp.N1", "ladder.N1", "pkdet.N1", "pkdet.N2"]
+def test_copies_define_each_slicer_on_its_own():
+    text = pkbench.copies(NETLIST, "slicer", 2)
+    assert ".subckt slicer inp inn vdd vss" in text
+    assert ".subckt slicer1 inp inn vdd vss" in text and ".ends slicer1" in text
+    assert ".subckt slicer2 inp inn vdd vss" in text and ".ends slicer2" in text
+    assert text.count("N1 x inp tail vss") == 3
+
+
+def test_copies_of_a_missing_cell_fail():
+    with pytest.raises(ValueError):
+        pkbench.copies(NETLIST, "pi", 2)
+
+
+def test_seeded_cells_mark_the_detector_comparator_slicers_and_buffers_only():
+    text, shifts = pkbench.seeded_cells(NETLIST, 1)
+    assert sorted(shifts) == ["cmp.N1", "ladder.N1", "ladder.N3", "pkdet.N1", "pkdet.N2",
+                              "slicer1.N1", "slicer2.N1", "slicer3.N1", "slicer4.N1"]
     assert "rd0 rs1 vss nmos_lvt l=21n nfin=2 m=1\n" in text
+    # every slicer instance draws its own offset
+    assert len({shifts[f"slicer{index}.N1"] for index in range(1, 5)}) == 4
 
 
 def test_mismatch_is_repeatable_and_differs_between_seeds():
-    assert pkbench.mismatch(NETLIST, 3) == pkbench.mismatch(NETLIST, 3)
-    assert shifts_of(pkbench.mismatch(NETLIST, 3)[0]) != shifts_of(pkbench.mismatch(NETLIST, 4)[0])
+    assert pkbench.seeded_cells(NETLIST, 3) == pkbench.seeded_cells(NETLIST, 3)
+    assert shifts_of(pkbench.seeded_cells(NETLIST, 3)[0]) != shifts_of(pkbench.seeded_cells(NETLIST, 4)[0])
 
 
 def test_mismatch_sigma_scales_with_fins():
     big = "\n".join(f"N{k} a b vss vss nmos_lvt nfin=4 m=1" for k in range(2000))
     small = big.replace("nfin=4", "nfin=1")
-    wide = pkbench.mismatch(f".subckt pkdet a\n{big}\n.ends\n.subckt cmp a\n{big}\n.ends", 7, ("pkdet", "cmp"))[1]
-    narrow = pkbench.mismatch(f".subckt pkdet a\n{small}\n.ends\n.subckt cmp a\n{small}\n.ends", 7, ("pkdet", "cmp"))[1]
+    wide = pkbench.mismatch(f".subckt pkdet a\n{big}\n.ends\n", 7, ("pkdet",))[1]
+    narrow = pkbench.mismatch(f".subckt pkdet a\n{small}\n.ends\n", 7, ("pkdet",))[1]
     assert np.std(list(narrow.values())) == pytest.approx(15e-3, rel=0.05)
     assert np.std(list(wide.values())) == pytest.approx(7.5e-3, rel=0.05)
 
 
 def test_mismatch_counts_m():
-    shifts = pkbench.mismatch(NETLIST, 1)[1]
+    shifts = pkbench.seeded_cells(NETLIST, 1)[1]
     assert abs(shifts["cmp.N1"]) < 6 * 15e-3 / math.sqrt(128)
 
 
@@ -60,82 +80,237 @@ def test_mismatch_of_a_missing_or_garbled_netlist_fails(text):
 
 
 def test_mismatch_refuses_a_second_shift():
-    text, _ = pkbench.mismatch(NETLIST, 1)
+    text, _ = pkbench.seeded_cells(NETLIST, 1)
     with pytest.raises(ValueError):
         pkbench.mismatch(text, 2)
 
 
-# reading and decoding choices
+# conversions
 
-TAPS = [(code - 8) * 1e-3 for code in range(64)]
-
-
-def test_code_is_the_highest_tap_at_or_below():
-    assert pkbench.code_of(0.0, TAPS) == 8
-    assert pkbench.code_of(0.0125, TAPS) == 20
-    assert pkbench.code_of(-0.5, TAPS) == 0
-    assert pkbench.code_of(1.0, TAPS) == 63
+TAPS = ladder_table.reading_taps()
 
 
-@pytest.mark.parametrize("reading, taps", [(float("nan"), TAPS), (0.01, TAPS[::-1])])
-def test_code_of_garbled_input_fails(reading, taps):
+def code_of(hold):
+    return max(int(np.searchsorted(TAPS, hold, side="right")) - 1, 0)
+
+
+@pytest.mark.parametrize("hold", [-0.5, -3.1e-3, 0.0, 9e-3, 40e-3, 0.1, 1.0])
+def test_conversion_of_a_steady_hold_is_the_highest_tap_under_it(hold):
+    assert pkbench.conversions(lambda decision: hold, TAPS) == (code_of(hold),) * 4
+
+
+def test_comparator_offset_is_taken_from_the_hold():
+    # a comparator that needs 2 mV more reads a 5 mV hold as 3 mV
+    assert pkbench.conversions(lambda decision: 5e-3, TAPS, offset=2e-3) == (code_of(3e-3),) * 4
+    assert pkbench.conversions(lambda decision: 5e-3, TAPS, offset=-2e-3) == (code_of(7e-3),) * 4
+
+
+def test_each_decision_takes_its_own_instant():
+    # the hold clears the 2 mV tap only on the last decision of the second conversion
+    hold = lambda decision: 2.1e-3 if decision == 11 else 1.9e-3
+    low, high = code_of(1.9e-3), code_of(2.1e-3)
+    assert high == low + 1
+    assert pkbench.conversions(hold, TAPS) == (low, high, low, low)
+
+
+@pytest.mark.parametrize("taps, offset", [(TAPS[:-1], 0.0), (TAPS[::-1], 0.0), (TAPS, math.nan)])
+def test_conversion_with_garbled_taps_or_offset_fails(taps, offset):
     with pytest.raises(ValueError):
-        pkbench.code_of(reading, taps)
+        pkbench.conversions(lambda decision: 0.0, taps, offset)
 
 
-TABLE = SimpleNamespace(LAW={(0, 0): ((0.0, 0.0), (40.0, 200.0)), (1, 0): ((0.0, 0.0), (100.0, 200.0)),
-                             (2, 0): ((0.0, 0.0), (300.0, 200.0))})
+def test_periodic_hold_repeats_the_period_from_its_phase():
+    period = 2e-9
+    time = np.linspace(0, 5e-9, 5001)
+    wave = (time % period) / period
+    hold_at = pkbench.periodic_hold(time, wave, 2e-9, 0.5e-9, period)
+    assert hold_at(0) == pytest.approx(0.25, abs=1e-3)
+    assert hold_at(1) == pytest.approx(0.75, abs=1e-3)
+    assert hold_at(2) == pytest.approx(0.25, abs=1e-3)
 
 
-def test_start_range_is_the_lowest_that_reaches_the_peak():
-    assert pkbench.start_range(20, 0, TABLE) == 0
-    assert pkbench.start_range(60, 0, TABLE) == 1
-    assert pkbench.start_range(311, 0, TABLE) == 2
+def test_periodic_hold_outside_the_run_fails():
+    time = np.linspace(0, 3e-9, 301)
+    with pytest.raises(ValueError):
+        pkbench.periodic_hold(time, time, 2e-9, 0.0, 2e-9)
 
 
-def test_predicted_reading_follows_the_law():
-    assert pkbench.predicted_reading(20, 0, 0, TABLE) == pytest.approx(100.0)
+# comparator ramp
+
+def test_flip_is_midway_between_the_last_low_and_first_high():
+    assert pkbench.flip([-2.0, -1.0, 0.0, 1.0], [0, 0, 1, 1]) == pytest.approx(-0.5)
+    assert pkbench.flip([-2.0, -1.0, 0.0, 1.0], [0, 0, 0, 1]) == pytest.approx(0.5)
 
 
-def test_worst_takes_the_largest_magnitude_in_either_order():
-    assert pkbench.worst({"a": -7.0, "b": 3.0}) == ("a", 7.0)
-    assert pkbench.worst({"b": 3.0, "a": -7.0}) == ("a", 7.0)
-    assert pkbench.worst({"a": 2.0, "b": 9.0}) == ("b", 9.0)
+@pytest.mark.parametrize("decisions", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [0, 1, 1]])
+def test_flip_without_one_clean_change_fails(decisions):
+    with pytest.raises(ValueError):
+        pkbench.flip([-2.0, -1.0, 0.0, 1.0], decisions)
 
 
-@pytest.mark.parametrize("errors", [{}, {"a": float("nan")}, {"a": 1.0, "b": math.inf}])
+def test_ramp_steps_once_a_cycle_ahead_of_the_edge():
+    levels, points = pkbench.ramp_points(-3.0, 3.0, 4)
+    assert levels == pytest.approx([-3e-3, -1e-3, 1e-3, 3e-3])
+    assert points[0] == (0.0, pytest.approx(-3e-3))
+    assert points[1][0] == pytest.approx(1.1e-9) and points[2][0] == pytest.approx(1.12e-9)
+    assert points[2][1] == pytest.approx(-1e-3)
+
+
+# calibration choices
+
+@pytest.mark.parametrize("peak, code", [(10, 1), (14, 1), (20, 2), (21.875, 3), (125, 10), (400, 15)])
+def test_first_amplitude_is_at_or_below_the_peak(peak, code):
+    assert pkbench.first_amplitude_code(peak) == code
+
+
+def test_next_reference_walks_up_to_the_first_point_above():
+    assert pkbench.next_reference({}, 40.0, 3) == 3
+    assert pkbench.next_reference({3: 30.0}, 40.0, 3) == 4
+    assert pkbench.next_reference({3: 30.0, 4: 38.0}, 40.0, 3) == 5
+    assert pkbench.next_reference({3: 30.0, 4: 38.0, 5: 47.0}, 40.0, 3) is None
+
+
+def test_next_reference_walks_down_to_the_point_below():
+    assert pkbench.next_reference({3: 45.0}, 40.0, 3) == 2
+    assert pkbench.next_reference({3: 45.0, 2: 41.0}, 40.0, 3) == 1
+    # below code 1 the decode goes towards (0, 0)
+    assert pkbench.next_reference({3: 45.0, 2: 41.0, 1: 40.5}, 40.0, 3) is None
+
+
+def test_next_reference_stops_at_a_top_code_or_the_last_amplitude():
+    assert pkbench.next_reference({3: 30.0, 4: None}, 40.0, 3) is None
+    assert pkbench.next_reference({15: 30.0}, 40.0, 15) is None
+
+
+def test_table_ends_before_the_first_top_code():
+    points = {2: 35.0, 1: 28.0, 3: None, 4: 90.0}
+    assert pkbench.table(points) == ((14.0, 28.0), (17.5, 35.0))
+
+
+def test_table_that_does_not_rise_fails():
+    with pytest.raises(ValueError):
+        pkbench.table({1: 28.0, 2: 27.0})
+
+
+# figures
+
+def worst_cases():
+    return [({"a": -7.0, "b": 3.0}, ("a", 7.0)), ({"b": 3.0, "a": -7.0}, ("a", 7.0)),
+            ({"a": 2.0, "b": 9.0}, ("b", 9.0)), ({"b": 9.0, "a": 2.0}, ("b", 9.0))]
+
+
+@pytest.mark.parametrize("errors, expected", worst_cases())
+def test_worst_takes_the_largest_magnitude_in_either_order(errors, expected):
+    assert pkbench.worst(errors) == expected
+
+
+@pytest.mark.parametrize("errors", [{}, {"a": math.nan}, {"a": 1.0, "b": math.inf}, {"a": None}])
 def test_worst_of_nothing_or_garbage_fails(errors):
     with pytest.raises(ValueError):
         pkbench.worst(errors)
 
 
-def fake_results(p_decoded, d_decoded):
-    readings = {}
-    for peak in pkbench.PEAKS_MV:
-        for pol in pkbench.POLARITIES:
-            readings[("pilot_p", peak, pol)] = {"decoded_mv": p_decoded(peak, pol), "code": 30}
-            readings[("pilot_d", peak, pol)] = {"decoded_mv": d_decoded(peak, pol), "code": 30}
-    die = SimpleNamespace(baselines={(0, 0): {"hold_mv": 1.0, "code": 9}},
-                          references={(0, 0): {"reading_mv": 80.0, "refused": 1}}, sar={})
-    return {1: (die, readings)}
+def fake_die(decoded):
+    readings = {key: {"range": 0, "decoded_mv": value, "reading_mv": 2 * value, "codes": (20,) * 4}
+                for key, value in decoded.items()}
+    return SimpleNamespace(readings=readings, chain={"gain": 9.5, "cm_mv": 300.0, "offset_mv": 1.5},
+                           comparator={"offset_mv": -0.8, "top_mv": 345.0},
+                           baselines={(0, 0): {"hold_mv": 1.2, "codes": (8, 8, 9, 9)}},
+                           references={(0, 0, "pilot_p"): {2: 35.0, 3: None}})
 
 
-def test_figures_take_the_worst_error_and_the_p_d_difference():
-    results = fake_results(lambda peak, pol: peak * (1.08 if (peak, pol) == (30, 1) else 1.0),
-                           lambda peak, pol: peak * (0.95 if (peak, pol) == (125, 0) else 1.0))
-    figures = pkbench.figures_of(results)
-    assert figures["error_pct"] == pytest.approx(8.0)
-    assert figures["pd_difference_pct"] == pytest.approx(8.0)
-    assert figures["s1_pilot_d_125mv_pol0_error_pct"] == pytest.approx(-5.0)
-    assert figures["s1_baseline_r0_pol0_code"] == 9
-    assert figures["s1_reference_r0_pol0_mv"] == 80.0
-    assert figures["s1_reference_r0_pol0_refused"] == 1
+def test_figures_take_the_worst_error_and_the_shape_spread():
+    first = fake_die({("long", "pilot_p", 20, 0): 21.0, ("short", "pilot_p", 20, 0): 20.2})
+    second = fake_die({("long", "pilot_d", 125, 1): 117.5, ("short", "pilot_d", 125, 1): 120.0})
+    for dies in ({1: first, 2: second}, {2: second, 1: first}):
+        figures = pkbench.figures_of(dies)
+        assert figures["error_pct"] == pytest.approx(6.0)
+        assert figures["shape_spread_pct"] == pytest.approx(4.0)
+        assert figures["s1_error_pct"] == pytest.approx(5.0)
+        assert figures["s1_pilot_p_short_20mv_pol0_error_pct"] == pytest.approx(1.0)
+        assert figures["s2_pilot_d_long_125mv_pol1_error_pct"] == pytest.approx(-6.0)
+    assert figures["s1_baseline_r0_pol0_code"] == pytest.approx(8.5)
+    assert figures["s1_reference_r0_pol0_pilot_p_17.5mv"] == 35.0
+    assert figures["s1_reference_r0_pol0_pilot_p_21.9mv"] == math.inf
+    assert figures["s1_chain_gain"] == 9.5
+    assert figures["s1_comparator_offset_mv"] == -0.8
 
 
-def test_an_over_range_reading_fails_the_figure():
-    results = fake_results(lambda peak, pol: math.inf if peak == 125 else peak, lambda peak, pol: peak)
+def test_an_over_range_reading_fails_the_figures():
+    die = fake_die({("long", "pilot_p", 20, 0): math.inf, ("short", "pilot_p", 20, 0): 20.0})
     with pytest.raises(ValueError):
-        pkbench.figures_of(results)
+        pkbench.figures_of({1: die})
+
+
+def test_figures_without_both_shapes_fail():
+    with pytest.raises(ValueError):
+        pkbench.figures_of({1: fake_die({("long", "pilot_p", 20, 0): 20.0})})
+
+
+def test_quick_scope_reaches_both_ends_patterns_and_polarities():
+    items = [item for seed in pkbench.SEEDS for item in pkbench.scope(seed, False)]
+    peaks, patterns, polarities = zip(*items)
+    assert min(peaks) == 20 and max(peaks) == 125
+    assert set(patterns) == set(pkbench.PATTERNS) and set(polarities) == set(pkbench.POLARITIES)
+    assert len(pkbench.scope(1, True)) == len(pkbench.SWEEP_PEAKS_MV) * 4
+    with pytest.raises(ValueError):
+        pkbench.scope(6, False)
+
+
+# failed seeds
+
+def fake_run(monkeypatch, tmp_path, failing):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setattr(pkbench, "pulse_shapes", lambda *args: {"long": [0, 1, 0], "short": [0, 1, 0]})
+
+    def seed_run(setup, seed, pulses, hints, full):
+        if seed in failing:
+            raise RuntimeError("ngspice failed: Timestep too small")
+        return fake_die({("long", "pilot_p", 20, 0): 20.5 + seed / 10, ("short", "pilot_p", 20, 0): 20.0})
+
+    monkeypatch.setattr(pkbench, "seed_run", seed_run)
+    return pkbench.run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, (1, 2, 3))
+
+
+def test_a_failed_seed_is_reported_and_left_out(monkeypatch, tmp_path, capsys):
+    figures, failures = fake_run(monkeypatch, tmp_path, {2})
+    assert list(failures) == [2] and "Timestep too small" in failures[2]
+    assert figures["failed_seeds"] == 1
+    assert figures["error_pct"] == pytest.approx(4.0)
+    assert "s2_error_pct" not in figures
+    assert "seed 2 failed" in capsys.readouterr().err
+    text = pkbench.record(figures, failures, "tt", (1, 2, 3), "python -m laokeen.pkbench --seeds 3")
+    assert "| 2 | failed: RuntimeError: ngspice failed: Timestep too small |" in text
+    assert "Generated by `make pkdet-sweep`" in text
+
+
+def test_every_seed_failing_gives_no_error(monkeypatch, tmp_path):
+    figures, failures = fake_run(monkeypatch, tmp_path, {1, 2, 3})
+    assert len(failures) == 3 and "error_pct" not in figures
+
+
+@pytest.mark.parametrize("failing, code", [(set(), 0), ({3}, 1), ({1, 2, 3}, 1)])
+def test_main_exits_non_zero_when_a_seed_fails(monkeypatch, tmp_path, capsys, failing, code):
+    monkeypatch.setattr(pkbench.corners, "from_signoff", lambda: (tmp_path / "header.spice",
+                                                                  tmp_path / "cells.spice", tmp_path, "tt", 0.7))
+    real_run = pkbench.run
+    monkeypatch.setattr(pkbench, "run", lambda header, netlist, folder, corner, vdd, seeds, full, parallel:
+                        real_run(header, netlist, folder, corner, vdd, (1, 2, 3), full, 1))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setattr(pkbench, "pulse_shapes", lambda *args: {})
+
+    def seed_run(setup, seed, pulses, hints, full):
+        if seed in failing:
+            raise decode.OverRange("over range", None)
+        return fake_die({("long", "pilot_p", 20, 0): 20.0, ("short", "pilot_p", 20, 0): 20.4})
+
+    monkeypatch.setattr(pkbench, "seed_run", seed_run)
+    assert pkbench.main(["--quick"]) == code
+    printed = "\n" + capsys.readouterr().out
+    assert f"\nfailed_seeds = {len(failing)}\n" in printed
+    assert ("\nerror_pct = 2\n" in printed) == (len(failing) < 3)
 
 
 # zero-drift solve
@@ -187,18 +362,6 @@ def test_search_finds_an_exponential_rectifier_zero():
     samples = pklaw.search(measure, 0.15, runs=8)
     assert pklaw.zero_drift(samples) == pytest.approx(settled, abs=0.5e-3)
     assert len(samples) <= 8
-
-
-def test_sar_path_finds_the_code_of_each_reading():
-    for reading in (-0.5, -3.2e-3, 0.0, 12.3e-3, 40e-3, 54.99e-3, 1.0):
-        assert pkbench.sar_path(reading, TAPS)[2] == pkbench.code_of(reading, TAPS)
-
-
-def test_sar_path_follows_forced_decisions():
-    trials, decisions, code = pkbench.sar_path(0.0125, TAPS, forced=(1,))
-    assert trials[0] == 32 and decisions[0] == 1
-    assert code == 32
-    assert trials[1] == 48
 
 
 def test_search_stops_at_a_narrow_bracket_from_two_runs():

@@ -129,13 +129,13 @@ def decode(codes, baseline_codes, rng, pol, pattern, tables, taps=None):
         raise ValueError(f"polarity must be 0 or 1, got {pol!r}")
     if pattern not in PATTERNS:
         raise ValueError(f"pattern must be one of {PATTERNS}, got {pattern!r}")
-    if (rng, pol, pattern) not in tables:
-        raise ValueError(f"range {rng}, polarity {pol}, {pattern} has no calibration table")
-    points = check_table(tables[(rng, pol, pattern)])
-
     reading = difference(codes, baseline_codes, taps)
     if reading is None:
         raise above(rng, "a conversion at the top code")
+
+    if (rng, pol, pattern) not in tables:
+        raise ValueError(f"range {rng}, polarity {pol}, {pattern} has no calibration table")
+    points = check_table(tables[(rng, pol, pattern)])
     if reading > points[-1][1]:
         raise above(rng, f"{reading:.2f} mV above the table's top of {points[-1][1]:.2f} mV")
     if reading <= 0:

@@ -1,7 +1,7 @@
-"""Detector bench: pilots P and D read through the detector with mismatch, the four slicers clocked on its input."""
+"""Detector bench: shaped pilots read through the detector with mismatch and decoded by each die's own calibration."""
 
 import argparse
-import bisect
+import itertools
 import math
 import os
 import re
@@ -12,38 +12,54 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, ladder_table, pklaw, waves
-from laokeen import law_decode as decode
+from laokeen import corners, decode, ladder_table, pklaw, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 SEEDS = (1, 2, 3, 4, 5)
-PEAKS_MV = (20, 30, 60, 125)
-PATTERNS = ("pilot_p", "pilot_d")
-POLARITIES = (0, 1)
-# the smallest pilot in one polarity fits CI's time, where the law is flattest and P and D differ most
-QUICK_PEAKS_MV = (20,)
-QUICK_POLARITIES = (0,)
-SIGMA_ONE_FIN = 15e-3
-MISMATCH_CELLS = ("pkdet", "cmp")
-LADDER_BUFFER_NETS = {"rb_tail", "rb_out", "rb_mirror"}
+SHAPES = ("long", "short")
+PATTERNS = decode.PATTERNS
+POLARITIES = decode.POLARITIES
+SWEEP_PEAKS_MV = (20, 40, 80, 125)
+# the five CI seeds share the scope, so that both ends, patterns, polarities and shapes are read
+QUICK_SCOPE = {1: ((20, "pilot_p", 0),), 2: ((20, "pilot_d", 1),), 3: ((125, "pilot_p", 1),),
+               4: ((125, "pilot_d", 0),), 5: ((50, "pilot_p", 0),)}
 LEAVES = ["pkdet", "cmp", "ladder", "slicer", "bias"]
+SIGMA_ONE_FIN = 15e-3
+MISMATCH_CELLS = ("pkdet", "cmp", "slicer1", "slicer2", "slicer3", "slicer4")
+LADDER_BUFFER_NETS = {"rb_tail", "rb_out", "rb_mirror", "fb_tail", "fb_out", "fb_mirror"}
+SLICER_CLOCKS = ("ck", "ckb", "ck", "ckb")
+PARALLEL = 3
 SOLVE_RUNS = 6
 PERIODS_PER_TAU = 15
 BELOW = 4e-3
-PARALLEL = 2
-SAR_STEP = 1e-9
 SAR_BITS = 6
-SAR_CLOCK_DELAY = 0.55e-9
-SAR_SAMPLE = 0.95e-9
-CODE_EDGE = 20e-12
-SAR_RUNS = 6
-SLICER_LOAD = "\n".join(
-    [f"xs{k} inp inn srccm srccm {clock} d{k} d{k}b vdd 0 slicer"
-     for k, clock in enumerate(("ck", "ckb", "ck", "ckb"), start=1)]
-    + [f"cd{k}{side} d{k}{side} 0 {{1f*cscale}}" for k in range(1, 5) for side in ("", "b")])
+SAR_STEP = 1e-9
+CONVERSIONS = decode.CONVERSIONS
+TOP_CODE = ladder_table.CODES - 1
+ZERO_CODE = ladder_table.READING_FINE_BELOW
+CLOCK_OHMS = 50
+# a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
+GAIN_GUESS = {0: 2.0, 1: 0.8, 2: 0.32}
+RAMP_MV = 6.0
+RAMP_CYCLES = 24
+DETECTOR = "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet"
+LAST_STAGE = ("xd.o2p", "xd.o2n")
+CHAIN_AC = 1e-3
+CHAIN_FREQUENCY = 2e9
 
 
-# mismatch
+# netlist
+
+def copies(text, cell, count):
+    """The netlist with the subcircuit cell also defined as cell1 to cellN, so each instance can draw its own."""
+    block = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b[^\n]*\n?", text)
+    if not block:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    body = block[0] if block[0].endswith("\n") else block[0] + "\n"
+    extra = [re.sub(rf"(?im)^(\.subckt|\.ends) {cell}\b", rf"\1 {cell}{index}", body, count=2)
+             for index in range(1, count + 1)]
+    return text.rstrip("\n") + "\n" + "".join(extra)
+
 
 def parameter(line, name, default=None):
     found = re.search(rf"\b{name}=([0-9.eE+-]+)", line)
@@ -55,7 +71,7 @@ def parameter(line, name, default=None):
 
 
 def mismatch(text, seed, cells=MISMATCH_CELLS, buffer_nets=LADDER_BUFFER_NETS):
-    """Netlist with delvtrand on every device of the cells named and of the ladder's vref buffer.
+    """Netlist with delvtrand on every device of the cells named and of the ladder's buffers.
 
     Each shift is drawn in netlist order from a normal of sigma 15 mV / sqrt(nfin * m) with the seed given.
     """
@@ -85,298 +101,448 @@ def mismatch(text, seed, cells=MISMATCH_CELLS, buffer_nets=LADDER_BUFFER_NETS):
     return "\n".join(lines) + "\n", shifts
 
 
-# reading
-
-def code_of(reading, taps):
-    """Code that successive approximation finds: the highest tap at or below the reading, 0 below the string."""
-    if not math.isfinite(reading):
-        raise ValueError(f"reading {reading!r} is not finite")
-    if any(b <= a for a, b in zip(taps, taps[1:])):
-        raise ValueError("taps do not rise with the code")
-    return max(bisect.bisect_right(taps, reading) - 1, 0)
+def seeded_cells(text, seed):
+    return mismatch(copies(text, "slicer", len(SLICER_CLOCKS)), seed)
 
 
-def start_range(peak_mv, pol, table):
-    """Lowest range whose tt law reaches the peak, where the logic's top-code rule would land."""
-    for rng in decode.RANGES:
-        if peak_mv <= table.LAW[(rng, pol)][-1][0]:
-            return rng
-    return decode.RANGES[-1]
+# conversions
+
+def sar(hold_at, taps, offset=0.0, first=0):
+    """Code of one six-step successive approximation, decision n taken on hold_at(first + n)."""
+    code = 0
+    for step in range(SAR_BITS):
+        trial = code | 1 << (SAR_BITS - 1 - step)
+        if hold_at(first + step) - offset >= taps[trial]:
+            code = trial
+    return code
 
 
-def predicted_reading(peak_mv, rng, pol, table):
-    law = table.LAW[(rng, pol)]
-    peaks = [peak for peak, _ in law]
-    readings = [reading for _, reading in law]
-    return float(np.interp(peak_mv, peaks, readings))
+def conversions(hold_at, taps, offset=0.0):
+    """Four conversions back to back; hold_at takes the decision's index, at 1 GHz."""
+    if len(taps) != ladder_table.CODES or any(b <= a for a, b in zip(taps, taps[1:])):
+        raise ValueError("the reading taps must be 64 and rise with the code")
+    if not math.isfinite(offset):
+        raise ValueError(f"comparator offset {offset!r} is not finite")
+    return tuple(sar(hold_at, taps, offset, index * SAR_BITS) for index in range(CONVERSIONS))
 
+
+def periodic_hold(time, difference, start, phase, period=pklaw.PERIOD):
+    """hold_at for conversions: the settled difference over one period from start, repeated, from phase."""
+    inside = (time >= start) & (time <= start + period)
+    if inside.sum() < 8 or time[-1] < start + period:
+        raise ValueError("the run does not cover a whole pilot period after its start")
+    grid, values = time[inside] - start, difference[inside]
+
+    def hold_at(decision):
+        return float(np.interp((phase + decision * SAR_STEP) % period, grid, values))
+    return hold_at
+
+
+# calibration
+
+def first_amplitude_code(peak_mv):
+    """The reference code whose amplitude lies nearest at or below the peak, within 1 to 15."""
+    ratio = math.log(max(peak_mv, decode.REFERENCE_FIRST_MV) / decode.REFERENCE_FIRST_MV)
+    return min(max(int(math.floor(ratio / math.log(decode.REFERENCE_RATIO) + 1e-9)) + 1, 1),
+               decode.REFERENCE_CODES - 1)
+
+
+def next_reference(points, reading_mv, start):
+    """Next reference code to read so that the points bracket reading_mv, or None when they do.
+
+    points maps codes already read to their reading in mV of tap, None at the top code. The decode needs
+    the first code that reads at or above the reading (or the top code, or no code left) and the code just
+    below it, since it interpolates between neighbours and from (0, 0) below code 1.
+    """
+    if not points:
+        return start
+    above = [code for code, reading in points.items() if reading is None or reading >= reading_mv]
+    if not above:
+        highest = max(points)
+        return None if highest == decode.REFERENCE_CODES - 1 else highest + 1
+    upper = min(above)
+    if upper == 1 or upper - 1 in points:
+        return None
+    return upper - 1
+
+
+def table(points):
+    """Calibration points (amplitude, reading) of the codes read, up to the first at the top code."""
+    rows = []
+    for code in sorted(points):
+        if points[code] is None:
+            break
+        rows.append((decode.reference_amplitude(code), points[code]))
+    return decode.check_table(rows)
+
+
+# figures
 
 def worst(errors):
     """Largest magnitude in a mapping of errors, with its key."""
     if not errors:
         raise ValueError("no errors to take the worst of")
+    for key, value in errors.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"error {key} is {value!r}")
     key = max(errors, key=lambda each: abs(errors[each]))
-    if not math.isfinite(errors[key]):
-        raise ValueError(f"error {key} is not finite")
     return key, abs(errors[key])
 
 
-class Seed:
-    """Readings of one die. Each settled hold is solved from two runs, below and above the hold that the
-    hints (readings of an earlier seed or the other polarity) or else the tt law predict."""
-
-    def __init__(self, setup, seed, table, taps, hints):
-        self.setup, self.seed, self.table, self.taps, self.hints = setup, seed, table, taps, hints
-        self.baselines, self.references, self.gate, self.holdn = {}, {}, None, None
-
-    def hint(self, key, fallback):
-        for pol in (key[-1], 0):
-            if key[:-1] + (pol,) in self.hints:
-                return self.hints[key[:-1] + (pol,)]
-        return fallback
-
-    def settle(self, name, pattern, peak_mv, rng, pol, ref=False, start=None):
-        result = pklaw.solve(self.setup, name, pattern, peak_mv / 1e3, rng, pol, ref, SLICER_LOAD, start=start,
-                             gate=self.gate, skip=0, runs=SOLVE_RUNS, periods_per_tau=PERIODS_PER_TAU,
-                             second=None if start is None else 2 * BELOW, width=2 * BELOW + 1e-4)
-        if self.gate is None:
-            self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
-        return result
-
-    def baseline(self, rng, pol):
-        if (rng, pol) not in self.baselines:
-            start = None if self.holdn is None else self.holdn + self.hint(("idle", rng, pol), 0.0) / 1e3 - BELOW
-            result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, start=start)
-            self.hints[("idle", rng, pol)] = result["hold_mv"]
-            code = code_of(result["hold_mv"] / 1e3, self.taps(result))
-            self.baselines[(rng, pol)] = result | {"code": code}
-        return self.baselines[(rng, pol)]
-
-    def reference(self, rng, pol):
-        if (rng, pol) not in self.references:
-            base = self.baseline(rng, pol)
-            expected = self.hint(("reference", rng, pol), self.table.REFERENCE[(rng, pol)])
-            start = self.holdn + (base["hold_mv"] + expected) / 1e3 - BELOW
-            result = self.settle(f"ref_r{rng}_p{pol}", "idle", 0.0, rng, pol, ref=True, start=start)
-            self.hints[("reference", rng, pol)] = result["hold_mv"] - base["hold_mv"]
-            code = code_of(result["hold_mv"] / 1e3, self.taps(result))
-            reading = 1e3 * (decode.code_centre(code) - decode.code_centre(base["code"]))
-            refused = not decode.reference_scale(reading, pol, self.table)[1]
-            self.references[(rng, pol)] = result | {"code": code, "reading_mv": reading, "refused": int(refused)}
-        return self.references[(rng, pol)]
-
-    def read(self, pattern, peak_mv, rng, pol):
-        base = self.baseline(rng, pol)
-        expected = self.hint((pattern, peak_mv, rng, pol), predicted_reading(peak_mv, rng, pol, self.table))
-        start = self.holdn + (base["hold_mv"] + expected) / 1e3 - BELOW
-        result = self.settle(f"{pattern}_{peak_mv:g}_r{rng}_p{pol}", pattern, peak_mv, rng, pol, start=start)
-        self.hints[(pattern, peak_mv, rng, pol)] = result["hold_mv"] - base["hold_mv"]
-        return result | {"code": code_of(result["hold_mv"] / 1e3, self.taps(result))}
-
-
-# successive approximation on the transistors
-
-def sar_path(reading, taps, forced=()):
-    """Trial codes and decisions of a six-step successive approximation, with the first decisions forced."""
-    code, trials, decisions = 0, [], []
-    for step in range(SAR_BITS):
-        trial = code | (1 << (SAR_BITS - 1 - step))
-        decision = forced[step] if step < len(forced) else int(reading >= taps[trial])
-        trials.append(trial)
-        decisions.append(decision)
-        if decision:
-            code = trial
-    return trials, decisions, code
-
-
-def bit_source(name, node, levels, vdd):
-    points = ["0 0"]
-    for step, level in enumerate(levels):
-        at = step * SAR_STEP + 0.1e-9
-        previous = levels[step - 1] if step else 0
-        points += [f"{at:.4g} {previous * vdd:.4g}", f"{at + CODE_EDGE:.4g} {level * vdd:.4g}"]
-    return [f"v{name} {name}r 0 pwl({' '.join(points)})", f"r{name} {name}r {node} 50"]
-
-
-def sar_deck(setup, name, pattern, peak_mv, rng, pol, hold, gate, trials):
-    ladder = [f"xlad {' '.join(f'rd{bit}' for bit in range(SAR_BITS))} {' '.join(['0'] * SAR_BITS)} vref rdp rdn "
-              "thp thn srccm vdd 0 ladder"]
-    for bit in range(SAR_BITS):
-        ladder += bit_source(f"rd{bit}", f"rd{bit}", [(trial >> bit) & 1 for trial in trials], setup.vdd)
-    ladder += [f"vclk1 clk1r 0 pulse(0 {{vdd}} {SAR_CLOCK_DELAY:.4g} 20p 20p {0.4e-9 - 20e-12:.4g} {SAR_STEP:.4g})",
-               "rclk1 clk1r clk1 50",
-               "xcmp holdp holdn rdp rdn clk1 q qb vdd 0 cmp",
-               "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"]
-    text = pklaw.deck(setup, f"{name} sar {pattern} {peak_mv:g} mV range {rng} pol {pol}", pattern, peak_mv / 1e3,
-                      rng, pol, hold, gate, 4, False, SLICER_LOAD + "\n" + "\n".join(ladder))
-    text = text.replace(" ".join(pklaw.PROBES), " ".join([*pklaw.PROBES, "v(q)", "v(rdp)", "v(rdn)"]))
-    return text
-
-
-def sar(setup, name, pattern, peak_mv, rng, pol, result, taps):
-    """Code that the comparator and ladder find at 1 GHz from the settled hold.
-
-    Each run replays the decisions found so far and predicted ones after them. The prediction uses the
-    reading as the comparator sees it, offset included, bounded by every decision seen so far. A run is
-    repeated from the first decision where the transistors disagree, so a code needs one run when they
-    agree.
-    """
-    low, high = -math.inf, math.inf
-    estimate = result["hold_mv"] / 1e3
-    forced = []
-    for attempt in range(SAR_RUNS):
-        trials, expected, _ = sar_path(estimate, taps, forced)
-        setup.ngspice(f"{name}_sar{attempt}", sar_deck(setup, f"{name}_sar{attempt}", pattern, peak_mv, rng, pol,
-                                                      result["holdp_mv"] / 1e3, result["gate"], trials))
-        data = waves.read_wrdata(setup.folder / f"{name}_sar{attempt}.txt", ["time", "v(q)"])
-        found = [int(pklaw.sample(data["time"], data["v(q)"], step * SAR_STEP + SAR_SAMPLE) > setup.vdd / 2)
-                 for step in range(SAR_BITS)]
-        wrong = [step for step in range(SAR_BITS) if found[step] != expected[step]]
-        if not wrong:
-            return sar_path(estimate, taps, found)[2], attempt + 1
-        forced = found[:wrong[0] + 1]
-        for trial, decision in zip(trials, found):
-            if decision:
-                low = max(low, taps[trial])
-            else:
-                high = min(high, taps[trial])
-        if math.isfinite(low) and math.isfinite(high):
-            estimate = (low + high) / 2
-        elif math.isfinite(low):
-            estimate = low + 1e-6
-        elif math.isfinite(high):
-            estimate = high - 1e-6
-    raise RuntimeError(f"{name}: the transistor decisions did not settle in {SAR_RUNS} runs")
-
-
-def seed_run(setup, seed, table, hints, check_sar=False, peaks=PEAKS_MV, polarities=POLARITIES):
-    """Every pilot reading of one mismatch seed, decoded as the logic would, and one reading by the SAR."""
-    taps_tt = ladder_table.reading_taps()
-    # the string hangs from the buffered vref, so its taps follow vref at this corner
-    taps = lambda result: [tap * result["vref_mv"] / 1e3 / ladder_table.REFERENCE_VOLTAGE for tap in taps_tt]
-    die = Seed(setup, seed, table, taps, hints)
-    top = ladder_table.CODES - 1
-    readings = {}
-    for pol in polarities:
-        for peak in peaks:
-            rng = start_range(peak, pol, table)
-            while True:
-                found = {pattern: die.read(pattern, peak, rng, pol) for pattern in PATTERNS}
-                if max(result["code"] for result in found.values()) < top or rng == decode.RANGES[-1]:
-                    break
-                # a top code is read again one range lower, and both readings of a difference move with it
-                rng += 1
-            reference = die.reference(table.REFERENCE_RANGE, pol)["reading_mv"]
-            base = die.baseline(rng, pol)["code"]
-            for pattern, result in found.items():
-                try:
-                    decoded = decode.decode(result["code"], base, rng, pol, reference, table=table)
-                except decode.OverRange:
-                    decoded = math.inf
-                readings[(pattern, peak, pol)] = result | {"range": rng, "decoded_mv": decoded}
-    die.sar = {}
-    if check_sar:
-        pilot = readings[("pilot_p", peaks[0], 0)]
-        rng = pilot["range"]
-        base = die.baseline(rng, 0)
-        for label, pattern, peak, result in (("baseline", "idle", 0.0, base), ("pilot", "pilot_p", peaks[0], pilot)):
-            code, runs = sar(setup, f"sar_{label}", pattern, peak, rng, 0, result, taps(result))
-            die.sar[label] = {"code": code, "predicted": result["code"], "runs": runs}
-        decoded = decode.decode(die.sar["pilot"]["code"], die.sar["baseline"]["code"], rng, 0,
-                                die.reference(table.REFERENCE_RANGE, 0)["reading_mv"], table=table)
-        die.sar["error_pct"] = 100 * (decoded - peaks[0]) / peaks[0]
-    return die, readings
+def spreads(decoded):
+    """Largest difference between shapes read at one seed, peak, pattern and polarity, in % of peak."""
+    groups = {}
+    for (seed, shape, pattern, peak, pol), value in decoded.items():
+        groups.setdefault((seed, pattern, peak, pol), {})[shape] = value
+    return {key: 100 * (max(values.values()) - min(values.values())) / key[2]
+            for key, values in groups.items() if len(values) > 1}
 
 
 def figures_of(results):
-    """Printed figures from the readings of every seed: errors, baselines, references and P against D."""
-    figures, errors, differences = {}, {}, {}
-    for seed, (die, readings) in results.items():
+    """Printed figures of every seed that finished: errors, spread of shapes, and each seed's own state."""
+    figures, errors, decoded = {}, {}, {}
+    for seed, die in sorted(results.items()):
         seed_errors = {}
-        for (pattern, peak, pol), reading in readings.items():
+        for (shape, pattern, peak, pol), reading in sorted(die.readings.items()):
+            label = f"s{seed}_{pattern}_{shape}_{peak:g}mv_pol{pol}"
             error = 100 * (reading["decoded_mv"] - peak) / peak
-            seed_errors[(pattern, peak, pol)] = error
-            figures[f"s{seed}_{pattern}_{peak}mv_pol{pol}_error_pct"] = error
-            figures[f"s{seed}_{pattern}_{peak}mv_pol{pol}_code"] = reading["code"]
-        for peak, pol in sorted({(peak, pol) for _, peak, pol in readings}):
-            p, d = readings[("pilot_p", peak, pol)], readings[("pilot_d", peak, pol)]
-            differences[(seed, peak, pol)] = 100 * (p["decoded_mv"] - d["decoded_mv"]) / peak
+            seed_errors[(shape, pattern, peak, pol)] = error
+            decoded[(seed, shape, pattern, peak, pol)] = reading["decoded_mv"]
+            figures[f"{label}_range"] = reading["range"]
+            figures[f"{label}_reading_mv"] = reading["reading_mv"]
+            figures[f"{label}_error_pct"] = error
+        figures[f"s{seed}_chain_gain"] = die.chain["gain"]
+        figures[f"s{seed}_last_stage_cm_mv"] = die.chain["cm_mv"]
+        figures[f"s{seed}_last_stage_offset_mv"] = die.chain["offset_mv"]
+        figures[f"s{seed}_comparator_offset_mv"] = die.comparator["offset_mv"]
+        figures[f"s{seed}_string_top_mv"] = die.comparator["top_mv"]
         for (rng, pol), base in sorted(die.baselines.items()):
             figures[f"s{seed}_baseline_r{rng}_pol{pol}_mv"] = base["hold_mv"]
-            figures[f"s{seed}_baseline_r{rng}_pol{pol}_code"] = base["code"]
-        for (rng, pol), reference in sorted(die.references.items()):
-            figures[f"s{seed}_reference_r{rng}_pol{pol}_mv"] = reference["reading_mv"]
-            figures[f"s{seed}_reference_r{rng}_pol{pol}_refused"] = reference["refused"]
-        for label in ("baseline", "pilot"):
-            if label in die.sar:
-                figures[f"sar_{label}_code"] = die.sar[label]["code"]
-                figures[f"sar_{label}_predicted_code"] = die.sar[label]["predicted"]
-        if "error_pct" in die.sar:
-            figures["sar_pilot_20mv_error_pct"] = die.sar["error_pct"]
+            figures[f"s{seed}_baseline_r{rng}_pol{pol}_code"] = sum(base["codes"]) / CONVERSIONS
+        for (rng, pol, pattern), points in sorted(die.references.items()):
+            for code, reading in sorted(points.items()):
+                name = f"s{seed}_reference_r{rng}_pol{pol}_{pattern}_{decode.reference_amplitude(code):.1f}mv"
+                figures[name] = math.inf if reading is None else reading
         figures[f"s{seed}_error_pct"] = worst(seed_errors)[1]
         errors |= {(seed, *key): value for key, value in seed_errors.items()}
     figures["error_pct"] = worst(errors)[1]
-    figures["pd_difference_pct"] = worst(differences)[1]
+    shape_spreads = spreads(decoded)
+    if not shape_spreads:
+        raise ValueError("no seed read both shapes at one peak, so no shape spread can be given")
+    figures["shape_spread_pct"] = max(shape_spreads.values())
     return figures
 
 
-def record(figures, corner, seeds, arguments, peaks=PEAKS_MV):
-    """Markdown record of a sweep: the worst error, then each seed's worst error and baselines."""
-    command = " ".join(["python -m laokeen.pkbench", *arguments])
+def record(figures, failures, corner, seeds, command):
+    """Markdown record of a sweep, failed seeds included."""
     lines = [f"# Detector sweep at {corner}", "",
-             f"Generated by `make pkdet-sweep` ({command}). Do not edit.", "",
-             f"Every figure comes from the schematic. {len(seeds)} mismatch seeds ({seeds[0]} to {seeds[-1]}) were "
-             f"read with pilots P and D at {', '.join(str(peak) for peak in peaks)} mV peak in both polarities.", "",
+             f"Generated by `make pkdet-sweep` (`{command}`). Do not edit.", "",
+             f"Every figure comes from the schematic. {len(seeds)} mismatch seeds ({seeds[0]} to {seeds[-1]}) read "
+             f"pilots P and D with the long channel's and the short trace's pulse shapes at "
+             f"{', '.join(f'{peak:g}' for peak in SWEEP_PEAKS_MV)} mV peak in both polarities, each decoded "
+             "through the seed's own calibration.", "",
              "| Figure | Value |", "|---|---|",
-             f"| Worst reading error (%) | {figures['error_pct']:.2f} |",
-             f"| Worst difference of P and D at equal peaks (% of peak) | {figures['pd_difference_pct']:.2f} |",
-             f"| CPU time (s) | {figures['cpu_seconds']:.0f} |", "",
-             "| Seed | Worst error (%) | Baseline, range 0, pol 0 (mV) | Baseline, range 0, pol 1 (mV) |",
-             "|---|---|---|---|"]
+             f"| Worst reading error (%) | {figures.get('error_pct', math.nan):.2f} |",
+             f"| Worst spread of the two shapes at equal peak (% of peak) | "
+             f"{figures.get('shape_spread_pct', math.nan):.2f} |",
+             f"| Seeds that failed | {len(failures)} |",
+             f"| CPU time (s) | {figures.get('cpu_seconds', math.nan):.0f} |", "",
+             "| Seed | Worst error (%) | Chain gain | Comparator offset (mV) | Baseline, range 0, pol 0 (mV) |",
+             "|---|---|---|---|---|"]
     for seed in seeds:
-        lines.append(f"| {seed} | {figures[f's{seed}_error_pct']:.2f} "
-                     f"| {figures.get(f's{seed}_baseline_r0_pol0_mv', math.nan):.2f} "
-                     f"| {figures.get(f's{seed}_baseline_r0_pol1_mv', math.nan):.2f} |")
+        if seed in failures:
+            lines.append(f"| {seed} | failed: {failures[seed]} | | | |")
+            continue
+        lines.append(f"| {seed} | {figures[f's{seed}_error_pct']:.2f} | {figures[f's{seed}_chain_gain']:.2f} "
+                     f"| {figures[f's{seed}_comparator_offset_mv']:.2f} "
+                     f"| {figures.get(f's{seed}_baseline_r0_pol0_mv', math.nan):.2f} |")
     return "\n".join(lines) + "\n"
 
 
-def run(header, netlist, folder, corner, vdd, seeds=SEEDS, table=None, full=True):
-    if table is None:
-        from laokeen import pkdet_table as table
+def scope(seed, full):
+    if full:
+        return tuple(itertools.product(SWEEP_PEAKS_MV, PATTERNS, POLARITIES))
+    if seed not in QUICK_SCOPE:
+        raise ValueError(f"seed {seed} has no share of the quick scope, which runs seeds {sorted(QUICK_SCOPE)}")
+    return QUICK_SCOPE[seed]
+
+
+# decks
+
+def bits(name, code, width):
+    return [f"v{name}{bit} {name}{bit} 0 {{vdd}}" if code >> bit & 1 else f"v{name}{bit} {name}{bit} 0 0"
+            for bit in range(width)]
+
+
+def ladder_lines(rf=0, rd=ZERO_CODE, mid="srccm"):
+    return "\n".join([*bits("rd", rd, SAR_BITS), *bits("th", 0, SAR_BITS), *bits("rf", rf, 4),
+                      f"xlad {' '.join(f'rd{bit}' for bit in range(SAR_BITS))} "
+                      f"{' '.join(f'th{bit}' for bit in range(SAR_BITS))} rf0 rf1 rf2 rf3 "
+                      f"vref rdp rdn thp thn rfp rfn rfm {mid} vdd 0 ladder"])
+
+
+def load(rf=0):
+    """What the detector shares its nets with: the four slicers clocked on its input, the ladder and the
+    comparator, which holds its clock low while the hold settles."""
+    slicers = [f"xs{index} inp inn srccm srccm {clock} d{index} d{index}b vdd 0 slicer{index}"
+               for index, clock in enumerate(SLICER_CLOCKS, start=1)]
+    slicers += [f"cd{index}{side} d{index}{side} 0 {{1f*cscale}}" for index in range(1, 5) for side in ("", "b")]
+    return "\n".join([*slicers, ladder_lines(rf), "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
+                      "xcmp holdp holdn rdp rdn clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
+
+
+def ramp_points(low_mv, high_mv, cycles):
+    """Staircase of differential hold, one level a comparator cycle, changed well ahead of each edge."""
+    levels = np.linspace(low_mv, high_mv, cycles) / 1e3
+    points = [(0.0, levels[0])]
+    for index in range(1, cycles):
+        at = index * SAR_STEP + 0.1e-9
+        points += [(at, levels[index - 1]), (at + 20e-12, levels[index])]
+    return levels, points
+
+
+def comparator_deck(setup, title, cm, points):
+    def source(name, sign):
+        pwl = " ".join(f"{time:.5g} {cm + sign * level / 2:.6f}" for time, level in points)
+        return [f"v{name} {name}r 0 pwl({pwl})", f"r{name} {name}r {name} 1k"]
+    stop = (len(points) // 2 + 1) * SAR_STEP
+    return "\n".join([
+        f"* {title}", setup.includes(), "vdd vdd 0 {vdd}", "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
+        f"vmid srccm 0 {{vdd-{pklaw.CTLE_DROP}}}", ladder_lines(),
+        *source("holdp", 1), *source("holdn", -1),
+        f"vclk clkr 0 pulse(0 {{vdd}} 0.55n 20p 20p 0.38n {SAR_STEP:.4g})", f"rclk clkr clk {CLOCK_OHMS}",
+        "xcmp holdp holdn rdp rdn clk q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}",
+        f".tran 5p {stop:.4g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {title.split()[0]}.txt v(q) v(rdp) v(rdn) v(xlad.rtop)", ".endc", ".end"])
+
+
+def flip(levels, decisions):
+    """Level midway between the last decision low and the first high of a rising staircase."""
+    if len(levels) != len(decisions) or not decisions:
+        raise ValueError("one decision is needed for every level")
+    if decisions[0] or not decisions[-1]:
+        raise ValueError("the comparator did not change its decision within the ramp")
+    first = decisions.index(1)
+    if any(not decision for decision in decisions[first:]):
+        raise ValueError(f"the comparator decisions are not monotonic over the ramp: {decisions}")
+    return (levels[first - 1] + levels[first]) / 2
+
+
+def comparator(setup, cm):
+    """Input offset of the comparator against the reading string at its zero code, and the string's top."""
+    low, high = -4 * RAMP_MV, 4 * RAMP_MV
+    for tag in ("coarse", "fine"):
+        levels, points = ramp_points(low, high, RAMP_CYCLES)
+        name = f"cmp_{tag}"
+        setup.ngspice(name, comparator_deck(setup, f"{name} comparator offset", cm, points))
+        data = waves.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(q)", "v(rdp)", "v(rdn)", "v(xlad.rtop)"])
+        decisions = [int(pklaw.sample(data["time"], data["v(q)"], index * SAR_STEP + 0.95e-9) > setup.vdd / 2)
+                     for index in range(RAMP_CYCLES)]
+        level = flip(levels, decisions)
+        step = (high - low) / (RAMP_CYCLES - 1) / 1e3
+        low, high = 1e3 * (level - 2 * step), 1e3 * (level + 2 * step)
+    tap = pklaw.sample(data["time"], data["v(rdp)"] - data["v(rdn)"], 0.5e-9)
+    return {"offset_mv": 1e3 * (level - tap), "tap_mv": 1e3 * tap,
+            "top_mv": 1e3 * pklaw.sample(data["time"], data["v(xlad.rtop)"], 0.5e-9)}
+
+
+def chain_deck(setup, title):
+    return "\n".join([
+        f"* {title}", setup.includes(), "vdd vdd 0 {vdd}", "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
+        f"vsrcp srcp srccm dc 0 ac {CHAIN_AC / 2}", f"vsrcn srcn srccm dc 0 ac {CHAIN_AC / 2} 180",
+        f"vsrccm srccm 0 {{vdd-{pklaw.CTLE_DROP}}}",
+        f"rsrcp srcp inp {{{pklaw.SOURCE_OHMS}*rscale}}", f"rsrcn srcn inn {{{pklaw.SOURCE_OHMS}*rscale}}",
+        pklaw.clock_sources(False), pklaw.controls(0, 0, False, False), DETECTOR, load(),
+        f".ac lin 1 {CHAIN_FREQUENCY:.4g} {CHAIN_FREQUENCY:.4g}",
+        ".control", "op",
+        f"echo last_stage {' '.join(f'$&v({node})' for node in LAST_STAGE)}",
+        "run",
+        f"let gain = mag(v({LAST_STAGE[0]}) - v({LAST_STAGE[1]})) / mag(v(inp) - v(inn))",
+        "echo chain_gain $&gain[0]", ".endc", ".end"])
+
+
+def chain(setup):
+    """Small-signal gain of the chain to its last stage, range 0, and that stage's operating point."""
+    log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
+    stage = re.search(r"^last_stage\s+(\S+)\s+(\S+)\s*$", log, re.M)
+    gain = re.search(r"^chain_gain\s+(\S+)\s*$", log, re.M)
+    if not stage or not gain:
+        raise RuntimeError("the chain run printed no gain or operating point")
+    plus, minus = float(stage[1]), float(stage[2])
+    return {"gain": float(gain[1]), "cm_mv": 1e3 * (plus + minus) / 2, "offset_mv": 1e3 * (plus - minus)}
+
+
+# one die
+
+class Die:
+    """Readings of one mismatch seed. Every settled hold is solved from runs that start just below the hold
+    that the die's own readings so far, those of the first seed, or else a guessed gain predict."""
+
+    def __init__(self, setup, seed, pulses, hints):
+        self.setup, self.seed, self.pulses, self.hints = setup, seed, pulses, hints
+        self.phase = float(np.random.default_rng([seed, 1]).uniform(0, pklaw.PERIOD))
+        self.gate = self.holdn = self.taps = None
+        self.comparator = self.chain = None
+        self.baselines, self.references, self.readings = {}, {}, {}
+
+    def expected(self, key, amplitude_mv, rng):
+        if key in self.hints:
+            return self.hints[key]
+        gain = self.hints.get(("gain", rng), GAIN_GUESS[rng])
+        return gain * amplitude_mv
+
+    def learn(self, key, reading_mv, amplitude_mv, rng):
+        self.hints[key] = reading_mv
+        if amplitude_mv > 0 and reading_mv > 0:
+            self.hints[("gain", rng)] = reading_mv / amplitude_mv
+
+    def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False):
+        ref = rf > 0
+        start = None
+        if self.holdn is not None:
+            base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
+            start = self.holdn + (base + expected_mv) / 1e3 - BELOW
+        result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
+                             load(rf), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
+                             periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * BELOW,
+                             width=2 * BELOW + 1e-4, shape=None if shape is None else self.pulses[shape], dbl=dbl)
+        if self.gate is None:
+            self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
+        if self.comparator is None:
+            self.comparator = comparator(self.setup, (result["holdp_mv"] + result["holdn_mv"]) / 2e3)
+            top = self.comparator["top_mv"] / 1e3
+            self.taps = [tap * top / ladder_table.REFERENCE_VOLTAGE for tap in ladder_table.reading_taps()]
+        return result | {"codes": self.convert(name, result)}
+
+    def convert(self, name, result):
+        """Four conversions of the settled hold, from the last run shifted to the zero-drift hold."""
+        data = waves.read_wrdata(self.setup.folder / f"{name}_h{result['runs']}.txt",
+                                 ["time", "v(holdp)", "v(holdn)"])
+        time = data["time"]
+        shift = result["holdp_mv"] / 1e3 - result["samples"][-1][0]
+        difference = data["v(holdp)"] - data["v(holdn)"] + shift
+        start = time[-1] - pklaw.UI - pklaw.PERIOD
+        hold_at = periodic_hold(time, difference, start, self.phase)
+        return conversions(hold_at, self.taps, self.comparator["offset_mv"] / 1e3)
+
+    def baseline(self, rng, pol):
+        if (rng, pol) not in self.baselines:
+            key = ("idle", rng, pol)
+            result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, self.hints.get(key, 0.0))
+            self.hints[key] = result["hold_mv"]
+            self.baselines[(rng, pol)] = result
+        return self.baselines[(rng, pol)]
+
+    def reference(self, code, rng, pol, pattern):
+        points = self.references.setdefault((rng, pol, pattern), {})
+        if code not in points:
+            base = self.baseline(rng, pol)
+            amplitude = decode.reference_amplitude(code)
+            key = ("reference", code, rng, pol, pattern)
+            result = self.settle(f"ref{code}_r{rng}_p{pol}_{pattern}", pattern, 0.0, rng, pol,
+                                 self.expected(key, amplitude, rng), rf=code, dbl=pattern == "pilot_d")
+            points[code] = decode.difference(result["codes"], base["codes"], self.taps)
+            self.learn(key, result["hold_mv"] - base["hold_mv"], amplitude, rng)
+        return points[code]
+
+    def pilot(self, shape, pattern, peak, rng, pol):
+        base = self.baseline(rng, pol)
+        key = (shape, pattern, peak, rng, pol)
+        result = self.settle(f"{pattern}_{shape}_{peak:g}_r{rng}_p{pol}", pattern, peak, rng, pol,
+                             self.expected(key, peak, rng), shape=shape)
+        self.learn(key, result["hold_mv"] - base["hold_mv"], peak, rng)
+        return result
+
+    def start_range(self, peak):
+        """Lowest range whose guessed reading of the next amplitude above the peak stays under the top tap."""
+        top = 1e3 * ladder_table.reading_taps()[-1]
+        for rng in decode.RANGES:
+            if self.hints.get(("gain", rng), GAIN_GUESS[rng]) * peak * decode.REFERENCE_RATIO < top:
+                return rng
+        return decode.RANGES[-1]
+
+    def decode(self, codes, rng, pol, pattern, peak):
+        base = self.baseline(rng, pol)["codes"]
+        reading = decode.difference(codes, base, self.taps)
+        points = self.references.setdefault((rng, pol, pattern), {})
+        if reading is not None and reading > 0:
+            while (code := next_reference(points, reading, first_amplitude_code(peak))) is not None:
+                self.reference(code, rng, pol, pattern)
+        elif reading is not None and not points:
+            self.reference(first_amplitude_code(peak), rng, pol, pattern)
+        tables = {(rng, pol, pattern): table(points)} if points else {}
+        return decode.decode(codes, base, rng, pol, pattern, tables, self.taps)
+
+    def read(self, peak, pattern, pol, shapes=SHAPES):
+        """Both shapes read in one range, moved together to the next range as the decode asks."""
+        rng = self.start_range(peak)
+        while True:
+            found = {shape: self.pilot(shape, pattern, peak, rng, pol) for shape in shapes}
+            try:
+                decoded = {shape: self.decode(result["codes"], rng, pol, pattern, peak)
+                           for shape, result in found.items()}
+            except decode.ReadAgain as again:
+                rng = again.next_range
+                continue
+            base = self.baseline(rng, pol)["codes"]
+            for shape, result in found.items():
+                self.readings[(shape, pattern, peak, pol)] = {
+                    "range": rng, "decoded_mv": decoded[shape], "codes": result["codes"],
+                    "reading_mv": decode.difference(result["codes"], base, self.taps)}
+            return
+
+
+def seed_run(setup, seed, pulses, hints, full):
+    die = Die(setup, seed, pulses, hints)
+    die.chain = chain(setup)
+    for peak, pattern, pol in scope(seed, full):
+        die.read(peak, pattern, pol)
+    return die
+
+
+# the run
+
+def pulse_shapes(header, netlist, folder, corner):
+    """The long channel's and the short trace's equalised pulses at the ctle output, through this corner's
+    front end."""
+    from laokeen import pkshape
+    return pkshape.pulses(header, netlist, folder, corner)
+
+
+def run(header, netlist, folder, corner, vdd, seeds=SEEDS, full=False, parallel=PARALLEL):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = Path(netlist).read_text()
-
+    pulses = pulse_shapes(header, netlist, folder / "shapes", corner)
     hints = {}
 
     def one(seed):
         seeded = folder / f"seed{seed}"
         seeded.mkdir(parents=True, exist_ok=True)
         (seeded / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-        cells, _ = mismatch(text, seed)
-        (seeded / "cells.spice").write_text(cells)
+        (seeded / "cells.spice").write_text(seeded_cells(text, seed)[0])
         setup = pklaw.Setup(Path(header), seeded / "cells.spice", seeded, corner, vdd)
         try:
-            scope = {} if full else {"peaks": QUICK_PEAKS_MV, "polarities": QUICK_POLARITIES}
-            return seed, seed_run(setup, seed, table, dict(hints) if seed != seeds[0] else hints,
-                                  check_sar=full and seed == seeds[0], **scope)
-        except (RuntimeError, ValueError) as error:
-            return seed, error
+            die = seed_run(setup, seed, pulses, dict(hints) if seed != seeds[0] else hints, full)
+        except (RuntimeError, ValueError, OSError, decode.AboveRange) as error:
+            return seed, error, setup.cpu
+        return seed, die, setup.cpu
 
     # the first seed runs alone, and its readings start the solves of the others
-    results = dict([one(seeds[0])])
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        results |= dict(pool.map(one, seeds[1:]))
-    failed = {seed: error for seed, error in results.items() if isinstance(error, Exception)}
-    for seed, error in failed.items():
-        print(f"seed {seed} failed: {error}", file=sys.stderr)
-    if len(failed) == len(results):
-        raise RuntimeError(f"every seed failed, so no reading error can be given ({len(failed)} seeds)")
-    figures = figures_of({seed: result for seed, result in results.items() if seed not in failed})
-    if failed:
-        figures["failed_seeds"] = len(failed)
+    outcomes = [one(seeds[0])]
+    with ThreadPoolExecutor(max(1, parallel)) as pool:
+        outcomes += list(pool.map(one, seeds[1:]))
+    failures = {seed: f"{type(result).__name__}: {result}" for seed, result, _ in outcomes
+                if isinstance(result, Exception)}
+    dies = {seed: result for seed, result, _ in outcomes if not isinstance(result, Exception)}
+    for seed, message in failures.items():
+        print(f"seed {seed} failed: {message}", file=sys.stderr)
+    figures = figures_of(dies) if dies else {}
+    for seed, _, cpu in outcomes:
+        figures[f"s{seed}_cpu_seconds"] = cpu
+    figures["failed_seeds"] = len(failures)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
-    return figures
+    return figures, failures
 
 
 def standalone(corner, folder):
@@ -384,15 +550,23 @@ def standalone(corner, folder):
     return setup.header, setup.netlist, setup.vdd
 
 
+def cores():
+    threads = os.environ.get("OMP_NUM_THREADS")
+    available = int(threads) if threads and threads.isdigit() else len(os.sched_getaffinity(0))
+    return max(1, min(PARALLEL, available))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m laokeen.pkbench")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
-    parser.add_argument("--seeds", type=int, help="seeds 1 to this many instead of the bench's five")
+    parser.add_argument("--seeds", type=int, help="seeds 1 to this many, each reading the whole scope")
     parser.add_argument("--record", type=Path, help="markdown record of the run")
-    parser.add_argument("--quick", action="store_true",
-                        help="20 mV pilots in one polarity and no transistor SAR read, as CI runs it")
+    parser.add_argument("--parallel", type=int, default=cores(), help="seeds run at once")
+    parser.add_argument("--quick", action="store_true", help="seeds 1 to 5 sharing the scope, as CI runs it")
     args = parser.parse_args(argv)
+    if args.quick and args.seeds:
+        parser.error("--quick runs seeds 1 to 5 and takes no --seeds")
     given = corners.from_signoff()
     if given:
         header, netlist, folder, corner, vdd = given
@@ -400,16 +574,18 @@ def main(argv=None):
         corner = args.corner
         folder = args.folder or ROOT / "build" / "pkbench" / corner
         header, netlist, vdd = standalone(corner, folder)
+    full = not args.quick
     seeds = tuple(range(1, args.seeds + 1)) if args.seeds else SEEDS
-    quick = args.quick or os.environ.get("PKDET_SCOPE") == "quick"
-    figures = run(header, netlist, folder, corner, vdd, seeds, full=not quick)
-    figures["full_scope"] = 0 if quick else 1
+    figures, failures = run(header, netlist, folder, corner, vdd, seeds, full, args.parallel)
+    figures["full_scope"] = int(full)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if figures.get("failed_seeds"):
-        return 1
     if args.record:
-        args.record.write_text(record(figures, corner, seeds, argv if argv is not None else sys.argv[1:]))
+        command = " ".join(["python -m laokeen.pkbench", *(argv if argv is not None else sys.argv[1:])])
+        args.record.write_text(record(figures, failures, corner, seeds, command))
+    if failures or "error_pct" not in figures:
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -67,7 +67,7 @@ pkdet-law: all
 	$(PYTHON) -m laokeen.pktable $(BUILD)/pkdet_law/tt.json
 
 pkdet-sweep: all
-	$(PYTHON) -m laokeen.pkbench --corner tt --folder $(BUILD)/pkdet_sweep --record doc/pkdet_sweep.md
+	$(PYTHON) -m laokeen.pkbench --corner tt,ss --seeds 50 --folder $(BUILD)/pkdet_sweep --record doc/pkdet_sweep.md
 
 .PHONY: offset-sweep
 offset-sweep: all

@@ -280,7 +280,8 @@ def test_a_failed_seed_is_reported_and_left_out(monkeypatch, tmp_path, capsys):
     assert figures["error_pct"] == pytest.approx(4.0)
     assert "s2_error_pct" not in figures
     assert "seed 2 failed" in capsys.readouterr().err
-    text = pkbench.record({"tt": (figures, failures), "ss": (figures, failures)}, (1, 2, 3), "python -m laokeen.pkbench")
+    runs = {"tt": (figures, failures), "ss": (figures, failures)}
+    text = pkbench.record(runs, (1, 2, 3), "python -m laokeen.pkbench")
     assert text.count("| 2 | failed: RuntimeError: ngspice failed: Timestep too small | | | |") == 2
     assert "## tt" in text and "## ss" in text
     assert "| Worst reading error (%) | 4.00 |" in text

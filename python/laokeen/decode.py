@@ -9,11 +9,7 @@ RANGES = (0, 1, 2)
 POLARITIES = (0, 1)
 PATTERNS = ("pilot_p", "pilot_d")
 CONVERSIONS = 4
-
-# reference amplitude code k gives 14 mV x 1.25^(k - 1) of rfp - rfn, code 0 none
-REFERENCE_CODES = 16
-REFERENCE_FIRST_MV = 14.0
-REFERENCE_RATIO = 1.25
+REFERENCE_CODES = ladder_table.REFERENCE_CODES
 
 
 class BaselineFailure(ValueError):
@@ -40,7 +36,7 @@ def reference_amplitude(code):
     """Nominal rfp - rfn of a reference amplitude code, in mV."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < REFERENCE_CODES:
         raise ValueError(f"reference code must be an integer from 0 to {REFERENCE_CODES - 1}, got {code!r}")
-    return 0.0 if code == 0 else REFERENCE_FIRST_MV * REFERENCE_RATIO ** (code - 1)
+    return 1e3 * ladder_table.REFERENCE_AMPLITUDES[code]
 
 
 def check_codes(codes, taps):

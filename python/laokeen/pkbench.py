@@ -142,9 +142,9 @@ def periodic_hold(time, difference, start, phase, period=pklaw.PERIOD):
 
 def first_amplitude_code(peak_mv):
     """The reference code whose amplitude lies nearest at or below the peak, within 1 to 15."""
-    ratio = math.log(max(peak_mv, decode.REFERENCE_FIRST_MV) / decode.REFERENCE_FIRST_MV)
-    return min(max(int(math.floor(ratio / math.log(decode.REFERENCE_RATIO) + 1e-9)) + 1, 1),
-               decode.REFERENCE_CODES - 1)
+    below = [code for code in range(1, decode.REFERENCE_CODES)
+             if decode.reference_amplitude(code) <= peak_mv * (1 + 1e-9)]
+    return max(below, default=1)
 
 
 def next_reference(points, reading_mv, start):
@@ -458,7 +458,7 @@ class Die:
         """Lowest range whose guessed reading of the next amplitude above the peak stays under the top tap."""
         top = 1e3 * ladder_table.reading_taps()[-1]
         for rng in decode.RANGES:
-            if self.hints.get(("gain", rng), GAIN_GUESS[rng]) * peak * decode.REFERENCE_RATIO < top:
+            if self.hints.get(("gain", rng), GAIN_GUESS[rng]) * peak * ladder_table.REFERENCE_RATIO < top:
                 return rng
         return decode.RANGES[-1]
 

@@ -6,15 +6,28 @@ import pytest
 
 from laokeen import decode, ladder_table, pkbench, pklaw
 
-NETLIST = """.subckt pkdet a b vdd vss
+LADDER_PINS = "rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 rf0 rf1 rf2 rf3 vref rdp rdn thp thn rfp rfn rfm mid vdd vss"
+READING_BITS = "\n".join(f"N{10 + bit} rsel rd{bit} vss vss nmos_lvt l=21n nfin=2 m=1" for bit in range(6))
+REFERENCE_BITS = "\n".join(f"N{20 + bit} fon rf{bit} vss vss nmos_lvt l=21n nfin=2 m=1" for bit in range(4))
+NETLIST = f""".subckt pkdet a b vdd vss
 N1 a b vss vss nmos_lvt l=21n nfin=4 m=1 asej='4 *2.145e-16'
 N2 b a vss vss nmos_lvt l=21n nfin=16 m=1
-R1 a b {1k*rscale} m=1
+R1 a b {{1k*rscale}} m=1
 .ends
-.subckt ladder rd0 rdp vdd vss
+.subckt ladder {LADDER_PINS}
 N1 rb_out vref rb_tail vss nmos_lvt l=21n nfin=16 m=1
-N2 rdp rd0 rs1 vss nmos_lvt l=21n nfin=2 m=1
-N3 ftop fb_out vdd vdd pmos_lvt l=21n nfin=240 m=1
+N2 rtop rb_out vdd vdd pmos_lvt l=21n nfin=60 m=1
+N3 rdp rsel rtop vss nmos_lvt l=21n nfin=8 m=1
+N4 rdn rsel vss vss nmos_lvt l=21n nfin=8 m=1
+{READING_BITS}
+N5 ftop fb_out vdd vdd pmos_lvt l=21n nfin=240 m=1
+R2 ftop rfp {{1k*rscale}} m=1
+N6 rfp fon rfm vss nmos_lvt l=21n nfin=48 m=1
+N7 rfm fon rfn vss nmos_lvt l=21n nfin=48 m=1
+R3 rfn vss {{1k*rscale}} m=1
+{REFERENCE_BITS}
+N8 thp th0 mid vss nmos_lvt l=21n nfin=2 m=1
+N9 fb_out vref fb_tail vss nmos_lvt l=21n nfin=64 m=1
 .ends
 .subckt cmp inp inn vdd vss
 N1 x inp ta vdd pmos_lvt l=21n nfin=64 m=2
@@ -44,11 +57,45 @@ def test_copies_of_a_missing_cell_fail():
         pkbench.copies(NETLIST, "pi", 2)
 
 
+LADDER = """.subckt ladder rd0 rf0 vref rdp rfp vdd vss
+N1 rtop rb_out vdd vdd pmos_lvt l=21n nfin=60 m=1
+R1 rtop rs1 {1k*rscale} m=1
+N2 rs1 rd0 rdp vss nmos_lvt l=21n nfin=8 m=1
+N3 rb_out vref rb_tail vss nmos_lvt l=21n nfin=16 m=1
+C1 rs1 vss {cwire*cscale} m=1
+N4 ftop fb_out vdd vdd pmos_lvt l=21n nfin=240 m=1
+N5 fs1 fon1 rfp vss nmos_lvt l=21n nfin=48 m=1
+R2 ftop fs1 {2k*rscale} m=1
+N6 fon1 rf0 vss vss nmos_lvt l=21n nfin=2 m=1
+.ends ladder
+"""
+
+
+def test_part_keeps_what_reaches_its_ports_and_stops_at_the_shared_nets():
+    text, pins = pkbench.part(LADDER, "ladder", ("rfp",), "ladder_reference")
+    assert pins == ["rf0", "rfp", "vdd", "vss"]
+    assert text.splitlines()[0] == ".subckt ladder_reference rf0 rfp vdd vss"
+    assert [line.split()[0] for line in text.splitlines()[1:-1]] == ["N4", "N5", "R2", "N6"]
+    text, pins = pkbench.part(LADDER, "ladder", ("rdp",), "ladder_reading")
+    assert pins == ["rd0", "vref", "rdp", "vdd", "vss"]
+    assert [line.split()[0] for line in text.splitlines()[1:-1]] == ["N1", "R1", "N2", "N3", "C1"]
+
+
+@pytest.mark.parametrize("cell, ports", [("pi", ("rfp",)), ("ladder", ("rfq",))])
+def test_part_of_a_missing_cell_or_pin_fails(cell, ports):
+    with pytest.raises(ValueError):
+        pkbench.part(LADDER, cell, ports, "cut")
+
+
 def test_seeded_cells_mark_the_detector_comparator_slicers_and_buffers_only():
     text, shifts = pkbench.seeded_cells(NETLIST, 1)
-    assert sorted(shifts) == ["cmp.N1", "ladder.N1", "ladder.N3", "pkdet.N1", "pkdet.N2",
+    assert sorted(shifts) == ["cmp.N1", "ladder.N1", "ladder.N2", "ladder.N5", "ladder.N9", "pkdet.N1", "pkdet.N2",
                               "slicer1.N1", "slicer2.N1", "slicer3.N1", "slicer4.N1"]
-    assert "rd0 rs1 vss nmos_lvt l=21n nfin=2 m=1\n" in text
+    assert "N3 rdp rsel rtop vss nmos_lvt l=21n nfin=8 m=1\n" in text
+    # the parts carry the draws of the whole cell
+    reference = text[text.index(".subckt ladder_reference"):]
+    assert f"N5 ftop fb_out vdd vdd pmos_lvt l=21n nfin=240 m=1 delvtrand={shifts['ladder.N5']:.6g}" in reference
+    assert ".subckt ladder_reading rd0 rd1 rd2 rd3 rd4 rd5 vref rdp rdn vdd vss" in text
     # every slicer instance draws its own offset
     assert len({shifts[f"slicer{index}.N1"] for index in range(1, 5)}) == 4
 

@@ -28,6 +28,11 @@ SIGMA_ONE_FIN = 15e-3
 MISMATCH_CELLS = ("pkdet", "cmp", "slicer1", "slicer2", "slicer3", "slicer4")
 LADDER_BUFFER_NETS = {"rb_tail", "rb_out", "rb_mirror", "fb_tail", "fb_out", "fb_mirror"}
 SLICER_CLOCKS = ("ck", "ckb", "ck", "ckb")
+# the decks carry only the part of the ladder that they use, because the whole cell triples their CPU time
+LADDER_PARTS = {
+    "ladder_reference": (("rfp", "rfn", "rfm"),
+                         [*(f"rf{bit}" for bit in range(4)), "vref", "rfp", "rfn", "rfm", "vdd", "vss"]),
+    "ladder_reading": (("rdp", "rdn"), [*(f"rd{bit}" for bit in range(6)), "vref", "rdp", "rdn", "vdd", "vss"])}
 PARALLEL = 3
 SOLVE_RUNS = 6
 PERIODS_PER_TAU = 15
@@ -40,8 +45,9 @@ ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
 GAIN_GUESS = {0: 2.0, 1: 0.8, 2: 0.32}
-RAMP_MV = 6.0
-RAMP_CYCLES = 24
+RAMP_MV = 5.0
+RAMP_CYCLES = 16
+RAMP_STEP = 5e-12
 DETECTOR = "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet"
 LAST_STAGE = ("xd.o2p", "xd.o2n")
 CHAIN_AC = 1e-3
@@ -59,6 +65,32 @@ def copies(text, cell, count):
     extra = [re.sub(rf"(?im)^(\.subckt|\.ends) {cell}\b", rf"\1 {cell}{index}", body, count=2)
              for index in range(1, count + 1)]
     return text.rstrip("\n") + "\n" + "".join(extra)
+
+
+def part(text, cell, ports, name, shared=("vdd", "vss", "vref")):
+    """Subcircuit name holding the elements of cell that reach the ports given through any of their pins,
+    except through the shared nets, with the cell's pins that it uses in the cell's order."""
+    block = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b[^\n]*", text)
+    if not block:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    header, *body = block[0].splitlines()
+    pins = header.split()[2:]
+    if not set(ports) <= set(pins):
+        raise ValueError(f"{cell} has no pins {sorted(set(ports) - set(pins))}")
+    elements = []
+    for line in body[:-1]:
+        fields = line.split()
+        if fields and fields[0][0] in "NnRrCc":
+            elements.append((line, set(fields[1:5] if fields[0][0] in "Nn" else fields[1:3])))
+    reached, chosen = set(ports), set()
+    while grown := [index for index, (_, nets) in enumerate(elements) if index not in chosen and nets & reached]:
+        for index in grown:
+            chosen.add(index)
+            reached |= elements[index][1] - set(shared)
+    used = reached | {net for index in chosen for net in elements[index][1]}
+    outer = [pin for pin in pins if pin in used]
+    lines = [f".subckt {name} {' '.join(outer)}", *(elements[index][0] for index in sorted(chosen)), f".ends {name}"]
+    return "\n".join(lines) + "\n", outer
 
 
 def parameter(line, name, default=None):
@@ -102,7 +134,14 @@ def mismatch(text, seed, cells=MISMATCH_CELLS, buffer_nets=LADDER_BUFFER_NETS):
 
 
 def seeded_cells(text, seed):
-    return mismatch(copies(text, "slicer", len(SLICER_CLOCKS)), seed)
+    """Cells of one seed, with the ladder's reference and reading parts cut from its mismatched netlist."""
+    text, shifts = mismatch(copies(text, "slicer", len(SLICER_CLOCKS)), seed)
+    for name, (ports, pins) in LADDER_PARTS.items():
+        cut, outer = part(text, "ladder", ports, name)
+        if outer != pins:
+            raise ValueError(f"the ladder's {name} has pins {outer}, expected {pins}")
+        text += cut
+    return text, shifts
 
 
 # conversions
@@ -275,21 +314,24 @@ def bits(name, code, width):
             for bit in range(width)]
 
 
-def ladder_lines(rf=0, rd=ZERO_CODE, mid="srccm"):
-    return "\n".join([*bits("rd", rd, SAR_BITS), *bits("th", 0, SAR_BITS), *bits("rf", rf, 4),
-                      f"xlad {' '.join(f'rd{bit}' for bit in range(SAR_BITS))} "
-                      f"{' '.join(f'th{bit}' for bit in range(SAR_BITS))} rf0 rf1 rf2 rf3 "
-                      f"vref rdp rdn thp thn rfp rfn rfm {mid} vdd 0 ladder"])
+def reference_lines(rf):
+    return "\n".join([*bits("rf", rf, 4), "xlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference"])
+
+
+def reading_lines(rd):
+    return "\n".join([*bits("rd", rd, SAR_BITS),
+                      f"xlr {' '.join(f'rd{bit}' for bit in range(SAR_BITS))} vref rdp rdn vdd 0 ladder_reading"])
 
 
 def load(rf=0):
-    """What the detector shares its nets with: the four slicers clocked on its input, the ladder and the
-    comparator, which holds its clock low while the hold settles."""
+    """What the detector shares its nets with: the four slicers clocked on its input, the ladder's reference
+    part and the comparator with its clock held low. The comparator's tap inputs sit on the reference
+    string's rest tap, which has the reading string's centre voltage."""
     slicers = [f"xs{index} inp inn srccm srccm {clock} d{index} d{index}b vdd 0 slicer{index}"
                for index, clock in enumerate(SLICER_CLOCKS, start=1)]
     slicers += [f"cd{index}{side} d{index}{side} 0 {{1f*cscale}}" for index in range(1, 5) for side in ("", "b")]
-    return "\n".join([*slicers, ladder_lines(rf), "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
-                      "xcmp holdp holdn rdp rdn clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
+    return "\n".join([*slicers, reference_lines(rf), "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
+                      "xcmp holdp holdn rfm rfm clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
 
 
 def ramp_points(low_mv, high_mv, cycles):
@@ -309,12 +351,12 @@ def comparator_deck(setup, title, cm, points):
     stop = (len(points) // 2 + 1) * SAR_STEP
     return "\n".join([
         f"* {title}", setup.includes(), "vdd vdd 0 {vdd}", "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
-        f"vmid srccm 0 {{vdd-{pklaw.CTLE_DROP}}}", ladder_lines(),
+        reading_lines(ZERO_CODE),
         *source("holdp", 1), *source("holdn", -1),
         f"vclk clkr 0 pulse(0 {{vdd}} 0.55n 20p 20p 0.38n {SAR_STEP:.4g})", f"rclk clkr clk {CLOCK_OHMS}",
         "xcmp holdp holdn rdp rdn clk q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}",
-        f".tran 5p {stop:.4g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {title.split()[0]}.txt v(q) v(rdp) v(rdn) v(xlad.rtop)", ".endc", ".end"])
+        f".tran {RAMP_STEP:.3g} {stop:.4g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {title.split()[0]}.txt v(q) v(rdp) v(rdn) v(xlr.rtop)", ".endc", ".end"])
 
 
 def flip(levels, decisions):
@@ -330,21 +372,39 @@ def flip(levels, decisions):
 
 
 def comparator(setup, cm):
-    """Input offset of the comparator against the reading string at its zero code, and the string's top."""
-    low, high = -4 * RAMP_MV, 4 * RAMP_MV
-    for tag in ("coarse", "fine"):
+    """Input offset of the comparator against the reading string at its zero code, and the string's top.
+
+    A ramp of 5 mV each side resolves the offset to a third of a millivolt. An offset outside it is found
+    on a ramp eight times wider first.
+    """
+    def ramp(tag, low, high):
         levels, points = ramp_points(low, high, RAMP_CYCLES)
         name = f"cmp_{tag}"
-        setup.ngspice(name, comparator_deck(setup, f"{name} comparator offset", cm, points))
-        data = waves.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(q)", "v(rdp)", "v(rdn)", "v(xlad.rtop)"])
+        try:
+            setup.ngspice(name, comparator_deck(setup, f"{name} comparator offset", cm, points))
+        except RuntimeError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            # a level within microvolts of the offset regenerates so slowly that the time step can collapse,
+            # so the ramp is moved by a third of its step and run once more
+            shift = (high - low) / (RAMP_CYCLES - 1) / 3
+            levels, points = ramp_points(low + shift, high + shift, RAMP_CYCLES)
+            setup.ngspice(f"{name}_moved", comparator_deck(setup, f"{name}_moved comparator offset", cm, points))
+            name = f"{name}_moved"
+        data = waves.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(q)", "v(rdp)", "v(rdn)", "v(xlr.rtop)"])
         decisions = [int(pklaw.sample(data["time"], data["v(q)"], index * SAR_STEP + 0.95e-9) > setup.vdd / 2)
                      for index in range(RAMP_CYCLES)]
-        level = flip(levels, decisions)
-        step = (high - low) / (RAMP_CYCLES - 1) / 1e3
-        low, high = 1e3 * (level - 2 * step), 1e3 * (level + 2 * step)
+        return levels, decisions, data
+
+    levels, decisions, data = ramp("near", -RAMP_MV, RAMP_MV)
+    if decisions[0] or not decisions[-1]:
+        levels, decisions, data = ramp("wide", -8 * RAMP_MV, 8 * RAMP_MV)
+        centre = 1e3 * flip(levels, decisions)
+        levels, decisions, data = ramp("near", centre - RAMP_MV, centre + RAMP_MV)
+    level = flip(levels, decisions)
     tap = pklaw.sample(data["time"], data["v(rdp)"] - data["v(rdn)"], 0.5e-9)
     return {"offset_mv": 1e3 * (level - tap), "tap_mv": 1e3 * tap,
-            "top_mv": 1e3 * pklaw.sample(data["time"], data["v(xlad.rtop)"], 0.5e-9)}
+            "top_mv": 1e3 * pklaw.sample(data["time"], data["v(xlr.rtop)"], 0.5e-9)}
 
 
 def chain_deck(setup, title):

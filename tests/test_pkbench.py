@@ -6,7 +6,8 @@ import pytest
 
 from laokeen import decode, ladder_table, pkbench, pklaw
 
-LADDER_PINS = "rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 rf0 rf1 rf2 rf3 vref rdp rdn thp thn rfp rfn rfm mid vdd vss"
+LADDER_PINS = ("rd0 rd1 rd2 rd3 rd4 rd5 th0 th1 th2 th3 th4 th5 rf0 rf1 rf2 rf3 "
+               "vref rdp rdn thp thn rfp rfn rfm mid vdd vss")
 READING_BITS = "\n".join(f"N{10 + bit} rsel rd{bit} vss vss nmos_lvt l=21n nfin=2 m=1" for bit in range(6))
 REFERENCE_BITS = "\n".join(f"N{20 + bit} fon rf{bit} vss vss nmos_lvt l=21n nfin=2 m=1" for bit in range(4))
 NETLIST = f""".subckt pkdet a b vdd vss

@@ -261,7 +261,7 @@ def test_worst_of_nothing_or_garbage_fails(errors):
 def fake_die(decoded):
     readings = {key: {"range": 0, "decoded_mv": value, "reading_mv": 2 * value, "codes": (20,) * 4}
                 for key, value in decoded.items()}
-    return SimpleNamespace(readings=readings, chain={"gain": 9.5, "cm_mv": 300.0, "offset_mv": 1.5},
+    return SimpleNamespace(readings=readings, chain={"gain": 9.5, "cm_mv": 300.0, "offset_mv": 1.5, "reference_top_mv": 341.0},
                            comparator={"offset_mv": -0.8, "top_mv": 345.0},
                            baselines={(0, 0): {"hold_mv": 1.2, "codes": (8, 8, 9, 9)}},
                            references={(0, 0, "pilot_p"): {2: 35.0, 3: None}})
@@ -430,3 +430,25 @@ def test_search_stops_at_a_narrow_bracket_from_two_runs():
 def test_bracket_width():
     assert pklaw.bracket([(0.1, 1e-3), (0.3, -1e-3), (0.15, 2e-3)]) == pytest.approx(0.15)
     assert pklaw.bracket([(0.1, 1e-3), (0.2, 2e-3)]) == math.inf
+
+
+# chain run
+
+def fake_setup(log):
+    return SimpleNamespace(ngspice=lambda name, text: log, includes=lambda: "", folder=None, vdd=0.7)
+
+
+def test_chain_reads_gain_operating_point_and_reference_top():
+    log = "header\nlast_stage 0.312 0.298\nreference_top 0.3412\nchain_gain 9.75\n"
+    chain = pkbench.chain(fake_setup(log))
+    assert chain["gain"] == pytest.approx(9.75)
+    assert chain["cm_mv"] == pytest.approx(305.0)
+    assert chain["offset_mv"] == pytest.approx(14.0)
+    assert chain["reference_top_mv"] == pytest.approx(341.2)
+
+
+@pytest.mark.parametrize("log", ["", "last_stage 0.3 0.3\nreference_top 0.34\n", "chain_gain 9\nreference_top 0.34\n",
+                                 "last_stage 0.3\nchain_gain 9\nreference_top 0.34\n"])
+def test_chain_without_its_figures_fails(log):
+    with pytest.raises(RuntimeError):
+        pkbench.chain(fake_setup(log))

@@ -255,6 +255,7 @@ def figures_of(results):
         figures[f"s{seed}_last_stage_offset_mv"] = die.chain["offset_mv"]
         figures[f"s{seed}_comparator_offset_mv"] = die.comparator["offset_mv"]
         figures[f"s{seed}_string_top_mv"] = die.comparator["top_mv"]
+        figures[f"s{seed}_reference_top_mv"] = die.chain["reference_top_mv"]
         for (rng, pol), base in sorted(die.baselines.items()):
             figures[f"s{seed}_baseline_r{rng}_pol{pol}_mv"] = base["hold_mv"]
             figures[f"s{seed}_baseline_r{rng}_pol{pol}_code"] = sum(base["codes"]) / CONVERSIONS
@@ -417,6 +418,7 @@ def chain_deck(setup, title):
         f".ac lin 1 {CHAIN_FREQUENCY:.4g} {CHAIN_FREQUENCY:.4g}",
         ".control", "op",
         f"echo last_stage {' '.join(f'$&v({node})' for node in LAST_STAGE)}",
+        "echo reference_top $&v(xlf.ftop)",
         "run",
         f"let gain = mag(v({LAST_STAGE[0]}) - v({LAST_STAGE[1]})) / mag(v(inp) - v(inn))",
         "echo chain_gain $&gain[0]", ".endc", ".end"])
@@ -427,10 +429,12 @@ def chain(setup):
     log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
     stage = re.search(r"^last_stage\s+(\S+)\s+(\S+)\s*$", log, re.M)
     gain = re.search(r"^chain_gain\s+(\S+)\s*$", log, re.M)
-    if not stage or not gain:
-        raise RuntimeError("the chain run printed no gain or operating point")
+    top = re.search(r"^reference_top\s+(\S+)\s*$", log, re.M)
+    if not stage or not gain or not top:
+        raise RuntimeError("the chain run printed no gain, operating point or reference top")
     plus, minus = float(stage[1]), float(stage[2])
-    return {"gain": float(gain[1]), "cm_mv": 1e3 * (plus + minus) / 2, "offset_mv": 1e3 * (plus - minus)}
+    return {"gain": float(gain[1]), "cm_mv": 1e3 * (plus + minus) / 2, "offset_mv": 1e3 * (plus - minus),
+            "reference_top_mv": 1e3 * float(top[1])}
 
 
 # one die

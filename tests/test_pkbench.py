@@ -261,7 +261,7 @@ def test_worst_of_nothing_or_garbage_fails(errors):
 def fake_die(decoded):
     readings = {key: {"range": 0, "decoded_mv": value, "reading_mv": 2 * value, "codes": (20,) * 4}
                 for key, value in decoded.items()}
-    return SimpleNamespace(readings=readings, chain={"gain": 9.5, "cm_mv": 300.0, "offset_mv": 1.5, "reference_top_mv": 341.0},
+    return SimpleNamespace(readings=readings, chain={"gain": 9.5, "stage_mv": 300.0, "reference_top_mv": 341.0},
                            comparator={"offset_mv": -0.8, "top_mv": 345.0},
                            baselines={(0, 0): {"hold_mv": 1.2, "codes": (8, 8, 9, 9)}},
                            references={(0, 0, "pilot_p"): {2: 35.0, 3: None}})
@@ -439,16 +439,40 @@ def fake_setup(log):
 
 
 def test_chain_reads_gain_operating_point_and_reference_top():
-    log = "header\nlast_stage 0.312 0.298\nreference_top 0.3412\nchain_gain 9.75\n"
+    log = "header\nlast_stage 0.312\nreference_top 0.3412\nchain_gain 9.75\n"
     chain = pkbench.chain(fake_setup(log))
     assert chain["gain"] == pytest.approx(9.75)
-    assert chain["cm_mv"] == pytest.approx(305.0)
-    assert chain["offset_mv"] == pytest.approx(14.0)
+    assert chain["stage_mv"] == pytest.approx(312.0)
     assert chain["reference_top_mv"] == pytest.approx(341.2)
 
 
-@pytest.mark.parametrize("log", ["", "last_stage 0.3 0.3\nreference_top 0.34\n", "chain_gain 9\nreference_top 0.34\n",
-                                 "last_stage 0.3\nchain_gain 9\nreference_top 0.34\n"])
+@pytest.mark.parametrize("log", ["", "last_stage 0.3\nreference_top 0.34\n", "chain_gain 9\nreference_top 0.34\n",
+                                 "last_stage 0.3\nchain_gain 9\n", "last_stage\nchain_gain 9\nreference_top 0.34\n"])
 def test_chain_without_its_figures_fails(log):
     with pytest.raises(RuntimeError):
         pkbench.chain(fake_setup(log))
+
+
+# the reference taps
+
+def captured(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(pklaw.ngspice, "run", lambda folder, name, text, env=None: decks.append(text) or ("", 1.0))
+    return decks, pkbench.Setup(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, "tt", 0.7)
+
+
+def test_the_ladder_part_replaces_the_stand_in(monkeypatch, tmp_path):
+    decks, setup = captured(monkeypatch, tmp_path)
+    stand_in = pklaw.stand_in(pklaw.REFERENCE_MV / 1e3)
+    setup.ngspice("ref", f"* deck\n{stand_in}\nxlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference\n.end")
+    assert "rrf1" not in decks[0] and "ladder_reference" in decks[0]
+    setup.ngspice("other", f"* deck\n{stand_in}\n.end")
+    assert stand_in in decks[1]
+    assert setup.cpu == 2.0
+
+
+def test_a_deck_with_the_ladder_and_no_known_stand_in_fails(monkeypatch, tmp_path):
+    decks, setup = captured(monkeypatch, tmp_path)
+    with pytest.raises(RuntimeError):
+        setup.ngspice("ref", "* deck\nrrf1 vref rfp 1k\nxlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference\n")
+    assert not decks

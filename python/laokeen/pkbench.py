@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, decode, ladder_table, pklaw, waves
+from laokeen import characterise, corners, decode, ladder_table, pklaw, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 SEEDS = (1, 2, 3, 4, 5)
@@ -23,7 +23,8 @@ SWEEP_PEAKS_MV = (20, 40, 80, 125)
 # the five CI seeds share the scope, so that both ends, patterns, polarities and shapes are read
 QUICK_SCOPE = {1: ((20, "pilot_p", 0),), 2: ((20, "pilot_d", 1),), 3: ((125, "pilot_p", 1),),
                4: ((125, "pilot_d", 0),), 5: ((50, "pilot_p", 0),)}
-LEAVES = ["pkdet", "cmp", "ladder", "slicer", "bias"]
+LEAVES = ["rx_term", "ctle", "bias", "slicer", "pkdet", "cmp", "ladder"]
+CHANNELS = {"long": "ch_long", "short": "ch_short"}
 SIGMA_ONE_FIN = 15e-3
 MISMATCH_CELLS = ("pkdet", "cmp", "slicer1", "slicer2", "slicer3", "slicer4")
 LADDER_BUFFER_NETS = {"rb_tail", "rb_out", "rb_mirror", "fb_tail", "fb_out", "fb_mirror"}
@@ -44,12 +45,12 @@ TOP_CODE = ladder_table.CODES - 1
 ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
-GAIN_GUESS = {0: 2.0, 1: 0.8, 2: 0.32}
+GAIN_GUESS = {0: 2.3, 1: 0.9, 2: 0.37}
 RAMP_MV = 5.0
 RAMP_CYCLES = 16
 RAMP_STEP = 5e-12
 DETECTOR = "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet"
-LAST_STAGE = ("xd.o2p", "xd.o2n")
+LAST_STAGE = "xd.out"
 CHAIN_AC = 1e-3
 CHAIN_FREQUENCY = 2e9
 
@@ -251,8 +252,7 @@ def figures_of(results):
             figures[f"{label}_reading_mv"] = reading["reading_mv"]
             figures[f"{label}_error_pct"] = error
         figures[f"s{seed}_chain_gain"] = die.chain["gain"]
-        figures[f"s{seed}_last_stage_cm_mv"] = die.chain["cm_mv"]
-        figures[f"s{seed}_last_stage_offset_mv"] = die.chain["offset_mv"]
+        figures[f"s{seed}_last_stage_mv"] = die.chain["stage_mv"]
         figures[f"s{seed}_comparator_offset_mv"] = die.comparator["offset_mv"]
         figures[f"s{seed}_string_top_mv"] = die.comparator["top_mv"]
         figures[f"s{seed}_reference_top_mv"] = die.chain["reference_top_mv"]
@@ -417,27 +417,38 @@ def chain_deck(setup, title):
         pklaw.clock_sources(False), pklaw.controls(0, 0, False, False), DETECTOR, load(),
         f".ac lin 1 {CHAIN_FREQUENCY:.4g} {CHAIN_FREQUENCY:.4g}",
         ".control", "op",
-        f"echo last_stage {' '.join(f'$&v({node})' for node in LAST_STAGE)}",
+        f"echo last_stage $&v({LAST_STAGE})",
         "echo reference_top $&v(xlf.ftop)",
         "run",
-        f"let gain = mag(v({LAST_STAGE[0]}) - v({LAST_STAGE[1]})) / mag(v(inp) - v(inn))",
+        f"let gain = mag(v({LAST_STAGE})) / mag(v(inp) - v(inn))",
         "echo chain_gain $&gain[0]", ".endc", ".end"])
 
 
 def chain(setup):
-    """Small-signal gain of the chain to its last stage, range 0, and that stage's operating point."""
+    """Small-signal gain of the chain to its last stage's output, range 0, and that output's operating point."""
     log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
-    stage = re.search(r"^last_stage\s+(\S+)\s+(\S+)\s*$", log, re.M)
+    stage = re.search(r"^last_stage\s+(\S+)\s*$", log, re.M)
     gain = re.search(r"^chain_gain\s+(\S+)\s*$", log, re.M)
     top = re.search(r"^reference_top\s+(\S+)\s*$", log, re.M)
     if not stage or not gain or not top:
         raise RuntimeError("the chain run printed no gain, operating point or reference top")
-    plus, minus = float(stage[1]), float(stage[2])
-    return {"gain": float(gain[1]), "cm_mv": 1e3 * (plus + minus) / 2, "offset_mv": 1e3 * (plus - minus),
-            "reference_top_mv": 1e3 * float(top[1])}
+    return {"gain": float(gain[1]), "stage_mv": 1e3 * float(stage[1]), "reference_top_mv": 1e3 * float(top[1])}
 
 
 # one die
+
+class Setup(pklaw.Setup):
+    """pklaw's runs with the detector's reference taps driven by the ladder's reference part, which the
+    bench's load carries, in place of pklaw's resistor stand-in."""
+
+    def ngspice(self, name, text):
+        stand_in = pklaw.stand_in(pklaw.REFERENCE_MV / 1e3) + "\n"
+        if "ladder_reference" in text:
+            if stand_in not in text:
+                raise RuntimeError(f"{name}: the deck drives the reference taps in a way the bench does not know")
+            text = text.replace(stand_in, "")
+        return super().ngspice(name, text)
+
 
 class Die:
     """Readings of one mismatch seed. Every settled hold is solved from runs that start just below the hold
@@ -567,17 +578,22 @@ def seed_run(setup, seed, pulses, hints, full):
 
 # the run
 
-def pulse_shapes(header, netlist, folder, corner):
-    """The long channel's and the short trace's equalised pulses at the ctle output, through this corner's
-    front end."""
-    from laokeen import pkshape
-    return pkshape.pulses(header, netlist, folder, corner)
+def pulse_shapes(header, netlist, folder, corner, vdd):
+    """The long channel's and the short trace's equalised pulses at the ctle output, 1 ps apart, through this
+    run's own front end with zero transmitter taps."""
+    bench = characterise.Bench(Path(header), Path(netlist), Path(folder), corner, vdd)
+    shapes = {}
+    for shape, channel in CHANNELS.items():
+        time, response = characterise.pulse(bench, channel)
+        shapes[shape] = characterise.resample(time, response)
+        characterise.check_pulse(shapes[shape], name=channel)
+    return shapes
 
 
 def run(header, netlist, folder, corner, vdd, seeds=SEEDS, full=False, parallel=PARALLEL):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = Path(netlist).read_text()
-    pulses = pulse_shapes(header, netlist, folder / "shapes", corner)
+    pulses = pulse_shapes(header, netlist, folder / "shapes", corner, vdd)
     hints = {}
 
     def one(seed):
@@ -585,7 +601,7 @@ def run(header, netlist, folder, corner, vdd, seeds=SEEDS, full=False, parallel=
         seeded.mkdir(parents=True, exist_ok=True)
         (seeded / ".spiceinit").write_text((folder / ".spiceinit").read_text())
         (seeded / "cells.spice").write_text(seeded_cells(text, seed)[0])
-        setup = pklaw.Setup(Path(header), seeded / "cells.spice", seeded, corner, vdd)
+        setup = Setup(Path(header), seeded / "cells.spice", seeded, corner, vdd)
         try:
             die = seed_run(setup, seed, pulses, dict(hints) if seed != seeds[0] else hints, full)
         except (RuntimeError, ValueError, OSError, decode.AboveRange) as error:

@@ -261,7 +261,8 @@ def test_worst_of_nothing_or_garbage_fails(errors):
 def fake_die(decoded):
     readings = {key: {"range": 0, "decoded_mv": value, "reading_mv": 2 * value, "codes": (20,) * 4}
                 for key, value in decoded.items()}
-    return SimpleNamespace(readings=readings, chain={"gain": 9.5, "stage_mv": 300.0, "reference_top_mv": 341.0},
+    return SimpleNamespace(readings=readings, chain={"gain": 9.5, "stage_mv": 300.0, "reference_top_mv": 341.0,
+                                                    "reference_scale": 0.99},
                            comparator={"offset_mv": -0.8, "top_mv": 345.0},
                            baselines={(0, 0): {"hold_mv": 1.2, "codes": (8, 8, 9, 9)}},
                            references={(0, 0, "pilot_p"): {2: 35.0, 3: None}})
@@ -313,6 +314,7 @@ def fake_run(monkeypatch, tmp_path, failing):
     monkeypatch.setattr(pkbench, "pulse_shapes", lambda *args: {"long": [0, 1, 0], "short": [0, 1, 0]})
 
     def seed_run(setup, seed, pulses, hints, full):
+        setup.cpu = 10.0 * seed
         if seed in failing:
             raise RuntimeError("ngspice failed: Timestep too small")
         return fake_die({("long", "pilot_p", 20, 0): 20.5 + seed / 10, ("short", "pilot_p", 20, 0): 20.0})
@@ -326,6 +328,7 @@ def test_a_failed_seed_is_reported_and_left_out(monkeypatch, tmp_path, capsys):
     assert list(failures) == [2] and "Timestep too small" in failures[2]
     assert figures["failed_seeds"] == 1
     assert figures["error_pct"] == pytest.approx(4.0)
+    assert figures["s2_cpu_seconds"] == 20.0 and figures["s3_singular_op_runs"] == 0
     assert "s2_error_pct" not in figures
     assert "seed 2 failed" in capsys.readouterr().err
     runs = {"tt": (figures, failures), "ss": (figures, failures)}
@@ -439,15 +442,20 @@ def fake_setup(log):
 
 
 def test_chain_reads_gain_operating_point_and_reference_top():
-    log = "header\nlast_stage 0.312\nreference_top 0.3412\nchain_gain 9.75\n"
+    log = "header\nlast_stage 0.312\nreference_top 0.3412 0.3294 0.0118\nchain_gain = 9.750000e+00\n"
     chain = pkbench.chain(fake_setup(log))
     assert chain["gain"] == pytest.approx(9.75)
     assert chain["stage_mv"] == pytest.approx(312.0)
     assert chain["reference_top_mv"] == pytest.approx(341.2)
+    assert chain["reference_scale"] == pytest.approx(0.3176 / (0.014 * 1.25 ** 14))
 
 
-@pytest.mark.parametrize("log", ["", "last_stage 0.3\nreference_top 0.34\n", "chain_gain 9\nreference_top 0.34\n",
-                                 "last_stage 0.3\nchain_gain 9\n", "last_stage\nchain_gain 9\nreference_top 0.34\n"])
+TOP = "reference_top 0.34 0.33 0.01\n"
+
+
+@pytest.mark.parametrize("log", ["", "last_stage 0.3\n" + TOP, "chain_gain = 9\n" + TOP,
+                                 "last_stage 0.3\nchain_gain = 9\n", "last_stage\nchain_gain = 9\n" + TOP, "last_stage 0.3\nchain_gain 9\n" + TOP,
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34\n"])
 def test_chain_without_its_figures_fails(log):
     with pytest.raises(RuntimeError):
         pkbench.chain(fake_setup(log))
@@ -476,3 +484,49 @@ def test_a_deck_with_the_ladder_and_no_known_stand_in_fails(monkeypatch, tmp_pat
     with pytest.raises(RuntimeError):
         setup.ngspice("ref", "* deck\nrrf1 vref rfp 1k\nxlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference\n")
     assert not decks
+
+
+SOUND = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xd.nfct1p#di
+
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+No. of Data Rows : 747
+"""
+
+
+def test_a_singular_matrix_passed_by_gmin_stepping_is_benign():
+    assert pkbench.benign(SOUND)
+
+
+@pytest.mark.parametrize("log", [
+    SOUND.replace("Note: Dynamic gmin stepping completed\n", ""),
+    SOUND.replace("No. of Data Rows : 747\n", ""),
+    SOUND + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+    SOUND + "Warning: singular matrix:  check node holdp\n",
+    "Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 9\n",
+    "No. of Data Rows : 747\n"])
+def test_any_other_singular_matrix_or_failure_is_not(log):
+    assert not pkbench.benign(log)
+
+
+def test_a_benign_singular_run_is_accepted_and_counted(monkeypatch, tmp_path):
+    def run(folder, name, text, env=None):
+        (tmp_path / f"{name}.log").write_text(SOUND)
+        raise RuntimeError("ngspice failed in deck: singular matrix")
+
+    monkeypatch.setattr(pklaw.ngspice, "run", run)
+    setup = pkbench.Setup(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, "tt", 0.7)
+    assert setup.ngspice("idle", "* deck\n.end") == SOUND
+    assert setup.accepted == 1
+
+
+def test_a_singular_run_that_did_not_finish_fails(monkeypatch, tmp_path):
+    def run(folder, name, text, env=None):
+        (tmp_path / f"{name}.log").write_text(SOUND.replace("No. of Data Rows : 747\n", ""))
+        raise RuntimeError("ngspice failed in deck: singular matrix")
+
+    monkeypatch.setattr(pklaw.ngspice, "run", run)
+    setup = pkbench.Setup(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, "tt", 0.7)
+    with pytest.raises(RuntimeError):
+        setup.ngspice("idle", "* deck\n.end")

@@ -8,11 +8,12 @@ import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from laokeen import characterise, corners, decode, ladder_table, pklaw, waves
+from laokeen import characterise, corners, decode, ladder_table, ngspice, pklaw, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 SEEDS = (1, 2, 3, 4, 5)
@@ -53,6 +54,7 @@ DETECTOR = "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn 
 LAST_STAGE = "xd.out"
 CHAIN_AC = 1e-3
 CHAIN_FREQUENCY = 2e9
+TOP_REFERENCE = 15
 
 
 # netlist
@@ -256,6 +258,7 @@ def figures_of(results):
         figures[f"s{seed}_comparator_offset_mv"] = die.comparator["offset_mv"]
         figures[f"s{seed}_string_top_mv"] = die.comparator["top_mv"]
         figures[f"s{seed}_reference_top_mv"] = die.chain["reference_top_mv"]
+        figures[f"s{seed}_reference_scale"] = die.chain["reference_scale"]
         for (rng, pol), base in sorted(die.baselines.items()):
             figures[f"s{seed}_baseline_r{rng}_pol{pol}_mv"] = base["hold_mv"]
             figures[f"s{seed}_baseline_r{rng}_pol{pol}_code"] = sum(base["codes"]) / CONVERSIONS
@@ -325,13 +328,14 @@ def reading_lines(rd):
 
 
 def load(rf=0):
-    """What the detector shares its nets with: the four slicers clocked on its input, the ladder's reference
-    part and the comparator with its clock held low. The comparator's tap inputs sit on the reference
-    string's rest tap, which has the reading string's centre voltage."""
+    """What the detector shares its nets with: the four slicers clocked on its input and the comparator with
+    its clock held low, and for a reference reading the ladder's reference part at code rf. The comparator's
+    tap inputs sit on the reference rest tap, which has the reading string's centre voltage."""
     slicers = [f"xs{index} inp inn srccm srccm {clock} d{index} d{index}b vdd 0 slicer{index}"
                for index, clock in enumerate(SLICER_CLOCKS, start=1)]
     slicers += [f"cd{index}{side} d{index}{side} 0 {{1f*cscale}}" for index in range(1, 5) for side in ("", "b")]
-    return "\n".join([*slicers, reference_lines(rf), "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
+    reference = [reference_lines(rf)] if rf else []
+    return "\n".join([*slicers, *reference, "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
                       "xcmp holdp holdn rfm rfm clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
 
 
@@ -414,40 +418,73 @@ def chain_deck(setup, title):
         f"vsrcp srcp srccm dc 0 ac {CHAIN_AC / 2}", f"vsrcn srcn srccm dc 0 ac {CHAIN_AC / 2} 180",
         f"vsrccm srccm 0 {{vdd-{pklaw.CTLE_DROP}}}",
         f"rsrcp srcp inp {{{pklaw.SOURCE_OHMS}*rscale}}", f"rsrcn srcn inn {{{pklaw.SOURCE_OHMS}*rscale}}",
-        pklaw.clock_sources(False), pklaw.controls(0, 0, False, False), DETECTOR, load(),
+        pklaw.clock_sources(False), pklaw.controls(0, 0, False, False), DETECTOR, load(TOP_REFERENCE),
         f".ac lin 1 {CHAIN_FREQUENCY:.4g} {CHAIN_FREQUENCY:.4g}",
         ".control", "op",
         f"echo last_stage $&v({LAST_STAGE})",
-        "echo reference_top $&v(xlf.ftop)",
+        "echo reference_top $&v(xlf.ftop) $&v(rfp) $&v(rfn)",
         "run",
-        f"let gain = mag(v({LAST_STAGE})) / mag(v(inp) - v(inn))",
-        "echo chain_gain $&gain[0]", ".endc", ".end"])
+        f"let chain_gain = mag(v({LAST_STAGE})) / mag(v(inp) - v(inn))",
+        "print chain_gain", ".endc", ".end"])
 
 
 def chain(setup):
-    """Small-signal gain of the chain to its last stage's output, range 0, and that output's operating point."""
+    """Small-signal gain of the chain to its last stage's output, range 0, that output's operating point, and the
+    reference string's top with the largest amplitude as a fraction of its table value."""
     log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
     stage = re.search(r"^last_stage\s+(\S+)\s*$", log, re.M)
-    gain = re.search(r"^chain_gain\s+(\S+)\s*$", log, re.M)
-    top = re.search(r"^reference_top\s+(\S+)\s*$", log, re.M)
+    gain = re.search(r"^chain_gain\s+=\s+(\S+)\s*$", log, re.M)
+    top = re.search(r"^reference_top\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M)
     if not stage or not gain or not top:
         raise RuntimeError("the chain run printed no gain, operating point or reference top")
-    return {"gain": float(gain[1]), "stage_mv": 1e3 * float(stage[1]), "reference_top_mv": 1e3 * float(top[1])}
+    amplitude = (float(top[2]) - float(top[3])) / ladder_table.REFERENCE_AMPLITUDES[TOP_REFERENCE]
+    return {"gain": float(gain[1]), "stage_mv": 1e3 * float(stage[1]), "reference_top_mv": 1e3 * float(top[1]),
+            "reference_scale": amplitude}
 
 
 # one die
 
+def benign(log):
+    """True when a log's only complaint is a singular matrix met while gmin stepping found the operating point,
+    and that stepping completed."""
+    lines = log.splitlines()
+    singular = [index for index, line in enumerate(lines) if "singular matrix" in line.lower()]
+    if not singular or "No. of Data Rows" not in log:
+        return False
+    for index in singular:
+        if not any("gmin stepping completed" in line for line in lines[index:]):
+            return False
+        if not any("gmin stepping" in line for line in lines[:index]):
+            return False
+    rest = "\n".join(line for line in lines if "singular matrix" not in line.lower())
+    return not ngspice.FAILURES.search(rest)
+
+
+@dataclass
 class Setup(pklaw.Setup):
-    """pklaw's runs with the detector's reference taps driven by the ladder's reference part, which the
-    bench's load carries, in place of pklaw's resistor stand-in."""
+    """pklaw's runs with two changes. A reference reading takes the ladder's reference part in place of pklaw's
+    resistor stand-in on the reference taps, which the pilot and baseline runs keep because the detector
+    does not read them there. A singular matrix met and passed by gmin stepping at the operating point is
+    accepted, because the reference flops' initial conditions make it common while the run is sound."""
+
+    accepted: int = 0
 
     def ngspice(self, name, text):
-        stand_in = pklaw.stand_in(pklaw.REFERENCE_MV / 1e3) + "\n"
         if "ladder_reference" in text:
-            if stand_in not in text:
+            text = text.replace(pklaw.stand_in(pklaw.REFERENCE_MV / 1e3) + "\n", "")
+            if re.search(r"(?im)^[rc]\S*(\s+\S+)?\s+rf[pnm]\s", text):
                 raise RuntimeError(f"{name}: the deck drives the reference taps in a way the bench does not know")
-            text = text.replace(stand_in, "")
-        return super().ngspice(name, text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return super().ngspice(name, text)
+        except RuntimeError as error:
+            log = Path(self.folder, f"{name}.log")
+            if "singular matrix" not in str(error) or not log.is_file() or not benign(log.read_text()):
+                raise
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+            self.accepted += 1
+            return log.read_text()
 
 
 class Die:
@@ -605,8 +642,8 @@ def run(header, netlist, folder, corner, vdd, seeds=SEEDS, full=False, parallel=
         try:
             die = seed_run(setup, seed, pulses, dict(hints) if seed != seeds[0] else hints, full)
         except (RuntimeError, ValueError, OSError, decode.AboveRange) as error:
-            return seed, error, setup.cpu
-        return seed, die, setup.cpu
+            return seed, error, setup
+        return seed, die, setup
 
     # the first seed runs alone, and its readings start the solves of the others
     outcomes = [one(seeds[0])]
@@ -618,8 +655,9 @@ def run(header, netlist, folder, corner, vdd, seeds=SEEDS, full=False, parallel=
     for seed, message in failures.items():
         print(f"seed {seed} failed: {message}", file=sys.stderr)
     figures = figures_of(dies) if dies else {}
-    for seed, _, cpu in outcomes:
-        figures[f"s{seed}_cpu_seconds"] = cpu
+    for seed, _, setup in outcomes:
+        figures[f"s{seed}_cpu_seconds"] = setup.cpu
+        figures[f"s{seed}_singular_op_runs"] = setup.accepted
     figures["failed_seeds"] = len(failures)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime

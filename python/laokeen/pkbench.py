@@ -46,7 +46,7 @@ TOP_CODE = ladder_table.CODES - 1
 ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
-GAIN_GUESS = {0: 2.3, 1: 0.9, 2: 0.37}
+GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
 RAMP_MV = 5.0
 RAMP_CYCLES = 16
 RAMP_STEP = 5e-12

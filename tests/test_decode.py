@@ -161,10 +161,28 @@ def test_calibration_ends_before_the_first_top_code():
     assert flat(decode.calibrate(readings, BASE, TAPS)) == pytest.approx([14.0, 28.0, 17.5, 40.0])
 
 
-def test_calibration_that_does_not_rise_fails():
-    readings = [(14.0, (24,) * 4), (17.5, (24,) * 4)]
+def test_calibration_ends_where_the_hold_saturates():
+    # 28 to 40 mV is its share of the 1.25 step, 40 to 43 mV less than half of it (5 mV)
+    readings = [(14.0, (24,) * 4), (17.5, (30,) * 4), (21.875, (32, 31, 31, 31)), (27.34, (40,) * 4)]
+    assert flat(decode.calibrate(readings, BASE, TAPS)) == pytest.approx([14.0, 28.0, 17.5, 40.0])
+    readings[2] = (21.875, (33,) * 4)
+    assert len(decode.calibrate(readings, BASE, TAPS)) == 4
+
+
+@pytest.mark.parametrize("second", [(24,) * 4, (23,) * 4])
+def test_calibration_ends_at_a_flat_or_falling_step(second):
+    readings = [(14.0, (24,) * 4), (17.5, second), (21.875, (40,) * 4)]
+    assert flat(decode.calibrate(readings, BASE, TAPS)) == pytest.approx([14.0, 28.0])
+
+
+def test_calibration_from_nothing_above_its_baseline_fails():
     with pytest.raises(ValueError, match="does not rise"):
-        decode.calibrate(readings, BASE, TAPS)
+        decode.calibrate([(14.0, (10,) * 4), (17.5, (24,) * 4)], BASE, TAPS)
+
+
+def test_calibration_amplitudes_must_rise():
+    with pytest.raises(ValueError):
+        decode.calibration([(17.5, 30.0), (14.0, 20.0)])
 
 
 def test_calibration_with_nothing_in_range_fails():

@@ -230,14 +230,24 @@ def test_next_reference_stops_at_a_top_code_or_the_last_amplitude():
     assert pkbench.next_reference({15: 30.0}, 40.0, 15) is None
 
 
+def test_next_reference_stops_where_the_hold_saturates():
+    assert pkbench.next_reference({10: 73.0, 11: 73.0}, 74.0, 10) is None
+    assert pkbench.next_reference({10: 73.0, 11: 75.0}, 74.0, 10) is None
+    assert pkbench.next_reference({10: 60.0, 11: 73.0}, 74.0, 10) == 12
+
+
 def test_table_ends_before_the_first_top_code():
     points = {2: 35.0, 1: 28.0, 3: None, 4: 90.0}
     assert pkbench.table(points) == ((14.0, 28.0), (17.5, 35.0))
 
 
-def test_table_that_does_not_rise_fails():
+def test_table_ends_where_the_hold_saturates():
+    assert pkbench.table({1: 28.0, 2: 35.0, 3: 36.0, 4: 60.0}) == ((14.0, 28.0), (17.5, 35.0))
+
+
+def test_table_from_nothing_above_the_baseline_fails():
     with pytest.raises(ValueError):
-        pkbench.table({1: 28.0, 2: 27.0})
+        pkbench.table({1: 0.0, 2: 27.0})
 
 
 # figures
@@ -320,7 +330,7 @@ def fake_run(monkeypatch, tmp_path, failing):
         return fake_die({("long", "pilot_p", 20, 0): 20.5 + seed / 10, ("short", "pilot_p", 20, 0): 20.0})
 
     monkeypatch.setattr(pkbench, "seed_run", seed_run)
-    return pkbench.run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, (1, 2, 3))
+    return pkbench.run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7, (1, 2, 3), False, 1)
 
 
 def test_a_failed_seed_is_reported_and_left_out(monkeypatch, tmp_path, capsys):
@@ -486,25 +496,29 @@ def test_a_deck_with_the_ladder_and_no_known_stand_in_fails(monkeypatch, tmp_pat
     assert not decks
 
 
-SOUND = """Note: Starting dynamic gmin stepping
-Warning: singular matrix:  check node n.xd.nfct1p#di
+SOUND = """Warning: singular matrix:  check nodes n.xd.nfbt1p#t and xd.fa
 
-Note: Dynamic gmin stepping completed
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xd.nfct1p#di
+Warning: Dynamic gmin stepping failed
+Note: Source stepping completed
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 Initial Transient Solution
+--------------------------
 No. of Data Rows : 747
 """
 
 
-def test_a_singular_matrix_passed_by_gmin_stepping_is_benign():
+def test_a_singular_matrix_while_the_operating_point_is_found_is_benign():
     assert pkbench.benign(SOUND)
 
 
 @pytest.mark.parametrize("log", [
-    SOUND.replace("Note: Dynamic gmin stepping completed\n", ""),
+    SOUND.replace("Initial Transient Solution\n", ""),
     SOUND.replace("No. of Data Rows : 747\n", ""),
     SOUND + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
-    SOUND + "Warning: singular matrix:  check node holdp\n",
-    "Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 9\n",
+    SOUND.replace("No. of Data Rows", "Warning: singular matrix:  check node holdp\nNo. of Data Rows"),
+    SOUND + "Error: no such vector v(holdp)\n",
     "No. of Data Rows : 747\n"])
 def test_any_other_singular_matrix_or_failure_is_not(log):
     assert not pkbench.benign(log)

@@ -10,6 +10,7 @@ POLARITIES = (0, 1)
 PATTERNS = ("pilot_p", "pilot_d")
 CONVERSIONS = 4
 REFERENCE_CODES = ladder_table.REFERENCE_CODES
+SATURATION = 0.5
 
 
 class BaselineFailure(ValueError):
@@ -82,20 +83,37 @@ def check_table(points):
     return points
 
 
-def calibrate(readings, baseline_codes, taps=None):
-    """Table of (amplitude, reading) from reference readings taken in rising amplitude.
+def usable(points):
+    """The leading points, in rising amplitude, that a calibration table keeps.
 
-    readings holds (amplitude_mv, codes) pairs. The table ends before the first reading at the top code,
-    because the range cannot hold it. A range in which even the first amplitude reads at the top code has
-    no table, and raises.
+    The table ends before the first point at the top code (a reading of None), and before the first whose
+    reading rises by less than half of its share of the amplitude step, because there the hold saturates
+    below the top code and the range can no longer tell readings apart.
     """
-    points = []
-    for amplitude, codes in readings:
-        reading = difference(codes, baseline_codes, taps)
+    points = list(points)
+    amplitudes = [amplitude for amplitude, _ in points]
+    if any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
+        raise ValueError(f"calibration amplitudes {amplitudes} do not rise")
+    rows = []
+    for amplitude, reading in points:
         if reading is None:
             break
-        points.append((amplitude, reading))
-    return check_table(points)
+        if rows:
+            last_amplitude, last_reading = rows[-1]
+            if reading - last_reading < SATURATION * last_reading * (amplitude / last_amplitude - 1):
+                break
+        rows.append((amplitude, reading))
+    return rows
+
+
+def calibration(points):
+    """Table of (amplitude, reading) from points in rising amplitude, a reading of None at the top code."""
+    return check_table(usable(points))
+
+
+def calibrate(readings, baseline_codes, taps=None):
+    """Table from reference readings taken in rising amplitude, as (amplitude_mv, codes) pairs."""
+    return calibration([(amplitude, difference(codes, baseline_codes, taps)) for amplitude, codes in readings])
 
 
 def interpolate(points, reading_mv):

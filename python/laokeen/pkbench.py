@@ -7,7 +7,7 @@ import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -193,12 +193,14 @@ def next_reference(points, reading_mv, start):
     """Next reference code to read so that the points bracket reading_mv, or None when they do.
 
     points maps codes already read to their reading in mV of tap, None at the top code. The decode needs
-    the first code that reads at or above the reading (or the top code, or no code left) and the code just
-    below it, since it interpolates between neighbours and from (0, 0) below code 1.
+    the first code that reads at or above the reading, or that ends the range's table, or no code left,
+    and the code just below it, since it interpolates between neighbours and from (0, 0) below code 1.
     """
     if not points:
         return start
-    above = [code for code, reading in points.items() if reading is None or reading >= reading_mv]
+    codes = sorted(points)
+    kept = codes[:len(decode.usable([(decode.reference_amplitude(code), points[code]) for code in codes]))]
+    above = [code for code in codes if code not in kept or points[code] >= reading_mv]
     if not above:
         highest = max(points)
         return None if highest == decode.REFERENCE_CODES - 1 else highest + 1
@@ -209,13 +211,8 @@ def next_reference(points, reading_mv, start):
 
 
 def table(points):
-    """Calibration points (amplitude, reading) of the codes read, up to the first at the top code."""
-    rows = []
-    for code in sorted(points):
-        if points[code] is None:
-            break
-        rows.append((decode.reference_amplitude(code), points[code]))
-    return decode.check_table(rows)
+    """Calibration points of the codes read, by the decode's own rule."""
+    return decode.calibration([(decode.reference_amplitude(code), points[code]) for code in sorted(points)])
 
 
 # figures
@@ -328,14 +325,15 @@ def reading_lines(rd):
 
 
 def load(rf=0):
-    """What the detector shares its nets with: the four slicers clocked on its input and the comparator with
-    its clock held low, and for a reference reading the ladder's reference part at code rf. The comparator's
-    tap inputs sit on the reference rest tap, which has the reading string's centre voltage."""
+    """What the detector shares its nets with. Its input carries the four slicers clocked at 8 GHz and its hold
+    the comparator with its clock held low, whose tap inputs sit on the reference rest tap at the reading
+    string's centre voltage. A reference reading (code rf) takes the ladder's reference part and leaves
+    the slicers out, because the input select then isolates their node."""
     slicers = [f"xs{index} inp inn srccm srccm {clock} d{index} d{index}b vdd 0 slicer{index}"
                for index, clock in enumerate(SLICER_CLOCKS, start=1)]
     slicers += [f"cd{index}{side} d{index}{side} 0 {{1f*cscale}}" for index in range(1, 5) for side in ("", "b")]
-    reference = [reference_lines(rf)] if rf else []
-    return "\n".join([*slicers, *reference, "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
+    shared = [reference_lines(rf)] if rf else slicers
+    return "\n".join([*shared, "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
                       "xcmp holdp holdn rfm rfm clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
 
 
@@ -445,17 +443,13 @@ def chain(setup):
 # one die
 
 def benign(log):
-    """True when a log's only complaint is a singular matrix met while gmin stepping found the operating point,
-    and that stepping completed."""
+    """True when a log's only complaint is a singular matrix met while the operating point was searched for,
+    and the search ended in a transient that ran to its end."""
     lines = log.splitlines()
     singular = [index for index, line in enumerate(lines) if "singular matrix" in line.lower()]
-    if not singular or "No. of Data Rows" not in log:
+    solved = [index for index, line in enumerate(lines) if line.startswith("Initial Transient Solution")]
+    if not singular or not solved or "No. of Data Rows" not in log or max(singular) > solved[0]:
         return False
-    for index in singular:
-        if not any("gmin stepping completed" in line for line in lines[index:]):
-            return False
-        if not any("gmin stepping" in line for line in lines[:index]):
-            return False
     rest = "\n".join(line for line in lines if "singular matrix" not in line.lower())
     return not ngspice.FAILURES.search(rest)
 
@@ -464,8 +458,8 @@ def benign(log):
 class Setup(pklaw.Setup):
     """pklaw's runs with two changes. A reference reading takes the ladder's reference part in place of pklaw's
     resistor stand-in on the reference taps, which the pilot and baseline runs keep because the detector
-    does not read them there. A singular matrix met and passed by gmin stepping at the operating point is
-    accepted, because the reference flops' initial conditions make it common while the run is sound."""
+    does not read them there. A singular matrix met while the operating point is searched for is accepted
+    when the search succeeds, because the reference flops' initial conditions make it common."""
 
     accepted: int = 0
 
@@ -512,15 +506,17 @@ class Die:
     def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False):
         ref = rf > 0
         start = None
-        if self.holdn is not None:
+        holdn = self.holdn if self.holdn is not None else self.hints.get("holdn")
+        if holdn is not None:
             base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
-            start = self.holdn + (base + expected_mv) / 1e3 - BELOW
+            start = holdn + (base + expected_mv) / 1e3 - BELOW
         result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
                              load(rf), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
                              periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * BELOW,
                              width=2 * BELOW + 1e-4, shape=None if shape is None else self.pulses[shape], dbl=dbl)
         if self.gate is None:
             self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
+            self.hints.setdefault("holdn", self.holdn)
         if self.comparator is None:
             self.comparator = comparator(self.setup, (result["holdp_mv"] + result["holdn_mv"]) / 2e3)
             top = self.comparator["top_mv"] / 1e3
@@ -541,7 +537,9 @@ class Die:
     def baseline(self, rng, pol):
         if (rng, pol) not in self.baselines:
             key = ("idle", rng, pol)
-            result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, self.hints.get(key, 0.0))
+            others = [value for name, value in self.hints.items() if name[0] == "idle"]
+            expected = self.hints.get(key, sum(others) / len(others) if others else 0.0)
+            result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, expected)
             self.hints[key] = result["hold_mv"]
             self.baselines[(rng, pol)] = result
         return self.baselines[(rng, pol)]
@@ -627,37 +625,45 @@ def pulse_shapes(header, netlist, folder, corner, vdd):
     return shapes
 
 
+def seed_job(job):
+    """One seed in a folder of its own, with its failure as text so that it crosses between processes."""
+    header, text, folder, corner, vdd, seed, pulses, hints, full = job
+    seeded = folder / f"seed{seed}"
+    seeded.mkdir(parents=True, exist_ok=True)
+    (seeded / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    (seeded / "cells.spice").write_text(seeded_cells(text, seed)[0])
+    setup = Setup(Path(header), seeded / "cells.spice", seeded, corner, vdd)
+    try:
+        result = seed_run(setup, seed, pulses, hints, full)
+    except (RuntimeError, ValueError, OSError, decode.AboveRange) as error:
+        result = f"{type(error).__name__}: {error}"
+    return seed, result, setup.cpu, setup.accepted
+
+
 def run(header, netlist, folder, corner, vdd, seeds=SEEDS, full=False, parallel=PARALLEL):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = Path(netlist).read_text()
     pulses = pulse_shapes(header, netlist, folder / "shapes", corner, vdd)
-    hints = {}
+    jobs = lambda chosen, hints: [(header, text, folder, corner, vdd, seed, pulses, dict(hints), full)
+                                  for seed in chosen]
 
-    def one(seed):
-        seeded = folder / f"seed{seed}"
-        seeded.mkdir(parents=True, exist_ok=True)
-        (seeded / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-        (seeded / "cells.spice").write_text(seeded_cells(text, seed)[0])
-        setup = Setup(Path(header), seeded / "cells.spice", seeded, corner, vdd)
-        try:
-            die = seed_run(setup, seed, pulses, dict(hints) if seed != seeds[0] else hints, full)
-        except (RuntimeError, ValueError, OSError, decode.AboveRange) as error:
-            return seed, error, setup
-        return seed, die, setup
-
-    # the first seed runs alone, and its readings start the solves of the others
-    outcomes = [one(seeds[0])]
-    with ThreadPoolExecutor(max(1, parallel)) as pool:
-        outcomes += list(pool.map(one, seeds[1:]))
-    failures = {seed: f"{type(result).__name__}: {result}" for seed, result, _ in outcomes
-                if isinstance(result, Exception)}
-    dies = {seed: result for seed, result, _ in outcomes if not isinstance(result, Exception)}
+    # the first seed runs alone, and its readings start the solves of the others; each seed runs in a
+    # process of its own, so that its CPU time is its own
+    outcomes = [seed_job(jobs(seeds[:1], {})[0])]
+    hints = outcomes[0][1].hints if isinstance(outcomes[0][1], Die) else {}
+    if parallel > 1 and len(seeds) > 2:
+        with ProcessPoolExecutor(parallel) as pool:
+            outcomes += list(pool.map(seed_job, jobs(seeds[1:], hints)))
+    else:
+        outcomes += [seed_job(job) for job in jobs(seeds[1:], hints)]
+    failures = {seed: result for seed, result, _, _ in outcomes if isinstance(result, str)}
+    dies = {seed: result for seed, result, _, _ in outcomes if not isinstance(result, str)}
     for seed, message in failures.items():
         print(f"seed {seed} failed: {message}", file=sys.stderr)
     figures = figures_of(dies) if dies else {}
-    for seed, _, setup in outcomes:
-        figures[f"s{seed}_cpu_seconds"] = setup.cpu
-        figures[f"s{seed}_singular_op_runs"] = setup.accepted
+    for seed, _, cpu, accepted in outcomes:
+        figures[f"s{seed}_cpu_seconds"] = cpu
+        figures[f"s{seed}_singular_op_runs"] = accepted
     figures["failed_seeds"] = len(failures)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime

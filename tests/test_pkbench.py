@@ -452,20 +452,23 @@ def fake_setup(log):
 
 
 def test_chain_reads_gain_operating_point_and_reference_top():
-    log = "header\nlast_stage 0.312\nreference_top 0.3412 0.3294 0.0118\nchain_gain = 9.750000e+00\n"
+    log = "last_stage 0.312\nreference_top 0.3412 0.3294 0.0118\nfollower_gate 0.2\nchain_gain = 9.750000e+00\n"
     chain = pkbench.chain(fake_setup(log))
     assert chain["gain"] == pytest.approx(9.75)
     assert chain["stage_mv"] == pytest.approx(312.0)
     assert chain["reference_top_mv"] == pytest.approx(341.2)
     assert chain["reference_scale"] == pytest.approx(0.3176 / (0.014 * 1.25 ** 14))
+    assert chain["gate"] == pytest.approx(0.2)
 
 
-TOP = "reference_top 0.34 0.33 0.01\n"
+TOP = "reference_top 0.34 0.33 0.01\nfollower_gate 0.2\n"
 
 
 @pytest.mark.parametrize("log", ["", "last_stage 0.3\n" + TOP, "chain_gain = 9\n" + TOP,
-                                 "last_stage 0.3\nchain_gain = 9\n", "last_stage\nchain_gain = 9\n" + TOP, "last_stage 0.3\nchain_gain 9\n" + TOP,
-                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34\n"])
+                                 "last_stage 0.3\nchain_gain = 9\n", "last_stage\nchain_gain = 9\n" + TOP,
+                                 "last_stage 0.3\nchain_gain 9\n" + TOP,
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34\nfollower_gate 0.2\n",
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34 0.33 0.01\n"])
 def test_chain_without_its_figures_fails(log):
     with pytest.raises(RuntimeError):
         pkbench.chain(fake_setup(log))

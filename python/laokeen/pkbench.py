@@ -38,7 +38,9 @@ LADDER_PARTS = {
 PARALLEL = 3
 SOLVE_RUNS = 6
 PERIODS_PER_TAU = 15
+# each solve starts its two runs this far either side of the hold it expects
 BELOW = 4e-3
+BELOW_FRACTION = 0.06
 SAR_BITS = 6
 SAR_STEP = 1e-9
 CONVERSIONS = decode.CONVERSIONS
@@ -47,6 +49,8 @@ ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
 GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
+# the hold saturates near 75 mV above its baseline, under the reading string's top
+HOLD_TOP_MV = 60.0
 RAMP_MV = 5.0
 RAMP_CYCLES = 16
 RAMP_STEP = 5e-12
@@ -421,6 +425,7 @@ def chain_deck(setup, title):
         ".control", "op",
         f"echo last_stage $&v({LAST_STAGE})",
         "echo reference_top $&v(xlf.ftop) $&v(rfp) $&v(rfn)",
+        "echo follower_gate $&v(xd.vfollow)",
         "run",
         f"let chain_gain = mag(v({LAST_STAGE})) / mag(v(inp) - v(inn))",
         "print chain_gain", ".endc", ".end"])
@@ -430,14 +435,15 @@ def chain(setup):
     """Small-signal gain of the chain to its last stage's output, range 0, that output's operating point, and the
     reference string's top with the largest amplitude as a fraction of its table value."""
     log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
-    stage = re.search(r"^last_stage\s+(\S+)\s*$", log, re.M)
-    gain = re.search(r"^chain_gain\s+=\s+(\S+)\s*$", log, re.M)
-    top = re.search(r"^reference_top\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M)
-    if not stage or not gain or not top:
-        raise RuntimeError("the chain run printed no gain, operating point or reference top")
+    stage = re.search(r"^last_stage[ \t]+(\S+)[ \t]*$", log, re.M)
+    gain = re.search(r"^chain_gain[ \t]+=[ \t]+(\S+)[ \t]*$", log, re.M)
+    top = re.search(r"^reference_top[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M)
+    gate = re.search(r"^follower_gate[ \t]+(\S+)[ \t]*$", log, re.M)
+    if not stage or not gain or not top or not gate:
+        raise RuntimeError("the chain run printed no gain, operating point, reference top or follower gate")
     amplitude = (float(top[2]) - float(top[3])) / ladder_table.REFERENCE_AMPLITUDES[TOP_REFERENCE]
     return {"gain": float(gain[1]), "stage_mv": 1e3 * float(stage[1]), "reference_top_mv": 1e3 * float(top[1]),
-            "reference_scale": amplitude}
+            "reference_scale": amplitude, "gate": float(gate[1])}
 
 
 # one die
@@ -506,14 +512,15 @@ class Die:
     def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False):
         ref = rf > 0
         start = None
+        below = max(BELOW, BELOW_FRACTION * expected_mv / 1e3)
         holdn = self.holdn if self.holdn is not None else self.hints.get("holdn")
         if holdn is not None:
             base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
-            start = holdn + (base + expected_mv) / 1e3 - BELOW
+            start = holdn + (base + expected_mv) / 1e3 - below
         result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
                              load(rf), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
-                             periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * BELOW,
-                             width=2 * BELOW + 1e-4, shape=None if shape is None else self.pulses[shape], dbl=dbl)
+                             periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * below,
+                             width=2 * below + 1e-4, shape=None if shape is None else self.pulses[shape], dbl=dbl)
         if self.gate is None:
             self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
             self.hints.setdefault("holdn", self.holdn)
@@ -565,10 +572,10 @@ class Die:
         return result
 
     def start_range(self, peak):
-        """Lowest range whose guessed reading of the next amplitude above the peak stays under the top tap."""
-        top = 1e3 * ladder_table.reading_taps()[-1]
+        """Lowest range whose guessed reading of the next amplitude above the peak stays on the hold's
+        unsaturated part, where the logic's first reading that the decode accepts would land."""
         for rng in decode.RANGES:
-            if self.hints.get(("gain", rng), GAIN_GUESS[rng]) * peak * ladder_table.REFERENCE_RATIO < top:
+            if self.hints.get(("gain", rng), GAIN_GUESS[rng]) * peak * ladder_table.REFERENCE_RATIO < HOLD_TOP_MV:
                 return rng
         return decode.RANGES[-1]
 
@@ -606,6 +613,10 @@ class Die:
 def seed_run(setup, seed, pulses, hints, full):
     die = Die(setup, seed, pulses, hints)
     die.chain = chain(setup)
+    # with a hold to start from, the operating point's follower gate saves the solve its first run, since
+    # the solve corrects the settled hold by any error in the gate
+    if "holdn" in hints:
+        die.gate = die.chain["gate"]
     for peak, pattern, pol in scope(seed, full):
         die.read(peak, pattern, pol)
     return die

@@ -482,20 +482,22 @@ def captured(monkeypatch, tmp_path):
     return decks, pkbench.Setup(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, "tt", 0.7)
 
 
-def test_the_ladder_part_replaces_the_stand_in(monkeypatch, tmp_path):
+def test_the_ladder_part_replaces_the_whole_ladder(monkeypatch, tmp_path):
     decks, setup = captured(monkeypatch, tmp_path)
-    stand_in = pklaw.stand_in(pklaw.REFERENCE_MV / 1e3)
-    setup.ngspice("ref", f"* deck\n{stand_in}\nxlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference\n.end")
-    assert "rrf1" not in decks[0] and "ladder_reference" in decks[0]
-    setup.ngspice("other", f"* deck\n{stand_in}\n.end")
-    assert stand_in in decks[1]
+    taps = pklaw.reference_taps(ladder_table.REFERENCE_AMPLITUDES[5])
+    setup.ngspice("ref", f"* deck\n{taps}\nxd inp inn pkdet\n.end")
+    assert "xlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference\n" in decks[0]
+    assert "vrf0 rf0 0 {vdd}\nvrf1 rf1 0 0\nvrf2 rf2 0 {vdd}" in decks[0]
+    assert " ladder\n" not in decks[0]
+    setup.ngspice("pilot", "* deck\nxd inp inn pkdet\n.end")
+    assert decks[1] == "* deck\nxd inp inn pkdet\n.end"
     assert setup.cpu == 2.0
 
 
-def test_a_deck_with_the_ladder_and_no_known_stand_in_fails(monkeypatch, tmp_path):
+def test_a_deck_with_a_ladder_the_bench_does_not_know_fails(monkeypatch, tmp_path):
     decks, setup = captured(monkeypatch, tmp_path)
     with pytest.raises(RuntimeError):
-        setup.ngspice("ref", "* deck\nrrf1 vref rfp 1k\nxlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference\n")
+        setup.ngspice("ref", "* deck\nxlad rd0 rd1 rf0 rf1 rf2 rf3 vref rdp rdn rfp rfn rfm mid vdd 0 ladder\n.end")
     assert not decks
 
 
@@ -547,3 +549,17 @@ def test_a_singular_run_that_did_not_finish_fails(monkeypatch, tmp_path):
     setup = pkbench.Setup(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, "tt", 0.7)
     with pytest.raises(RuntimeError):
         setup.ngspice("idle", "* deck\n.end")
+
+
+# shaped pilots
+
+def test_drive_peak_makes_the_held_peak_the_one_asked():
+    pulse = np.zeros(400)
+    pulse[100:160] = np.hanning(60)
+    pulse[160:222] -= 0.3 * np.hanning(62)
+    pilot_d = pklaw.periodic("pilot_d", pulse)
+    for pol, held in ((0, np.max(pilot_d)), (1, -np.min(pilot_d))):
+        drive = pkbench.drive_peak("pilot_d", pulse, 40.0, pol)
+        assert drive * held / np.max(np.abs(pilot_d)) == pytest.approx(40.0)
+    assert pkbench.drive_peak("pilot_d", pulse, 40.0, 0) != pytest.approx(pkbench.drive_peak("pilot_d", pulse, 40.0, 1))
+    assert pkbench.drive_peak("pilot_p", np.hanning(60), 40.0, 1) == pytest.approx(40.0, rel=1e-3)

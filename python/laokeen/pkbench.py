@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import characterise, corners, decode, ladder_table, ngspice, pklaw, waves
+from laokeen import characterise, corners, decode, ladder_table, ngspice, pklaw, pkshape, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 SEEDS = (1, 2, 3, 4, 5)
@@ -25,7 +25,6 @@ SWEEP_PEAKS_MV = (20, 40, 80, 125)
 QUICK_SCOPE = {1: ((20, "pilot_p", 0),), 2: ((20, "pilot_d", 1),), 3: ((125, "pilot_p", 1),),
                4: ((125, "pilot_d", 0),), 5: ((50, "pilot_p", 0),)}
 LEAVES = ["rx_term", "ctle", "bias", "slicer", "pkdet", "cmp", "ladder"]
-CHANNELS = {"long": "ch_long", "short": "ch_short"}
 SIGMA_ONE_FIN = 15e-3
 MISMATCH_CELLS = ("pkdet", "cmp", "slicer1", "slicer2", "slicer3", "slicer4")
 LADDER_BUFFER_NETS = {"rb_tail", "rb_out", "rb_mirror", "fb_tail", "fb_out", "fb_mirror"}
@@ -184,6 +183,16 @@ def periodic_hold(time, difference, start, phase, period=pklaw.PERIOD):
     return hold_at
 
 
+def drive_peak(pattern, pulse, peak_mv, pol):
+    """The largest peak of either sign to ask of a shaped pilot so that the peak that polarity pol holds, the
+    positive one or with pol set the negative one, is peak_mv. Pilot D's two peaks differ by the cursors."""
+    wave = pklaw.periodic(pattern, pulse)
+    held = float(np.max(wave)) if pol == 0 else float(-np.min(wave))
+    if held <= 0:
+        raise ValueError(f"{pattern} has no peak of the sign that polarity {pol} holds")
+    return peak_mv * float(np.max(np.abs(wave))) / held
+
+
 # calibration
 
 def first_amplitude_code(peak_mv):
@@ -328,17 +337,17 @@ def reading_lines(rd):
                       f"xlr {' '.join(f'rd{bit}' for bit in range(SAR_BITS))} vref rdp rdn vdd 0 ladder_reading"])
 
 
-def load(rf=0):
-    """What the detector shares its nets with. Its input carries the four slicers clocked at 8 GHz and its hold
-    the comparator with its clock held low, whose tap inputs sit on the reference rest tap at the reading
-    string's centre voltage. A reference reading (code rf) takes the ladder's reference part and leaves
-    the slicers out, because the input select then isolates their node."""
+def load(ref=False):
+    """What the detector shares its nets with. Its hold carries the comparator with its clock held low, and its
+    input the four slicers clocked at 8 GHz, which a reference reading leaves out because the input select
+    then isolates their node. The comparator's tap inputs sit on the reference rest tap, or on vref where
+    the reference taps are not in the deck."""
     slicers = [f"xs{index} inp inn srccm srccm {clock} d{index} d{index}b vdd 0 slicer{index}"
                for index, clock in enumerate(SLICER_CLOCKS, start=1)]
     slicers += [f"cd{index}{side} d{index}{side} 0 {{1f*cscale}}" for index in range(1, 5) for side in ("", "b")]
-    shared = [reference_lines(rf)] if rf else slicers
-    return "\n".join([*shared, "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
-                      "xcmp holdp holdn rfm rfm clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
+    taps = "rfm rfm" if ref else "vref vref"
+    return "\n".join([*([] if ref else slicers), "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
+                      f"xcmp holdp holdn {taps} clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
 
 
 def ramp_points(low_mv, high_mv, cycles):
@@ -420,7 +429,8 @@ def chain_deck(setup, title):
         f"vsrcp srcp srccm dc 0 ac {CHAIN_AC / 2}", f"vsrcn srcn srccm dc 0 ac {CHAIN_AC / 2} 180",
         f"vsrccm srccm 0 {{vdd-{pklaw.CTLE_DROP}}}",
         f"rsrcp srcp inp {{{pklaw.SOURCE_OHMS}*rscale}}", f"rsrcn srcn inn {{{pklaw.SOURCE_OHMS}*rscale}}",
-        pklaw.clock_sources(False), pklaw.controls(0, 0, False, False), DETECTOR, load(TOP_REFERENCE),
+        pklaw.clock_sources(False), pklaw.controls(0, 0, False, False), DETECTOR, load(),
+        reference_lines(TOP_REFERENCE),
         f".ac lin 1 {CHAIN_FREQUENCY:.4g} {CHAIN_FREQUENCY:.4g}",
         ".control", "op",
         f"echo last_stage $&v({LAST_STAGE})",
@@ -462,18 +472,18 @@ def benign(log):
 
 @dataclass
 class Setup(pklaw.Setup):
-    """pklaw's runs with two changes. A reference reading takes the ladder's reference part in place of pklaw's
-    resistor stand-in on the reference taps, which the pilot and baseline runs keep because the detector
-    does not read them there. A singular matrix met while the operating point is searched for is accepted
-    when the search succeeds, because the reference flops' initial conditions make it common."""
+    """pklaw's runs with two changes. A reference reading takes the ladder's reference part in place of the
+    whole ladder, which triples the run's CPU time and whose other strings the run does not use. A singular
+    matrix met while the operating point is searched for is accepted when the search succeeds, because the
+    reference flops' initial conditions make it common."""
 
     accepted: int = 0
 
     def ngspice(self, name, text):
-        if "ladder_reference" in text:
-            text = text.replace(pklaw.stand_in(pklaw.REFERENCE_MV / 1e3) + "\n", "")
-            if re.search(r"(?im)^[rc]\S*(\s+\S+)?\s+rf[pnm]\s", text):
-                raise RuntimeError(f"{name}: the deck drives the reference taps in a way the bench does not know")
+        whole = re.compile(r"(?m)^xlad (?:0 ){12}rf0 rf1 rf2 rf3 vref rdp rdn thp thn rfp rfn rfm \S+ vdd 0 ladder$")
+        text = whole.sub("xlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference", text)
+        if re.search(r"(?m)^x\S*\s.*\sladder$", text):
+            raise RuntimeError(f"{name}: the deck holds a ladder that the bench does not know")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             return super().ngspice(name, text)
@@ -517,10 +527,12 @@ class Die:
         if holdn is not None:
             base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
             start = holdn + (base + expected_mv) / 1e3 - below
+        options = {"amplitude": ladder_table.REFERENCE_AMPLITUDES[rf]} if ref else {}
         result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
-                             load(rf), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
+                             load(ref), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
                              periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * below,
-                             width=2 * below + 1e-4, shape=None if shape is None else self.pulses[shape], dbl=dbl)
+                             width=2 * below + 1e-4, shape=None if shape is None else self.pulses[shape], dbl=dbl,
+                             **options)
         if self.gate is None:
             self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
             self.hints.setdefault("holdn", self.holdn)
@@ -566,7 +578,8 @@ class Die:
     def pilot(self, shape, pattern, peak, rng, pol):
         base = self.baseline(rng, pol)
         key = (shape, pattern, peak, rng, pol)
-        result = self.settle(f"{pattern}_{shape}_{peak:g}_r{rng}_p{pol}", pattern, peak, rng, pol,
+        result = self.settle(f"{pattern}_{shape}_{peak:g}_r{rng}_p{pol}", pattern,
+                             drive_peak(pattern, self.pulses[shape], peak, pol), rng, pol,
                              self.expected(key, peak, rng), shape=shape)
         self.learn(key, result["hold_mv"] - base["hold_mv"], peak, rng)
         return result
@@ -625,11 +638,12 @@ def seed_run(setup, seed, pulses, hints, full):
 # the run
 
 def pulse_shapes(header, netlist, folder, corner, vdd):
-    """The long channel's and the short trace's equalised pulses at the ctle output, 1 ps apart, through this
-    run's own front end with zero transmitter taps."""
+    """The long channel's and the short trace's equalised pulses at the ctle output, 1 ps apart, with zero
+    transmitter taps, as pkshape.pulses makes them but through this run's own header and netlist, so that
+    a run with doubled wire load has it in its pulses too."""
     bench = characterise.Bench(Path(header), Path(netlist), Path(folder), corner, vdd)
     shapes = {}
-    for shape, channel in CHANNELS.items():
+    for shape, channel in pkshape.CHANNELS.items():
         time, response = characterise.pulse(bench, channel)
         shapes[shape] = characterise.resample(time, response)
         characterise.check_pulse(shapes[shape], name=channel)

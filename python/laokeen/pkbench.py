@@ -35,11 +35,14 @@ LADDER_PARTS = {
                          [*(f"rf{bit}" for bit in range(4)), "vref", "rfp", "rfn", "rfm", "vdd", "vss"]),
     "ladder_reading": (("rdp", "rdn"), [*(f"rd{bit}" for bit in range(6)), "vref", "rdp", "rdn", "vdd", "vss"])}
 PARALLEL = 3
-SOLVE_RUNS = 6
-PERIODS_PER_TAU = 15
+SOLVE_RUNS = 10
+PERIODS_PER_TAU = 4
+# a solve must end within this of zero drift, because the drift rises steeply below the hold and falls
+# slowly above it, so interpolation across a wider bracket misplaces the hold by millivolts
+SETTLE_WIDTH = 2e-3
 # each solve starts its two runs this far either side of the hold it expects
-BELOW = 4e-3
-BELOW_FRACTION = 0.06
+BELOW = 3e-3
+BELOW_FRACTION = 0.04
 SAR_BITS = 6
 SAR_STEP = 1e-9
 CONVERSIONS = decode.CONVERSIONS
@@ -531,8 +534,11 @@ class Die:
         result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
                              load(ref), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
                              periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * below,
-                             width=2 * below + 1e-4, shape=None if shape is None else self.pulses[shape], dbl=dbl,
+                             width=SETTLE_WIDTH, shape=None if shape is None else self.pulses[shape], dbl=dbl,
                              **options)
+        if abs(result["drift_mv"]) > 1e3 * pklaw.DRIFT_TOLERANCE and pklaw.bracket(result["samples"]) > SETTLE_WIDTH:
+            raise RuntimeError(f"{name}: the hold did not settle in {result['runs']} runs: " + ", ".join(
+                f"{1e3 * hold:.1f} mV drifts {1e3 * change:+.2f} mV" for hold, change in result["samples"]))
         if self.gate is None:
             self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
             self.hints.setdefault("holdn", self.holdn)

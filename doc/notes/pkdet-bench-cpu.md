@@ -1,3 +1,20 @@
 # pkdet bench CPU time
 
-One settled hold takes two to six runs of one pilot period with the four slicers clocked at 8 GHz, about 6.5 CPU seconds each at tt, and a seed needs about 24 settled holds (four baselines, two references and sixteen pilots) and more where a reading moves to a lower-gain range. The first seed also reads one baseline and one pilot by successive approximation through the ladder and comparator, about 90 CPU seconds a run and two to five runs a reading. The tt run took about 45 minutes on two processes, against the 10 CPU minutes per corner that the bench was given, and the 50-seed sweep (`make pkdet-sweep`) was not run.
+The bench is given about 12 CPU minutes a corner for its five seeds. On the revised detector it takes about three times that.
+
+The second quick run at tt (`python -m laokeen.pkbench --quick --corner tt`, schematic, the detector of its first milestone, five seeds on three processes) took 2369 CPU seconds and 21.4 minutes of wall time, with every seed finished.
+
+| Part | CPU (s) |
+|---|---|
+| Two pulse runs through the whole `rx_afe` (long channel, short trace) | about 190 |
+| Seed 1 (20 mV, pilot P, polarity 0) | 278 |
+| Seed 2 (20 mV, pilot D, polarity 1) | 323 |
+| Seed 3 (125 mV, pilot P, polarity 1, read again in range 1) | 575 |
+| Seed 4 (125 mV, pilot D, polarity 0, read again in range 1) | 747 |
+| Seed 5 (50 mV, pilot P, polarity 0) | 267 |
+
+One run of a settled hold is 2.46 ns of transient. Timed by hand on one idle deck at tt, it took 20 CPU seconds with the four clocked slicers, the ladder's reference part and the comparator, 13 s without the ladder part, 11 s without the slicers and 6.7 s with neither. The comparator's offset ramp took 270 CPU seconds with the whole ladder and 23 s with the reading part alone, and a reference run with the whole ladder costs about three times one with the reference part, so each deck carries only the part of the ladder that it reads. The reference runs leave the slicers out, because the input select isolates their node while the reference is read.
+
+A seed needs a baseline, two pilots (both shapes) and two reference amplitudes around them, each a zero-drift solve of two to ten runs, and a reading that moves to the next range repeats all of them. Seeds 3 and 4 first read their 125 mV pilots in range 0, whose hold saturates (see the note on the hold's saturation), so the bench now starts a reading in the lowest range whose guessed reading stays under 60 mV. The later runs were stopped to make the solves converge (see the note on the zero-drift solve), and their CPU time is given in the release record of the run that follows.
+
+What is left that costs most is the slicers (about 40% of a pilot or baseline run) and the pulses through the whole front end. Neither was cut, because the slicers' kickback and the front end's own pulse shapes are what the bench must include.

@@ -15,6 +15,6 @@ The second quick run at tt (`python -m laokeen.pkbench --quick --corner tt`, sch
 
 One run of a settled hold is 2.46 ns of transient. Timed by hand on one idle deck at tt, it took 20 CPU seconds with the four clocked slicers, the ladder's reference part and the comparator, 13 s without the ladder part, 11 s without the slicers and 6.7 s with neither. The comparator's offset ramp took 270 CPU seconds with the whole ladder and 23 s with the reading part alone, and a reference run with the whole ladder costs about three times one with the reference part, so each deck carries only the part of the ladder that it reads. The reference runs leave the slicers out, because the input select isolates their node while the reference is read.
 
-A seed needs a baseline, two pilots (both shapes) and two reference amplitudes around them, each a zero-drift solve of two to ten runs, and a reading that moves to the next range repeats all of them. Seeds 3 and 4 first read their 125 mV pilots in range 0, whose hold saturates (see the note on the hold's saturation), so the bench now starts a reading in the lowest range whose guessed reading stays under 60 mV. The later runs were stopped to make the solves converge (see the note on the zero-drift solve), and their CPU time is given in the release record of the run that follows.
+A seed needs a baseline, two pilots (both shapes) and two reference amplitudes around them, each a zero-drift solve of two to ten runs, and a reading that moves to the next range repeats all of them. Seeds 3 and 4 first read their 125 mV pilots in range 0, whose hold saturates (see the note on the hold's saturation), so the bench now starts a reading in the lowest range whose guessed reading stays under 60 mV. A solve now needs up to ten runs, because it must end within 2 mV of zero drift (see the note on the zero-drift solve), which makes a seed cost more, not less.
 
 What is left that costs most is the slicers (about 40% of a pilot or baseline run) and the pulses through the whole front end. Neither was cut, because the slicers' kickback and the front end's own pulse shapes are what the bench must include.

@@ -419,7 +419,7 @@ def comparator(setup, cm):
     if decisions[0] or not decisions[-1]:
         levels, decisions, data = ramp("wide", -8 * RAMP_MV, 8 * RAMP_MV)
         centre = 1e3 * flip(levels, decisions)
-        levels, decisions, data = ramp("near", centre - RAMP_MV, centre + RAMP_MV)
+        levels, decisions, data = ramp("centred", centre - RAMP_MV, centre + RAMP_MV)
     level = flip(levels, decisions)
     tap = pklaw.sample(data["time"], data["v(rdp)"] - data["v(rdn)"], 0.5e-9)
     return {"offset_mv": 1e3 * (level - tap), "tap_mv": 1e3 * tap,

@@ -1,48 +1,106 @@
-"""Detector bench: pilots P and D read through the detector with mismatch, the four slicers clocked on its input."""
+"""Detector bench: shaped pilots read through the detector with mismatch and decoded by each die's own calibration."""
 
 import argparse
-import bisect
+import itertools
 import math
 import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, decode, ladder_table, pklaw, waves
+from laokeen import characterise, corners, decode, ladder_table, ngspice, pklaw, pkshape, waves
 
 ROOT = Path(__file__).resolve().parents[2]
 SEEDS = (1, 2, 3, 4, 5)
-PEAKS_MV = (20, 30, 60, 125)
-PATTERNS = ("pilot_p", "pilot_d")
-POLARITIES = (0, 1)
-# the smallest pilot in one polarity fits CI's time, where the law is flattest and P and D differ most
-QUICK_PEAKS_MV = (20,)
-QUICK_POLARITIES = (0,)
+SHAPES = ("long", "short")
+PATTERNS = decode.PATTERNS
+POLARITIES = decode.POLARITIES
+SWEEP_PEAKS_MV = (20, 40, 80, 125)
+# the five CI seeds share the scope, so that both ends, patterns, polarities and shapes are read
+QUICK_SCOPE = {1: ((20, "pilot_p", 0),), 2: ((20, "pilot_d", 1),), 3: ((125, "pilot_p", 1),),
+               4: ((125, "pilot_d", 0),), 5: ((50, "pilot_p", 0),)}
+LEAVES = ["rx_term", "ctle", "bias", "slicer", "pkdet", "cmp", "ladder"]
 SIGMA_ONE_FIN = 15e-3
-MISMATCH_CELLS = ("pkdet", "cmp")
-LADDER_BUFFER_NETS = {"rb_tail", "rb_out", "rb_mirror"}
-LEAVES = ["pkdet", "cmp", "ladder", "slicer", "bias"]
-SOLVE_RUNS = 6
-PERIODS_PER_TAU = 15
-BELOW = 4e-3
-PARALLEL = 2
-SAR_STEP = 1e-9
+MISMATCH_CELLS = ("pkdet", "cmp", "slicer1", "slicer2", "slicer3", "slicer4")
+LADDER_BUFFER_NETS = {"rb_tail", "rb_out", "rb_mirror", "fb_tail", "fb_out", "fb_mirror"}
+SLICER_CLOCKS = ("ck", "ckb", "ck", "ckb")
+# the decks carry only the part of the ladder that they use, because the whole cell triples their CPU time
+LADDER_PARTS = {
+    "ladder_reference": (("rfp", "rfn", "rfm"),
+                         [*(f"rf{bit}" for bit in range(4)), "vref", "rfp", "rfn", "rfm", "vdd", "vss"]),
+    "ladder_reading": (("rdp", "rdn"), [*(f"rd{bit}" for bit in range(6)), "vref", "rdp", "rdn", "vdd", "vss"])}
+PARALLEL = 3
+SOLVE_RUNS = 10
+PERIODS_PER_TAU = 4
+# a solve must end within this of zero drift, because the drift rises steeply below the hold and falls
+# slowly above it, so interpolation across a wider bracket misplaces the hold by millivolts
+SETTLE_WIDTH = 2e-3
+# each solve starts its two runs this far either side of the hold it expects
+BELOW = 3e-3
+BELOW_FRACTION = 0.04
 SAR_BITS = 6
-SAR_CLOCK_DELAY = 0.55e-9
-SAR_SAMPLE = 0.95e-9
-CODE_EDGE = 20e-12
-SAR_RUNS = 6
-SLICER_LOAD = "\n".join(
-    [f"xs{k} inp inn srccm srccm {clock} d{k} d{k}b vdd 0 slicer"
-     for k, clock in enumerate(("ck", "ckb", "ck", "ckb"), start=1)]
-    + [f"cd{k}{side} d{k}{side} 0 {{1f*cscale}}" for k in range(1, 5) for side in ("", "b")])
+SAR_STEP = 1e-9
+CONVERSIONS = decode.CONVERSIONS
+TOP_CODE = ladder_table.CODES - 1
+ZERO_CODE = ladder_table.READING_FINE_BELOW
+CLOCK_OHMS = 50
+# a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
+GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
+# the hold saturates near 75 mV above its baseline, under the reading string's top
+HOLD_TOP_MV = 60.0
+RAMP_MV = 5.0
+RAMP_CYCLES = 16
+RAMP_STEP = 5e-12
+DETECTOR = "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet"
+LAST_STAGE = "xd.out"
+CHAIN_AC = 1e-3
+CHAIN_FREQUENCY = 2e9
+TOP_REFERENCE = 15
 
 
-# mismatch
+# netlist
+
+def copies(text, cell, count):
+    """The netlist with the subcircuit cell also defined as cell1 to cellN, so each instance can draw its own."""
+    block = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b[^\n]*\n?", text)
+    if not block:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    body = block[0] if block[0].endswith("\n") else block[0] + "\n"
+    extra = [re.sub(rf"(?im)^(\.subckt|\.ends) {cell}\b", rf"\1 {cell}{index}", body, count=2)
+             for index in range(1, count + 1)]
+    return text.rstrip("\n") + "\n" + "".join(extra)
+
+
+def part(text, cell, ports, name, shared=("vdd", "vss", "vref")):
+    """Subcircuit name holding the elements of cell that reach the ports given through any of their pins,
+    except through the shared nets, with the cell's pins that it uses in the cell's order."""
+    block = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b[^\n]*", text)
+    if not block:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    header, *body = block[0].splitlines()
+    pins = header.split()[2:]
+    if not set(ports) <= set(pins):
+        raise ValueError(f"{cell} has no pins {sorted(set(ports) - set(pins))}")
+    elements = []
+    for line in body[:-1]:
+        fields = line.split()
+        if fields and fields[0][0] in "NnRrCc":
+            elements.append((line, set(fields[1:5] if fields[0][0] in "Nn" else fields[1:3])))
+    reached, chosen = set(ports), set()
+    while grown := [index for index, (_, nets) in enumerate(elements) if index not in chosen and nets & reached]:
+        for index in grown:
+            chosen.add(index)
+            reached |= elements[index][1] - set(shared)
+    used = reached | {net for index in chosen for net in elements[index][1]}
+    outer = [pin for pin in pins if pin in used]
+    lines = [f".subckt {name} {' '.join(outer)}", *(elements[index][0] for index in sorted(chosen)), f".ends {name}"]
+    return "\n".join(lines) + "\n", outer
+
 
 def parameter(line, name, default=None):
     found = re.search(rf"\b{name}=([0-9.eE+-]+)", line)
@@ -54,7 +112,7 @@ def parameter(line, name, default=None):
 
 
 def mismatch(text, seed, cells=MISMATCH_CELLS, buffer_nets=LADDER_BUFFER_NETS):
-    """Netlist with delvtrand on every device of the cells named and of the ladder's vref buffer.
+    """Netlist with delvtrand on every device of the cells named and of the ladder's buffers.
 
     Each shift is drawn in netlist order from a normal of sigma 15 mV / sqrt(nfin * m) with the seed given.
     """
@@ -84,298 +142,563 @@ def mismatch(text, seed, cells=MISMATCH_CELLS, buffer_nets=LADDER_BUFFER_NETS):
     return "\n".join(lines) + "\n", shifts
 
 
-# reading
-
-def code_of(reading, taps):
-    """Code that successive approximation finds: the highest tap at or below the reading, 0 below the string."""
-    if not math.isfinite(reading):
-        raise ValueError(f"reading {reading!r} is not finite")
-    if any(b <= a for a, b in zip(taps, taps[1:])):
-        raise ValueError("taps do not rise with the code")
-    return max(bisect.bisect_right(taps, reading) - 1, 0)
-
-
-def start_range(peak_mv, pol, table):
-    """Lowest range whose tt law reaches the peak, where the logic's top-code rule would land."""
-    for rng in decode.RANGES:
-        if peak_mv <= table.LAW[(rng, pol)][-1][0]:
-            return rng
-    return decode.RANGES[-1]
+def seeded_cells(text, seed):
+    """Cells of one seed, with the ladder's reference and reading parts cut from its mismatched netlist."""
+    text, shifts = mismatch(copies(text, "slicer", len(SLICER_CLOCKS)), seed)
+    for name, (ports, pins) in LADDER_PARTS.items():
+        cut, outer = part(text, "ladder", ports, name)
+        if outer != pins:
+            raise ValueError(f"the ladder's {name} has pins {outer}, expected {pins}")
+        text += cut
+    return text, shifts
 
 
-def predicted_reading(peak_mv, rng, pol, table):
-    law = table.LAW[(rng, pol)]
-    peaks = [peak for peak, _ in law]
-    readings = [reading for _, reading in law]
-    return float(np.interp(peak_mv, peaks, readings))
+# conversions
 
+def sar(hold_at, taps, offset=0.0, first=0):
+    """Code of one six-step successive approximation, decision n taken on hold_at(first + n)."""
+    code = 0
+    for step in range(SAR_BITS):
+        trial = code | 1 << (SAR_BITS - 1 - step)
+        if hold_at(first + step) - offset >= taps[trial]:
+            code = trial
+    return code
+
+
+def conversions(hold_at, taps, offset=0.0):
+    """Four conversions back to back; hold_at takes the decision's index, at 1 GHz."""
+    if len(taps) != ladder_table.CODES or any(b <= a for a, b in zip(taps, taps[1:])):
+        raise ValueError("the reading taps must be 64 and rise with the code")
+    if not math.isfinite(offset):
+        raise ValueError(f"comparator offset {offset!r} is not finite")
+    return tuple(sar(hold_at, taps, offset, index * SAR_BITS) for index in range(CONVERSIONS))
+
+
+def periodic_hold(time, difference, start, phase, period=pklaw.PERIOD):
+    """hold_at for conversions: the settled difference over one period from start, repeated, from phase."""
+    inside = (time >= start) & (time <= start + period)
+    if inside.sum() < 8 or time[-1] < start + period:
+        raise ValueError("the run does not cover a whole pilot period after its start")
+    grid, values = time[inside] - start, difference[inside]
+
+    def hold_at(decision):
+        return float(np.interp((phase + decision * SAR_STEP) % period, grid, values))
+    return hold_at
+
+
+def drive_peak(pattern, pulse, peak_mv, pol):
+    """The largest peak of either sign to ask of a shaped pilot so that the peak that polarity pol holds, the
+    positive one or with pol set the negative one, is peak_mv. Pilot D's two peaks differ by the cursors."""
+    wave = pklaw.periodic(pattern, pulse)
+    held = float(np.max(wave)) if pol == 0 else float(-np.min(wave))
+    if held <= 0:
+        raise ValueError(f"{pattern} has no peak of the sign that polarity {pol} holds")
+    return peak_mv * float(np.max(np.abs(wave))) / held
+
+
+# calibration
+
+def first_amplitude_code(peak_mv):
+    """The reference code whose amplitude lies nearest at or below the peak, within 1 to 15."""
+    below = [code for code in range(1, decode.REFERENCE_CODES)
+             if decode.reference_amplitude(code) <= peak_mv * (1 + 1e-9)]
+    return max(below, default=1)
+
+
+def next_reference(points, reading_mv, start):
+    """Next reference code to read so that the points bracket reading_mv, or None when they do.
+
+    points maps codes already read to their reading in mV of tap, None at the top code. The decode needs
+    the first code that reads at or above the reading, or that ends the range's table, or no code left,
+    and the code just below it, since it interpolates between neighbours and from (0, 0) below code 1.
+    """
+    if not points:
+        return start
+    codes = sorted(points)
+    kept = codes[:len(decode.usable([(decode.reference_amplitude(code), points[code]) for code in codes]))]
+    above = [code for code in codes if code not in kept or points[code] >= reading_mv]
+    if not above:
+        highest = max(points)
+        return None if highest == decode.REFERENCE_CODES - 1 else highest + 1
+    upper = min(above)
+    if upper == 1 or upper - 1 in points:
+        return None
+    return upper - 1
+
+
+def table(points):
+    """Calibration points of the codes read, by the decode's own rule."""
+    return decode.calibration([(decode.reference_amplitude(code), points[code]) for code in sorted(points)])
+
+
+# figures
 
 def worst(errors):
     """Largest magnitude in a mapping of errors, with its key."""
     if not errors:
         raise ValueError("no errors to take the worst of")
+    for key, value in errors.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"error {key} is {value!r}")
     key = max(errors, key=lambda each: abs(errors[each]))
-    if not math.isfinite(errors[key]):
-        raise ValueError(f"error {key} is not finite")
     return key, abs(errors[key])
 
 
-class Seed:
-    """Readings of one die. Each settled hold is solved from two runs, below and above the hold that the
-    hints (readings of an earlier seed or the other polarity) or else the tt law predict."""
-
-    def __init__(self, setup, seed, table, taps, hints):
-        self.setup, self.seed, self.table, self.taps, self.hints = setup, seed, table, taps, hints
-        self.baselines, self.references, self.gate, self.holdn = {}, {}, None, None
-
-    def hint(self, key, fallback):
-        for pol in (key[-1], 0):
-            if key[:-1] + (pol,) in self.hints:
-                return self.hints[key[:-1] + (pol,)]
-        return fallback
-
-    def settle(self, name, pattern, peak_mv, rng, pol, ref=False, start=None):
-        result = pklaw.solve(self.setup, name, pattern, peak_mv / 1e3, rng, pol, ref, SLICER_LOAD, start=start,
-                             gate=self.gate, skip=0, runs=SOLVE_RUNS, periods_per_tau=PERIODS_PER_TAU,
-                             second=None if start is None else 2 * BELOW, width=2 * BELOW + 1e-4)
-        if self.gate is None:
-            self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
-        return result
-
-    def baseline(self, rng, pol):
-        if (rng, pol) not in self.baselines:
-            start = None if self.holdn is None else self.holdn + self.hint(("idle", rng, pol), 0.0) / 1e3 - BELOW
-            result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, start=start)
-            self.hints[("idle", rng, pol)] = result["hold_mv"]
-            code = code_of(result["hold_mv"] / 1e3, self.taps(result))
-            self.baselines[(rng, pol)] = result | {"code": code}
-        return self.baselines[(rng, pol)]
-
-    def reference(self, rng, pol):
-        if (rng, pol) not in self.references:
-            base = self.baseline(rng, pol)
-            expected = self.hint(("reference", rng, pol), self.table.REFERENCE[(rng, pol)])
-            start = self.holdn + (base["hold_mv"] + expected) / 1e3 - BELOW
-            result = self.settle(f"ref_r{rng}_p{pol}", "idle", 0.0, rng, pol, ref=True, start=start)
-            self.hints[("reference", rng, pol)] = result["hold_mv"] - base["hold_mv"]
-            code = code_of(result["hold_mv"] / 1e3, self.taps(result))
-            reading = 1e3 * (decode.code_centre(code) - decode.code_centre(base["code"]))
-            refused = not decode.reference_scale(reading, pol, self.table)[1]
-            self.references[(rng, pol)] = result | {"code": code, "reading_mv": reading, "refused": int(refused)}
-        return self.references[(rng, pol)]
-
-    def read(self, pattern, peak_mv, rng, pol):
-        base = self.baseline(rng, pol)
-        expected = self.hint((pattern, peak_mv, rng, pol), predicted_reading(peak_mv, rng, pol, self.table))
-        start = self.holdn + (base["hold_mv"] + expected) / 1e3 - BELOW
-        result = self.settle(f"{pattern}_{peak_mv:g}_r{rng}_p{pol}", pattern, peak_mv, rng, pol, start=start)
-        self.hints[(pattern, peak_mv, rng, pol)] = result["hold_mv"] - base["hold_mv"]
-        return result | {"code": code_of(result["hold_mv"] / 1e3, self.taps(result))}
-
-
-# successive approximation on the transistors
-
-def sar_path(reading, taps, forced=()):
-    """Trial codes and decisions of a six-step successive approximation, with the first decisions forced."""
-    code, trials, decisions = 0, [], []
-    for step in range(SAR_BITS):
-        trial = code | (1 << (SAR_BITS - 1 - step))
-        decision = forced[step] if step < len(forced) else int(reading >= taps[trial])
-        trials.append(trial)
-        decisions.append(decision)
-        if decision:
-            code = trial
-    return trials, decisions, code
-
-
-def bit_source(name, node, levels, vdd):
-    points = ["0 0"]
-    for step, level in enumerate(levels):
-        at = step * SAR_STEP + 0.1e-9
-        previous = levels[step - 1] if step else 0
-        points += [f"{at:.4g} {previous * vdd:.4g}", f"{at + CODE_EDGE:.4g} {level * vdd:.4g}"]
-    return [f"v{name} {name}r 0 pwl({' '.join(points)})", f"r{name} {name}r {node} 50"]
-
-
-def sar_deck(setup, name, pattern, peak_mv, rng, pol, hold, gate, trials):
-    ladder = [f"xlad {' '.join(f'rd{bit}' for bit in range(SAR_BITS))} {' '.join(['0'] * SAR_BITS)} vref rdp rdn "
-              "thp thn srccm vdd 0 ladder"]
-    for bit in range(SAR_BITS):
-        ladder += bit_source(f"rd{bit}", f"rd{bit}", [(trial >> bit) & 1 for trial in trials], setup.vdd)
-    ladder += [f"vclk1 clk1r 0 pulse(0 {{vdd}} {SAR_CLOCK_DELAY:.4g} 20p 20p {0.4e-9 - 20e-12:.4g} {SAR_STEP:.4g})",
-               "rclk1 clk1r clk1 50",
-               "xcmp holdp holdn rdp rdn clk1 q qb vdd 0 cmp",
-               "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"]
-    text = pklaw.deck(setup, f"{name} sar {pattern} {peak_mv:g} mV range {rng} pol {pol}", pattern, peak_mv / 1e3,
-                      rng, pol, hold, gate, 4, False, SLICER_LOAD + "\n" + "\n".join(ladder))
-    text = text.replace(" ".join(pklaw.PROBES), " ".join([*pklaw.PROBES, "v(q)", "v(rdp)", "v(rdn)"]))
-    return text
-
-
-def sar(setup, name, pattern, peak_mv, rng, pol, result, taps):
-    """Code that the comparator and ladder find at 1 GHz from the settled hold.
-
-    Each run replays the decisions found so far and predicted ones after them. The prediction uses the
-    reading as the comparator sees it, offset included, bounded by every decision seen so far. A run is
-    repeated from the first decision where the transistors disagree, so a code needs one run when they
-    agree.
-    """
-    low, high = -math.inf, math.inf
-    estimate = result["hold_mv"] / 1e3
-    forced = []
-    for attempt in range(SAR_RUNS):
-        trials, expected, _ = sar_path(estimate, taps, forced)
-        setup.ngspice(f"{name}_sar{attempt}", sar_deck(setup, f"{name}_sar{attempt}", pattern, peak_mv, rng, pol,
-                                                      result["holdp_mv"] / 1e3, result["gate"], trials))
-        data = waves.read_wrdata(setup.folder / f"{name}_sar{attempt}.txt", ["time", "v(q)"])
-        found = [int(pklaw.sample(data["time"], data["v(q)"], step * SAR_STEP + SAR_SAMPLE) > setup.vdd / 2)
-                 for step in range(SAR_BITS)]
-        wrong = [step for step in range(SAR_BITS) if found[step] != expected[step]]
-        if not wrong:
-            return sar_path(estimate, taps, found)[2], attempt + 1
-        forced = found[:wrong[0] + 1]
-        for trial, decision in zip(trials, found):
-            if decision:
-                low = max(low, taps[trial])
-            else:
-                high = min(high, taps[trial])
-        if math.isfinite(low) and math.isfinite(high):
-            estimate = (low + high) / 2
-        elif math.isfinite(low):
-            estimate = low + 1e-6
-        elif math.isfinite(high):
-            estimate = high - 1e-6
-    raise RuntimeError(f"{name}: the transistor decisions did not settle in {SAR_RUNS} runs")
-
-
-def seed_run(setup, seed, table, hints, check_sar=False, peaks=PEAKS_MV, polarities=POLARITIES):
-    """Every pilot reading of one mismatch seed, decoded as the logic would, and one reading by the SAR."""
-    taps_tt = ladder_table.reading_taps()
-    # the string hangs from the buffered vref, so its taps follow vref at this corner
-    taps = lambda result: [tap * result["vref_mv"] / 1e3 / ladder_table.REFERENCE_VOLTAGE for tap in taps_tt]
-    die = Seed(setup, seed, table, taps, hints)
-    top = ladder_table.CODES - 1
-    readings = {}
-    for pol in polarities:
-        for peak in peaks:
-            rng = start_range(peak, pol, table)
-            while True:
-                found = {pattern: die.read(pattern, peak, rng, pol) for pattern in PATTERNS}
-                if max(result["code"] for result in found.values()) < top or rng == decode.RANGES[-1]:
-                    break
-                # a top code is read again one range lower, and both readings of a difference move with it
-                rng += 1
-            reference = die.reference(table.REFERENCE_RANGE, pol)["reading_mv"]
-            base = die.baseline(rng, pol)["code"]
-            for pattern, result in found.items():
-                try:
-                    decoded = decode.decode(result["code"], base, rng, pol, reference, table=table)
-                except decode.OverRange:
-                    decoded = math.inf
-                readings[(pattern, peak, pol)] = result | {"range": rng, "decoded_mv": decoded}
-    die.sar = {}
-    if check_sar:
-        pilot = readings[("pilot_p", peaks[0], 0)]
-        rng = pilot["range"]
-        base = die.baseline(rng, 0)
-        for label, pattern, peak, result in (("baseline", "idle", 0.0, base), ("pilot", "pilot_p", peaks[0], pilot)):
-            code, runs = sar(setup, f"sar_{label}", pattern, peak, rng, 0, result, taps(result))
-            die.sar[label] = {"code": code, "predicted": result["code"], "runs": runs}
-        decoded = decode.decode(die.sar["pilot"]["code"], die.sar["baseline"]["code"], rng, 0,
-                                die.reference(table.REFERENCE_RANGE, 0)["reading_mv"], table=table)
-        die.sar["error_pct"] = 100 * (decoded - peaks[0]) / peaks[0]
-    return die, readings
+def spreads(decoded):
+    """Largest difference between shapes read at one seed, peak, pattern and polarity, in % of peak."""
+    groups = {}
+    for (seed, shape, pattern, peak, pol), value in decoded.items():
+        groups.setdefault((seed, pattern, peak, pol), {})[shape] = value
+    return {key: 100 * (max(values.values()) - min(values.values())) / key[2]
+            for key, values in groups.items() if len(values) > 1}
 
 
 def figures_of(results):
-    """Printed figures from the readings of every seed: errors, baselines, references and P against D."""
-    figures, errors, differences = {}, {}, {}
-    for seed, (die, readings) in results.items():
+    """Printed figures of every seed that finished: errors, spread of shapes, and each seed's own state."""
+    figures, errors, decoded = {}, {}, {}
+    for seed, die in sorted(results.items()):
         seed_errors = {}
-        for (pattern, peak, pol), reading in readings.items():
+        for (shape, pattern, peak, pol), reading in sorted(die.readings.items()):
+            label = f"s{seed}_{pattern}_{shape}_{peak:g}mv_pol{pol}"
             error = 100 * (reading["decoded_mv"] - peak) / peak
-            seed_errors[(pattern, peak, pol)] = error
-            figures[f"s{seed}_{pattern}_{peak}mv_pol{pol}_error_pct"] = error
-            figures[f"s{seed}_{pattern}_{peak}mv_pol{pol}_code"] = reading["code"]
-        for peak, pol in sorted({(peak, pol) for _, peak, pol in readings}):
-            p, d = readings[("pilot_p", peak, pol)], readings[("pilot_d", peak, pol)]
-            differences[(seed, peak, pol)] = 100 * (p["decoded_mv"] - d["decoded_mv"]) / peak
+            seed_errors[(shape, pattern, peak, pol)] = error
+            decoded[(seed, shape, pattern, peak, pol)] = reading["decoded_mv"]
+            figures[f"{label}_range"] = reading["range"]
+            figures[f"{label}_reading_mv"] = reading["reading_mv"]
+            figures[f"{label}_error_pct"] = error
+        figures[f"s{seed}_chain_gain"] = die.chain["gain"]
+        figures[f"s{seed}_last_stage_mv"] = die.chain["stage_mv"]
+        figures[f"s{seed}_comparator_offset_mv"] = die.comparator["offset_mv"]
+        figures[f"s{seed}_string_top_mv"] = die.comparator["top_mv"]
+        figures[f"s{seed}_reference_top_mv"] = die.chain["reference_top_mv"]
+        figures[f"s{seed}_reference_scale"] = die.chain["reference_scale"]
         for (rng, pol), base in sorted(die.baselines.items()):
             figures[f"s{seed}_baseline_r{rng}_pol{pol}_mv"] = base["hold_mv"]
-            figures[f"s{seed}_baseline_r{rng}_pol{pol}_code"] = base["code"]
-        for (rng, pol), reference in sorted(die.references.items()):
-            figures[f"s{seed}_reference_r{rng}_pol{pol}_mv"] = reference["reading_mv"]
-            figures[f"s{seed}_reference_r{rng}_pol{pol}_refused"] = reference["refused"]
-        for label in ("baseline", "pilot"):
-            if label in die.sar:
-                figures[f"sar_{label}_code"] = die.sar[label]["code"]
-                figures[f"sar_{label}_predicted_code"] = die.sar[label]["predicted"]
-        if "error_pct" in die.sar:
-            figures["sar_pilot_20mv_error_pct"] = die.sar["error_pct"]
+            figures[f"s{seed}_baseline_r{rng}_pol{pol}_code"] = sum(base["codes"]) / CONVERSIONS
+        for (rng, pol, pattern), points in sorted(die.references.items()):
+            for code, reading in sorted(points.items()):
+                name = f"s{seed}_reference_r{rng}_pol{pol}_{pattern}_{decode.reference_amplitude(code):.1f}mv"
+                figures[name] = math.inf if reading is None else reading
         figures[f"s{seed}_error_pct"] = worst(seed_errors)[1]
         errors |= {(seed, *key): value for key, value in seed_errors.items()}
     figures["error_pct"] = worst(errors)[1]
-    figures["pd_difference_pct"] = worst(differences)[1]
+    shape_spreads = spreads(decoded)
+    if not shape_spreads:
+        raise ValueError("no seed read both shapes at one peak, so no shape spread can be given")
+    figures["shape_spread_pct"] = max(shape_spreads.values())
     return figures
 
 
-def record(figures, corner, seeds, arguments, peaks=PEAKS_MV):
-    """Markdown record of a sweep: the worst error, then each seed's worst error and baselines."""
-    command = " ".join(["python -m laokeen.pkbench", *arguments])
-    lines = [f"# Detector sweep at {corner}", "",
-             f"Generated by `make pkdet-sweep` ({command}). Do not edit.", "",
-             f"Every figure comes from the schematic. {len(seeds)} mismatch seeds ({seeds[0]} to {seeds[-1]}) were "
-             f"read with pilots P and D at {', '.join(str(peak) for peak in peaks)} mV peak in both polarities.", "",
-             "| Figure | Value |", "|---|---|",
-             f"| Worst reading error (%) | {figures['error_pct']:.2f} |",
-             f"| Worst difference of P and D at equal peaks (% of peak) | {figures['pd_difference_pct']:.2f} |",
-             f"| CPU time (s) | {figures['cpu_seconds']:.0f} |", "",
-             "| Seed | Worst error (%) | Baseline, range 0, pol 0 (mV) | Baseline, range 0, pol 1 (mV) |",
-             "|---|---|---|---|"]
-    for seed in seeds:
-        lines.append(f"| {seed} | {figures[f's{seed}_error_pct']:.2f} "
-                     f"| {figures.get(f's{seed}_baseline_r0_pol0_mv', math.nan):.2f} "
-                     f"| {figures.get(f's{seed}_baseline_r0_pol1_mv', math.nan):.2f} |")
+def record(runs, seeds, command):
+    """Markdown record of a sweep at each corner, failed seeds included. runs maps a corner to its figures
+    and failures."""
+    lines = ["# Detector sweep", "", f"Generated by `make pkdet-sweep` (`{command}`). Do not edit.", "",
+             f"Every figure comes from the schematic. {len(seeds)} mismatch seeds ({seeds[0]} to {seeds[-1]}) read "
+             f"pilots P and D with the long channel's and the short trace's pulse shapes at "
+             f"{', '.join(f'{peak:g}' for peak in SWEEP_PEAKS_MV)} mV peak in both polarities, each decoded "
+             "through the seed's own calibration."]
+    for corner, (figures, failures) in runs.items():
+        lines += ["", f"## {corner}", "", "| Figure | Value |", "|---|---|",
+                  f"| Worst reading error (%) | {figures.get('error_pct', math.nan):.2f} |",
+                  f"| Worst spread of the two shapes at equal peak (% of peak) | "
+                  f"{figures.get('shape_spread_pct', math.nan):.2f} |",
+                  f"| Seeds that failed | {len(failures)} |",
+                  f"| CPU time (s) | {figures.get('cpu_seconds', math.nan):.0f} |", "",
+                  "| Seed | Worst error (%) | Chain gain | Comparator offset (mV) | Baseline, range 0, pol 0 (mV) |",
+                  "|---|---|---|---|---|"]
+        for seed in seeds:
+            if seed in failures:
+                lines.append(f"| {seed} | failed: {failures[seed]} | | | |")
+                continue
+            lines.append(f"| {seed} | {figures[f's{seed}_error_pct']:.2f} | {figures[f's{seed}_chain_gain']:.2f} "
+                         f"| {figures[f's{seed}_comparator_offset_mv']:.2f} "
+                         f"| {figures.get(f's{seed}_baseline_r0_pol0_mv', math.nan):.2f} |")
     return "\n".join(lines) + "\n"
 
 
-def run(header, netlist, folder, corner, vdd, seeds=SEEDS, table=None, full=True):
-    if table is None:
-        from laokeen import pkdet_table as table
+def scope(seed, full):
+    if full:
+        return tuple(itertools.product(SWEEP_PEAKS_MV, PATTERNS, POLARITIES))
+    if seed not in QUICK_SCOPE:
+        raise ValueError(f"seed {seed} has no share of the quick scope, which runs seeds {sorted(QUICK_SCOPE)}")
+    return QUICK_SCOPE[seed]
+
+
+# decks
+
+def bits(name, code, width):
+    return [f"v{name}{bit} {name}{bit} 0 {{vdd}}" if code >> bit & 1 else f"v{name}{bit} {name}{bit} 0 0"
+            for bit in range(width)]
+
+
+def reference_lines(rf):
+    return "\n".join([*bits("rf", rf, 4), "xlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference"])
+
+
+def reading_lines(rd):
+    return "\n".join([*bits("rd", rd, SAR_BITS),
+                      f"xlr {' '.join(f'rd{bit}' for bit in range(SAR_BITS))} vref rdp rdn vdd 0 ladder_reading"])
+
+
+def load(ref=False):
+    """What the detector shares its nets with. Its hold carries the comparator with its clock held low, and its
+    input the four slicers clocked at 8 GHz, which a reference reading leaves out because the input select
+    then isolates their node. The comparator's tap inputs sit on the reference rest tap, or on vref where
+    the reference taps are not in the deck."""
+    slicers = [f"xs{index} inp inn srccm srccm {clock} d{index} d{index}b vdd 0 slicer{index}"
+               for index, clock in enumerate(SLICER_CLOCKS, start=1)]
+    slicers += [f"cd{index}{side} d{index}{side} 0 {{1f*cscale}}" for index in range(1, 5) for side in ("", "b")]
+    taps = "rfm rfm" if ref else "vref vref"
+    return "\n".join([*([] if ref else slicers), "vclk1 clk1r 0 0", f"rclk1 clk1r clk1 {CLOCK_OHMS}",
+                      f"xcmp holdp holdn {taps} clk1 q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}"])
+
+
+def ramp_points(low_mv, high_mv, cycles):
+    """Staircase of differential hold, one level a comparator cycle, changed well ahead of each edge."""
+    levels = np.linspace(low_mv, high_mv, cycles) / 1e3
+    points = [(0.0, levels[0])]
+    for index in range(1, cycles):
+        at = index * SAR_STEP + 0.1e-9
+        points += [(at, levels[index - 1]), (at + 20e-12, levels[index])]
+    return levels, points
+
+
+def comparator_deck(setup, title, cm, points):
+    def source(name, sign):
+        pwl = " ".join(f"{time:.5g} {cm + sign * level / 2:.6f}" for time, level in points)
+        return [f"v{name} {name}r 0 pwl({pwl})", f"r{name} {name}r {name} 1k"]
+    stop = (len(points) // 2 + 1) * SAR_STEP
+    return "\n".join([
+        f"* {title}", setup.includes(), "vdd vdd 0 {vdd}", "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
+        reading_lines(ZERO_CODE),
+        *source("holdp", 1), *source("holdn", -1),
+        f"vclk clkr 0 pulse(0 {{vdd}} 0.55n 20p 20p 0.38n {SAR_STEP:.4g})", f"rclk clkr clk {CLOCK_OHMS}",
+        "xcmp holdp holdn rdp rdn clk q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}",
+        f".tran {RAMP_STEP:.3g} {stop:.4g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {title.split()[0]}.txt v(q) v(rdp) v(rdn) v(xlr.rtop)", ".endc", ".end"])
+
+
+def flip(levels, decisions):
+    """Level midway between the last decision low and the first high of a rising staircase."""
+    if len(levels) != len(decisions) or not decisions:
+        raise ValueError("one decision is needed for every level")
+    if decisions[0] or not decisions[-1]:
+        raise ValueError("the comparator did not change its decision within the ramp")
+    first = decisions.index(1)
+    if any(not decision for decision in decisions[first:]):
+        raise ValueError(f"the comparator decisions are not monotonic over the ramp: {decisions}")
+    return (levels[first - 1] + levels[first]) / 2
+
+
+def comparator(setup, cm):
+    """Input offset of the comparator against the reading string at its zero code, and the string's top.
+
+    A ramp of 5 mV each side resolves the offset to a third of a millivolt. An offset outside it is found
+    on a ramp eight times wider first.
+    """
+    def ramp(tag, low, high):
+        levels, points = ramp_points(low, high, RAMP_CYCLES)
+        name = f"cmp_{tag}"
+        try:
+            setup.ngspice(name, comparator_deck(setup, f"{name} comparator offset", cm, points))
+        except RuntimeError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            # a level within microvolts of the offset regenerates so slowly that the time step can collapse,
+            # so the ramp is moved by a third of its step and run once more
+            shift = (high - low) / (RAMP_CYCLES - 1) / 3
+            levels, points = ramp_points(low + shift, high + shift, RAMP_CYCLES)
+            setup.ngspice(f"{name}_moved", comparator_deck(setup, f"{name}_moved comparator offset", cm, points))
+            name = f"{name}_moved"
+        data = waves.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(q)", "v(rdp)", "v(rdn)", "v(xlr.rtop)"])
+        decisions = [int(pklaw.sample(data["time"], data["v(q)"], index * SAR_STEP + 0.95e-9) > setup.vdd / 2)
+                     for index in range(RAMP_CYCLES)]
+        return levels, decisions, data
+
+    levels, decisions, data = ramp("near", -RAMP_MV, RAMP_MV)
+    if decisions[0] or not decisions[-1]:
+        levels, decisions, data = ramp("wide", -8 * RAMP_MV, 8 * RAMP_MV)
+        centre = 1e3 * flip(levels, decisions)
+        levels, decisions, data = ramp("centred", centre - RAMP_MV, centre + RAMP_MV)
+    level = flip(levels, decisions)
+    tap = pklaw.sample(data["time"], data["v(rdp)"] - data["v(rdn)"], 0.5e-9)
+    return {"offset_mv": 1e3 * (level - tap), "tap_mv": 1e3 * tap,
+            "top_mv": 1e3 * pklaw.sample(data["time"], data["v(xlr.rtop)"], 0.5e-9)}
+
+
+def chain_deck(setup, title):
+    return "\n".join([
+        f"* {title}", setup.includes(), "vdd vdd 0 {vdd}", "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
+        f"vsrcp srcp srccm dc 0 ac {CHAIN_AC / 2}", f"vsrcn srcn srccm dc 0 ac {CHAIN_AC / 2} 180",
+        f"vsrccm srccm 0 {{vdd-{pklaw.CTLE_DROP}}}",
+        f"rsrcp srcp inp {{{pklaw.SOURCE_OHMS}*rscale}}", f"rsrcn srcn inn {{{pklaw.SOURCE_OHMS}*rscale}}",
+        pklaw.clock_sources(False), pklaw.controls(0, 0, False, False), DETECTOR, load(),
+        reference_lines(TOP_REFERENCE),
+        f".ac lin 1 {CHAIN_FREQUENCY:.4g} {CHAIN_FREQUENCY:.4g}",
+        ".control", "op",
+        f"echo last_stage $&v({LAST_STAGE})",
+        "echo reference_top $&v(xlf.ftop) $&v(rfp) $&v(rfn)",
+        "echo follower_gate $&v(xd.vfollow)",
+        "run",
+        f"let chain_gain = mag(v({LAST_STAGE})) / mag(v(inp) - v(inn))",
+        "print chain_gain", ".endc", ".end"])
+
+
+def chain(setup):
+    """Small-signal gain of the chain to its last stage's output, range 0, that output's operating point, and the
+    reference string's top with the largest amplitude as a fraction of its table value."""
+    log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
+    stage = re.search(r"^last_stage[ \t]+(\S+)[ \t]*$", log, re.M)
+    gain = re.search(r"^chain_gain[ \t]+=[ \t]+(\S+)[ \t]*$", log, re.M)
+    top = re.search(r"^reference_top[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M)
+    gate = re.search(r"^follower_gate[ \t]+(\S+)[ \t]*$", log, re.M)
+    if not stage or not gain or not top or not gate:
+        raise RuntimeError("the chain run printed no gain, operating point, reference top or follower gate")
+    amplitude = (float(top[2]) - float(top[3])) / ladder_table.REFERENCE_AMPLITUDES[TOP_REFERENCE]
+    return {"gain": float(gain[1]), "stage_mv": 1e3 * float(stage[1]), "reference_top_mv": 1e3 * float(top[1]),
+            "reference_scale": amplitude, "gate": float(gate[1])}
+
+
+# one die
+
+def benign(log):
+    """True when a log's only complaint is a singular matrix met while the operating point was searched for,
+    and the search ended in a transient that ran to its end."""
+    lines = log.splitlines()
+    singular = [index for index, line in enumerate(lines) if "singular matrix" in line.lower()]
+    solved = [index for index, line in enumerate(lines) if line.startswith("Initial Transient Solution")]
+    if not singular or not solved or "No. of Data Rows" not in log or max(singular) > solved[0]:
+        return False
+    rest = "\n".join(line for line in lines if "singular matrix" not in line.lower())
+    return not ngspice.FAILURES.search(rest)
+
+
+@dataclass
+class Setup(pklaw.Setup):
+    """pklaw's runs with two changes. A reference reading takes the ladder's reference part in place of the
+    whole ladder, which triples the run's CPU time and whose other strings the run does not use. A singular
+    matrix met while the operating point is searched for is accepted when the search succeeds, because the
+    reference flops' initial conditions make it common."""
+
+    accepted: int = 0
+
+    def ngspice(self, name, text):
+        whole = re.compile(r"(?m)^xlad (?:0 ){12}rf0 rf1 rf2 rf3 vref rdp rdn thp thn rfp rfn rfm \S+ vdd 0 ladder$")
+        text = whole.sub("xlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference", text)
+        if re.search(r"(?m)^x\S*\s.*\sladder$", text):
+            raise RuntimeError(f"{name}: the deck holds a ladder that the bench does not know")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return super().ngspice(name, text)
+        except RuntimeError as error:
+            log = Path(self.folder, f"{name}.log")
+            if "singular matrix" not in str(error) or not log.is_file() or not benign(log.read_text()):
+                raise
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+            self.accepted += 1
+            return log.read_text()
+
+
+class Die:
+    """Readings of one mismatch seed. Every settled hold is solved from runs that start just below the hold
+    that the die's own readings so far, those of the first seed, or else a guessed gain predict."""
+
+    def __init__(self, setup, seed, pulses, hints):
+        self.setup, self.seed, self.pulses, self.hints = setup, seed, pulses, hints
+        self.phase = float(np.random.default_rng([seed, 1]).uniform(0, pklaw.PERIOD))
+        self.gate = self.holdn = self.taps = None
+        self.comparator = self.chain = None
+        self.baselines, self.references, self.readings = {}, {}, {}
+
+    def expected(self, key, amplitude_mv, rng):
+        if key in self.hints:
+            return self.hints[key]
+        gain = self.hints.get(("gain", rng), GAIN_GUESS[rng])
+        return gain * amplitude_mv
+
+    def learn(self, key, reading_mv, amplitude_mv, rng):
+        self.hints[key] = reading_mv
+        if amplitude_mv > 0 and reading_mv > 0:
+            self.hints[("gain", rng)] = reading_mv / amplitude_mv
+
+    def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False):
+        ref = rf > 0
+        start = None
+        below = max(BELOW, BELOW_FRACTION * expected_mv / 1e3)
+        holdn = self.holdn if self.holdn is not None else self.hints.get("holdn")
+        if holdn is not None:
+            base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
+            start = holdn + (base + expected_mv) / 1e3 - below
+        options = {"amplitude": ladder_table.REFERENCE_AMPLITUDES[rf]} if ref else {}
+        result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
+                             load(ref), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
+                             periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * below,
+                             width=SETTLE_WIDTH, shape=None if shape is None else self.pulses[shape], dbl=dbl,
+                             **options)
+        if abs(result["drift_mv"]) > 1e3 * pklaw.DRIFT_TOLERANCE and pklaw.bracket(result["samples"]) > SETTLE_WIDTH:
+            raise RuntimeError(f"{name}: the hold did not settle in {result['runs']} runs: " + ", ".join(
+                f"{1e3 * hold:.1f} mV drifts {1e3 * change:+.2f} mV" for hold, change in result["samples"]))
+        if self.gate is None:
+            self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
+            self.hints.setdefault("holdn", self.holdn)
+        if self.comparator is None:
+            self.comparator = comparator(self.setup, (result["holdp_mv"] + result["holdn_mv"]) / 2e3)
+            top = self.comparator["top_mv"] / 1e3
+            self.taps = [tap * top / ladder_table.REFERENCE_VOLTAGE for tap in ladder_table.reading_taps()]
+        return result | {"codes": self.convert(name, result)}
+
+    def convert(self, name, result):
+        """Four conversions of the settled hold, from the last run shifted to the zero-drift hold."""
+        data = waves.read_wrdata(self.setup.folder / f"{name}_h{result['runs']}.txt",
+                                 ["time", "v(holdp)", "v(holdn)"])
+        time = data["time"]
+        shift = result["holdp_mv"] / 1e3 - result["samples"][-1][0]
+        difference = data["v(holdp)"] - data["v(holdn)"] + shift
+        start = time[-1] - pklaw.UI - pklaw.PERIOD
+        hold_at = periodic_hold(time, difference, start, self.phase)
+        return conversions(hold_at, self.taps, self.comparator["offset_mv"] / 1e3)
+
+    def baseline(self, rng, pol):
+        if (rng, pol) not in self.baselines:
+            key = ("idle", rng, pol)
+            others = [value for name, value in self.hints.items() if name[0] == "idle"]
+            expected = self.hints.get(key, sum(others) / len(others) if others else 0.0)
+            result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, expected)
+            self.hints[key] = result["hold_mv"]
+            self.baselines[(rng, pol)] = result
+        return self.baselines[(rng, pol)]
+
+    def reference(self, code, rng, pol, pattern):
+        points = self.references.setdefault((rng, pol, pattern), {})
+        if code not in points:
+            base = self.baseline(rng, pol)
+            amplitude = decode.reference_amplitude(code)
+            key = ("reference", code, rng, pol, pattern)
+            result = self.settle(f"ref{code}_r{rng}_p{pol}_{pattern}", pattern, 0.0, rng, pol,
+                                 self.expected(key, amplitude, rng), rf=code, dbl=pattern == "pilot_d")
+            points[code] = decode.difference(result["codes"], base["codes"], self.taps)
+            self.learn(key, result["hold_mv"] - base["hold_mv"], amplitude, rng)
+        return points[code]
+
+    def pilot(self, shape, pattern, peak, rng, pol):
+        base = self.baseline(rng, pol)
+        key = (shape, pattern, peak, rng, pol)
+        result = self.settle(f"{pattern}_{shape}_{peak:g}_r{rng}_p{pol}", pattern,
+                             drive_peak(pattern, self.pulses[shape], peak, pol), rng, pol,
+                             self.expected(key, peak, rng), shape=shape)
+        self.learn(key, result["hold_mv"] - base["hold_mv"], peak, rng)
+        return result
+
+    def start_range(self, peak):
+        """Lowest range whose guessed reading of the next amplitude above the peak stays on the hold's
+        unsaturated part, where the logic's first reading that the decode accepts would land."""
+        for rng in decode.RANGES:
+            if self.hints.get(("gain", rng), GAIN_GUESS[rng]) * peak * ladder_table.REFERENCE_RATIO < HOLD_TOP_MV:
+                return rng
+        return decode.RANGES[-1]
+
+    def decode(self, codes, rng, pol, pattern, peak):
+        base = self.baseline(rng, pol)["codes"]
+        reading = decode.difference(codes, base, self.taps)
+        points = self.references.setdefault((rng, pol, pattern), {})
+        if reading is not None and reading > 0:
+            while (code := next_reference(points, reading, first_amplitude_code(peak))) is not None:
+                self.reference(code, rng, pol, pattern)
+        elif reading is not None and not points:
+            self.reference(first_amplitude_code(peak), rng, pol, pattern)
+        tables = {(rng, pol, pattern): table(points)} if points else {}
+        return decode.decode(codes, base, rng, pol, pattern, tables, self.taps)
+
+    def read(self, peak, pattern, pol, shapes=SHAPES):
+        """Both shapes read in one range, moved together to the next range as the decode asks."""
+        rng = self.start_range(peak)
+        while True:
+            found = {shape: self.pilot(shape, pattern, peak, rng, pol) for shape in shapes}
+            try:
+                decoded = {shape: self.decode(result["codes"], rng, pol, pattern, peak)
+                           for shape, result in found.items()}
+            except decode.ReadAgain as again:
+                rng = again.next_range
+                continue
+            base = self.baseline(rng, pol)["codes"]
+            for shape, result in found.items():
+                self.readings[(shape, pattern, peak, pol)] = {
+                    "range": rng, "decoded_mv": decoded[shape], "codes": result["codes"],
+                    "reading_mv": decode.difference(result["codes"], base, self.taps)}
+            return
+
+
+def seed_run(setup, seed, pulses, hints, full):
+    die = Die(setup, seed, pulses, hints)
+    die.chain = chain(setup)
+    # with a hold to start from, the operating point's follower gate saves the solve its first run, since
+    # the solve corrects the settled hold by any error in the gate
+    if "holdn" in hints:
+        die.gate = die.chain["gate"]
+    for peak, pattern, pol in scope(seed, full):
+        die.read(peak, pattern, pol)
+    return die
+
+
+# the run
+
+def pulse_shapes(header, netlist, folder, corner, vdd):
+    """The long channel's and the short trace's equalised pulses at the ctle output, 1 ps apart, with zero
+    transmitter taps, as pkshape.pulses makes them but through this run's own header and netlist, so that
+    a run with doubled wire load has it in its pulses too."""
+    bench = characterise.Bench(Path(header), Path(netlist), Path(folder), corner, vdd)
+    shapes = {}
+    for shape, channel in pkshape.CHANNELS.items():
+        time, response = characterise.pulse(bench, channel)
+        shapes[shape] = characterise.resample(time, response)
+        characterise.check_pulse(shapes[shape], name=channel)
+    return shapes
+
+
+def seed_job(job):
+    """One seed in a folder of its own, with its failure as text so that it crosses between processes."""
+    header, text, folder, corner, vdd, seed, pulses, hints, full = job
+    seeded = folder / f"seed{seed}"
+    seeded.mkdir(parents=True, exist_ok=True)
+    (seeded / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    (seeded / "cells.spice").write_text(seeded_cells(text, seed)[0])
+    setup = Setup(Path(header), seeded / "cells.spice", seeded, corner, vdd)
+    try:
+        result = seed_run(setup, seed, pulses, hints, full)
+    except (RuntimeError, ValueError, OSError, decode.AboveRange) as error:
+        result = f"{type(error).__name__}: {error}"
+    return seed, result, setup.cpu, setup.accepted
+
+
+def run(header, netlist, folder, corner, vdd, seeds=SEEDS, full=False, parallel=PARALLEL):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = Path(netlist).read_text()
+    pulses = pulse_shapes(header, netlist, folder / "shapes", corner, vdd)
+    jobs = lambda chosen, hints: [(header, text, folder, corner, vdd, seed, pulses, dict(hints), full)
+                                  for seed in chosen]
 
-    hints = {}
-
-    def one(seed):
-        seeded = folder / f"seed{seed}"
-        seeded.mkdir(parents=True, exist_ok=True)
-        (seeded / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-        cells, _ = mismatch(text, seed)
-        (seeded / "cells.spice").write_text(cells)
-        setup = pklaw.Setup(Path(header), seeded / "cells.spice", seeded, corner, vdd)
-        try:
-            scope = {} if full else {"peaks": QUICK_PEAKS_MV, "polarities": QUICK_POLARITIES}
-            return seed, seed_run(setup, seed, table, dict(hints) if seed != seeds[0] else hints,
-                                  check_sar=full and seed == seeds[0], **scope)
-        except (RuntimeError, ValueError) as error:
-            return seed, error
-
-    # the first seed runs alone, and its readings start the solves of the others
-    results = dict([one(seeds[0])])
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        results |= dict(pool.map(one, seeds[1:]))
-    failed = {seed: error for seed, error in results.items() if isinstance(error, Exception)}
-    for seed, error in failed.items():
-        print(f"seed {seed} failed: {error}", file=sys.stderr)
-    if len(failed) == len(results):
-        raise RuntimeError(f"every seed failed, so no reading error can be given ({len(failed)} seeds)")
-    figures = figures_of({seed: result for seed, result in results.items() if seed not in failed})
-    if failed:
-        figures["failed_seeds"] = len(failed)
+    # the first seed runs alone, and its readings start the solves of the others; each seed runs in a
+    # process of its own, so that its CPU time is its own
+    outcomes = [seed_job(jobs(seeds[:1], {})[0])]
+    hints = outcomes[0][1].hints if isinstance(outcomes[0][1], Die) else {}
+    if parallel > 1 and len(seeds) > 2:
+        with ProcessPoolExecutor(parallel) as pool:
+            outcomes += list(pool.map(seed_job, jobs(seeds[1:], hints)))
+    else:
+        outcomes += [seed_job(job) for job in jobs(seeds[1:], hints)]
+    failures = {seed: result for seed, result, _, _ in outcomes if isinstance(result, str)}
+    dies = {seed: result for seed, result, _, _ in outcomes if not isinstance(result, str)}
+    for seed, message in failures.items():
+        print(f"seed {seed} failed: {message}", file=sys.stderr)
+    figures = figures_of(dies) if dies else {}
+    for seed, _, cpu, accepted in outcomes:
+        figures[f"s{seed}_cpu_seconds"] = cpu
+        figures[f"s{seed}_singular_op_runs"] = accepted
+    figures["failed_seeds"] = len(failures)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
-    return figures
+    return figures, failures
 
 
 def standalone(corner, folder):
@@ -383,32 +706,50 @@ def standalone(corner, folder):
     return setup.header, setup.netlist, setup.vdd
 
 
+def cores():
+    threads = os.environ.get("OMP_NUM_THREADS")
+    available = int(threads) if threads and threads.isdigit() else len(os.sched_getaffinity(0))
+    return max(1, min(PARALLEL, available))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m laokeen.pkbench")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="a corner, or several separated by commas")
     parser.add_argument("--folder", type=Path)
-    parser.add_argument("--seeds", type=int, help="seeds 1 to this many instead of the bench's five")
+    parser.add_argument("--seeds", type=int, help="seeds 1 to this many, each reading the whole scope")
     parser.add_argument("--record", type=Path, help="markdown record of the run")
-    parser.add_argument("--quick", action="store_true",
-                        help="20 mV pilots in one polarity and no transistor SAR read, as CI runs it")
+    parser.add_argument("--parallel", type=int, default=cores(), help="seeds run at once")
+    parser.add_argument("--quick", action="store_true", help="seeds 1 to 5 sharing the scope, as CI runs it")
     args = parser.parse_args(argv)
+    if args.quick and args.seeds:
+        parser.error("--quick runs seeds 1 to 5 and takes no --seeds")
+    full = not args.quick
+    seeds = tuple(range(1, args.seeds + 1)) if args.seeds else SEEDS
     given = corners.from_signoff()
     if given:
         header, netlist, folder, corner, vdd = given
+        settings = {corner: (header, netlist, folder, vdd)}
     else:
-        corner = args.corner
-        folder = args.folder or ROOT / "build" / "pkbench" / corner
-        header, netlist, vdd = standalone(corner, folder)
-    seeds = tuple(range(1, args.seeds + 1)) if args.seeds else SEEDS
-    quick = args.quick or os.environ.get("PKDET_SCOPE") == "quick"
-    figures = run(header, netlist, folder, corner, vdd, seeds, full=not quick)
-    figures["full_scope"] = 0 if quick else 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if figures.get("failed_seeds"):
-        return 1
+        settings = {}
+        for corner in args.corner.split(","):
+            folder = (args.folder or ROOT / "build" / "pkbench") / corner
+            header, netlist, vdd = standalone(corner, folder)
+            settings[corner] = (header, netlist, folder, vdd)
+
+    runs = {}
+    for corner, (header, netlist, folder, vdd) in settings.items():
+        figures, failures = run(header, netlist, folder, corner, vdd, seeds, full, args.parallel)
+        figures["full_scope"] = int(full)
+        prefix = f"{corner}_" if len(settings) > 1 else ""
+        for name, value in figures.items():
+            print(f"{prefix}{name} = {value:.6g}")
+        runs[corner] = (figures, failures)
     if args.record:
-        args.record.write_text(record(figures, corner, seeds, argv if argv is not None else sys.argv[1:]))
+        command = " ".join(["python -m laokeen.pkbench", *(argv if argv is not None else sys.argv[1:])])
+        args.record.write_text(record(runs, seeds, command))
+    if any(failures or "error_pct" not in figures for figures, failures in runs.values()):
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -22,6 +22,9 @@ rsn srcn linen 50
 ccp linep padp 100n
 ccn linen padn 100n
 
+* the pads at the termination's divider, where source stepping does not always find them
+.nodeset v(padp)={vdd*15/17.5} v(padn)={vdd*15/17.5}
+
 * front end as trained, detector disabled and comparator held
 xafe padp padn ck ckb deven dodd eeven eodd vbn_pi vbn_pk vref en
 + lo lo lo lo lo lo lo lo lo pk_q lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo

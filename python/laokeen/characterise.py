@@ -36,14 +36,20 @@ TAIL_LIMIT = 0.01
 
 # coupling and detector hold, as drawn
 COUPLING_FARADS = 100e-9
+# behind the coupling capacitors the pads sit at the termination's divider (2.5 kohm over 15 kohm), where source
+# stepping does not always find them, and ngspice's transient fallback then leaves them at about 0.32 V
+PAD_NODESET = ".nodeset v(padp)={vdd*15/17.5} v(padn)={vdd*15/17.5}"
 TERMINATION_OHMS = 50.0
 HOLD_FARADS = 100e-15
 BLEED_OHMS = 2e6
 
 # detector points in range 0, pilots shaped by the long channel's pulse where the bench simulated it
 SHAPE_CHANNEL = "long"
-PILOT_P_PEAKS_MV = (15, 20, 30, 40, 50)
+PILOT_P_PEAKS_MV = (15, 30, 50)
 PILOT_D_PEAKS_MV = (20, 40)
+# the revised detector reads pilot D within 2% alike in both polarities (tt law), and its runs cost
+# about 15 CPU s each, so pilot D is simulated in polarity 0 and taken the same in polarity 1
+PILOT_D_POLARITIES = (0,)
 POLARITIES = (0, 1)
 FIT_GRID = np.geomspace(0.2, 5.0, 4001)
 KNOT_SPACING = 0.02
@@ -148,6 +154,7 @@ def front_end(channel_name):
         f"cacn chn padn {COUPLING_FARADS:g}",
         afe_instance("xafe"),
         "cload_pk_q pk_q 0 {1f*cscale}",
+        PAD_NODESET,
         supplies()])
 
 
@@ -249,6 +256,7 @@ def ctle_ac(bench):
         f"cacn chn padn {COUPLING_FARADS:g}",
         afe_instance("xafe"),
         "cload_pk_q pk_q 0 {1f*cscale}",
+        PAD_NODESET,
         supplies(),
         ".ac dec 40 10meg 20g",
         ".control", "run",
@@ -421,12 +429,15 @@ def detector(bench, shape=None):
 
     # pilot D reads below pilot P, so each solve starts well under the pilot P hold of its peak
     p_law = [(0.0, 0.0), *found["pilot_p"]]
-    for pol in POLARITIES:
+    for pol in PILOT_D_POLARITIES:
         for peak in PILOT_D_PEAKS_MV:
             start = floor + 0.5e-3 * float(law_reading(p_law, peak))
             result, _ = solve(setup, f"pilot_d_{peak}_r0_p{pol}", "pilot_d", peak / 1e3, 0, pol, start=start,
                               gate=gate, skip=0, shape=shape)
             found["pilot_d"][pol].append((peak, result["hold_mv"] - idle["hold_mv"]))
+    for pol in POLARITIES:
+        if pol not in PILOT_D_POLARITIES:
+            found["pilot_d"][pol] = list(found["pilot_d"][PILOT_D_POLARITIES[0]])
 
     start = floor + 0.5e-3 * pkdet_table.REFERENCE[(0, 0)]
     reference, _ = solve(setup, "reference_r0_p0", "idle", 0.0, 0, 0, ref=True, start=start, gate=gate, skip=0)
@@ -598,7 +609,8 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
         "p": f"pilot P {shaped} simulated in range 0, polarity 0 at {', '.join(map(str, PILOT_P_PEAKS_MV))} mV peak by "
              "zero-drift solves, the tt table's shape fitted to them between and beyond, polarity 1 taken as "
              "polarity 0",
-        "d": f"pilot D {shaped} simulated in range 0 at {', '.join(map(str, PILOT_D_PEAKS_MV))} mV peak in each polarity "
+        "d": f"pilot D {shaped} simulated in range 0, polarity 0 at {', '.join(map(str, PILOT_D_PEAKS_MV))} mV peak, "
+             "polarity 1 taken as polarity 0, "
              "by zero-drift solves, this corner's pilot P law on a peak axis fitted to them between and beyond"}
     scaled = ", ranges 1 and 2 the range-0 law on a peak axis scaled by the tt table's ratio of ranges"
     entries = [

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laokeen import corners, lane, ngspice
+from laokeen import characterise, corners, lane, ngspice
 
 REFERENCE_OHMS = 100.0
 BAND = (0.1e9, 8e9)
@@ -76,7 +76,7 @@ def deck(header, netlist, afe, clock_level, data_file):
               "ccp linep sensep 100n", "ccn linen sensen 100n",
               "vsensep sensep padp 0", "vsensen sensen padn 0", ""]
 
-    lines += [f"xafe {' '.join(nodes)} rx_afe", ""]
+    lines += [f"xafe {' '.join(nodes)} rx_afe", characterise.PAD_NODESET, ""]
 
     lines += [f".ac lin {POINTS} {BAND[0]:g} {BAND[1]:g}", ".control", "run",
               "let zin = (v(padp) - v(padn)) / ((i(vsensep) - i(vsensen)) / 2)",

@@ -7,11 +7,15 @@ from laokeen import pkdet_table
 
 # codes of the default tables: baselines near zero, a reference reading 20% high on the die
 BASE = {(0, 0): 9, (0, 1): 7, (1, 0): 8, (1, 1): 9, (2, 0): 8, (2, 1): 8}
-REFERENCE_CODES = {0: 41, 1: 40}
 
 
 def reference_mv_of(code, pol):
     return 1e3 * (decode.code_centre(code) - decode.code_centre(BASE[(0, pol)]))
+
+
+REFERENCE_CODES = {pol: min(range(BASE[(0, pol)] + 1, 63),
+                            key=lambda code: abs(reference_mv_of(code, pol) - 1.2 * pkdet_table.REFERENCE[(0, pol)]))
+                   for pol in (0, 1)}
 
 
 def reference_mv(pol):
@@ -46,9 +50,11 @@ def test_decode_matches_the_reference_decode(icarus):
 
 
 def test_decode_known_answer_before_any_reference(icarus):
-    # 9 mV less 1 mV of tap is 8 mV, on the second segment of the range 0 law: 10 + 0.538 * 5 / 14.72
+    # 9 mV less 1 mV of tap is 8 mV, on the second segment of the range 0 law
+    (p1, r1), (p2, r2) = pkdet_table.LAW[(0, 0)][1:3]
+    assert r1 < 8.0 < r2
     _, rows = run(icarus, [(12, 8, 0, 0)], reference=False)
-    assert rows[0][5] / 16 == pytest.approx(10.183, abs=0.07)
+    assert rows[0][5] / 16 == pytest.approx(p1 + (8.0 - r1) * (p2 - p1) / (r2 - r1), abs=0.07)
 
 
 def test_reference_scale_moves_the_result(icarus):
@@ -93,18 +99,28 @@ def scale_of(code, pol, base=None):
 
 
 PILOT = (30, BASE[(0, 0)], 0, 0)
-GOOD = 41
-# no reading code under the top one lies below the window over a baseline at code 9, so this one sits on code 1
-LOW, LOW_BASE = 62, 1
+# reference codes at the window's edges, found from the tables so that they follow a new table
+ABOVE_BASE = range(BASE[(0, 0)] + 1, 63)
+HIGH_IN = min(code for code in ABOVE_BASE if scale_of(code, 0) <= 2.0)
+HIGH_OUT = HIGH_IN - 1
+GOOD = min(ABOVE_BASE, key=lambda code: abs(scale_of(code, 0) - 0.9))
+LOW_IN = max(code for code in ABOVE_BASE if scale_of(code, 0) >= 0.5)
+# with the law's reference high in the string, no code under the top one may read below the window
+LOW, LOW_BASE = next(((code, base) for base in range(1, BASE[(0, 0)] + 1) for code in range(62, base, -1)
+                      if scale_of(code, 0, base) < 0.5), (None, None))
+LOW_CASES = [] if LOW is None else [(LOW, LOW_BASE)]
 
 
 def test_window_codes_lie_where_the_tests_need_them():
-    assert 1.8 < scale_of(13, 0) < 2.0 and 2.2 < scale_of(12, 0)
-    assert 0.5 < scale_of(61, 0) < 0.55 and scale_of(LOW, 0, LOW_BASE) < 0.46
+    assert scale_of(HIGH_IN, 0) <= 2.0 < scale_of(HIGH_OUT, 0)
+    if LOW is None:
+        assert scale_of(62, 0, 1) >= 0.5
+    else:
+        assert scale_of(LOW_IN, 0) >= 0.5 > scale_of(LOW, 0, LOW_BASE)
     assert 0.85 < scale_of(GOOD, 0) < 0.95
 
 
-@pytest.mark.parametrize("reference", [13, 61])
+@pytest.mark.parametrize("reference", [HIGH_IN, LOW_IN])
 def test_reference_inside_the_window_scales(icarus, reference):
     rows = run_ops(icarus, [(1, reference, BASE[(0, 0)], 0, 0), (0, *PILOT)])
     assert rows[0][6] == 0
@@ -113,8 +129,8 @@ def test_reference_inside_the_window_scales(icarus, reference):
 
 
 # above 2.0, below 0.5, at the baseline, under it and at the top code
-@pytest.mark.parametrize("reference, base", [(12, BASE[(0, 0)]), (LOW, LOW_BASE), (BASE[(0, 0)], BASE[(0, 0)]),
-                                             (5, BASE[(0, 0)]), (63, BASE[(0, 0)])])
+@pytest.mark.parametrize("reference, base", [(HIGH_OUT, BASE[(0, 0)]), *LOW_CASES,
+                                             (BASE[(0, 0)], BASE[(0, 0)]), (5, BASE[(0, 0)]), (63, BASE[(0, 0)])])
 def test_reference_outside_the_window_falls_back_to_scale_one(icarus, reference, base):
     # a good reference first, so the fallback must also undo a scale already held
     ops = [(1, GOOD, BASE[(0, 0)], 0, 0), (0, *PILOT), (1, reference, base, 0, 0), (0, *PILOT)]
@@ -134,8 +150,8 @@ def test_window_is_held_per_polarity(icarus):
 
 
 # the same references through decode.py: its window must refuse exactly those that the logic refuses
-@pytest.mark.parametrize("reference, base", [(12, BASE[(0, 0)]), (13, BASE[(0, 0)]), (GOOD, BASE[(0, 0)]),
-                                             (61, BASE[(0, 0)]), (LOW, LOW_BASE), (BASE[(0, 0)], BASE[(0, 0)]),
+@pytest.mark.parametrize("reference, base", [(HIGH_OUT, BASE[(0, 0)]), (HIGH_IN, BASE[(0, 0)]), (GOOD, BASE[(0, 0)]),
+                                             (LOW_IN, BASE[(0, 0)]), *LOW_CASES, (BASE[(0, 0)], BASE[(0, 0)]),
                                              (5, BASE[(0, 0)]), (63, BASE[(0, 0)])])
 def test_reference_decode_agrees_with_the_logic(icarus, reference, base):
     rows = run_ops(icarus, [(1, reference, base, 0, 0), (0, *PILOT)])

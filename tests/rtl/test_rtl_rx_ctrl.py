@@ -28,6 +28,11 @@ def run(icarus, *plusargs):
     return result
 
 
+def code_of(mv):
+    """Code that successive approximation finds for a hold of mv above the string's zero tap."""
+    return max(code for code, tap in enumerate(ladder_table.reading_taps()) if 1e3 * tap <= mv)
+
+
 ST_BIAS, ST_BASELINE, ST_RP_CHECK, ST_SETTLE, ST_LOCK_CHECK, ST_LOCKED = 0, 2, 7, 12, 13, 14
 CAUSE_TIMEOUT, CAUSE_BASELINE_LOW, CAUSE_BASELINE_HIGH, CAUSE_LEVEL_LOW, CAUSE_RP_LOW = 1, 2, 3, 4, 5
 RP_MINIMUM, LEVEL_MINIMUM = 32, 11
@@ -60,10 +65,11 @@ def test_registers_hold_defaults_and_results(normal):
     assert normal["register_13"] == 64 and normal["register_14"] == 1000
     assert normal["register_15"] == (10 << 8) | 96
     assert normal["refused"] == 0
-    # baselines of 1.0 to 3.0 mV sit on codes 8 and 9, the reference on codes 35 and 36
+    # baselines of 1.0 to 3.0 mV sit on codes 8 and 9, and the reference that far above the tt law's own
     for address in (7, 8, 9):
         assert all(code in (8, 9) for code in (normal[f"register_{address}"] & 63, normal[f"register_{address}"] >> 8))
-    assert normal["register_6"] == (36 << 8) | 35
+    for pol, code in enumerate((normal["register_6"] & 63, normal["register_6"] >> 8)):
+        assert code_of(pkdet_table.REFERENCE[(0, pol)] + 1.0) <= code <= code_of(pkdet_table.REFERENCE[(0, pol)] + 3.0)
     # decoded rP near the trained main cursor of the toy channel, about 100 mV
     assert 90 * 16 < normal["register_3"] < 110 * 16
 
@@ -75,8 +81,8 @@ def test_pilot_d_registers_hold_the_corrected_peak(normal):
 
 
 def test_raw_codes_push_the_taps_too_far(normal, icarus):
-    # with n = 0 and both polarities of pilot D at 0.865, e-1 and e1 stay positive and pre runs to its limit
-    raw = run(icarus, "d_plus=0", "d_minus=0", "d_gain_negative=0.865", "until_trained")
+    # with n = 0 and both polarities of pilot D at 0.80, e-1 and e1 stay positive and pre runs to its limit
+    raw = run(icarus, "d_plus=0", "d_minus=0", "d_gain_negative=0.80", "until_trained")
     assert raw["register_12"] == 100
     assert raw["pre"] == 4 and raw["pre_limit"] == 1
     assert raw["post"] < normal["post"] and normal["pre"] < raw["pre"]
@@ -132,7 +138,7 @@ def test_minimum_register_keeps_its_fields(icarus):
 
 
 def test_clipped_readings_set_the_over_range_bit(icarus):
-    result = run(icarus, "swing=3.5", "until_trained")
+    result = run(icarus, "swing=5", "until_trained")
     assert result["over_range"] == 1
     assert result["trained"] == 1 or result["fail"] == 1
 

@@ -169,10 +169,31 @@ def test_readings_in_two_ranges_are_compared_in_one(icarus):
     assert result["rd_pos_mv"] / 16 == pytest.approx(decoded(39, 1, 0) * 1.15625, rel=3e-3, abs=0.1)
 
 
-# reference codes against the baseline at code 9: scales of 2.46, 1.94, 0.92 and 0.54 by the tt law, and 0.45
-# for code 62 over a baseline at code 1, since no code under the top one reads below 0.5 over code 9
-@pytest.mark.parametrize("reference, refused, base", [(13, 0, 9), (41, 0, 9), (61, 0, 9), (12, 1, 9), (62, 1, 1),
-                                                      (9, 1, 9), (5, 1, 9), (63, 1, 9)])
+def scale(code, base=9):
+    """Scale that the tt law's window would give, whether or not it accepts it."""
+    reading = reference_mv(code, base)
+    if code >= 63 or reading <= 0:
+        return 1.0
+    from laokeen import pkdet_table
+    law = pkdet_table.LAW[(0, 0)]
+    return decode.invert(law, pkdet_table.REFERENCE[(0, 0)]) / decode.invert(law, reading)
+
+
+def window_cases():
+    """Reference codes at the tt law's window edges over the baseline at code 9, found from the table."""
+    # each 10% inside or outside the window, because the logic's fixed point rounds near its edges
+    above = range(10, 63)
+    inside = [code for code in above if 0.6 <= scale(code) <= 1.8]
+    high = [code for code in above if not decode.reference_scale(reference_mv(code, 9), 0)[1] and scale(code) >= 2.2]
+    cases = [(inside[0], 0, 9), (inside[len(inside) // 2], 0, 9), (inside[-1], 0, 9), (high[-1], 1, 9)]
+    # a code that reads below the window exists only where the reference sits low in the string
+    low = [(code, base) for base in range(1, 10) for code in range(62, base, -1)
+           if not decode.reference_scale(reference_mv(code, base), 0)[1] and scale(code, base) != 1.0]
+    cases += [(low[0][0], 1, low[0][1])] if low else []
+    return cases + [(9, 1, 9), (5, 1, 9), (63, 1, 9)]
+
+
+@pytest.mark.parametrize("reference, refused, base", window_cases())
 def test_refused_reference_trains_on_the_bare_law(icarus, reference, refused, base):
     result = pair_search(icarus, 40, 39, 5, reference=reference, base=base)
     assert result["reference_refused"] == refused

@@ -4,4 +4,5 @@ With the revised detector in `rx_afe`, ngspice's gmin stepping fails on the fron
 
 A shunt of 1 Tohm from every node to ground (`rshunt=1e12`) lets source stepping converge in every deck tried. The ac boost is then 6.61 dB and the long channel's pulse 128.5 mV with a post-cursor of 0.200, which matches the front end before the revision to within the detector's own load. The shunt draws under 1 pA from any node, which is below the devices' own leakage, so it changes no figure otherwise. Gmin stepping still fails after several CPU minutes on the front end, so it is skipped (`gminsteps=0`) and source stepping starts at once, which took the ctle ac deck from 103 to 18 CPU s at tt with the same 6.61 dB. Both options are set once in the `[spice]` options of `signoff/rx.toml`, which signoff puts in the header of every run, and `python/laokeen/corners.py` copies it into the headers of runs outside signoff.
 
-Which node held the transient fallback's state was not found.
+
+The shunt alone was not enough. The short channel's pulse deck at tt still failed source stepping and took the transient fallback, which read a pulse of 151 mV with a post-cursor of +0.014 instead of 223 mV and −0.182. An operating point of that deck showed the cause: the transient fallback cannot charge the 100 nF coupling capacitors, so the pads sat at 0.317 V instead of the termination's 0.600 V and the CTLE's input pair and tail moved with them (`op` of the deck, tt). Every deck that couples the pads through those capacitors now gives ngspice the pads' operating point as a nodeset at the termination's divider, vdd·15/17.5 (`characterise.PAD_NODESET`, also in the lane, rl and `benches/ctle_ac.sp` decks), and the same deck then converged by source stepping with the pads at 0.600 V.

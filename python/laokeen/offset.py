@@ -42,13 +42,13 @@ class Bench(lane.Bench):
 
 
 def recovered(path):
-    """The log of a run whose operating point met a singular matrix and was then solved by gmin stepping.
+    """The log of a run whose operating point met a singular matrix and was then solved by gmin or source stepping.
 
     A deck of many bistable output latches can stop the first factorisation at an internal node of a
-    BSIM-CMG device (named like n.xs15.n20#t), which gmin stepping then resolves. Any other failure raises.
+    BSIM-CMG device (named like n.xs15.n20#t), which stepping then resolves. Any other failure raises.
     """
     text = Path(path).read_text(errors="replace")
-    if "gmin stepping completed" not in text.lower():
+    if not re.search(r"(?i)(gmin|source) stepping completed", text):
         raise RuntimeError(f"ngspice failed in {path}: singular matrix")
     found = ngspice.FAILURES.search(re.sub(r"(?im)^\s*warning: singular matrix:.*$", "", text))
     if found:

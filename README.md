@@ -1,6 +1,6 @@
 # laokeen
 
-laokeen is a 16 Gb/s NRZ backplane receiver slice for a switch line card, designed on the ASAP7 predictive FinFET kit with its low-threshold devices at 0.7 V ±5% from 0 to 100 °C. It takes the signal from the pad through a fixed CTLE to four half-rate slicers (a resistor-loaded preamplifier ahead of a StrongARM) clocked by a current-mode phase interpolator, and a transistor deserialiser delivers 8 data and 8 error bits at 2 GHz. The error slicers decide against a threshold string of the ladder, centred on the data common mode. For training, a peak detector on the CTLE output, a StrongARM comparator and the ladder's reading string digitise the pilot peaks. The logic, `rx_ctrl` in SystemVerilog, makes the final 1:2 to a 16-bit word at 1 GHz, trains the link partner's 3-tap FIR over the back-channel from the pilot readings, and then recovers the clock with a baud-rate Mueller-Muller loop. A real-number SystemVerilog model of the slice, whose parameters come from block simulations at each corner, closes the logic's loops.
+laokeen is a 16 Gb/s NRZ backplane receiver slice for a switch line card, designed on the ASAP7 predictive FinFET kit with its low-threshold devices at 0.7 V ±5% from 0 to 100 °C. It takes the signal from the pad through a fixed CTLE to four half-rate slicers (a resistor-loaded preamplifier ahead of a StrongARM) clocked by a current-mode phase interpolator, and a transistor deserialiser delivers 8 data and 8 error bits at 2 GHz. The error slicers decide against a threshold string of the ladder, centred on the data common mode. For training, a peak detector on the CTLE output, a StrongARM comparator and the ladder's reading string digitise the pilot peaks, and the ladder's reference string gives the detector a known pulse in both pilot patterns. The logic, `rx_ctrl` in SystemVerilog, makes the final 1:2 to a 16-bit word at 1 GHz, trains the link partner's 3-tap FIR over the back-channel from the pilot readings, and then recovers the clock with a baud-rate Mueller-Muller loop. A real-number SystemVerilog model of the slice, whose parameters come from block simulations at each corner, closes the logic's loops.
 
 ```
  bench TX ─ channel ─ 100 nF ─┐
@@ -18,51 +18,36 @@ The leaf cells are xschem schematics (`xschem/`), and the levels above them are 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rx.toml` in CI on a clean clone, made by the bench named at the corner named, from the schematic (no block is drawn) or from the model, as its column says. The lane runs the whole transistor slice over the 14 dB channel with a PRBS7 from the bench transmitter, at the taps, interpolator code and threshold code that `rx_ctrl` found on the model at the same corner. The model's error counts and slips are estimates that assume 1 mV rms of noise at the slicer input, 0.5 ps rms of jitter, 0.5 mV rms on each comparator decision and slicer offsets at the specification's 12 mV.
+This cut revises the training path: a detector whose chain is AC-coupled and flat to 12 GHz, with a fast peak-hold ahead of its slow rectifier, a reference string in the ladder that gives the detector a known pulse in both pilot patterns, a decode through each die's own calibration tables (`python/laokeen/decode.py`), and a detector bench on the channels' real pulse shapes. The logic still decodes with the tt law and fixed pilot D factors, and its calibration of each die is not built yet.
 
-| Figure | Limit | tt | ss | ff | Bench | Source |
+The figures below come from the runs named in the last column, made on this cut before its CI run: `signoff sim signoff/rx.toml BENCH --corner C` for the lane, rl, pi and offset benches, `python -m laokeen.modelbench --corner C` for the model rows, and `python -m laokeen.logicbench` for the logic. A dash marks a figure that was not run on this cut, and `signoff run` in CI runs every one of them. Every figure comes from the schematic (no block is drawn) or from the model, as its column says. The lane runs the whole transistor slice over the 14 dB channel with a PRBS7 from the bench transmitter, at the codes that `rx_ctrl` found on the model at the same corner. The model's error counts and slips are estimates that assume 1 mV rms of noise at the slicer input, 0.5 ps rms of jitter, 0.5 mV rms on each comparator decision and slicer offsets at the specification's 12 mV.
+
+| Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | lane | schematic |
-| Eye height at the slicer input (mVppd) | at least 40 at ss | 179.3 | 139.6 | 154.5 | lane | schematic |
-| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.904 | 0.814 | 0.877 | lane | schematic |
-| Model against transistors on eye height (%) | at most 20 | 3.5 | 4.1 | 2.1 | lane | model and schematic |
-| Energy per bit (pJ) | at most 0.6 at tt | 0.247 | 0.189 | 0.336 | lane | schematic |
-| Eye height, every wire load doubled (mVppd) | at least 40 at ss (stretch) | | 141.8 | | lane | schematic |
-| Eye width, every wire load doubled (UI) | at least 0.35 at ss (stretch) | | 0.819 | | lane | schematic |
-| Detector reading error, every wire load doubled (%) | at most 10 at ss (stretch) | | 100 | | pkdet | schematic |
-| Return loss, 0.1 to 8 GHz (dB) | at least 8 | 11.78 | 10.04 | 13.14 | rl | schematic |
-| Interpolator reversals over 64 codes | 0 at ss | 0 | 0 | 0 | pi | schematic |
-| Interpolator INL (°) | at most 20 at ss | 2.07 | 3.19 | 1.81 | pi | schematic |
-| Data slicer offset, 3σ with the mean (mV) | at most 12 | 10.91 | 11.01 | 10.75 | offset | schematic |
-| Error slicer offset, 3σ with the mean (mV) | at most 12 | 11.34 | 12.83 | 10.38 | offset | schematic |
-| Detector reading error (%) | at most 10 | 86.6 | 100 | no figure | pkdet | schematic |
-| Trained and locked, short channel | yes | yes | yes | yes | model | model |
-| Trained and locked, long channel | yes | yes | yes | yes | model | model |
-| Reset to locked, short channel (µs) | at most 20 | 13.52 | 11.59 | 13.45 | model | model |
-| Reset to locked, long channel (µs) | at most 20 | 11.58 | 10.94 | 11.67 | model | model |
+| PRBS7 bit errors, long channel | 0 | 0 of 144 | — | — | lane | schematic |
+| Eye height at the slicer input (mVppd) | at least 40 at ss | 135.1 | — | — | lane | schematic |
+| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.827 | — | — | lane | schematic |
+| Model against transistors on eye height (%) | at most 20 | 0.97 | — | — | lane | model and schematic |
+| Energy per bit (pJ) | at most 0.6 at tt | 0.260 | — | — | lane | schematic |
+| Return loss, 0.1 to 8 GHz (dB) | at least 8 | 11.78 | 10.04 | — | rl | schematic |
+| Interpolator INL (°), no reversal | at most 20 at ss | — | 3.19 | — | pi | schematic |
+| Data slicer offset, 3σ with the mean (mV) | at most 12 | 10.91 | — | — | offset | schematic |
+| Error slicer offset, 3σ with the mean (mV) | at most 12 | 11.34 | — | — | offset | schematic |
+| Detector reading error (%) | at most 10 | no figure | no figure | no figure | pkdet | schematic |
+| Detector shapes at equal peak, worst spread (%) | 2 (budget) | 9.6 | 33.1 | 10.5 | `make pkdet-shape` | schematic |
+| Reference amplitude, worst over supply (%) | ±2 (budget) | −2.30 | +3.35 | −3.68 | `make ladder-reference` | schematic |
+| Trained and locked, short and long channels | yes | yes | yes | yes | model | model |
+| Reset to locked, short channel (µs) | at most 20 | 11.68 | 12.55 | 11.85 | model | model |
+| Reset to locked, long channel (µs) | at most 20 | 10.91 | 9.99 | 11.68 | model | model |
 | Training reports failure, 24 dB channel | yes | yes | yes | yes | model | model |
-| Slips at +200 ppm, in 10^6 bits | 0 | 0 | 0 | 0 | model | model |
-| Slips at −200 ppm, in 10^6 bits | 0 | 0 | 0 | 0 | model | model |
-| Bits compared by the lane | at least 127 | 144 | 144 | 144 | lane | schematic |
-| Bits run by the model at each frequency offset | at least 10^6 | 10^6 | 10^6 | 10^6 | model | model |
-| Logic bench failures, of 17 cases | 0 | 0 | | | logic | model |
-| Outputs unknown after reset (bits) | 0 | 0 | | | reset | RTL in Icarus |
-| Worst setup slack, slow library, 5% derate (ns) | at least 0 | 0.0172 | | | flow | routed layout |
-| Worst hold slack, slow library, 5% derate (ns) | at least 0 | 0.0113 | | | flow | routed layout |
-| Worst setup slack, fast library, 5% derate (ns) | at least 0 | 0.1211 | | | flow | routed layout |
-| Worst hold slack, fast library, 5% derate (ns) | at least 0 | 0.0172 | | | flow | routed layout |
-| Routing violations | 0 | 0 | | | flow | routed layout |
-| Transmitter taps found, long channel, pre and post (32nds) | | −1, −4 | −2, −7 | 0, −5 | model | model |
-| Interpolator and threshold codes found, long channel | | 1, 19 | 55, 18 | 36, 14 | lane | model |
-| CTLE boost at 8 GHz over DC (dB) | 6 to 7 (budget) | 6.68 | 6.22 | 6.19 | lane | schematic |
-| Short channel zero-tap h1/h0 | at least −0.23 (budget) | −0.181 | −0.131 | −0.174 | model | schematic |
-| Error slicer trip at threshold code 63 (mV) | at least 280 (budget) | 368.5 | 318 | 419 | `make threshold-sweep` | schematic |
+| Slips at ±200 ppm, in 10^6 bits each | 0 | 0 | 0 | 0 | model | model |
+| Transmitter taps found, long channel, pre and post (32nds) | | −3, −6 | −2, −6 | −4, −7 | model | model |
+| CTLE boost at 8 GHz over DC (dB) | 6 to 7 (budget) | 6.61 | — | — | lane | schematic |
+| Short channel zero-tap h1/h0 | at least −0.23 (budget) | — | −0.125 | −0.170 | model | schematic |
 
-With every wire load doubled at ss the lane makes no error and keeps 141.8 mVppd and 0.819 UI. The detector bench gives no figure at ff, where every seed's solve stops on a time step too small. The threshold row comes from `make threshold-sweep`, not from CI.
+The detector reading error has no figure yet. A seed of the five that CI runs costs 10 to 14 CPU minutes on the revised detector, so a whole corner takes about an hour of CPU, and no run of all five seeds finished before this cut. Seed 1 alone (20 mV pilot P, positive polarity) read the long channel's pilot 9.4% high and the short trace's 4.3% low at tt, and 9.4% high and 1.8% low at ss. The shape record (`doc/pkdet_shape.md`) shows why: at equal peak the short trace reads about 3 mV below the long channel at tt, and at ss the hold rises only 5 to 28 mV for pilots of 22 to 43 mV. The lane compares 144 bits of 193 simulated, and the devices are noiseless in ngspice, so this proves no low error rate. The model at tt trains the long channel to −3/32 and −6/32 against −2/32 and −5/32 by zero forcing, because the logic's fixed pilot D factors (37/32 and 34/32) undercorrect the revised detector's pilot D, which reads like pilot P at 0.75 to 0.81 of its peak with the long channel's pulse.
 
-The lane compares 144 bits of 193 simulated at each corner, and the devices are noiseless in ngspice, so this proves no low error rate. The eye height is the largest opening with a 1/8 UI sampling aperture, which keeps the slicers' own kickback from counting as margin. The energy per bit counts the bias cell and the training path's supply with the detector disabled. The model runs 10^6 bits at each frequency offset and 10^5 bits on each channel in the logic bench, with no error.
-
-Of the specification's rows, every one is met except two. The detector's reading error is far from its 10% at every corner, and the error slicer's offset misses 12 mV at ss (12.83 mV), each after three recorded attempts. The stretch rows eye_width_stretch, eye_height_every_corner, pi_inl_every_corner, eye_height_2x_wire and eye_width_2x_wire are met, and pkdet_error_2x_wire is not. Of the design review's cases, three stay open after three recorded attempts each: a small pilot at ss, pilots P and D at equal peaks, and the CTLE's boost at the crossed corners (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its best figure and reason, and `make check` prints that list at the end. The release run of `signoff run signoff/rx.toml --release` is recorded in `doc/release.md`.
+Every open item stands in `signoff/pending` with its best figure and reason, and `make check` prints that list at the end. They are the detector's reading error, its shape sensitivity, flatness and settling, the reference amplitude, the error slicer's offset at ss, the small pilot and pilot P against pilot D, the CTLE boost at the crossed corners, the logic's calibration of each die and its other review cases, the model's die layer, and CI's CPU total. The release run of the previous cut is recorded in `doc/release.md`.
 
 ## Building and testing
 
@@ -70,8 +55,10 @@ Of the specification's rows, every one is met except two. The detector's reading
 |---|---|
 | `make lane` | Builds everything and runs the whole lane at the typical corner (`CORNER=ss` or `ff` for the others), printing each stage and its figures. This is the main job. |
 | `make check` | Builds everything from source, runs `signoff run` on every configuration in `signoff/` with the unit tests beside it, and prints the open items. CI runs this through `.ci/run`, which also prints the CPU total. |
-| `make pkdet-law` | The detector's law at tt, ss and ff (`doc/pkdet_law.png`), and the decode table from the tt law (`python/laokeen/pkdet_table.py`). |
-| `make pkdet-sweep` | The full detector bench over five seeds at tt, recorded in `doc/pkdet_sweep.md` (40 CPU minutes). |
+| `make pkdet-law` | The detector's law at tt, ss and ff (`doc/pkdet_law.png`), and the logic's decode table from the tt law (`python/laokeen/pkdet_table.py`). |
+| `make pkdet-shape` | The detector's readings of the long channel's and the short trace's pilots and of the reference at equal peak, and its chain's flatness, at tt, ss and ff (`doc/pkdet_shape.md`, about 2 CPU hours). |
+| `make ladder-reference` | The ladder's reference amplitudes over corners and supply, with the droop during the detector's pulses (`doc/ladder_reference.md`). |
+| `make pkdet-sweep` | The whole scope of the detector bench on 50 seeds at tt and ss, recorded in `doc/pkdet_sweep.md` (not yet run on the revised detector, whose record there is still the first detector's). |
 | `make offset-sweep` | 200 slicer offset seeds at tt, recorded in `doc/offset_sweep.md`. |
 | `make threshold-sweep` | The error slicer's threshold against code at tt, ss and ff (`doc/threshold_code.png`). |
 | `make slow-temp` | Ring oscillator at ss and 0.665 V at 0 and 100 °C, recorded in `doc/slow_temperature.md`. |

@@ -154,7 +154,6 @@ def front_end(channel_name):
         f"cacn chn padn {COUPLING_FARADS:g}",
         afe_instance("xafe"),
         "cload_pk_q pk_q 0 {1f*cscale}",
-        PAD_NODESET,
         supplies()])
 
 

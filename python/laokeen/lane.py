@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from laokeen import characterise, corners, ladder_table, measure, modelrun, picode, pisweep, tx, waves
-from laokeen.characterise import (LEAVES, PAD_NODESET, ROOT, SUPPLIES, T0, UI, Bench, channel, cpu_seconds, cursors,
-                                  miss, spice_level, supplies, training_ports)
+from laokeen.characterise import (LEAVES, ROOT, SUPPLIES, T0, UI, Bench, channel, cpu_seconds, cursors, miss,
+                                  spice_level, supplies, training_ports)
 
 BIT_RATE = 1 / UI
 LEVELS = ["rx_afe", "rx_clk", "rx_deser", "rx_lane"]
@@ -87,7 +87,6 @@ def lane_deck(bench, bits, pre, post, code, threshold_code, stop):
         "xch txp txn chp chn ch_long",
         "cacp chp padp 100n",
         "cacn chn padn 100n",
-        PAD_NODESET,
         f"xlane {ports} rx_lane",
         pisweep.bench_clock_sources(),
         supplies(),

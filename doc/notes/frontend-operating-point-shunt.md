@@ -5,4 +5,6 @@ With the revised detector in `rx_afe`, ngspice's gmin stepping fails on the fron
 A shunt of 1 Tohm from every node to ground (`rshunt=1e12`) lets source stepping converge in every deck tried. The ac boost is then 6.61 dB and the long channel's pulse 128.5 mV with a post-cursor of 0.200, which matches the front end before the revision to within the detector's own load. The shunt draws under 1 pA from any node, which is below the devices' own leakage, so it changes no figure otherwise. Gmin stepping still fails after several CPU minutes on the front end, so it is skipped (`gminsteps=0`) and source stepping starts at once, which took the ctle ac deck from 103 to 18 CPU s at tt with the same 6.61 dB. Both options are set once in the `[spice]` options of `signoff/rx.toml`, which signoff puts in the header of every run, and `python/laokeen/corners.py` copies it into the headers of runs outside signoff.
 
 
-The shunt alone was not enough. The short channel's pulse deck at tt still failed source stepping and took the transient fallback, which read a pulse of 151 mV with a post-cursor of +0.014 instead of 223 mV and −0.182. An operating point of that deck showed the cause: the transient fallback cannot charge the 100 nF coupling capacitors, so the pads sat at 0.317 V instead of the termination's 0.600 V and the CTLE's input pair and tail moved with them (`op` of the deck, tt). Every deck that couples the pads through those capacitors now gives ngspice the pads' operating point as a nodeset at the termination's divider, vdd·15/17.5 (`characterise.PAD_NODESET`, also in the lane, rl and `benches/ctle_ac.sp` decks), and the same deck then converged by source stepping with the pads at 0.600 V.
+The shunt alone was not enough. The short channel's pulse deck at tt still failed source stepping and took the transient fallback, which read a pulse of 151 mV with a post-cursor of +0.014 instead of 223 mV and −0.182. An operating point of that deck showed the cause: the transient fallback cannot charge the 100 nF coupling capacitors, so the pads sat at 0.317 V instead of the termination's 0.600 V and the CTLE's input pair and tail moved with them (`op` of the deck, tt). A nodeset of the pads at the termination's divider, vdd·15/17.5, let that short channel's deck converge by source stepping with the pads at 0.600 V (`op` of the deck, tt). In the pulse decks it did not hold, though: with it the long channel's deck at tt failed source stepping instead and read 91.5 mV with a post-cursor of 0.376, and the params written from that run failed ten of the seventeen logic-bench cases. The nodeset is therefore kept only in the ac decks (`characterise.PAD_NODESET` in the CTLE's ac run, the rl bench and `benches/ctle_ac.sp`), and the pulse and lane decks run as they did before it, where the long channel's pulse at every corner and the short channel's at ss and ff came out right and the short channel's at tt took the fallback (model bench runs at tt, ss and ff).
+
+The fallback itself can be made right. Its default run of 10 µs cannot charge the coupling capacitors through the termination's 2.1 kohm (about 210 µs), and a fallback of 1 ms at 100 ns steps (`optran 1 1 1 100n 1m 0`) gave the long channel's pulse at tt as 130.8 mV with a post-cursor of 0.204 and mid at 0.523 V, but it took 8.8 CPU minutes for the one deck, which CI cannot afford in every characterisation. The operating point of the front end with the revised detector stays open (`frontend_operating_point` in the pending list).

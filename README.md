@@ -71,7 +71,7 @@ Of the specification's rows, every one is met except two. The detector's reading
 | `make lane` | Builds everything and runs the whole lane at the typical corner (`CORNER=ss` or `ff` for the others), printing each stage and its figures. This is the main job. |
 | `make check` | Builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints the open items. CI runs this through `.ci/run`, which also prints the CPU total. |
 | `make pkdet-law` | The detector's law at tt, ss and ff (`doc/pkdet_law.png`), and the decode table from the tt law (`python/laokeen/pkdet_table.py`). |
-| `make pkdet-sweep` | The full detector bench over five seeds at tt, recorded in `doc/pkdet_sweep.md` (40 CPU minutes). |
+| `make pkdet-sweep` | The full detector bench (every peak, pattern, polarity and pulse shape) on 50 seeds at tt and ss, recorded in `doc/pkdet_sweep.md` with the seeds that failed. |
 | `make offset-sweep` | 200 slicer offset seeds at tt, recorded in `doc/offset_sweep.md`. |
 | `make threshold-sweep` | The error slicer's threshold against code at tt, ss and ff (`doc/threshold_code.png`). |
 | `make slow-temp` | Ring oscillator at ss and 0.665 V at 0 and 100 °C, recorded in `doc/slow_temperature.md`. |

@@ -18,3 +18,16 @@ One run of a settled hold is 2.46 ns of transient. Timed by hand on one idle dec
 A seed needs a baseline, two pilots (both shapes) and two reference amplitudes around them, each a zero-drift solve of two to ten runs, and a reading that moves to the next range repeats all of them. Seeds 3 and 4 first read their 125 mV pilots in range 0, whose hold saturates (see the note on the hold's saturation), so the bench now starts a reading in the lowest range whose guessed reading stays under 60 mV. A solve now needs up to ten runs, because it must end within 2 mV of zero drift (see the note on the zero-drift solve), which makes a seed cost more, not less.
 
 What is left that costs most is the slicers (about 40% of a pilot or baseline run) and the pulses through the whole front end. Neither was cut, because the slicers' kickback and the front end's own pulse shapes are what the bench must include.
+
+## With converging solves
+
+The runs after that change were timed by the clock, each on one process while other simulations kept the machine busy, so CPU time is close to the wall time below. None of them finished its five seeds before it was stopped.
+
+| Run | Pulses (min) | Seed 1 (min, runs) | Seed 2 (min, runs) |
+|---|---|---|---|
+| `signoff sim signoff/rx.toml pkdet --corner tt` (tt) | 3 | 10, 26 | 14, 23 and running |
+| the same, tt with doubled wire load | 3 | about 10, 24 | about 14, 22 |
+| `python -m laokeen.pkbench --quick --corner ss` | 2 | 9, 25 | 10, 18 and running |
+| `python -m laokeen.pkbench --quick --corner ff` | 3 | 10, 26 | running |
+
+A quick run at one corner therefore takes about an hour on the revised detector, five times the 12 minutes planned, and signoff's 30-minute limit for the bench would stop it.

@@ -22,3 +22,7 @@ No simulator option removed the stall without a large cost in CPU time, and `trt
 ## Fix
 
 The bench gives each of the four slicers its own copy of the cell (`slicer1` to `slicer4`) with its own `delvtrand` draw, with the same sigma rule as the detector. A real slicer has an offset of a few millivolts, so it never regenerates from an exactly balanced state on the idle line. The slicers stay on the detector's input and stay clocked at 8 GHz, because their kickback is one of the effects that the bench must include.
+
+## On the revised detector
+
+A standalone quick run at ff on the revised detector (`python -m laokeen.pkbench --quick --corner ff`, schematic, one process) finished its first seed in 26 runs with the four slicers clocked and each carrying its own offset, and no run stopped on the time step. The run was stopped during its second seed to report, so the fix is shown on one seed of the five and not yet on a whole run at ff.

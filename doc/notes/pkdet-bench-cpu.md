@@ -21,13 +21,13 @@ What is left that costs most is the slicers (about 40% of a pilot or baseline ru
 
 ## With converging solves
 
-The runs after that change were timed by the clock, each on one process while other simulations kept the machine busy, so CPU time is close to the wall time below. None of them finished its five seeds before it was stopped.
+The runs after that change were timed by the clock, each on one process while other simulations kept the machine busy, so CPU time is close to the wall time below. None of them finished its five seeds.
 
 | Run | Pulses (min) | Seed 1 (min, runs) | Seed 2 (min, runs) |
 |---|---|---|---|
-| `signoff sim signoff/rx.toml pkdet --corner tt` (tt) | 3 | 10, 26 | 14, 23 and running |
-| the same, tt with doubled wire load | 3 | about 10, 24 | about 14, 22 |
-| `python -m laokeen.pkbench --quick --corner ss` | 2 | 9, 25 | 10, 18 and running |
-| `python -m laokeen.pkbench --quick --corner ff` | 3 | 10, 26 | running |
+| `signoff sim signoff/rx.toml pkdet --corner tt` (tt) | 3 | 10, 26 | 14, 23, unfinished |
+| the same, tt with doubled wire load | 3 | about 10, 24 | about 14, 22, unfinished |
+| `python -m laokeen.pkbench --quick --corner ss` | 2 | 9, 25 | 10, 18, unfinished |
+| `python -m laokeen.pkbench --quick --corner ff` | 3 | 10, 26 | unfinished |
 
-A quick run at one corner therefore takes about an hour on the revised detector, five times the 12 minutes planned, and signoff's 30-minute limit for the bench would stop it.
+signoff stopped both of its runs at the bench's 30-minute limit and gave `pkdet_error` no value. A quick run at one corner therefore takes about an hour on the revised detector, five times the 12 minutes planned.

@@ -340,7 +340,7 @@ Note that the simulated devices are noiseless. A run of a few hundred bits with 
 
 ### Logic
 
-The logic bench (`python -m laokeen.logicbench`) runs the model binary once for each case and judges each by its own rule. A case that fails is listed as a miss and counted in `failures`, and no case is dropped.
+The logic bench (`python -m laokeen.logicbench`) runs the model binary once for each case and judges each by its own rule. A case that fails is listed as a miss and counted in `failures`, and no case is dropped. It takes the committed tt params (`tests/cases/model_tt.params`, written by `make model-params`), which still come from the first detector, because a characterisation of the revised detector at tt took ngspice's operating-point fallback on the long channel's pulse deck (design note on the front end's operating point).
 
 | Case | Set-up | Passes when |
 |---|---|---|

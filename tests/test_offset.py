@@ -191,28 +191,18 @@ def test_data_offset_counts_from_zero_and_error_offset_from_the_nominal_circuit(
     assert offset.reference(63, 5e-3) == 5e-3
 
 
-def test_a_singular_operating_point_passes_when_source_stepping_solved_it(tmp_path):
-    solved = tmp_path / "solved.log"
-    solved.write_text("Warning: singular matrix:  check nodes n.xs7.n20#t and qb_s7\n\n"
-                      "Note: Starting source stepping\nNote: Source stepping completed\n")
-    assert "completed" in offset.recovered(solved)
-    failed = tmp_path / "failed.log"
-    failed.write_text("Warning: singular matrix:  check nodes n.xs7.n20#t and qb_s7\n\n"
-                      "Note: Starting source stepping\nWarning: source stepping failed\n")
-    with pytest.raises(RuntimeError):
-        offset.recovered(failed)
+SINGULAR = "Warning: singular matrix:  check nodes n.xs7.n20#t and qb_s7\n\n"
 
 
-def test_a_singular_operating_point_passes_only_when_gmin_stepping_solved_it(tmp_path):
+@pytest.mark.parametrize("method", ["Dynamic gmin", "Source"])
+def test_a_singular_operating_point_passes_only_when_stepping_solved_it(tmp_path, method):
     solved = tmp_path / "solved.log"
-    solved.write_text("Warning: singular matrix:  check node n.xs1.n20#t\n\n"
-                      "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    solved.write_text(SINGULAR + f"Note: Starting {method.lower()} stepping\nNote: {method} stepping completed\n")
     assert "completed" in offset.recovered(solved)
-    unsolved = tmp_path / "unsolved.log"
-    unsolved.write_text("Warning: singular matrix:  check node n.xs1.n20#t\n")
-    with pytest.raises(RuntimeError):
-        offset.recovered(unsolved)
-    aborted = tmp_path / "aborted.log"
-    aborted.write_text(solved.read_text() + "Error: Timestep too small\n")
-    with pytest.raises(RuntimeError):
-        offset.recovered(aborted)
+    for name, text in (("unsolved", SINGULAR),
+                       ("failed", SINGULAR + f"Note: Starting {method.lower()} stepping\nWarning: {method.lower()} stepping failed\n"),
+                       ("aborted", solved.read_text() + "Error: Timestep too small\n")):
+        log = tmp_path / f"{name}.log"
+        log.write_text(text)
+        with pytest.raises(RuntimeError):
+            offset.recovered(log)

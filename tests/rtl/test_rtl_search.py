@@ -1,6 +1,7 @@
 import pytest
 
 from laokeen import law_decode as decode
+from laokeen import pkdet_table
 
 
 def search(icarus, *plusargs):
@@ -174,7 +175,6 @@ def scale(code, base=9):
     reading = reference_mv(code, base)
     if code >= 63 or reading <= 0:
         return 1.0
-    from laokeen import pkdet_table
     law = pkdet_table.LAW[(0, 0)]
     return decode.invert(law, pkdet_table.REFERENCE[(0, 0)]) / decode.invert(law, reading)
 

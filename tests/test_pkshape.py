@@ -131,3 +131,42 @@ def test_reference_code_of_the_ladder_amplitudes():
     assert pklaw.reference_code(0.0219) == 3
     with pytest.raises(ValueError):
         pklaw.reference_code(0.030)
+
+
+def test_thin_keeps_the_corners_of_a_triangle_only():
+    times = np.arange(11.0)
+    values = np.concatenate([np.arange(6.0), 4.0 - np.arange(5.0)])
+    assert pklaw.thin(times, values, 1e-9) == [0, 5, 10]
+
+
+def test_thin_keeps_a_turning_point_that_the_tolerance_would_drop():
+    times = np.arange(5.0)
+    values = np.array([0.0, 0.0, 1e-6, 0.0, 0.0])
+    assert 2 in pklaw.thin(times, values, 1.0)
+
+
+def test_thin_stays_within_its_tolerance_and_drops_points():
+    times = np.arange(0, 2000e-12, 4e-12)
+    values = 0.03 * np.exp(-((times - 1e-9) / 40e-12) ** 2)
+    kept = pklaw.thin(times, values, 30e-6)
+    line = np.interp(times, times[kept], values[kept])
+    assert np.max(np.abs(line - values)) <= 30e-6
+    assert len(kept) < len(times) / 3
+    assert pklaw.thin(times, values, 15e-6) != kept
+
+
+def test_shaped_points_are_thinned_and_keep_the_peak():
+    points = pklaw.shaped_points("pilot_p", pulse(), 0.04, 1)
+    times = np.array([time for time, _ in points])
+    values = np.array([value for _, value in points])
+    assert np.max(values) == pytest.approx(0.04, rel=1e-6)
+    assert len(points) < (pklaw.T0 + pklaw.PERIOD + 2 * pklaw.UI) / pklaw.PWL_STEP / 2
+    assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("times, values, tolerance", [
+    ([0.0], [1.0], 0.1), ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0], 0.1), ([0.0, 1.0], [0.0, math.nan], 0.1),
+    ([0.0, 1.0], [0.0, 1.0], -1.0), ([0.0, 1.0], [0.0, 1.0], math.nan)])
+def test_thin_refuses_bad_input(times, values, tolerance):
+    with pytest.raises(ValueError):
+        pklaw.thin(times, values, tolerance)

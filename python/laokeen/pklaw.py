@@ -18,9 +18,16 @@ UI = tx.UI
 PERIOD = tx.PILOT_PERIOD * UI
 # the shaped pilots start within their rest symbols, so the coupling capacitors start settled
 T0 = 400e-12
-STEP = 5e-12
+# a deck with its clocks held is paced by its pilot's points, whose thinning keeps every turn of the wave, so its
+# largest step can be wide; one with running clocks keeps 5 ps, because at 20 ps its time step collapsed on the
+# bias cell's enable node in a reference run at tt
+STEP = 20e-12
 PWL_STEP = 4e-12
 CLOCK_STEP = 5e-12
+# a point of a shaped pilot is kept where the straight line between its kept neighbours would miss it by more
+# than this fraction of the peak; at tt a 30 mV pilot P thinned at 1e-3 settled its hold within 0.2 uV of the
+# full wave's, with a third of the deck's time steps
+THIN_TOLERANCE = 1e-3
 SOURCE_OHMS = 190
 CTLE_DROP = 0.18
 CLOCK_OHMS = 50
@@ -89,8 +96,8 @@ def periodic(pattern, pulse, dt=1e-12):
 def shaped_points(pattern, pulse, peak, periods, dt=1e-12, step=PWL_STEP):
     """PWL points of a shaped pilot scaled to its largest differential peak, the first symbol's cursor at T0 + UI/2.
 
-    The points are step apart with the cursors on them, because every point of a PWL source is a time step
-    of its own.
+    The points are step apart with the cursors on them, and then thinned, because every point of a PWL source
+    is a time step of its own.
     """
     wave = periodic(pattern, pulse, dt)
     top = float(np.max(np.abs(wave)))
@@ -101,7 +108,39 @@ def shaped_points(pattern, pulse, peak, periods, dt=1e-12, step=PWL_STEP):
     cursor = T0 + UI / 2
     grid = np.arange(wave.size + 1) * dt
     samples = np.interp((times - cursor) % PERIOD, grid, np.append(wave, wave[0]))
-    return list(zip(times, samples))
+    kept = thin(times, samples, THIN_TOLERANCE * peak)
+    return [(times[index], samples[index]) for index in kept]
+
+
+def thin(times, values, tolerance):
+    """Indices of the points to keep so that straight lines between them stay within tolerance of every point.
+
+    The first and last points and every turning point (a sample above or below both neighbours) are always
+    kept, so the pilot's peaks stay where the cursors put them.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("times and values must be 1-D arrays of the same length, at least two points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise and every value be finite")
+    if not tolerance >= 0:
+        raise ValueError(f"tolerance {tolerance!r} must be zero or more")
+    turning = {0, times.size - 1}
+    slope = np.sign(np.diff(values))
+    turning |= {index + 1 for index in np.nonzero(slope[:-1] * slope[1:] < 0)[0]}
+    kept, start = [0], 0
+    while start < times.size - 1:
+        end = start + 1
+        while end + 1 < times.size and end not in turning:
+            span = slice(start, end + 2)
+            line = np.interp(times[span], times[[start, end + 1]], values[[start, end + 1]])
+            if np.max(np.abs(line - values[span])) > tolerance:
+                break
+            end += 1
+        kept.append(end)
+        start = end
+    return kept
 
 
 def pilot_sources(pattern, peak, periods, prefix="src", shape=None):

@@ -455,3 +455,31 @@ def test_pilot_d_takes_the_pilot_p_law_on_a_scaled_peak_axis():
     assert fits["d0"][1] == pytest.approx(0.85, rel=2e-3)
     assert characterise.law_reading(result["law_d_0_0"], [10.0 / 0.85])[0] == pytest.approx(7.0, rel=1e-2)
     assert characterise.law_reading(result["law_d_0_0"], [50.0 / 0.85])[0] == pytest.approx(152.0, rel=1e-2)
+
+
+def test_read_op_keeps_nodes_and_drops_branches_and_device_nodes():
+    text = "padp = 6.0e-01\nxafe.mid = 5.18e-01\nvdd#branch = -1e-3\nn.xafe.xbias.n1#di = 3e-13\n\n"
+    assert characterise.read_op(text) == {"padp": 0.6, "xafe.mid": 0.518}
+
+
+@pytest.mark.parametrize("text", ["padp 0.6", "padp = nan", "padp = x"])
+def test_read_op_refuses_garbled_lines(text):
+    with pytest.raises(ValueError):
+        characterise.read_op(text)
+
+
+def test_check_pads_takes_the_divider_and_refuses_the_fallback_state():
+    characterise.check_pads({"padp": 0.6, "padn": 0.6}, 0.7)
+    with pytest.raises(ValueError):
+        characterise.check_pads({"padp": 0.317, "padn": 0.317}, 0.7)
+    with pytest.raises(ValueError):
+        characterise.check_pads({"padp": 0.6, "padn": 0.317}, 0.7)
+    with pytest.raises(ValueError):
+        characterise.check_pads({"padp": 0.6}, 0.7)
+
+
+def test_nodeset_holds_every_node_once():
+    card = characterise.nodeset({"b": 0.25, "a": 0.5, "c": 1e-3}, per_line=2)
+    assert card.splitlines() == [".nodeset v(a)=0.5 v(b)=0.25", "+ v(c)=0.001"]
+    with pytest.raises(ValueError):
+        characterise.nodeset({})

@@ -38,7 +38,9 @@ TAIL_LIMIT = 0.01
 COUPLING_FARADS = 100e-9
 # behind the coupling capacitors the pads sit at the termination's divider (2.5 kohm over 15 kohm), where source
 # stepping does not always find them, and ngspice's transient fallback then leaves them at about 0.32 V
+PAD_DIVIDER = 15 / 17.5
 PAD_NODESET = ".nodeset v(padp)={vdd*15/17.5} v(padn)={vdd*15/17.5}"
+PAD_TOLERANCE = 0.02
 TERMINATION_OHMS = 50.0
 HOLD_FARADS = 100e-15
 BLEED_OHMS = 2e6
@@ -85,6 +87,7 @@ class Bench:
     cpu: dict = field(default_factory=dict)
     mid: float = 0.0
     vref: float = 0.0
+    op: dict = None
 
     def includes(self, *extra):
         files = [self.header, self.netlist, *extra]
@@ -169,6 +172,65 @@ def corner_params(header):
     return values
 
 
+# operating point
+
+def read_op(text):
+    """Node voltages from ngspice's print all after an op, device-internal nodes and branch currents left out."""
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 or fields[1] != "=":
+            raise ValueError(f"operating point: cannot read {line!r}")
+        name, value = fields[0], float(fields[2])
+        if not math.isfinite(value):
+            raise ValueError(f"operating point: {name} is {value}")
+        if "#" not in name:
+            values[name] = value
+    return values
+
+
+def check_pads(values, vdd):
+    """Raises unless both pads sit at the termination's divider of the supply."""
+    for pad in ("padp", "padn"):
+        if pad not in values:
+            raise ValueError(f"operating point: no {pad}")
+        if abs(values[pad] / vdd - PAD_DIVIDER) > PAD_TOLERANCE:
+            raise ValueError(f"operating point: {pad} at {values[pad]:.4g} V, the termination puts it at "
+                             f"{PAD_DIVIDER * vdd:.4g} V")
+
+
+def nodeset(values, per_line=6):
+    """A .nodeset card holding every node voltage given."""
+    if not values:
+        raise ValueError("a nodeset needs at least one node")
+    cards = [f"v({name})={value:.9g}" for name, value in sorted(values.items())]
+    lines = [" ".join(cards[index:index + per_line]) for index in range(0, len(cards), per_line)]
+    return "\n".join([f".nodeset {lines[0]}", *(f"+ {line}" for line in lines[1:])])
+
+
+def operating_point(bench):
+    """The front end's node voltages without the channel and the coupling capacitors, found once a bench.
+
+    The pulse decks start from them, because with the channel in the deck source stepping missed the pads'
+    divider in some decks (the short channel's at tt) and the transient fallback cannot charge 100 nF.
+    """
+    if bench.op is None:
+        text = "\n".join([
+            "* front-end operating point",
+            bench.includes(spice_level("rx_afe")),
+            afe_instance("xafe"),
+            "cload_pk_q pk_q 0 {1f*cscale}",
+            supplies(),
+            ".control", "op", "print all > operating_point.txt", ".endc", ".end"])
+        bench.ngspice("operating_point", text)
+        values = read_op((bench.folder / "operating_point.txt").read_text())
+        check_pads(values, bench.vdd)
+        bench.op = values
+    return bench.op
+
+
 # pulse response
 
 def pulse(bench, channel_name, stop=PULSE_STOP, step=PULSE_STEP):
@@ -182,6 +244,7 @@ def pulse(bench, channel_name, stop=PULSE_STOP, step=PULSE_STEP):
         source,
         "xtx txp txn bench_tx",
         front_end(channel_name),
+        nodeset(operating_point(bench)),
         f".tran {step:.3g} {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"])
@@ -255,7 +318,7 @@ def ctle_ac(bench):
         f"cacn chn padn {COUPLING_FARADS:g}",
         afe_instance("xafe"),
         "cload_pk_q pk_q 0 {1f*cscale}",
-        PAD_NODESET,
+        nodeset(operating_point(bench)),
         supplies(),
         ".ac dec 40 10meg 20g",
         ".control", "run",

@@ -365,8 +365,8 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Slip | Row that must fail | Caught in CI |
 |---|---|---|---|
-| fault_circuit | each termination resistor drawn at 100 Ω, the differential value, instead of 50 Ω per side | return_loss (6.71 dB at tt and 5.47 dB at ss in a patched copy, `signoff sim`) | yes |
-| fault_logic | the Mueller-Muller vote inside a word takes the data bit after the error bit instead of the one before, which turns the phase detector's sign round | logic_failures | yes |
+| fault_circuit | each termination resistor drawn at 100 Ω, the differential value, instead of 50 Ω per side | return_loss (6.71 dB at tt and 5.47 dB at ss in a patched copy, `signoff sim`, while ff keeps 8.47 dB) | yes |
+| fault_logic | the Mueller-Muller vote inside a word takes the data bit after the error bit instead of the one before, which turns the phase detector's sign round | logic_failures (7 of 17 cases in a patched copy) | yes |
 | fault_circuit_model | both CTLE load resistors entered as 19 Ω instead of 190 Ω, which the model bench takes up through its own characterisation | trained_long | yes |
 | fault_layout | the flow configuration loses its override of `ADDER_MAP_FILE`, so every adder becomes a ripple chain of the kit's full-adder cells | setup_slack_slow | release run only |
 
@@ -451,6 +451,8 @@ The margin scan (`make margin-plot`, `python -m laokeen.margin`) gives the inner
 | Interpolator INL (°) | at most 20 at ss | 2.07 | 3.19 | 1.81 | `pi` bench |
 
 The return loss is worst at 8 GHz at every corner. The interpolator's steps run from 4.43° to 7.53° against the ideal 5.625°. A hand estimate (each side as its termination in parallel with the pad and about 12 fF more) gives 11.79, 10.06 and 13.13 dB (`doc/notes/benches-rl-hand-check.md`).
+
+The detector and the ladder were revised after the CI run that made these figures, so the rl, pi and offset benches were run again at tt, ss and ff on the revised cells (`signoff sim signoff/rx.toml BENCH --corner NAME`). Every figure in this table and in the slicer offset table below came out the same to the digits shown.
 
 ### Slicer offset
 

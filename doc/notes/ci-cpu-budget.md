@@ -34,6 +34,20 @@ Every run below simulated the schematic netlists (the logic bench the model, the
 
 The model bench spends 5.9 of its 6.4 minutes in the characterisation (three pulses 2.4, interpolator sweep 1.4, detector 2.1) and 0.5 in the five model runs.
 
+## Short benches at every corner
+
+After the detector and the ladder were revised, the short benches were run again on the schematic at each corner, two runs at a time while other simulations shared the machine (`signoff sim signoff/rx.toml BENCH --corner NAME`, and the logic and reset benches with no corner). CPU is the user time of the whole command.
+
+| Bench | tt CPU (s) | ss CPU (s) | ff CPU (s) | Longest wall time (s) |
+|---|---|---|---|---|
+| offset | 424 | 459 | 472 | 511 |
+| pi | 191 | 167 | 206 | 212 |
+| rl | 10 | 9 | 24 | 24 |
+| logic | 34, once | | | 34 |
+| reset | 2.2, once | | | 2 |
+
+The offset bench's three runs take 22.6 CPU minutes, against 17 in the estimate below, and the pi bench's 9.4 against 9. Every row figure equals the one that CI gave before the revision.
+
 ## Lane
 
 The lane trains the model on the long channel alone, and the model reads only the pulse of the channel it runs, so the lane now characterises the long channel's pulse and leaves out the short and 24 dB ones. `characterise()` takes the channels as a keyword (all three by default) and writes a params file that holds those pulses only.
@@ -74,6 +88,8 @@ fault_circuit used to be the slicer's second preamplifier load at 1200 Ω, caugh
 | ff | 13.14 | 8.47 |
 
 The clean figures came from `signoff sim signoff/rx.toml rl --corner NAME` in the project, and the patched ones from the same command in a copy with `tests/faults/termination_per_pair.patch` applied and `make netlists` run. The row's limit is 8 dB, so the slip fails it at tt and ss. signoff's own fault check was also run once, on a copy of the project with a configuration that held only the rl bench and this fault (`signoff run CONFIG --only spec,faults`). It caught the fault (5.47 dB at ss, two of three corners outside), in 48 s and 1.5 CPU minutes including the clean rows.
+
+Both short faults were checked again on the revised detector and ladder. The patched copy gave the same three figures, but at ff its deck with the slicer clocks held low failed source stepping and took the transient fallback (8.48 dB, against 8.47 dB from the deck with the clocks high, which converged), and it cost 51 CPU s against 21 for the clean deck. The logic fault failed 7 of the 17 logic-bench cases (short, long, post_at_minus_limit, plus_200ppm, minus_200ppm, reference_out_of_window and pi_phase_shifted). signoff's own fault check, with a configuration that held only the rl and logic benches and these two faults (`signoff run CONFIG --only spec,faults -j 2`), caught both, fault_circuit at 5.47 dB at ss and fault_logic at 7 checks. Its faults check took 67 s, and the whole run 1.9 minutes and 3.4 CPU minutes.
 
 fault_circuit_model stays on the model bench, because no cheaper bench has a row of the model. fault_logic already reruns the logic bench once, after `make model` (0.7 CPU minutes).
 

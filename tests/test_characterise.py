@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from laokeen import characterise, pkdet_table
+from laokeen import characterise, pkdet_table, pklaw
 
 UI = characterise.UI
 T0 = characterise.T0
@@ -166,6 +166,31 @@ def test_fit_shape_refuses_non_positive_points():
         characterise.fit_shape(LAW, [(20.0, 10.0)])
 
 
+@pytest.mark.parametrize("peaks", [(15.0, 30.0), (15.0, 50.0)])
+@pytest.mark.parametrize("a, b", [(0.94, 1.06), (0.8, 1.35), (1.6, 0.7)])
+def test_fit_shape_of_two_points_keeps_off_the_foot(peaks, a, b):
+    points = [(peak, a * characterise.law_reading(LAW, [b * peak])[0]) for peak in peaks]
+    found_a, found_b = characterise.fit_shape(LAW, points)
+    assert found_a == pytest.approx(a, rel=0.01)
+    assert found_b == pytest.approx(b, rel=0.01)
+    assert found_b * min(peaks) >= LAW[1][0]
+
+
+def test_fit_shape_of_two_points_refuses_a_law_that_they_cannot_reach():
+    with pytest.raises(ValueError):
+        characterise.fit_shape(LAW, [(1.0, 0.5), (1.5, 1.0)])
+
+
+@pytest.mark.parametrize("b", [0.5, 0.78, 2.0])
+def test_fit_shape_of_one_point_scales_the_peak_axis(b):
+    point = (40.0, characterise.law_reading(LAW, [b * 40.0])[0])
+    scale, found_b = characterise.fit_shape(LAW, [point], scale_readings=False)
+    assert scale == 1.0
+    assert found_b == pytest.approx(b, rel=2e-3)
+    with pytest.raises(ValueError):
+        characterise.fit_shape(LAW, [point])
+
+
 def test_corner_law_passes_through_each_point_and_keeps_the_shape_beyond():
     points = [(20.0, 13.7), (30.0, 40.0), (40.0, 75.35)]
     law, (a, b) = characterise.corner_law(LAW, points)
@@ -239,6 +264,108 @@ def test_settle_time_refuses_samples_that_do_not_bracket_or_do_not_settle():
         characterise.settle_time([(0.1, -1e-3), (0.2, 1e-3)])
     with pytest.raises(ValueError):
         characterise.settle_time([(0.1, 1e-3), (0.2, math.nan)])
+
+
+def test_drift_slope_and_newton_periods():
+    samples = [(0.150, 0.4e-3), (0.152, -0.1e-3), (0.160, -1.5e-3)]
+    assert characterise.drift_slope(samples) == pytest.approx(-0.25)
+    assert characterise.drift_slope(samples[::-1]) == pytest.approx(-0.25)
+    assert characterise.newton_periods(samples) == pytest.approx(4.0)
+    assert characterise.newton_periods([(0.1, 1e-3), (0.1001, -1e-3)]) == 1.5
+    assert characterise.newton_periods([(0.1, 1e-3), (0.2, -1e-6)]) == 10.0
+    with pytest.raises(ValueError):
+        characterise.newton_periods([(0.1, 1e-3), (0.2, 2e-3)])
+
+
+def test_predicted_reading_from_the_points_found_so_far():
+    assert characterise.predicted(LAW, [], 30.0) == pytest.approx(LAW[5][1])
+    assert characterise.predicted(LAW, [], 40.0, 0.75) == pytest.approx(LAW[5][1])
+    one = [(15.0, characterise.law_reading(LAW, [30.0])[0])]
+    assert characterise.predicted(LAW, one, 25.0) == pytest.approx(LAW[-1][1], rel=2e-3)
+    two = [(15.0, 20.0), (30.0, 60.0)]
+    assert characterise.predicted(LAW, two, 30.0) == pytest.approx(60.0)
+    assert characterise.predicted(LAW, two, 30.0, scale_readings=False) != pytest.approx(60.0, rel=0.01)
+
+
+def test_search_stops_at_the_tolerance_given():
+    def measure(hold):
+        return hold, 0.3 * (0.2 - hold)
+
+    loose = pklaw.search(measure, 0.2008, step=0.5e-3, periods_per_tau=5.0, tolerance=0.25e-3)
+    tight = pklaw.search(measure, 0.2008, step=0.5e-3, periods_per_tau=5.0)
+    assert len(loose) == 2
+    assert len(tight) > 2
+    assert pklaw.zero_drift(loose) == pytest.approx(0.2)
+
+
+class FakeDetector:
+    """Settled holds of a detector whose pilot P law is 0.9 law(1.1 peak), pilot D pilot P at 0.8 of the peak."""
+
+    floor = 0.126
+    idle_mv = 0.5
+    reference_mv = 74.0
+
+    def __init__(self):
+        self.calls = []
+
+    def reading(self, pattern, peak_mv, ref):
+        if ref:
+            return self.reference_mv
+        if pattern == "idle":
+            return 0.0
+        scale = 1.1 if pattern == "pilot_p" else 0.88
+        return 0.9 * float(characterise.law_reading(LAW, [scale * peak_mv])[0])
+
+    def __call__(self, setup, name, pattern, peak, rng, pol, ref=False, **options):
+        self.calls.append((name, options))
+        reading = self.reading(pattern, 1e3 * peak, ref)
+        settled = self.floor + reading / 1e3
+        samples = [(settled + 1e-3, -0.25e-3), (settled - 0.5e-3, 0.2e-3)]
+        result = {"hold_mv": self.idle_mv + reading, "holdp_mv": 1e3 * settled, "gate": 0.118, "runs": 2,
+                  "samples": samples}
+        return result, samples
+
+
+def test_detector_starts_each_solve_from_the_points_before_it(monkeypatch, tmp_path):
+    fake = FakeDetector()
+    monkeypatch.setattr(characterise, "solve", fake)
+    found = characterise.detector(fake_bench(tmp_path), shape=decaying_pulse())
+    names = [name for name, _ in fake.calls]
+    assert names == (["idle_r0_p0"] + [f"pilot_p_{peak}_r0_p0" for peak in characterise.PILOT_P_PEAKS_MV]
+                     + [f"pilot_d_{peak}_r0_p0" for peak in characterise.PILOT_D_PEAKS_MV] + ["reference_r0_p0"])
+    options = dict(fake.calls)
+    first = characterise.PILOT_P_PEAKS_MV[0]
+    assert options[f"pilot_p_{first}_r0_p0"]["start"] == pytest.approx(
+        fake.floor + characterise.law_reading(LAW, [first])[0] / 1e3)
+    for name, option in fake.calls[1:]:
+        assert option["gate"] == 0.118
+        assert option["periods_per_tau"] == pytest.approx(1 / 0.3)
+    for peak, reading in found["pilot_p"]:
+        assert reading == pytest.approx(fake.reading("pilot_p", peak, False))
+    law_p, _ = characterise.corner_law(LAW, found["pilot_p"])
+    d_first = characterise.PILOT_D_PEAKS_MV[0]
+    assert options[f"pilot_d_{d_first}_r0_p0"]["start"] == pytest.approx(
+        fake.floor + characterise.law_reading(law_p, [characterise.PILOT_D_PEAK_RATIO * d_first])[0] / 1e3)
+    assert options["reference_r0_p0"]["start"] == pytest.approx(
+        fake.floor + characterise.law_reading(law_p, [characterise.REFERENCE_PEAK_MV])[0] / 1e3)
+    assert options["reference_r0_p0"]["tolerance"] == characterise.REFERENCE_TOLERANCE
+    assert "tolerance" not in options[f"pilot_d_{d_first}_r0_p0"]
+    assert found["reference"] == pytest.approx(fake.reference_mv)
+    assert found["pilot_d"][1] == found["pilot_d"][0]
+    assert sum(found["runs"].values()) == 2 * len(names)
+    assert len(found["settle_up"]) == len(characterise.PILOT_P_PEAKS_MV)
+
+
+def test_detector_fails_when_a_solve_does_not_bracket(monkeypatch, tmp_path):
+    fake = FakeDetector()
+
+    def unbracketed(*args, **options):
+        result, samples = fake(*args, **options)
+        return result, [(hold, abs(change)) for hold, change in samples]
+
+    monkeypatch.setattr(characterise, "solve", unbracketed)
+    with pytest.raises(ValueError):
+        characterise.detector(fake_bench(tmp_path))
 
 
 # corner values
@@ -372,7 +499,7 @@ def fake_blocks(monkeypatch, simulated):
         return {key: [(0.0, 0.0), (10.0, 7.5), (20.0, 44.7)] for key in characterise.LAW_KEYS}, {"p": (1.0, 1.0)}
 
     detector = {"idle": {"hold_mv": 300.0}, "pilot_p": [(20, 10.0)], "pilot_d": {0: [], 1: []},
-                "settle_up": [5e-9], "reference": 12.0}
+                "settle_up": [5e-9], "reference": 12.0, "runs": {"idle": 4, "reference_r0_p0": 2}}
     monkeypatch.setattr(characterise, "ctle_ac", lambda bench: (-1.0, 6.5))
     monkeypatch.setattr(characterise, "pulse", pulse)
     monkeypatch.setattr(characterise, "sweep", lambda bench: {code: 1.953125e-12 * code for code in range(64)})
@@ -410,6 +537,10 @@ def test_characterise_simulates_every_channel_by_default(monkeypatch, tmp_path):
     assert simulated == ["ch_short", "ch_long", "ch_24db", ("detector", len(summary["pulses"]["long"][2]))]
     assert "short_h1_h0" in summary
     assert set(characterise.read_params(path)) == set(characterise.KEYS)
+    out = io.StringIO()
+    figures = characterise.report(summary, out)
+    assert figures["detector_runs"] == 6
+    assert "detector_runs = 6" in out.getvalue().splitlines()
 
 
 def test_stage_records_its_cpu_seconds():

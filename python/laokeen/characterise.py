@@ -54,6 +54,16 @@ POLARITIES = (0, 1)
 FIT_GRID = np.geomspace(0.2, 5.0, 4001)
 KNOT_SPACING = 0.02
 
+# first holds of the detector solves, from the points already found at this corner; at tt pilot D read as
+# pilot P at 0.75 to 0.83 of its peak and the reference as pilot P at 44 mV
+PILOT_D_PEAK_RATIO = 0.78
+REFERENCE_PEAK_MV = 44.0
+SOLVE_STEP = 0.25e-3
+PERIODS_PER_TAU = 3.5
+# a reference run costs about six pilot runs, so its solve stops at a looser drift; the period mean moves by
+# about 0.9 of the last run's drift, so the reading is then within about 0.3 mV
+REFERENCE_TOLERANCE = 0.3e-3
+
 # nominal and assumed
 SAMPLE_DELAY_PS = 0.0
 DESER_LATENCY_PS = 253.0
@@ -330,10 +340,16 @@ def law_reading(law, peaks):
 
 
 def fit_shape(law, points, scale_readings=True, grid=FIT_GRID):
-    """Scales (a, b) for which a * law(b * peak) comes nearest the points in relative error, a = 1 if fixed."""
+    """Scales (a, b) for which a * law(b * peak) comes nearest the points in relative error, a = 1 if fixed.
+
+    Two points meet both scales exactly, and often a second time with the lowest point on the law's foot,
+    which is a straight line to its first point and holds no shape. Two points therefore keep the lowest on
+    or above the law's first point.
+    """
     points = np.asarray(points, dtype=float)
-    if points.ndim != 2 or points.shape[1] != 2 or len(points) < 2:
-        raise ValueError("a fit needs at least two (peak, reading) points")
+    needed = 2 if scale_readings else 1
+    if points.ndim != 2 or points.shape[1] != 2 or len(points) < needed:
+        raise ValueError(f"a fit needs at least {needed} (peak, reading) point{'s' if needed > 1 else ''}")
     if not np.all(np.isfinite(points)) or np.any(points <= 0):
         raise ValueError("every point to fit needs a positive, finite peak and reading: "
                          + ", ".join(f"({peak:g}, {reading:g})" for peak, reading in points))
@@ -344,7 +360,13 @@ def fit_shape(law, points, scale_readings=True, grid=FIT_GRID):
     else:
         scale = np.ones(len(grid))
     error = ((scale[:, None] * shape - 1) ** 2).sum(axis=1)
-    best = int(np.argmin(error))
+    lowest = 0
+    if scale_readings and len(points) == 2:
+        knot = min(float(peak) for peak, _ in law if peak > 0)
+        lowest = int(np.searchsorted(grid * peaks.min(), knot * (1 - 1e-9)))
+        if lowest >= len(grid) - 1:
+            raise ValueError(f"the lowest point {peaks.min():g} cannot reach the law's first point {knot:g}")
+    best = lowest + int(np.argmin(error[lowest:]))
     if best in (0, len(grid) - 1):
         raise ValueError(f"the fit of the law's shape ends at the edge of its grid (b = {grid[best]:g})")
     return float(scale[best]), float(grid[best])
@@ -382,12 +404,8 @@ def range_scale(table, rng, pol=0, grid=np.geomspace(1.0, 20.0, 6001)):
     return float(grid[best])
 
 
-def settle_time(samples, period=pklaw.PERIOD):
-    """Time constant of the hold about its settled point, from the (hold, drift per period) samples of a solve.
-
-    The pair of samples nearest each other with drifts of opposite sign gives the slope s of drift against
-    hold, and the hold's error shrinks by 1 + s each period.
-    """
+def drift_slope(samples):
+    """Change of the drift per period with the hold, between the nearest samples whose drifts differ in sign."""
     points = sorted((float(hold), float(change)) for hold, change in samples)
     if any(not np.isfinite(value) for point in points for value in point):
         raise ValueError("a drift sample is not finite")
@@ -395,10 +413,40 @@ def settle_time(samples, period=pklaw.PERIOD):
     if not pairs:
         raise ValueError("the samples do not bracket the settled hold")
     (h1, d1), (h2, d2) = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
-    slope = (d2 - d1) / (h2 - h1)
+    return (d2 - d1) / (h2 - h1)
+
+
+def settle_time(samples, period=pklaw.PERIOD):
+    """Time constant of the hold about its settled point, from the (hold, drift per period) samples of a solve.
+
+    The pair of samples nearest each other with drifts of opposite sign gives the slope s of drift against
+    hold, and the hold's error shrinks by 1 + s each period.
+    """
+    slope = drift_slope(samples)
     if not -1 < slope < 0:
         raise ValueError(f"drift slope {slope:.3g} per period does not settle")
     return -period / math.log(1 + slope)
+
+
+def newton_periods(samples, low=1.5, high=10.0):
+    """Periods of drift that step a solve's hold to its settled point, from the slope of an earlier solve."""
+    slope = drift_slope(samples)
+    return high if slope >= 0 else min(max(-1 / slope, low), high)
+
+
+def predicted(law, points, peak, first_scale=1.0, scale_readings=True):
+    """Reading at a peak by the law fitted to the points found so far.
+
+    Without points the law is read at first_scale times the peak, one point scales its peak axis, and more
+    points fit it as the params file does.
+    """
+    if not points:
+        return float(law_reading(law, [first_scale * peak])[0])
+    if len(points) == 1 or not scale_readings:
+        _, scale = fit_shape(law, points, scale_readings=False)
+        return float(law_reading(law, [scale * peak])[0])
+    fitted, _ = corner_law(law, points)
+    return float(law_reading(fitted, [peak])[0])
 
 
 def solve(setup, *args, **options):
@@ -407,39 +455,49 @@ def solve(setup, *args, **options):
     return result, result["samples"]
 
 
-def detector(bench, shape=None):
-    """Settled holds in range 0: idle, pilot P and the reference in polarity 0, pilot D in both polarities.
+def detector(bench, shape=None, table=pkdet_table):
+    """Settled holds in range 0: idle, pilot P, pilot D and the reference in polarity 0.
 
     With a shape (the equalised pulse at the CTLE output, 1 ps samples) the pilots are built from that pulse,
-    as training sees them, instead of from rectangles.
+    as training sees them, instead of from rectangles. Each solve starts from the reading that the points
+    found before it predict, and steps by the drift slope of the solve before it.
     """
     setup = pklaw.Setup(bench.header, bench.netlist, bench.folder, bench.corner, bench.vdd)
-    idle, _ = solve(setup, "idle_r0_p0", "idle", 0.0, 0, 0, skip=0)
+    idle, samples = solve(setup, "idle_r0_p0", "idle", 0.0, 0, 0, skip=0, step=SOLVE_STEP,
+                          periods_per_tau=PERIODS_PER_TAU)
     gate, floor = idle["gate"], idle["holdp_mv"] / 1e3
-    found = {"idle": idle, "pilot_p": [], "pilot_d": {pol: [] for pol in POLARITIES}, "settle_up": []}
+    found = {"idle": idle, "pilot_p": [], "pilot_d": {pol: [] for pol in POLARITIES}, "settle_up": [],
+             "runs": {"idle": idle["runs"]}}
+    steps = {"periods": newton_periods(samples)}
 
-    start = floor - 5e-3
+    # the reading's period mean sits about 1 mV above the hold at the pilot's phase, so a first hold at the
+    # idle hold plus the reading lies just above the settled one, where the drift changes gently
+    def settle(name, pattern, peak, pol, reading, **options):
+        result, samples = solve(setup, name, pattern, peak / 1e3, 0, pol, start=floor + reading / 1e3, gate=gate,
+                                skip=0, step=SOLVE_STEP, periods_per_tau=steps["periods"], **options)
+        steps["periods"] = newton_periods(samples)
+        found["runs"][name] = result["runs"]
+        return result, samples
+
+    base = table.LAW[(0, 0)]
     for peak in PILOT_P_PEAKS_MV:
-        result, samples = solve(setup, f"pilot_p_{peak}_r0_p0", "pilot_p", peak / 1e3, 0, 0, start=start, gate=gate,
-                                skip=0, shape=shape)
+        reading = predicted(base, found["pilot_p"], peak)
+        result, samples = settle(f"pilot_p_{peak}_r0_p0", "pilot_p", peak, 0, reading, shape=shape)
         found["pilot_p"].append((peak, result["hold_mv"] - idle["hold_mv"]))
         found["settle_up"].append(settle_time(samples))
-        start = result["holdp_mv"] / 1e3 - 5e-3
 
-    # pilot D reads below pilot P, so each solve starts well under the pilot P hold of its peak
-    p_law = [(0.0, 0.0), *found["pilot_p"]]
+    law_p, _ = corner_law(base, rising(found["pilot_p"]))
     for pol in PILOT_D_POLARITIES:
         for peak in PILOT_D_PEAKS_MV:
-            start = floor + 0.5e-3 * float(law_reading(p_law, peak))
-            result, _ = solve(setup, f"pilot_d_{peak}_r0_p{pol}", "pilot_d", peak / 1e3, 0, pol, start=start,
-                              gate=gate, skip=0, shape=shape)
+            reading = predicted(law_p, found["pilot_d"][pol], peak, PILOT_D_PEAK_RATIO, scale_readings=False)
+            result, _ = settle(f"pilot_d_{peak}_r0_p{pol}", "pilot_d", peak, pol, reading, shape=shape)
             found["pilot_d"][pol].append((peak, result["hold_mv"] - idle["hold_mv"]))
     for pol in POLARITIES:
         if pol not in PILOT_D_POLARITIES:
             found["pilot_d"][pol] = list(found["pilot_d"][PILOT_D_POLARITIES[0]])
 
-    start = floor + 0.5e-3 * pkdet_table.REFERENCE[(0, 0)]
-    reference, _ = solve(setup, "reference_r0_p0", "idle", 0.0, 0, 0, ref=True, start=start, gate=gate, skip=0)
+    reading = float(law_reading(law_p, [REFERENCE_PEAK_MV])[0])
+    reference, _ = settle("reference_r0_p0", "idle", 0.0, 0, reading, ref=True, tolerance=REFERENCE_TOLERANCE)
     found["reference"] = reference["hold_mv"] - idle["hold_mv"]
     return found
 
@@ -595,7 +653,7 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
     settle_up = max(found["settle_up"])
     settle_down = HOLD_FARADS * params["cscale"] * BLEED_OHMS * params["rscale"]
     summary |= {"detector": found, "law_fits": fits, "settle_up_ns": 1e9 * settle_up,
-                "settle_down_ns": 1e9 * settle_down}
+                "settle_down_ns": 1e9 * settle_down, "detector_runs": sum(found["runs"].values())}
 
     vref_scale = bench.vref / ladder_table.REFERENCE_VOLTAGE
     tau = coupling_tau(params["rscale"])
@@ -606,11 +664,11 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
               else "with rectangular symbols")
     law_comments = {
         "p": f"pilot P {shaped} simulated in range 0, polarity 0 at {', '.join(map(str, PILOT_P_PEAKS_MV))} mV peak by "
-             "zero-drift solves, the tt table's shape fitted to them between and beyond, polarity 1 taken as "
-             "polarity 0",
+             f"zero-drift solves to {1e3 * pklaw.DRIFT_TOLERANCE:g} mV a period, the tt table's shape fitted to them "
+             "between and beyond, polarity 1 taken as polarity 0",
         "d": f"pilot D {shaped} simulated in range 0, polarity 0 at {', '.join(map(str, PILOT_D_PEAKS_MV))} mV peak, "
-             "polarity 1 taken as polarity 0, "
-             "by zero-drift solves, this corner's pilot P law on a peak axis fitted to them between and beyond"}
+             f"polarity 1 taken as polarity 0, by zero-drift solves to {1e3 * pklaw.DRIFT_TOLERANCE:g} mV a period, "
+             "this corner's pilot P law on a peak axis fitted to them between and beyond"}
     scaled = ", ranges 1 and 2 the range-0 law on a peak axis scaled by the tt table's ratio of ranges"
     entries = [
         ("corner_index", [CORNER_INDEX.get(bench.corner, 3)], f"corner {bench.corner}"),
@@ -638,7 +696,8 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
          f"over {1e3 * ladder_table.REFERENCE_VOLTAGE:g} mV"),
         *[(key, flatten(law_values[key]), law_comments[key[4]] + scaled) for key in LAW_KEYS],
         ("reference_mv", [found["reference"]] * 2,
-         "simulated in range 0, polarity 0, above the idle hold, with polarity 1 taken as polarity 0"),
+         f"simulated in range 0, polarity 0, above the idle hold, by a zero-drift solve to "
+         f"{1e3 * REFERENCE_TOLERANCE:g} mV a period, with polarity 1 taken as polarity 0"),
         ("baseline_mv", [found["idle"]["hold_mv"]] * 6,
          "simulated idle hold in range 0, polarity 0, with the other ranges and polarity taken as the same"),
         ("cmp_offset_mv", [CMP_OFFSET_MV], "assumed"),
@@ -663,7 +722,8 @@ def report(summary, out=sys.stdout):
     figures = {key: summary[key] for key in ("ctle_dc_gain_db", "ctle_boost_db", "short_h1_h0", "mid_v", "vref_v",
                                              "threshold_step_mv", "coupling_tau_ns", "settle_up_ns",
                                              "settle_down_ns", "short_tail_pct", "long_tail_pct", "24db_tail_pct")}
-    figures |= {"baseline_mv": found["idle"]["hold_mv"], "reference_mv": found["reference"]}
+    figures |= {"baseline_mv": found["idle"]["hold_mv"], "reference_mv": found["reference"],
+                "detector_runs": summary["detector_runs"]}
     figures |= {f"pilot_p_{peak:g}_mv": reading for peak, reading in found["pilot_p"]}
     figures |= {f"pilot_d_{peak:g}_p{pol}_mv": reading for pol, points in found["pilot_d"].items()
                 for peak, reading in points}

@@ -273,7 +273,8 @@ def zero_drift(points):
 
 # settled point
 
-def search(measure, start, step=2e-3, runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0):
+def search(measure, start, step=2e-3, runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0,
+           tolerance=DRIFT_TOLERANCE):
     """Samples (hold, drift) from measure until zero drift is bracketed and the last is within tolerance.
 
     The first run starts below the settled hold. Later runs step by the drift times a guessed number of
@@ -310,7 +311,7 @@ def search(measure, start, step=2e-3, runs=SOLVE_RUNS, periods_per_tau=4, second
             weight[side] = 1.0
             weight[other] = weight[other] / 2 if retained == other else 1.0
             retained = other
-        if zero_bracketed(samples) and (abs(samples[-1][1]) < DRIFT_TOLERANCE or bracket(samples) <= width):
+        if zero_bracketed(samples) and (abs(samples[-1][1]) < tolerance or bracket(samples) <= width):
             break
     return samples
 
@@ -328,7 +329,7 @@ def zero_bracketed(samples):
 
 def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, gate=None, skip=1,
           runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0, shape=None, dbl=False,
-          amplitude=REFERENCE_MV / 1e3):
+          amplitude=REFERENCE_MV / 1e3, step=2e-3, tolerance=DRIFT_TOLERANCE):
     """Settled hold difference by the zero-drift solve, from runs of skip + 1 pilot periods.
 
     The auto-zero node starts where the reset leaves it, at vfollow with the peak-hold idle, so a short
@@ -362,7 +363,8 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
         last["data"] = run(hold, gate, f"h{count[0]}")
         return drift(last["data"]["time"], last["data"]["v(holdp)"], measured - PERIOD)
 
-    samples = search(measure, start, runs=runs, periods_per_tau=periods_per_tau, second=second, width=width)
+    samples = search(measure, start, step=step, runs=runs, periods_per_tau=periods_per_tau, second=second,
+                     width=width, tolerance=tolerance)
     hold = zero_drift(samples)
     data = last["data"]
     time = data["time"]

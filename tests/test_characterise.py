@@ -270,7 +270,8 @@ def test_drift_slope_and_newton_periods():
     samples = [(0.150, 0.4e-3), (0.152, -0.1e-3), (0.160, -1.5e-3)]
     assert characterise.drift_slope(samples) == pytest.approx(-0.25)
     assert characterise.drift_slope(samples[::-1]) == pytest.approx(-0.25)
-    assert characterise.newton_periods(samples) == pytest.approx(4.0)
+    assert characterise.newton_periods(samples, stretch=1.0) == pytest.approx(4.0)
+    assert characterise.newton_periods(samples, stretch=1.5) == pytest.approx(6.0)
     assert characterise.newton_periods([(0.1, 1e-3), (0.1001, -1e-3)]) == 1.5
     assert characterise.newton_periods([(0.1, 1e-3), (0.2, -1e-6)]) == 10.0
     with pytest.raises(ValueError):
@@ -296,6 +297,38 @@ def test_search_stops_at_the_tolerance_given():
     assert len(loose) == 2
     assert len(tight) > 2
     assert pklaw.zero_drift(loose) == pytest.approx(0.2)
+
+
+class DroopingHold:
+    """Runs of a hold that droops by offset before the measured phase and then drifts toward settled."""
+
+    def __init__(self, settled=0.2, offset=0.35e-3, slope=-0.3):
+        self.settled, self.offset, self.slope = settled, offset, slope
+        self.starts = []
+
+    def deck(self, setup, title, pattern, peak, rng, pol, hold, gate, periods, *args, **options):
+        self.starts.append(hold)
+        return title
+
+    def read(self, path, names):
+        time = np.linspace(0.0, 3e-9, 3001)
+        sampled = self.starts[-1] - self.offset
+        hold = sampled + self.slope * (sampled - self.settled) * np.clip((time - 0.4e-9) / pklaw.PERIOD, 0, None)
+        data = {name: np.full(time.size, 0.1) for name in names}
+        return data | {"time": time, "v(holdp)": hold}
+
+
+@pytest.mark.parametrize("initial, runs", [(True, 2), (False, 4)])
+def test_solve_steps_the_starting_hold_where_asked(monkeypatch, tmp_path, initial, runs):
+    fake = DroopingHold()
+    monkeypatch.setattr(pklaw, "deck", fake.deck)
+    monkeypatch.setattr(pklaw.waves, "read_wrdata", fake.read)
+    monkeypatch.setattr(pklaw.Setup, "ngspice", lambda self, name, text: "")
+    setup = pklaw.Setup(tmp_path / "header", tmp_path / "netlist", tmp_path, "tt", 0.7)
+    result = pklaw.solve(setup, "p", "pilot_p", 0.03, 0, 0, start=fake.settled + fake.offset + 0.6e-3, gate=0.1,
+                         skip=0, step=0.25e-3, periods_per_tau=4.0, initial=initial)
+    assert result["runs"] == runs
+    assert result["holdp_mv"] == pytest.approx(1e3 * (fake.settled + (fake.offset if initial else 0.0)), abs=0.05)
 
 
 class FakeDetector:
@@ -326,28 +359,37 @@ class FakeDetector:
         return result, samples
 
 
-def test_detector_starts_each_solve_from_the_points_before_it(monkeypatch, tmp_path):
+@pytest.mark.parametrize("corner", ["tt", "ff", "xx"])
+def test_detector_starts_each_solve_from_the_points_before_it(monkeypatch, tmp_path, corner):
     fake = FakeDetector()
     monkeypatch.setattr(characterise, "solve", fake)
-    found = characterise.detector(fake_bench(tmp_path), shape=decaying_pulse())
+    bench = fake_bench(tmp_path)
+    bench.corner = corner
+    found = characterise.detector(bench, shape=decaying_pulse())
     names = [name for name, _ in fake.calls]
     assert names == (["idle_r0_p0"] + [f"pilot_p_{peak}_r0_p0" for peak in characterise.PILOT_P_PEAKS_MV]
                      + [f"pilot_d_{peak}_r0_p0" for peak in characterise.PILOT_D_PEAKS_MV] + ["reference_r0_p0"])
     options = dict(fake.calls)
+    margin = characterise.HOLD_MARGIN
     first = characterise.PILOT_P_PEAKS_MV[0]
-    assert options[f"pilot_p_{first}_r0_p0"]["start"] == pytest.approx(
-        fake.floor + characterise.law_reading(LAW, [first])[0] / 1e3)
+    prior, reference_peak = characterise.PRIORS.get(
+        corner, (characterise.law_reading(LAW, [first])[0], characterise.REFERENCE_PEAK_MV))
+    assert options[f"pilot_p_{first}_r0_p0"]["start"] == pytest.approx(fake.floor + prior / 1e3 + margin)
+    second = characterise.PILOT_P_PEAKS_MV[1]
+    _, scale = characterise.fit_shape(LAW, found["pilot_p"][:1], scale_readings=False)
+    assert options[f"pilot_p_{second}_r0_p0"]["start"] == pytest.approx(
+        fake.floor + characterise.law_reading(LAW, [scale * second])[0] / 1e3 + margin)
     for name, option in fake.calls[1:]:
         assert option["gate"] == 0.118
-        assert option["periods_per_tau"] == pytest.approx(1 / 0.3)
+        assert option["periods_per_tau"] == pytest.approx(characterise.OVERSHOOT / 0.3)
     for peak, reading in found["pilot_p"]:
         assert reading == pytest.approx(fake.reading("pilot_p", peak, False))
     law_p, _ = characterise.corner_law(LAW, found["pilot_p"])
     d_first = characterise.PILOT_D_PEAKS_MV[0]
     assert options[f"pilot_d_{d_first}_r0_p0"]["start"] == pytest.approx(
-        fake.floor + characterise.law_reading(law_p, [characterise.PILOT_D_PEAK_RATIO * d_first])[0] / 1e3)
+        fake.floor + characterise.law_reading(law_p, [characterise.PILOT_D_PEAK_RATIO * d_first])[0] / 1e3 + margin)
     assert options["reference_r0_p0"]["start"] == pytest.approx(
-        fake.floor + characterise.law_reading(law_p, [characterise.REFERENCE_PEAK_MV])[0] / 1e3)
+        fake.floor + characterise.law_reading(law_p, [reference_peak])[0] / 1e3 + margin)
     assert options["reference_r0_p0"]["tolerance"] == characterise.REFERENCE_TOLERANCE
     assert "tolerance" not in options[f"pilot_d_{d_first}_r0_p0"]
     assert found["reference"] == pytest.approx(fake.reference_mv)

@@ -54,12 +54,18 @@ POLARITIES = (0, 1)
 FIT_GRID = np.geomspace(0.2, 5.0, 4001)
 KNOT_SPACING = 0.02
 
-# first holds of the detector solves, from the points already found at this corner; at tt pilot D read as
-# pilot P at 0.75 to 0.83 of its peak and the reference as pilot P at 44 mV
-PILOT_D_PEAK_RATIO = 0.78
+# first holds of the detector solves; the first pilot P reading and the pilot P peak that the reference reads
+# as come from the detector stage's earlier run at each corner (tt table and 44 mV elsewhere), and at every
+# corner pilot D at 20 mV read as pilot P at 0.72 to 0.76 of its peak
+PRIORS = {"tt": (16.3, 44.0), "ss": (1.95, 40.2), "ff": (22.0, 44.2)}
 REFERENCE_PEAK_MV = 44.0
-SOLVE_STEP = 0.25e-3
+PILOT_D_PEAK_RATIO = 0.75
+HOLD_MARGIN = 1e-3
+SOLVE_STEP = 0.3e-3
 PERIODS_PER_TAU = 3.5
+# the slope between samples either side of the settled hold is steeper than the drift above it, where a solve
+# starts, so the step is stretched to cross the settled hold
+OVERSHOOT = 1.4
 # a reference run costs about six pilot runs, so its solve stops at a looser drift; the period mean moves by
 # about 0.9 of the last run's drift, so the reading is then within about 0.3 mV
 REFERENCE_TOLERANCE = 0.3e-3
@@ -428,10 +434,10 @@ def settle_time(samples, period=pklaw.PERIOD):
     return -period / math.log(1 + slope)
 
 
-def newton_periods(samples, low=1.5, high=10.0):
-    """Periods of drift that step a solve's hold to its settled point, from the slope of an earlier solve."""
+def newton_periods(samples, stretch=OVERSHOOT, low=1.5, high=10.0):
+    """Periods of drift that step a solve's hold just past its settled point, from the slope of an earlier solve."""
     slope = drift_slope(samples)
-    return high if slope >= 0 else min(max(-1 / slope, low), high)
+    return high if slope >= 0 else min(max(-stretch / slope, low), high)
 
 
 def predicted(law, points, peak, first_scale=1.0, scale_readings=True):
@@ -464,24 +470,27 @@ def detector(bench, shape=None, table=pkdet_table):
     """
     setup = pklaw.Setup(bench.header, bench.netlist, bench.folder, bench.corner, bench.vdd)
     idle, samples = solve(setup, "idle_r0_p0", "idle", 0.0, 0, 0, skip=0, step=SOLVE_STEP,
-                          periods_per_tau=PERIODS_PER_TAU)
+                          periods_per_tau=PERIODS_PER_TAU, initial=True)
     gate, floor = idle["gate"], idle["holdp_mv"] / 1e3
     found = {"idle": idle, "pilot_p": [], "pilot_d": {pol: [] for pol in POLARITIES}, "settle_up": [],
              "runs": {"idle": idle["runs"]}}
     steps = {"periods": newton_periods(samples)}
 
-    # the reading's period mean sits about 1 mV above the hold at the pilot's phase, so a first hold at the
-    # idle hold plus the reading lies just above the settled one, where the drift changes gently
+    # the first hold lies above the settled one, where the drift changes gently and a step by the drift slope
+    # lands close; from below the drift grows steeply and the search creeps up
     def settle(name, pattern, peak, pol, reading, **options):
-        result, samples = solve(setup, name, pattern, peak / 1e3, 0, pol, start=floor + reading / 1e3, gate=gate,
-                                skip=0, step=SOLVE_STEP, periods_per_tau=steps["periods"], **options)
+        start = floor + reading / 1e3 + HOLD_MARGIN
+        result, samples = solve(setup, name, pattern, peak / 1e3, 0, pol, start=start, gate=gate, skip=0,
+                                step=SOLVE_STEP, periods_per_tau=steps["periods"], initial=True, **options)
         steps["periods"] = newton_periods(samples)
         found["runs"][name] = result["runs"]
         return result, samples
 
     base = table.LAW[(0, 0)]
+    first, reference_peak = PRIORS.get(bench.corner, (float(law_reading(base, [PILOT_P_PEAKS_MV[0]])[0]),
+                                                      REFERENCE_PEAK_MV))
     for peak in PILOT_P_PEAKS_MV:
-        reading = predicted(base, found["pilot_p"], peak)
+        reading = predicted(base, found["pilot_p"], peak) if found["pilot_p"] else first
         result, samples = settle(f"pilot_p_{peak}_r0_p0", "pilot_p", peak, 0, reading, shape=shape)
         found["pilot_p"].append((peak, result["hold_mv"] - idle["hold_mv"]))
         found["settle_up"].append(settle_time(samples))
@@ -496,7 +505,7 @@ def detector(bench, shape=None, table=pkdet_table):
         if pol not in PILOT_D_POLARITIES:
             found["pilot_d"][pol] = list(found["pilot_d"][PILOT_D_POLARITIES[0]])
 
-    reading = float(law_reading(law_p, [REFERENCE_PEAK_MV])[0])
+    reading = float(law_reading(law_p, [reference_peak])[0])
     reference, _ = settle("reference_r0_p0", "idle", 0.0, 0, reading, ref=True, tolerance=REFERENCE_TOLERANCE)
     found["reference"] = reference["hold_mv"] - idle["hold_mv"]
     return found

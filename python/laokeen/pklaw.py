@@ -329,13 +329,16 @@ def zero_bracketed(samples):
 
 def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, gate=None, skip=1,
           runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0, shape=None, dbl=False,
-          amplitude=REFERENCE_MV / 1e3, step=2e-3, tolerance=DRIFT_TOLERANCE):
+          amplitude=REFERENCE_MV / 1e3, step=2e-3, tolerance=DRIFT_TOLERANCE, initial=False):
     """Settled hold difference by the zero-drift solve, from runs of skip + 1 pilot periods.
 
     The auto-zero node starts where the reset leaves it, at vfollow with the peak-hold idle, so a short
     run needs no reset phase. Without a gate level a first run finds it. A gate level that turns out wrong
     by some amount moves the settled hold by the same amount, because the follower's gate and source move
     together, so the result is corrected by it.
+
+    The hold sampled at the measured phase lies some tenths of a mV under the one that the run starts from.
+    With initial the search steps the starting hold instead, so that a small step lands where it is aimed.
     """
     first = T0 if ref else (T0 - UI if pattern == "pilot_d" else T0 - UI / 2)
     measured = first + skip * PERIOD
@@ -361,7 +364,8 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
     def measure(hold):
         count[0] += 1
         last["data"] = run(hold, gate, f"h{count[0]}")
-        return drift(last["data"]["time"], last["data"]["v(holdp)"], measured - PERIOD)
+        sampled, change = drift(last["data"]["time"], last["data"]["v(holdp)"], measured - PERIOD)
+        return (hold if initial else sampled), change
 
     samples = search(measure, start, step=step, runs=runs, periods_per_tau=periods_per_tau, second=second,
                      width=width, tolerance=tolerance)

@@ -280,12 +280,13 @@ def test_drift_slope_and_newton_periods():
 
 def test_predicted_reading_from_the_points_found_so_far():
     assert characterise.predicted(LAW, [], 30.0) == pytest.approx(LAW[5][1])
-    assert characterise.predicted(LAW, [], 40.0, 0.75) == pytest.approx(LAW[5][1])
     one = [(15.0, characterise.law_reading(LAW, [30.0])[0])]
     assert characterise.predicted(LAW, one, 25.0) == pytest.approx(LAW[-1][1], rel=2e-3)
     two = [(15.0, 20.0), (30.0, 60.0)]
     assert characterise.predicted(LAW, two, 30.0) == pytest.approx(60.0)
-    assert characterise.predicted(LAW, two, 30.0, scale_readings=False) != pytest.approx(60.0, rel=0.01)
+    assert characterise.predicted(LAW, two, 15.0) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        characterise.predicted(LAW, [(15.0, -1.0)], 30.0)
 
 
 def test_search_stops_at_the_tolerance_given():
@@ -385,9 +386,11 @@ def test_detector_starts_each_solve_from_the_points_before_it(monkeypatch, tmp_p
     for peak, reading in found["pilot_p"]:
         assert reading == pytest.approx(fake.reading("pilot_p", peak, False))
     law_p, _ = characterise.corner_law(LAW, found["pilot_p"])
+    for peak in characterise.PILOT_D_PEAKS_MV:
+        ratio = characterise.PILOT_D_PEAK_RATIOS[peak]
+        assert options[f"pilot_d_{peak}_r0_p0"]["start"] == pytest.approx(
+            fake.floor + characterise.law_reading(law_p, [ratio * peak])[0] / 1e3 + margin)
     d_first = characterise.PILOT_D_PEAKS_MV[0]
-    assert options[f"pilot_d_{d_first}_r0_p0"]["start"] == pytest.approx(
-        fake.floor + characterise.law_reading(law_p, [characterise.PILOT_D_PEAK_RATIO * d_first])[0] / 1e3 + margin)
     assert options["reference_r0_p0"]["start"] == pytest.approx(
         fake.floor + characterise.law_reading(law_p, [reference_peak])[0] / 1e3 + margin)
     assert options["reference_r0_p0"]["tolerance"] == characterise.REFERENCE_TOLERANCE

@@ -56,10 +56,10 @@ KNOT_SPACING = 0.02
 
 # first holds of the detector solves; the first pilot P reading and the pilot P peak that the reference reads
 # as come from the detector stage's earlier run at each corner (tt table and 44 mV elsewhere), and at every
-# corner pilot D at 20 mV read as pilot P at 0.72 to 0.76 of its peak
+# corner pilot D read as pilot P at 0.72 to 0.76 of its peak at 20 mV and 0.79 to 0.83 at 40 mV
 PRIORS = {"tt": (16.3, 44.0), "ss": (1.95, 40.2), "ff": (22.0, 44.2)}
 REFERENCE_PEAK_MV = 44.0
-PILOT_D_PEAK_RATIO = 0.75
+PILOT_D_PEAK_RATIOS = {20: 0.75, 40: 0.82}
 HOLD_MARGIN = 1e-3
 SOLVE_STEP = 0.3e-3
 PERIODS_PER_TAU = 3.5
@@ -440,15 +440,15 @@ def newton_periods(samples, stretch=OVERSHOOT, low=1.5, high=10.0):
     return high if slope >= 0 else min(max(-stretch / slope, low), high)
 
 
-def predicted(law, points, peak, first_scale=1.0, scale_readings=True):
+def predicted(law, points, peak):
     """Reading at a peak by the law fitted to the points found so far.
 
-    Without points the law is read at first_scale times the peak, one point scales its peak axis, and more
-    points fit it as the params file does.
+    Without points the law is read as it is, one point scales its peak axis, and more points fit it as the
+    params file does.
     """
     if not points:
-        return float(law_reading(law, [first_scale * peak])[0])
-    if len(points) == 1 or not scale_readings:
+        return float(law_reading(law, [peak])[0])
+    if len(points) == 1:
         _, scale = fit_shape(law, points, scale_readings=False)
         return float(law_reading(law, [scale * peak])[0])
     fitted, _ = corner_law(law, points)
@@ -498,7 +498,7 @@ def detector(bench, shape=None, table=pkdet_table):
     law_p, _ = corner_law(base, rising(found["pilot_p"]))
     for pol in PILOT_D_POLARITIES:
         for peak in PILOT_D_PEAKS_MV:
-            reading = predicted(law_p, found["pilot_d"][pol], peak, PILOT_D_PEAK_RATIO, scale_readings=False)
+            reading = float(law_reading(law_p, [PILOT_D_PEAK_RATIOS[peak] * peak])[0])
             result, _ = settle(f"pilot_d_{peak}_r0_p{pol}", "pilot_d", peak, pol, reading, shape=shape)
             found["pilot_d"][pol].append((peak, result["hold_mv"] - idle["hold_mv"]))
     for pol in POLARITIES:

@@ -338,7 +338,8 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
     together, so the result is corrected by it.
 
     The hold sampled at the measured phase lies some tenths of a mV under the one that the run starts from.
-    With initial the search steps the starting hold instead, so that a small step lands where it is aimed.
+    With initial the search steps the starting hold instead, so that a small step lands where it is aimed,
+    and holdp_mv is then the starting hold that settles.
     """
     first = T0 if ref else (T0 - UI if pattern == "pilot_d" else T0 - UI / 2)
     measured = first + skip * PERIOD

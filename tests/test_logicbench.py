@@ -142,7 +142,7 @@ def test_the_bench_counts_every_case_and_its_misses(tmp_path):
         def flush(self):
             pass
 
-    failures = logicbench.run(tmp_path / "run", binary, params, out=Out())
+    failures = logicbench.run(tmp_path / "run", binary, params, out=Out(), listed={})
     printed = "".join(lines)
     count = len(logicbench.cases(params))
     assert f"cases = {count}\n" in printed
@@ -150,6 +150,30 @@ def test_the_bench_counts_every_case_and_its_misses(tmp_path):
     # every case gets the same locked figures, so only the four that ask for a locked run pass
     assert printed.count(" = pass") == 4
     assert failures == count - 4
+
+
+def test_a_listed_miss_is_printed_apart_and_an_unlisted_one_counts(tmp_path):
+    text = "".join(f"echo '{name} = {value}'\n" for name, value in LOCKED.items())
+    binary = fake_binary(tmp_path / "model", text)
+    params = tmp_path / "model.params"
+    params.write_text("vdd 1 0.7\n")
+    lines = []
+
+    class Out:
+        def write(self, text):
+            lines.append(text)
+
+        def flush(self):
+            pass
+
+    count = len(logicbench.cases(params))
+    listed = {"fail_24db": "reason one", "long": "passes anyway"}
+    failures = logicbench.run(tmp_path / "run", binary, params, out=Out(), listed=listed)
+    printed = "".join(lines)
+    assert failures == count - 4 - 1
+    assert "fail_24db = miss (listed: reason one)" in printed
+    assert "long = pass" in printed
+    assert "listed_misses = 1\n" in printed
 
 
 def test_the_bench_refuses_a_missing_binary_or_params(tmp_path):

@@ -440,6 +440,85 @@ def test_search_stops_at_a_narrow_bracket_from_two_runs():
     assert pklaw.zero_drift(samples) == pytest.approx(0.2)
 
 
+def rectifier(settled, slope=0.3, bleed=1.5e-3):
+    """Drift per period that follows the hold below the settled level and levels off at the bleed above it."""
+    def measure(hold):
+        below = settled - hold
+        if below >= 0:
+            return hold, slope * below
+        return hold, -bleed * (1 - math.exp(slope * below / bleed))
+    return measure
+
+
+@pytest.mark.parametrize("offset", [-20e-3, -4e-3, -1e-3, 0.5e-3, 3e-3, 15e-3])
+def test_newton_settles_a_rectifier_from_either_side(offset):
+    samples = pkbench.newton(rectifier(0.15), 0.15 + offset, slope=0.3)
+    assert pklaw.zero_bracketed(samples)
+    assert pklaw.bracket(samples) <= pkbench.SETTLE_WIDTH or abs(samples[-1][1]) < pklaw.DRIFT_TOLERANCE
+    assert pklaw.zero_drift(samples) == pytest.approx(0.15, abs=0.1e-3)
+    assert len(samples) <= 6
+
+
+def test_newton_closes_a_near_start_in_two_runs_with_the_right_slope():
+    samples = pkbench.newton(rectifier(0.15), 0.149, slope=0.3)
+    assert len(samples) == 2
+    assert samples[1][0] == pytest.approx(0.149 + 1e-3 + pkbench.MARGIN + pkbench.MARGIN_FRACTION * 1e-3)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_newton_with_a_slope_wrong_by_two_still_settles(factor):
+    samples = pkbench.newton(rectifier(0.15), 0.146, slope=0.3 * factor)
+    assert pklaw.zero_drift(samples) == pytest.approx(0.15, abs=0.1e-3)
+    assert len(samples) <= 5
+
+
+def test_newton_stops_at_its_run_limit():
+    calls = []
+
+    def measure(hold):
+        calls.append(hold)
+        return hold, 1e-3
+    samples = pkbench.newton(measure, 0.1, runs=4)
+    assert len(calls) == 4 and not pklaw.zero_bracketed(samples)
+
+
+def test_next_hold_steps_by_drift_over_slope_and_past_the_zero():
+    assert pkbench.next_hold([(0.1, 0.3e-3)], 0.3) == pytest.approx(0.1 + 1e-3 + 0.3e-3 + 0.25e-3)
+    assert pkbench.next_hold([(0.1, -0.3e-3)], 0.3) == pytest.approx(0.1 - 1e-3 - 0.3e-3 - 0.25e-3)
+    assert pkbench.next_hold([(0.1, 0.3e-3)], 0.6) == pytest.approx(0.1 + 0.5e-3 + 0.3e-3 + 0.125e-3)
+
+
+def test_next_hold_takes_the_secant_of_the_two_nearest():
+    samples = [(0.100, 1.2e-3), (0.104, 0.4e-3), (0.08, 9e-3)]
+    assert pkbench.next_hold(samples, 0.3) == pytest.approx(0.104 + 2e-3 + 0.3e-3 + 0.5e-3)
+    assert pkbench.next_hold(samples[::-1], 0.3) == pytest.approx(0.104 + 2e-3 + 0.3e-3 + 0.5e-3)
+
+
+def test_next_hold_walks_down_from_the_bleed_in_doubling_steps():
+    first = pkbench.next_hold([(0.2, -1.5e-3)], 0.3)
+    second = pkbench.next_hold([(0.2, -1.5e-3), (first, -1.5e-3)], 0.3)
+    assert first == pytest.approx(0.2 - 5e-3 - pkbench.MARGIN)
+    assert first - second == pytest.approx(10e-3 + pkbench.MARGIN)
+
+
+def test_next_hold_stays_inside_a_bracket():
+    for samples in ([(0.10, 2e-3), (0.20, -0.5e-3)], [(0.20, -0.5e-3), (0.10, 2e-3)], [(0.10, 0.2e-3), (0.20, -1.5e-3)]):
+        assert 0.10 < pkbench.next_hold(samples, 0.3) < 0.20
+
+
+@pytest.mark.parametrize("samples, slope", [([], 0.3), ([(0.1, 1e-3)], 0.0), ([(0.1, 1e-3)], float("nan"))])
+def test_next_hold_without_samples_or_slope_fails(samples, slope):
+    with pytest.raises(ValueError):
+        pkbench.next_hold(samples, slope)
+
+
+def test_slope_is_taken_across_the_narrowest_bracket():
+    samples = [(0.10, 6e-3), (0.16, -1.0e-3), (0.14, 0.3e-3), (0.145, -0.2e-3)]
+    assert pkbench.slope_of(samples) == pytest.approx(0.1)
+    assert pkbench.slope_of(samples[::-1]) == pytest.approx(0.1)
+    assert pkbench.slope_of([(0.1, 1e-3), (0.2, 0.5e-3)]) is None
+
+
 def test_bracket_width():
     assert pklaw.bracket([(0.1, 1e-3), (0.3, -1e-3), (0.15, 2e-3)]) == pytest.approx(0.15)
     assert pklaw.bracket([(0.1, 1e-3), (0.2, 2e-3)]) == math.inf
@@ -452,23 +531,25 @@ def fake_setup(log):
 
 
 def test_chain_reads_gain_operating_point_and_reference_top():
-    log = "last_stage 0.312\nreference_top 0.3412 0.3294 0.0118\nfollower_gate 0.2\nchain_gain = 9.750000e+00\n"
+    log = "last_stage 0.312\nreference_top 0.3412 0.3294 0.0118\nfollower_gate 0.2 0.118\nchain_gain = 9.750000e+00\n"
     chain = pkbench.chain(fake_setup(log))
     assert chain["gain"] == pytest.approx(9.75)
     assert chain["stage_mv"] == pytest.approx(312.0)
     assert chain["reference_top_mv"] == pytest.approx(341.2)
     assert chain["reference_scale"] == pytest.approx(0.3176 / (0.014 * 1.25 ** 14))
     assert chain["gate"] == pytest.approx(0.2)
+    assert chain["holdn"] == pytest.approx(0.118)
 
 
-TOP = "reference_top 0.34 0.33 0.01\nfollower_gate 0.2\n"
+TOP = "reference_top 0.34 0.33 0.01\nfollower_gate 0.2 0.118\n"
 
 
 @pytest.mark.parametrize("log", ["", "last_stage 0.3\n" + TOP, "chain_gain = 9\n" + TOP,
                                  "last_stage 0.3\nchain_gain = 9\n", "last_stage\nchain_gain = 9\n" + TOP,
                                  "last_stage 0.3\nchain_gain 9\n" + TOP,
-                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34\nfollower_gate 0.2\n",
-                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34 0.33 0.01\n"])
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34\nfollower_gate 0.2 0.118\n",
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34 0.33 0.01\n",
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34 0.33 0.01\nfollower_gate 0.2\n"])
 def test_chain_without_its_figures_fails(log):
     with pytest.raises(RuntimeError):
         pkbench.chain(fake_setup(log))

@@ -36,13 +36,27 @@ LADDER_PARTS = {
     "ladder_reading": (("rdp", "rdn"), [*(f"rd{bit}" for bit in range(6)), "vref", "rdp", "rdn", "vdd", "vss"])}
 PARALLEL = 3
 SOLVE_RUNS = 10
-PERIODS_PER_TAU = 4
 # a solve must end within this of zero drift, because the drift rises steeply below the hold and falls
 # slowly above it, so interpolation across a wider bracket misplaces the hold by millivolts
 SETTLE_WIDTH = 2e-3
-# each solve starts its two runs this far either side of the hold it expects
-BELOW = 3e-3
-BELOW_FRACTION = 0.04
+# each solve starts this far under the hold it expects, where the drift still follows the hold
+BELOW = 1e-3
+BELOW_FRACTION = 0.02
+# drift per period per volt of hold near zero drift, until the die's own solves have measured it
+SLOPE_GUESS = 0.3
+# a newton step aims this far past the zero so that its run closes a narrow bracket
+MARGIN = 0.3e-3
+MARGIN_FRACTION = 0.25
+# above the hold the drift levels off at the bleed's rate, so a run that drifts down faster than this
+# says little about how far above the hold it started
+SATURATED = 1.2e-3
+# steps down from above the hold start at this and double, and newton steps up beyond FAR are halved past
+# it, because the drift's slope steepens well below the hold
+WALK = 1e-3
+FAR = 3e-3
+# a baseline of a range and polarity that no seed has read yet is looked for this far under the lowest
+# baseline known or under holdn, because the baselines of the two polarities lay 37 mV apart at tt
+IDLE_BELOW_MV = 20.0
 SAR_BITS = 6
 SAR_STEP = 1e-9
 CONVERSIONS = decode.CONVERSIONS
@@ -55,7 +69,15 @@ GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
 HOLD_TOP_MV = 60.0
 RAMP_MV = 5.0
 RAMP_CYCLES = 16
+# at 10 ps a comparator ramp of one seed at tt turned one decision near its offset over, so it keeps 5 ps
 RAMP_STEP = 5e-12
+# the reference decks carry no slicers; at tt 10 ps moved their drift per period and their mean hold by about
+# 12 uV from 5 ps, some 50 uV of settled hold, for 70% of the CPU time
+REFERENCE_STEP = 10e-12
+# 4 ps moved the front end's pulses by under 0.6% of their peak from 2 ps, for 60% of the CPU time; each stop
+# leaves the tail that the pulse check asks after the channel's peak
+PULSE_STEP = 4e-12
+PULSE_STOPS = {"long": 3.4e-9, "short": 2.4e-9}
 DETECTOR = "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet"
 LAST_STAGE = "xd.out"
 CHAIN_AC = 1e-3
@@ -194,6 +216,67 @@ def drive_peak(pattern, pulse, peak_mv, pol):
     if held <= 0:
         raise ValueError(f"{pattern} has no peak of the sign that polarity {pol} holds")
     return peak_mv * float(np.max(np.abs(wave))) / held
+
+
+# zero-drift search
+
+def next_hold(samples, slope):
+    """Start of the next run of a zero-drift search from its samples (hold, drift), all in V.
+
+    Newton steps from the sample nearest zero drift, at the secant slope of the two nearest once there
+    are two, or else at slope. Until the samples bracket zero the step goes a margin past the zero, and
+    inside a bracket it stops a margin short of the zero on the far side, so that the next run and the
+    nearer end make a narrow bracket. Samples that drift down at the bleed's rate only say that the hold
+    lies lower, so they take doubling steps down, as do two samples above the hold, and a step that would
+    land near either end of a bracket is replaced by its midpoint.
+    """
+    if not samples or not slope > 0:
+        raise ValueError(f"a search step needs samples and a positive slope, got {samples!r} and {slope!r}")
+    usable = [point for point in samples if point[1] > -SATURATED]
+    if all(change < 0 for _, change in samples) and (len(samples) > 1 or not usable):
+        lowest = min(samples)
+        return lowest[0] - max(-lowest[1] / slope, WALK) * 2 ** (len(samples) - 1) - MARGIN
+    ordered = sorted(usable, key=lambda point: abs(point[1]))
+    if len(ordered) > 1 and ordered[0][0] != ordered[1][0]:
+        secant = (ordered[1][1] - ordered[0][1]) / (ordered[0][0] - ordered[1][0])
+        if secant > 0:
+            slope = min(max(secant, slope / 4), slope * 4)
+    nearest = ordered[0]
+    step = nearest[1] / slope
+    if not pklaw.zero_bracketed(samples):
+        if step > FAR:
+            step = FAR + (step - FAR) / 2
+        return nearest[0] + step + math.copysign(MARGIN + MARGIN_FRACTION * abs(step), step)
+    low = max(point for point in samples if point[1] > 0)
+    high = min(point for point in samples if point[1] <= 0)
+    zero = nearest[0] + step
+    target = zero + MARGIN if zero - low[0] < high[0] - zero else zero - MARGIN
+    inset = 0.15 * (high[0] - low[0])
+    if low[0] + inset <= target <= high[0] - inset:
+        return target
+    return (low[0] + high[0]) / 2
+
+
+def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH):
+    """Samples (hold, drift) from measure until they bracket zero drift within width, or the last drifts
+    under pklaw's tolerance with zero bracketed, or runs are spent."""
+    samples = [measure(start)]
+    while len(samples) < runs:
+        if pklaw.zero_bracketed(samples) and (pklaw.bracket(samples) <= width
+                                              or abs(samples[-1][1]) < pklaw.DRIFT_TOLERANCE):
+            break
+        samples.append(measure(next_hold(samples, slope)))
+    return samples
+
+
+def slope_of(samples):
+    """Drift per period per volt of hold across the narrowest pair of samples that bracket zero, or None."""
+    ordered = sorted(samples)
+    pairs = [(a, b) for a, b in zip(ordered, ordered[1:]) if a[1] > 0 >= b[1]]
+    if not pairs:
+        return None
+    a, b = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
+    return (a[1] - b[1]) / (b[0] - a[0])
 
 
 # calibration
@@ -438,25 +521,26 @@ def chain_deck(setup, title):
         ".control", "op",
         f"echo last_stage $&v({LAST_STAGE})",
         "echo reference_top $&v(xlf.ftop) $&v(rfp) $&v(rfn)",
-        "echo follower_gate $&v(xd.vfollow)",
+        "echo follower_gate $&v(xd.vfollow) $&v(holdn)",
         "run",
         f"let chain_gain = mag(v({LAST_STAGE})) / mag(v(inp) - v(inn))",
         "print chain_gain", ".endc", ".end"])
 
 
 def chain(setup):
-    """Small-signal gain of the chain to its last stage's output, range 0, that output's operating point, and the
-    reference string's top with the largest amplitude as a fraction of its table value."""
+    """Small-signal gain of the chain to its last stage's output, range 0, that output's operating point, the
+    reference string's top with the largest amplitude as a fraction of its table value, and the follower's
+    gate and holdn at the operating point."""
     log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
     stage = re.search(r"^last_stage[ \t]+(\S+)[ \t]*$", log, re.M)
     gain = re.search(r"^chain_gain[ \t]+=[ \t]+(\S+)[ \t]*$", log, re.M)
     top = re.search(r"^reference_top[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M)
-    gate = re.search(r"^follower_gate[ \t]+(\S+)[ \t]*$", log, re.M)
+    gate = re.search(r"^follower_gate[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M)
     if not stage or not gain or not top or not gate:
         raise RuntimeError("the chain run printed no gain, operating point, reference top or follower gate")
     amplitude = (float(top[2]) - float(top[3])) / ladder_table.REFERENCE_AMPLITUDES[TOP_REFERENCE]
     return {"gain": float(gain[1]), "stage_mv": 1e3 * float(stage[1]), "reference_top_mv": 1e3 * float(top[1]),
-            "reference_scale": amplitude, "gate": float(gate[1])}
+            "reference_scale": amplitude, "gate": float(gate[1]), "holdn": float(gate[2])}
 
 
 # one die
@@ -504,11 +588,13 @@ class Die:
     """Readings of one mismatch seed. Every settled hold is solved from runs that start just below the hold
     that the die's own readings so far, those of the first seed, or else a guessed gain predict."""
 
-    def __init__(self, setup, seed, pulses, hints):
-        self.setup, self.seed, self.pulses, self.hints = setup, seed, pulses, hints
+    def __init__(self, setup, seed, pulses, hints, chain):
+        self.setup, self.seed, self.pulses, self.hints, self.chain = setup, seed, pulses, hints, chain
         self.phase = float(np.random.default_rng([seed, 1]).uniform(0, pklaw.PERIOD))
-        self.gate = self.holdn = self.taps = None
-        self.comparator = self.chain = None
+        # the operating point's follower gate saves each first solve its gate run, since the solve corrects
+        # the settled hold by any error in the gate, and its holdn was within 0.1 mV of that run's at tt
+        self.gate, self.holdn = chain["gate"], chain["holdn"]
+        self.comparator = self.taps = None
         self.baselines, self.references, self.readings = {}, {}, {}
 
     def expected(self, key, amplitude_mv, rng):
@@ -524,24 +610,21 @@ class Die:
 
     def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False):
         ref = rf > 0
-        start = None
         below = max(BELOW, BELOW_FRACTION * expected_mv / 1e3)
-        holdn = self.holdn if self.holdn is not None else self.hints.get("holdn")
-        if holdn is not None:
-            base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
-            start = holdn + (base + expected_mv) / 1e3 - below
-        options = {"amplitude": ladder_table.REFERENCE_AMPLITUDES[rf]} if ref else {}
+        base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
+        start = self.holdn + (base + expected_mv) / 1e3 - below
+        kind = "reference" if ref else "idle" if pattern == "idle" else "pilot"
+        slope = self.hints.get(("slope", kind), SLOPE_GUESS)
+        options = {"amplitude": ladder_table.REFERENCE_AMPLITUDES[rf], "step": REFERENCE_STEP} if ref else {}
         result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
-                             load(ref), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
-                             periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * below,
-                             width=SETTLE_WIDTH, shape=None if shape is None else self.pulses[shape], dbl=dbl,
-                             **options)
+                             load(ref), start=start, gate=self.gate, skip=0, width=SETTLE_WIDTH,
+                             shape=None if shape is None else self.pulses[shape], dbl=dbl,
+                             searcher=lambda measure, first: newton(measure, first, slope), **options)
         if abs(result["drift_mv"]) > 1e3 * pklaw.DRIFT_TOLERANCE and pklaw.bracket(result["samples"]) > SETTLE_WIDTH:
             raise RuntimeError(f"{name}: the hold did not settle in {result['runs']} runs: " + ", ".join(
                 f"{1e3 * hold:.1f} mV drifts {1e3 * change:+.2f} mV" for hold, change in result["samples"]))
-        if self.gate is None:
-            self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
-            self.hints.setdefault("holdn", self.holdn)
+        if (measured := slope_of(result["samples"])) is not None:
+            self.hints[("slope", kind)] = min(max(measured, SLOPE_GUESS / 4), 4 * SLOPE_GUESS)
         if self.comparator is None:
             self.comparator = comparator(self.setup, (result["holdp_mv"] + result["holdn_mv"]) / 2e3)
             top = self.comparator["top_mv"] / 1e3
@@ -563,7 +646,7 @@ class Die:
         if (rng, pol) not in self.baselines:
             key = ("idle", rng, pol)
             others = [value for name, value in self.hints.items() if name[0] == "idle"]
-            expected = self.hints.get(key, sum(others) / len(others) if others else 0.0)
+            expected = self.hints.get(key, min([0.0, *others]) - IDLE_BELOW_MV if others else 0.0)
             result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, expected)
             self.hints[key] = result["hold_mv"]
             self.baselines[(rng, pol)] = result
@@ -630,12 +713,7 @@ class Die:
 
 
 def seed_run(setup, seed, pulses, hints, full):
-    die = Die(setup, seed, pulses, hints)
-    die.chain = chain(setup)
-    # with a hold to start from, the operating point's follower gate saves the solve its first run, since
-    # the solve corrects the settled hold by any error in the gate
-    if "holdn" in hints:
-        die.gate = die.chain["gate"]
+    die = Die(setup, seed, pulses, hints, chain(setup))
     for peak, pattern, pol in scope(seed, full):
         die.read(peak, pattern, pol)
     return die
@@ -650,7 +728,7 @@ def pulse_shapes(header, netlist, folder, corner, vdd):
     bench = characterise.Bench(Path(header), Path(netlist), Path(folder), corner, vdd)
     shapes = {}
     for shape, channel in pkshape.CHANNELS.items():
-        time, response = characterise.pulse(bench, channel)
+        time, response = characterise.pulse(bench, channel, stop=PULSE_STOPS[shape], step=PULSE_STEP)
         shapes[shape] = characterise.resample(time, response)
         characterise.check_pulse(shapes[shape], name=channel)
     return shapes

@@ -490,8 +490,8 @@ def test_next_hold_steps_by_drift_over_slope_and_past_the_zero():
 
 def test_next_hold_takes_the_secant_of_the_two_nearest():
     samples = [(0.100, 1.2e-3), (0.104, 0.4e-3), (0.08, 9e-3)]
-    assert pkbench.next_hold(samples, 0.3) == pytest.approx(0.104 + 2e-3 + 0.3e-3 + 0.5e-3)
-    assert pkbench.next_hold(samples[::-1], 0.3) == pytest.approx(0.104 + 2e-3 + 0.3e-3 + 0.5e-3)
+    assert pkbench.next_hold(samples, 0.3) == pytest.approx(0.104 + 2e-3 + pkbench.MARGIN)
+    assert pkbench.next_hold(samples[::-1], 0.3) == pytest.approx(0.104 + 2e-3 + pkbench.MARGIN)
 
 
 def test_next_hold_walks_down_from_the_bleed_in_doubling_steps():
@@ -517,6 +517,46 @@ def test_slope_is_taken_across_the_narrowest_bracket():
     assert pkbench.slope_of(samples) == pytest.approx(0.1)
     assert pkbench.slope_of(samples[::-1]) == pytest.approx(0.1)
     assert pkbench.slope_of([(0.1, 1e-3), (0.2, 0.5e-3)]) is None
+
+
+def die(hints):
+    return pkbench.Die(None, 1, {}, hints, {"gate": 0.12, "holdn": 0.118})
+
+
+def test_expected_hold_takes_the_die_own_gain_then_range_0_scaled_then_the_guess():
+    assert die({("gain", 1): 0.5, ("gain", 0): 2.0}).expected(("long",), 100, 1) == pytest.approx(50)
+    assert die({("gain", 0): 2.0}).expected(("long",), 100, 1) == pytest.approx(2.0 * 0.4 * 100)
+    assert die({("gain", 0): 2.0}).expected(("long",), 100, 2) == pytest.approx(2.0 * 0.16 * 100)
+    assert die({}).expected(("long",), 100, 1) == pytest.approx(pkbench.GAIN_GUESS[1] * 100)
+    assert die({("long",): 7.0}).expected(("long",), 100, 1) == 7.0
+
+
+def test_die_starts_from_the_chain_gate_and_holdn():
+    reading = die({})
+    assert (reading.gate, reading.holdn) == (0.12, 0.118)
+    with pytest.raises(KeyError):
+        pkbench.Die(None, 1, {}, {}, {"gate": 0.12})
+
+
+def test_deck_step_is_given_or_follows_the_clocks():
+    setup = pklaw.Setup("h.spice", "c.spice", ".", "tt", 0.7)
+    args = ("t x", "idle", 0.0, 0, 0, 0.1, 0.12, 1)
+    assert "\n.tran 5e-12 " in pklaw.deck(setup, *args, ref=True)
+    assert "\n.tran 2e-11 " in pklaw.deck(setup, *args)
+    assert "\n.tran 1e-11 " in pklaw.deck(setup, *args, ref=True, step=10e-12)
+
+
+def test_pulses_run_at_the_bench_step_and_each_channel_stop(monkeypatch, tmp_path):
+    asked = []
+
+    def pulse(bench, channel, stop, step):
+        asked.append((channel, stop, step))
+        time = np.arange(0, stop, 1e-12)
+        return time, np.exp(-((time - 0.5e-9) / 20e-12) ** 2)
+    monkeypatch.setattr(pkbench.characterise, "pulse", pulse)
+    shapes = pkbench.pulse_shapes(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, "tt", 0.7)
+    assert sorted(asked) == [("ch_long", 3.4e-9, 4e-12), ("ch_short", 2.4e-9, 4e-12)]
+    assert set(shapes) == {"long", "short"}
 
 
 def test_bracket_width():

@@ -44,7 +44,7 @@ BELOW = 1e-3
 BELOW_FRACTION = 0.02
 # drift per period per volt of hold near zero drift, until the die's own solves have measured it
 SLOPE_GUESS = 0.3
-# a newton step aims this far past the zero so that its run closes a narrow bracket
+# a newton step aims this far past the zero, as far as the bracket it would close stays within SETTLE_WIDTH
 MARGIN = 0.3e-3
 MARGIN_FRACTION = 0.25
 # above the hold the drift levels off at the bleed's rate, so a run that drifts down faster than this
@@ -65,6 +65,8 @@ ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
 GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
+# a hold expected in a range that the die has not read yet scales range 0's gain by the divider's ratio
+RANGE_RATIO = {0: 1.0, 1: 0.4, 2: 0.16}
 # the hold saturates near 75 mV above its baseline, under the reading string's top
 HOLD_TOP_MV = 60.0
 RAMP_MV = 5.0
@@ -227,8 +229,9 @@ def next_hold(samples, slope):
     are two, or else at slope. Until the samples bracket zero the step goes a margin past the zero, and
     inside a bracket it stops a margin short of the zero on the far side, so that the next run and the
     nearer end make a narrow bracket. Samples that drift down at the bleed's rate only say that the hold
-    lies lower, so they take doubling steps down, as do two samples above the hold, and a step that would
-    land near either end of a bracket is replaced by its midpoint.
+    lies lower, so they take doubling steps down, as do two samples above the hold. A step that would land
+    near either end of a bracket, or that follows two runs inside it that both ended above the hold, is
+    replaced by the bracket's midpoint.
     """
     if not samples or not slope > 0:
         raise ValueError(f"a search step needs samples and a positive slope, got {samples!r} and {slope!r}")
@@ -246,26 +249,37 @@ def next_hold(samples, slope):
     if not pklaw.zero_bracketed(samples):
         if step > FAR:
             step = FAR + (step - FAR) / 2
-        return nearest[0] + step + math.copysign(MARGIN + MARGIN_FRACTION * abs(step), step)
+        margin = min(MARGIN + MARGIN_FRACTION * abs(step), max(MARGIN, 0.9 * SETTLE_WIDTH - abs(step)))
+        return nearest[0] + step + math.copysign(margin, step)
     low = max(point for point in samples if point[1] > 0)
     high = min(point for point in samples if point[1] <= 0)
     zero = nearest[0] + step
     target = zero + MARGIN if zero - low[0] < high[0] - zero else zero - MARGIN
-    inset = 0.15 * (high[0] - low[0])
-    if low[0] + inset <= target <= high[0] - inset:
+    inset = min(0.15 * (high[0] - low[0]), 2 * MARGIN)
+    stalled = pklaw.zero_bracketed(samples[:-1]) and samples[-1][1] <= 0 and samples[-2][1] <= 0
+    if low[0] + inset <= target <= high[0] - inset and not stalled:
         return target
     return (low[0] + high[0]) / 2
 
 
 def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH):
     """Samples (hold, drift) from measure until they bracket zero drift within width, or the last drifts
-    under pklaw's tolerance with zero bracketed, or runs are spent."""
-    samples = [measure(start)]
+    under pklaw's tolerance with zero bracketed, or runs are spent.
+
+    A sample's hold is taken where the drift is measured, which lies a few tenths of a millivolt from the
+    start of its run even near zero drift, so each run starts where the step wants it less that shift
+    in the sample nearest zero drift.
+    """
+    samples, shifts = [measure(start)], [0.0]
+    shifts[0] = samples[0][0] - start
     while len(samples) < runs:
         if pklaw.zero_bracketed(samples) and (pklaw.bracket(samples) <= width
                                               or abs(samples[-1][1]) < pklaw.DRIFT_TOLERANCE):
             break
-        samples.append(measure(next_hold(samples, slope)))
+        nearest = min(range(len(samples)), key=lambda index: abs(samples[index][1]))
+        begin = next_hold(samples, slope) - shifts[nearest]
+        samples.append(measure(begin))
+        shifts.append(samples[-1][0] - begin)
     return samples
 
 
@@ -600,8 +614,11 @@ class Die:
     def expected(self, key, amplitude_mv, rng):
         if key in self.hints:
             return self.hints[key]
-        gain = self.hints.get(("gain", rng), GAIN_GUESS[rng])
-        return gain * amplitude_mv
+        if ("gain", rng) in self.hints:
+            return self.hints[("gain", rng)] * amplitude_mv
+        if ("gain", 0) in self.hints:
+            return self.hints[("gain", 0)] * RANGE_RATIO[rng] * amplitude_mv
+        return GAIN_GUESS[rng] * amplitude_mv
 
     def learn(self, key, reading_mv, amplitude_mv, rng):
         self.hints[key] = reading_mv

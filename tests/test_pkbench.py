@@ -525,10 +525,18 @@ def die(hints):
 
 def test_expected_hold_takes_the_die_own_gain_then_range_0_scaled_then_the_guess():
     assert die({("gain", 1): 0.5, ("gain", 0): 2.0}).expected(("long",), 100, 1) == pytest.approx(50)
-    assert die({("gain", 0): 2.0}).expected(("long",), 100, 1) == pytest.approx(2.0 * 0.4 * 100)
-    assert die({("gain", 0): 2.0}).expected(("long",), 100, 2) == pytest.approx(2.0 * 0.16 * 100)
+    assert die({("gain", 0): 2.0}).expected(("long",), 100, 1) == pytest.approx(2.0 * 0.5 * 100)
+    assert die({("gain", 0): 2.0}).expected(("long",), 100, 2) == pytest.approx(2.0 * 0.2 * 100)
     assert die({}).expected(("long",), 100, 1) == pytest.approx(pkbench.GAIN_GUESS[1] * 100)
     assert die({("long",): 7.0}).expected(("long",), 100, 1) == 7.0
+
+
+def test_a_hold_is_guessed_until_the_die_has_read_its_range():
+    reading = die({("gain", 0): 2.0, ("long",): 7.0})
+    assert reading.guessed(("long",), 0) and reading.guessed(("short",), 0)
+    reading.learn(("long",), 30.0, 20.0, 0)
+    assert not reading.guessed(("short",), 0) and reading.guessed(("short",), 1)
+    assert reading.hints[("gain", 0)] == pytest.approx(1.5)
 
 
 def test_die_starts_from_the_chain_gate_and_holdn():

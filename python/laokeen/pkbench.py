@@ -42,6 +42,9 @@ SETTLE_WIDTH = 2e-3
 # each solve starts this far under the hold it expects, where the drift still follows the hold
 BELOW = 1e-3
 BELOW_FRACTION = 0.02
+# or this fraction under it where the die has read nothing in that range yet, because the drift above the
+# hold says little and below it says much
+GUESS_FRACTION = 0.15
 # drift per period per volt of hold near zero drift, until the die's own solves have measured it
 SLOPE_GUESS = 0.3
 # a newton step aims this far past the zero, as far as the bracket it would close stays within SETTLE_WIDTH
@@ -65,8 +68,9 @@ ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
 GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
-# a hold expected in a range that the die has not read yet scales range 0's gain by the divider's ratio
-RANGE_RATIO = {0: 1.0, 1: 0.4, 2: 0.16}
+# a hold expected in a range that the die has not read yet scales range 0's gain by this; range 1 read 0.48 to
+# 0.55 of range 0's gain over three seeds at tt, and range 2 follows the divider's design ratio
+RANGE_RATIO = {0: 1.0, 1: 0.5, 2: 0.2}
 # the hold saturates near 75 mV above its baseline, under the reading string's top
 HOLD_TOP_MV = 60.0
 RAMP_MV = 5.0
@@ -229,9 +233,9 @@ def next_hold(samples, slope):
     are two, or else at slope. Until the samples bracket zero the step goes a margin past the zero, and
     inside a bracket it stops a margin short of the zero on the far side, so that the next run and the
     nearer end make a narrow bracket. Samples that drift down at the bleed's rate only say that the hold
-    lies lower, so they take doubling steps down, as do two samples above the hold. A step that would land
-    near either end of a bracket, or that follows two runs inside it that both ended above the hold, is
-    replaced by the bracket's midpoint.
+    lies lower, so they take doubling steps down, as do two samples above the hold. A step that would leave
+    a bracket, or that follows two runs inside it that both ended above the hold, is replaced by the
+    bracket's midpoint, and one that would land next to either end is moved inwards.
     """
     if not samples or not slope > 0:
         raise ValueError(f"a search step needs samples and a positive slope, got {samples!r} and {slope!r}")
@@ -246,20 +250,20 @@ def next_hold(samples, slope):
             slope = min(max(secant, slope / 4), slope * 4)
     nearest = ordered[0]
     step = nearest[1] / slope
+    if step > FAR and not pklaw.zero_bracketed(samples):
+        step = FAR + (step - FAR) / 2
+    margin = min(MARGIN + MARGIN_FRACTION * abs(step), max(MARGIN, 0.9 * SETTLE_WIDTH - abs(step)))
     if not pklaw.zero_bracketed(samples):
-        if step > FAR:
-            step = FAR + (step - FAR) / 2
-        margin = min(MARGIN + MARGIN_FRACTION * abs(step), max(MARGIN, 0.9 * SETTLE_WIDTH - abs(step)))
         return nearest[0] + step + math.copysign(margin, step)
     low = max(point for point in samples if point[1] > 0)
     high = min(point for point in samples if point[1] <= 0)
     zero = nearest[0] + step
-    target = zero + MARGIN if zero - low[0] < high[0] - zero else zero - MARGIN
-    inset = min(0.15 * (high[0] - low[0]), 2 * MARGIN)
+    target = zero + margin if zero - low[0] < high[0] - zero else zero - margin
     stalled = pklaw.zero_bracketed(samples[:-1]) and samples[-1][1] <= 0 and samples[-2][1] <= 0
-    if low[0] + inset <= target <= high[0] - inset and not stalled:
-        return target
-    return (low[0] + high[0]) / 2
+    if stalled or not low[0] < target < high[0]:
+        return (low[0] + high[0]) / 2
+    inset = min(0.15 * (high[0] - low[0]), 2 * MARGIN)
+    return min(max(target, low[0] + inset), high[0] - inset)
 
 
 def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH):
@@ -610,6 +614,7 @@ class Die:
         self.gate, self.holdn = chain["gate"], chain["holdn"]
         self.comparator = self.taps = None
         self.baselines, self.references, self.readings = {}, {}, {}
+        self.own = set()
 
     def expected(self, key, amplitude_mv, rng):
         if key in self.hints:
@@ -622,12 +627,17 @@ class Die:
 
     def learn(self, key, reading_mv, amplitude_mv, rng):
         self.hints[key] = reading_mv
+        self.own.add(key)
         if amplitude_mv > 0 and reading_mv > 0:
             self.hints[("gain", rng)] = reading_mv / amplitude_mv
+            self.own.add(("gain", rng))
 
-    def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False):
+    def guessed(self, key, rng):
+        return key not in self.own and ("gain", rng) not in self.own
+
+    def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False, guessed=False):
         ref = rf > 0
-        below = max(BELOW, BELOW_FRACTION * expected_mv / 1e3)
+        below = max(BELOW, (GUESS_FRACTION if guessed else BELOW_FRACTION) * expected_mv / 1e3)
         base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
         start = self.holdn + (base + expected_mv) / 1e3 - below
         kind = "reference" if ref else "idle" if pattern == "idle" else "pilot"
@@ -676,7 +686,8 @@ class Die:
             amplitude = decode.reference_amplitude(code)
             key = ("reference", code, rng, pol, pattern)
             result = self.settle(f"ref{code}_r{rng}_p{pol}_{pattern}", pattern, 0.0, rng, pol,
-                                 self.expected(key, amplitude, rng), rf=code, dbl=pattern == "pilot_d")
+                                 self.expected(key, amplitude, rng), rf=code, dbl=pattern == "pilot_d",
+                                 guessed=self.guessed(key, rng))
             points[code] = decode.difference(result["codes"], base["codes"], self.taps)
             self.learn(key, result["hold_mv"] - base["hold_mv"], amplitude, rng)
         return points[code]
@@ -686,7 +697,7 @@ class Die:
         key = (shape, pattern, peak, rng, pol)
         result = self.settle(f"{pattern}_{shape}_{peak:g}_r{rng}_p{pol}", pattern,
                              drive_peak(pattern, self.pulses[shape], peak, pol), rng, pol,
-                             self.expected(key, peak, rng), shape=shape)
+                             self.expected(key, peak, rng), shape=shape, guessed=self.guessed(key, rng))
         self.learn(key, result["hold_mv"] - base["hold_mv"], peak, rng)
         return result
 

@@ -502,7 +502,8 @@ def test_next_hold_walks_down_from_the_bleed_in_doubling_steps():
 
 
 def test_next_hold_stays_inside_a_bracket():
-    for samples in ([(0.10, 2e-3), (0.20, -0.5e-3)], [(0.20, -0.5e-3), (0.10, 2e-3)], [(0.10, 0.2e-3), (0.20, -1.5e-3)]):
+    brackets = ([(0.10, 2e-3), (0.20, -0.5e-3)], [(0.20, -0.5e-3), (0.10, 2e-3)], [(0.10, 0.2e-3), (0.20, -1.5e-3)])
+    for samples in brackets:
         assert 0.10 < pkbench.next_hold(samples, 0.3) < 0.20
 
 

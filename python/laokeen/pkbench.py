@@ -233,14 +233,14 @@ def next_hold(samples, slope):
     are two, or else at slope. Until the samples bracket zero the step goes a margin past the zero, and
     inside a bracket it stops a margin short of the zero on the far side, so that the next run and the
     nearer end make a narrow bracket. Samples that drift down at the bleed's rate only say that the hold
-    lies lower, so they take doubling steps down, as do two samples above the hold. A step that would leave
+    lies lower, so they take doubling steps down. A step that would leave
     a bracket, or that follows two runs inside it that both ended above the hold, is replaced by the
     bracket's midpoint, and one that would land next to either end is moved inwards.
     """
     if not samples or not slope > 0:
         raise ValueError(f"a search step needs samples and a positive slope, got {samples!r} and {slope!r}")
     usable = [point for point in samples if point[1] > -SATURATED]
-    if all(change < 0 for _, change in samples) and (len(samples) > 1 or not usable):
+    if not usable:
         lowest = min(samples)
         return lowest[0] - max(-lowest[1] / slope, WALK) * 2 ** (len(samples) - 1) - MARGIN
     ordered = sorted(usable, key=lambda point: abs(point[1]))

@@ -494,6 +494,13 @@ def test_next_hold_takes_the_secant_of_the_two_nearest():
     assert pkbench.next_hold(samples[::-1], 0.3) == pytest.approx(0.104 + 2e-3 + pkbench.MARGIN)
 
 
+def test_next_hold_below_the_hold_steps_at_no_more_than_the_given_slope():
+    samples = [(0.090, 6.4e-3), (0.104, 0.4e-3)]
+    assert pkbench.next_hold(samples, 0.2) == pytest.approx(0.104 + 2e-3 + pkbench.MARGIN)
+    above = [(0.110, -0.4e-3), (0.111, -0.9e-3)]
+    assert pkbench.next_hold(above, 0.2) == pytest.approx(0.110 - 0.8e-3 - pkbench.MARGIN - 0.2e-3)
+
+
 def test_next_hold_walks_down_from_the_bleed_in_doubling_steps():
     first = pkbench.next_hold([(0.2, -1.5e-3)], 0.3)
     second = pkbench.next_hold([(0.2, -1.5e-3), (first, -1.5e-3)], 0.3)

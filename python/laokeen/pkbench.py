@@ -246,8 +246,9 @@ def next_hold(samples, slope):
     ordered = sorted(usable, key=lambda point: abs(point[1]))
     if len(ordered) > 1 and ordered[0][0] != ordered[1][0]:
         secant = (ordered[1][1] - ordered[0][1]) / (ordered[0][0] - ordered[1][0])
+        # below the hold the secant of a run further down overstates the slope near zero drift
         if secant > 0:
-            slope = min(max(secant, slope / 4), slope * 4)
+            slope = min(max(secant, slope / 4), slope if ordered[0][1] > 0 else slope * 4)
     nearest = ordered[0]
     step = nearest[1] / slope
     if step > FAR and not pklaw.zero_bracketed(samples):

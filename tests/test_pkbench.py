@@ -1,4 +1,5 @@
 import math
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -184,6 +185,37 @@ def test_periodic_hold_outside_the_run_fails():
 
 
 # comparator ramp
+
+def ramp_setup(tmp_path, offset_mv):
+    """A comparator that decides high once holdp - holdn exceeds its offset, as its ramp deck asks."""
+    names = []
+
+    def run(name, text):
+        names.append(name)
+        levels = {}
+        for side in ("holdp", "holdn"):
+            values = re.search(rf"^v{side} {side}r 0 pwl\(([^)]*)\)", text, re.M)[1].split()
+            levels[side] = [(float(time), float(value)) for time, value in zip(values[::2], values[1::2])]
+        rows = ["time v(q) v(rdp) v(rdn) v(xlr.rtop)"]
+        for index in range(pkbench.RAMP_CYCLES + 1):
+            for at in (index * 1e-9 + 0.5e-9, index * 1e-9 + 0.95e-9):
+                level = (np.interp(at, *zip(*levels["holdp"])) - np.interp(at, *zip(*levels["holdn"])))
+                rows.append(f"{at:.6e} {0.7 if 1e3 * level > offset_mv else 0.0} 0.175 0.175 0.35")
+        (tmp_path / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    setup = SimpleNamespace(ngspice=run, includes=lambda: "", folder=tmp_path, vdd=0.7)
+    return setup, names
+
+
+@pytest.mark.parametrize("offset_mv, ramps", [(1.2, ["cmp_near"]), (-3.1, ["cmp_near"]),
+                                              (7.4, ["cmp_near", "cmp_next"]), (-12.2, ["cmp_near", "cmp_next"]),
+                                              (26.0, ["cmp_near", "cmp_next", "cmp_wide", "cmp_centred"])])
+def test_comparator_finds_its_offset_on_the_fewest_ramps(tmp_path, offset_mv, ramps):
+    setup, names = ramp_setup(tmp_path, offset_mv)
+    found = pkbench.comparator(setup, 0.12)
+    assert found["offset_mv"] == pytest.approx(offset_mv, abs=0.34)
+    assert names == ramps
+
 
 def test_flip_is_midway_between_the_last_low_and_first_high():
     assert pkbench.flip([-2.0, -1.0, 0.0, 1.0], [0, 0, 1, 1]) == pytest.approx(-0.5)

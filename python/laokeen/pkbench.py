@@ -495,8 +495,9 @@ def flip(levels, decisions):
 def comparator(setup, cm):
     """Input offset of the comparator against the reading string at its zero code, and the string's top.
 
-    A ramp of 5 mV each side resolves the offset to a third of a millivolt. An offset outside it is found
-    on a ramp eight times wider first.
+    A ramp of 5 mV each side resolves the offset to a third of a millivolt. An offset outside it is looked
+    for on the ramp of the same width next to it on its side, and one outside that is found on a ramp eight
+    times wider first.
     """
     def ramp(tag, low, high):
         levels, points = ramp_points(low, high, RAMP_CYCLES)
@@ -518,6 +519,9 @@ def comparator(setup, cm):
         return levels, decisions, data
 
     levels, decisions, data = ramp("near", -RAMP_MV, RAMP_MV)
+    if decisions[0] == decisions[-1]:
+        side = -1 if decisions[0] else 1
+        levels, decisions, data = ramp("next", *sorted((side * RAMP_MV, 3 * side * RAMP_MV)))
     if decisions[0] or not decisions[-1]:
         levels, decisions, data = ramp("wide", -8 * RAMP_MV, 8 * RAMP_MV)
         centre = 1e3 * flip(levels, decisions)

@@ -586,14 +586,6 @@ def test_die_starts_from_the_chain_gate_and_holdn():
         pkbench.Die(None, 1, {}, {}, {"gate": 0.12})
 
 
-def test_deck_step_is_given_or_follows_the_clocks():
-    setup = pklaw.Setup("h.spice", "c.spice", ".", "tt", 0.7)
-    args = ("t x", "idle", 0.0, 0, 0, 0.1, 0.12, 1)
-    assert "\n.tran 5e-12 " in pklaw.deck(setup, *args, ref=True)
-    assert "\n.tran 2e-11 " in pklaw.deck(setup, *args)
-    assert "\n.tran 1e-11 " in pklaw.deck(setup, *args, ref=True, step=10e-12)
-
-
 def test_pulses_run_at_the_bench_step_and_each_channel_stop(monkeypatch, tmp_path):
     asked = []
 

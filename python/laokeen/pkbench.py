@@ -77,9 +77,6 @@ RAMP_MV = 5.0
 RAMP_CYCLES = 16
 # at 10 ps a comparator ramp of one seed at tt turned one decision near its offset over, so it keeps 5 ps
 RAMP_STEP = 5e-12
-# the reference decks carry no slicers; at tt 10 ps moved their drift per period and their mean hold by about
-# 12 uV from 5 ps, some 50 uV of settled hold, for 70% of the CPU time
-REFERENCE_STEP = 10e-12
 # 4 ps moved the front end's pulses by under 0.6% of their peak from 2 ps, for 60% of the CPU time; each stop
 # leaves the tail that the pulse check asks after the channel's peak
 PULSE_STEP = 4e-12
@@ -647,7 +644,7 @@ class Die:
         start = self.holdn + (base + expected_mv) / 1e3 - below
         kind = "reference" if ref else "idle" if pattern == "idle" else "pilot"
         slope = self.hints.get(("slope", kind), SLOPE_GUESS)
-        options = {"amplitude": ladder_table.REFERENCE_AMPLITUDES[rf], "step": REFERENCE_STEP} if ref else {}
+        options = {"amplitude": ladder_table.REFERENCE_AMPLITUDES[rf]} if ref else {}
         result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
                              load(ref), start=start, gate=self.gate, skip=0, width=SETTLE_WIDTH,
                              shape=None if shape is None else self.pulses[shape], dbl=dbl,

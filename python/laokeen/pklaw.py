@@ -200,10 +200,8 @@ def controls(rng, pol, ref, dbl=False):
 
 
 def deck(setup, title, pattern, peak, rng, pol, hold, gate, periods, ref=False, load="", shape=None, dbl=False,
-         amplitude=REFERENCE_MV / 1e3, step=None):
+         amplitude=REFERENCE_MV / 1e3):
     running = ref or bool(load)
-    if step is None:
-        step = CLOCK_STEP if running else STEP
     stop = T0 + periods * PERIOD + UI
     return "\n".join([
         f"* {title}",
@@ -222,7 +220,7 @@ def deck(setup, title, pattern, peak, rng, pol, hold, gate, periods, ref=False, 
         # pick either state of a latch
         f".ic v(holdp)={hold:.6f} v(xd.gp)={gate:.6f} "
         + "".join(f" v(xd.{flop})=0 v(xd.{flop}_m)=0" for flop in ("fa", "fb", "fc")),
-        f".tran {step:.3g} {stop:.4g}",
+        f".tran {CLOCK_STEP if running else STEP:.3g} {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {title.split()[0]}.txt {' '.join(probes(ref))}", ".endc", ".end"])
 
@@ -330,14 +328,14 @@ def zero_bracketed(samples):
 
 def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, gate=None, skip=1,
           runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0, shape=None, dbl=False,
-          amplitude=REFERENCE_MV / 1e3, step=None, searcher=None):
+          amplitude=REFERENCE_MV / 1e3, searcher=None):
     """Settled hold difference by the zero-drift solve, from runs of skip + 1 pilot periods.
 
     The auto-zero node starts where the reset leaves it, at vfollow with the peak-hold idle, so a short
     run needs no reset phase. Without a gate level a first run finds it. A gate level that turns out wrong
     by some amount moves the settled hold by the same amount, because the follower's gate and source move
     together, so the result is corrected by it. A searcher, called as searcher(measure, start), takes the
-    place of search; step overrides the deck's largest time step.
+    place of search.
     """
     first = T0 if ref else (T0 - UI if pattern == "pilot_d" else T0 - UI / 2)
     measured = first + skip * PERIOD
@@ -346,7 +344,7 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
 
     def run(hold, level, tag):
         text = deck(setup, f"{name}_{tag} {pattern} {1e3 * peak:g} mV range {rng} pol {pol}", pattern, peak,
-                    rng, pol, hold, level, skip + 1, ref, load, shape, dbl, amplitude, step)
+                    rng, pol, hold, level, skip + 1, ref, load, shape, dbl, amplitude)
         setup.ngspice(f"{name}_{tag}", text)
         data = waves.read_wrdata(setup.folder / f"{name}_{tag}.txt", ["time", *probes(ref)])
         time = data["time"]

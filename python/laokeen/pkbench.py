@@ -53,12 +53,12 @@ MARGIN_FRACTION = 0.25
 # above the hold the drift levels off at the bleed's rate, so a run that drifts down faster than this
 # says little about how far above the hold it started
 SATURATED = 1.2e-3
-# steps down from above the hold start at this and double, and newton steps up beyond FAR are halved past
-# it, because the drift's slope steepens well below the hold
+# steps down from runs at the bleed's rate are at least this and double, and newton steps up beyond FAR are
+# halved past it, because the drift's slope steepens well below the hold
 WALK = 1e-3
 FAR = 3e-3
 # a baseline of a range and polarity that no seed has read yet is looked for this far under the lowest
-# baseline known or under holdn, because the baselines of the two polarities lay 37 mV apart at tt
+# baseline known or under holdn, because the baselines of five seeds at tt lay from -36 to +19 mV
 IDLE_BELOW_MV = 20.0
 SAR_BITS = 6
 SAR_STEP = 1e-9
@@ -68,8 +68,9 @@ ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
 GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
-# a hold expected in a range that the die has not read yet scales range 0's gain by this; range 1 read 0.48 to
-# 0.55 of range 0's gain over three seeds at tt, and range 2 follows the divider's design ratio
+# a hold expected in a range that the die has not read yet scales range 0's gain by this; at tt two seeds read
+# range 1 at 0.48 and 0.55 of the first seed's range 0 gain, and range 2 takes the divider's design ratio of 0.4
+# to range 1
 RANGE_RATIO = {0: 1.0, 1: 0.5, 2: 0.2}
 # the hold saturates near 75 mV above its baseline, under the reading string's top
 HOLD_TOP_MV = 60.0
@@ -77,7 +78,7 @@ RAMP_MV = 5.0
 RAMP_CYCLES = 16
 # at 10 ps a comparator ramp of one seed at tt turned one decision near its offset over, so it keeps 5 ps
 RAMP_STEP = 5e-12
-# 4 ps moved the front end's pulses by under 0.6% of their peak from 2 ps, for 60% of the CPU time; each stop
+# 4 ps moved the front end's pulses by under 0.6% of their peak from 2 ps, for half of the CPU time; each stop
 # leaves the tail that the pulse check asks after the channel's peak
 PULSE_STEP = 4e-12
 PULSE_STOPS = {"long": 3.4e-9, "short": 2.4e-9}

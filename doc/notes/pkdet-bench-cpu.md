@@ -58,8 +58,10 @@ The table gives the quick runs (`python -m laokeen.pkbench --corner C --quick --
 | tt | first Newton search, references at 10 ps | 6.53 | 5.31 | 2 and 5 (baseline at code 0) | 1741 | 18.3 |
 | ss | references at 10 ps | 10.09 | 14.18 | 2 and 5 (baseline at code 0) | 1724 | 17.4 |
 | ff | final | 8.69 | 8.57 | 2 and 5 (baseline at code 0) | 1558 | 16.4 |
-| tt | final | TT_ERROR | TT_SPREAD | TT_FAILED | TT_CPU | TT_WALL |
+| tt | final | 6.53 | 5.31 | 2 and 5 (baseline at code 0) | 1342 | 14.9 |
 
-A corner now costs about 26 to 29 CPU minutes, under half of the hour that it took, and still more than twice the 12 minutes planned. At ff the pilot runs took 35% of it (26 runs at about 21 s), the idle baselines 24% (25 runs), the comparator ramps 18% (9 ramps at about 32 s), the references 17% (19 runs) and the pulses 4%. Seeds 2 and 5 fail at every corner because their baselines lie below the reading string (see the note on the baseline spread), and each still costs 210 to 345 CPU s before it fails.
+A corner now costs about 22 to 29 CPU minutes, under half of the hour that it took, and still about twice the 12 minutes planned. At ff the pilot runs took 35% of it (26 runs at about 21 s), the idle baselines 24% (25 runs), the comparator ramps 18% (9 ramps at about 32 s), the references 17% (19 runs) and the pulses 4%. Seeds 2 and 5 fail at every corner because their baselines lie below the reading string (see the note on the baseline spread), and each still costs 210 to 345 CPU s before it fails.
+
+The two tt runs gave the same worst error and spread but not the same seeds' errors. Seed 3's baseline settled 0.19 mV lower in the second run and moved from code 8 to code 7, and seed 4's reference at 130.4 mV read one reading step higher (87.53 against 83.92 mV), which moved seed 4's error from −1.22% to −4.53%. A solve that ends anywhere within its 2 mV bracket can therefore move a decoded reading by one reading step (about 4%) where a hold lies near a decision level.
 
 What was tried and dropped is in the note on wider time steps. Not yet tried: a thinning tolerance of 3e-3 for the shaped pilots (on one pilot P deck at tt it cut the run's CPU time by 22% and moved its drift and mean hold by under 1.5 µV, and it did nothing for one pilot D deck), a shorter pre-roll than 0.4 ns, and a comparator offset search with fewer cycles.

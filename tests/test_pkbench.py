@@ -1,4 +1,5 @@
 import math
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -184,6 +185,37 @@ def test_periodic_hold_outside_the_run_fails():
 
 
 # comparator ramp
+
+def ramp_setup(tmp_path, offset_mv):
+    """A comparator that decides high once holdp - holdn exceeds its offset, as its ramp deck asks."""
+    names = []
+
+    def run(name, text):
+        names.append(name)
+        levels = {}
+        for side in ("holdp", "holdn"):
+            values = re.search(rf"^v{side} {side}r 0 pwl\(([^)]*)\)", text, re.M)[1].split()
+            levels[side] = [(float(time), float(value)) for time, value in zip(values[::2], values[1::2])]
+        rows = ["time v(q) v(rdp) v(rdn) v(xlr.rtop)"]
+        for index in range(pkbench.RAMP_CYCLES + 1):
+            for at in (index * 1e-9 + 0.5e-9, index * 1e-9 + 0.95e-9):
+                level = (np.interp(at, *zip(*levels["holdp"])) - np.interp(at, *zip(*levels["holdn"])))
+                rows.append(f"{at:.6e} {0.7 if 1e3 * level > offset_mv else 0.0} 0.175 0.175 0.35")
+        (tmp_path / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    setup = SimpleNamespace(ngspice=run, includes=lambda: "", folder=tmp_path, vdd=0.7)
+    return setup, names
+
+
+@pytest.mark.parametrize("offset_mv, ramps", [(1.2, ["cmp_near"]), (-3.1, ["cmp_near"]),
+                                              (7.4, ["cmp_near", "cmp_next"]), (-12.2, ["cmp_near", "cmp_next"]),
+                                              (26.0, ["cmp_near", "cmp_next", "cmp_wide", "cmp_centred"])])
+def test_comparator_finds_its_offset_on_the_fewest_ramps(tmp_path, offset_mv, ramps):
+    setup, names = ramp_setup(tmp_path, offset_mv)
+    found = pkbench.comparator(setup, 0.12)
+    assert found["offset_mv"] == pytest.approx(offset_mv, abs=0.34)
+    assert names == ramps
+
 
 def test_flip_is_midway_between_the_last_low_and_first_high():
     assert pkbench.flip([-2.0, -1.0, 0.0, 1.0], [0, 0, 1, 1]) == pytest.approx(-0.5)
@@ -440,6 +472,133 @@ def test_search_stops_at_a_narrow_bracket_from_two_runs():
     assert pklaw.zero_drift(samples) == pytest.approx(0.2)
 
 
+def rectifier(settled, slope=0.3, bleed=1.5e-3):
+    """Drift per period that follows the hold below the settled level and levels off at the bleed above it."""
+    def measure(hold):
+        below = settled - hold
+        if below >= 0:
+            return hold, slope * below
+        return hold, -bleed * (1 - math.exp(slope * below / bleed))
+    return measure
+
+
+@pytest.mark.parametrize("offset", [-20e-3, -4e-3, -1e-3, 0.5e-3, 3e-3, 15e-3])
+def test_newton_settles_a_rectifier_from_either_side(offset):
+    samples = pkbench.newton(rectifier(0.15), 0.15 + offset, slope=0.3)
+    assert pklaw.zero_bracketed(samples)
+    assert pklaw.bracket(samples) <= pkbench.SETTLE_WIDTH or abs(samples[-1][1]) < pklaw.DRIFT_TOLERANCE
+    assert pklaw.zero_drift(samples) == pytest.approx(0.15, abs=0.1e-3)
+    assert len(samples) <= 6
+
+
+def test_newton_closes_a_near_start_in_two_runs_with_the_right_slope():
+    samples = pkbench.newton(rectifier(0.15), 0.149, slope=0.3)
+    assert len(samples) == 2
+    assert samples[1][0] == pytest.approx(0.149 + 1e-3 + pkbench.MARGIN + pkbench.MARGIN_FRACTION * 1e-3)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_newton_with_a_slope_wrong_by_two_still_settles(factor):
+    samples = pkbench.newton(rectifier(0.15), 0.146, slope=0.3 * factor)
+    assert pklaw.zero_drift(samples) == pytest.approx(0.15, abs=0.1e-3)
+    assert len(samples) <= 5
+
+
+def test_newton_stops_at_its_run_limit():
+    calls = []
+
+    def measure(hold):
+        calls.append(hold)
+        return hold, 1e-3
+    samples = pkbench.newton(measure, 0.1, runs=4)
+    assert len(calls) == 4 and not pklaw.zero_bracketed(samples)
+
+
+def test_next_hold_steps_by_drift_over_slope_and_past_the_zero():
+    assert pkbench.next_hold([(0.1, 0.3e-3)], 0.3) == pytest.approx(0.1 + 1e-3 + 0.3e-3 + 0.25e-3)
+    assert pkbench.next_hold([(0.1, -0.3e-3)], 0.3) == pytest.approx(0.1 - 1e-3 - 0.3e-3 - 0.25e-3)
+    assert pkbench.next_hold([(0.1, 0.3e-3)], 0.6) == pytest.approx(0.1 + 0.5e-3 + 0.3e-3 + 0.125e-3)
+
+
+def test_next_hold_takes_the_secant_of_the_two_nearest():
+    samples = [(0.100, 1.2e-3), (0.104, 0.4e-3), (0.08, 9e-3)]
+    assert pkbench.next_hold(samples, 0.3) == pytest.approx(0.104 + 2e-3 + pkbench.MARGIN)
+    assert pkbench.next_hold(samples[::-1], 0.3) == pytest.approx(0.104 + 2e-3 + pkbench.MARGIN)
+
+
+def test_next_hold_below_the_hold_steps_at_no_more_than_the_given_slope():
+    samples = [(0.090, 6.4e-3), (0.104, 0.4e-3)]
+    assert pkbench.next_hold(samples, 0.2) == pytest.approx(0.104 + 2e-3 + pkbench.MARGIN)
+    above = [(0.110, -0.4e-3), (0.111, -0.9e-3)]
+    assert pkbench.next_hold(above, 0.2) == pytest.approx(0.110 - 0.8e-3 - pkbench.MARGIN - 0.2e-3)
+
+
+def test_next_hold_walks_down_from_the_bleed_in_doubling_steps():
+    first = pkbench.next_hold([(0.2, -1.5e-3)], 0.3)
+    second = pkbench.next_hold([(0.2, -1.5e-3), (first, -1.5e-3)], 0.3)
+    assert first == pytest.approx(0.2 - 5e-3 - pkbench.MARGIN)
+    assert first - second == pytest.approx(10e-3 + pkbench.MARGIN)
+
+
+def test_next_hold_stays_inside_a_bracket():
+    brackets = ([(0.10, 2e-3), (0.20, -0.5e-3)], [(0.20, -0.5e-3), (0.10, 2e-3)], [(0.10, 0.2e-3), (0.20, -1.5e-3)])
+    for samples in brackets:
+        assert 0.10 < pkbench.next_hold(samples, 0.3) < 0.20
+
+
+@pytest.mark.parametrize("samples, slope", [([], 0.3), ([(0.1, 1e-3)], 0.0), ([(0.1, 1e-3)], float("nan"))])
+def test_next_hold_without_samples_or_slope_fails(samples, slope):
+    with pytest.raises(ValueError):
+        pkbench.next_hold(samples, slope)
+
+
+def test_slope_is_taken_across_the_narrowest_bracket():
+    samples = [(0.10, 6e-3), (0.16, -1.0e-3), (0.14, 0.3e-3), (0.145, -0.2e-3)]
+    assert pkbench.slope_of(samples) == pytest.approx(0.1)
+    assert pkbench.slope_of(samples[::-1]) == pytest.approx(0.1)
+    assert pkbench.slope_of([(0.1, 1e-3), (0.2, 0.5e-3)]) is None
+
+
+def die(hints):
+    return pkbench.Die(None, 1, {}, hints, {"gate": 0.12, "holdn": 0.118})
+
+
+def test_expected_hold_takes_the_die_own_gain_then_range_0_scaled_then_the_guess():
+    assert die({("gain", 1): 0.5, ("gain", 0): 2.0}).expected(("long",), 100, 1) == pytest.approx(50)
+    assert die({("gain", 0): 2.0}).expected(("long",), 100, 1) == pytest.approx(2.0 * 0.5 * 100)
+    assert die({("gain", 0): 2.0}).expected(("long",), 100, 2) == pytest.approx(2.0 * 0.2 * 100)
+    assert die({}).expected(("long",), 100, 1) == pytest.approx(pkbench.GAIN_GUESS[1] * 100)
+    assert die({("long",): 7.0}).expected(("long",), 100, 1) == 7.0
+
+
+def test_a_hold_is_guessed_until_the_die_has_read_its_range():
+    reading = die({("gain", 0): 2.0, ("long",): 7.0})
+    assert reading.guessed(("long",), 0) and reading.guessed(("short",), 0)
+    reading.learn(("long",), 30.0, 20.0, 0)
+    assert not reading.guessed(("short",), 0) and reading.guessed(("short",), 1)
+    assert reading.hints[("gain", 0)] == pytest.approx(1.5)
+
+
+def test_die_starts_from_the_chain_gate_and_holdn():
+    reading = die({})
+    assert (reading.gate, reading.holdn) == (0.12, 0.118)
+    with pytest.raises(KeyError):
+        pkbench.Die(None, 1, {}, {}, {"gate": 0.12})
+
+
+def test_pulses_run_at_the_bench_step_and_each_channel_stop(monkeypatch, tmp_path):
+    asked = []
+
+    def pulse(bench, channel, stop, step):
+        asked.append((channel, stop, step))
+        time = np.arange(0, stop, 1e-12)
+        return time, np.exp(-((time - 0.5e-9) / 20e-12) ** 2)
+    monkeypatch.setattr(pkbench.characterise, "pulse", pulse)
+    shapes = pkbench.pulse_shapes(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, "tt", 0.7)
+    assert sorted(asked) == [("ch_long", 3.4e-9, 4e-12), ("ch_short", 2.4e-9, 4e-12)]
+    assert set(shapes) == {"long", "short"}
+
+
 def test_bracket_width():
     assert pklaw.bracket([(0.1, 1e-3), (0.3, -1e-3), (0.15, 2e-3)]) == pytest.approx(0.15)
     assert pklaw.bracket([(0.1, 1e-3), (0.2, 2e-3)]) == math.inf
@@ -452,23 +611,25 @@ def fake_setup(log):
 
 
 def test_chain_reads_gain_operating_point_and_reference_top():
-    log = "last_stage 0.312\nreference_top 0.3412 0.3294 0.0118\nfollower_gate 0.2\nchain_gain = 9.750000e+00\n"
+    log = "last_stage 0.312\nreference_top 0.3412 0.3294 0.0118\nfollower_gate 0.2 0.118\nchain_gain = 9.750000e+00\n"
     chain = pkbench.chain(fake_setup(log))
     assert chain["gain"] == pytest.approx(9.75)
     assert chain["stage_mv"] == pytest.approx(312.0)
     assert chain["reference_top_mv"] == pytest.approx(341.2)
     assert chain["reference_scale"] == pytest.approx(0.3176 / (0.014 * 1.25 ** 14))
     assert chain["gate"] == pytest.approx(0.2)
+    assert chain["holdn"] == pytest.approx(0.118)
 
 
-TOP = "reference_top 0.34 0.33 0.01\nfollower_gate 0.2\n"
+TOP = "reference_top 0.34 0.33 0.01\nfollower_gate 0.2 0.118\n"
 
 
 @pytest.mark.parametrize("log", ["", "last_stage 0.3\n" + TOP, "chain_gain = 9\n" + TOP,
                                  "last_stage 0.3\nchain_gain = 9\n", "last_stage\nchain_gain = 9\n" + TOP,
                                  "last_stage 0.3\nchain_gain 9\n" + TOP,
-                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34\nfollower_gate 0.2\n",
-                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34 0.33 0.01\n"])
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34\nfollower_gate 0.2 0.118\n",
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34 0.33 0.01\n",
+                                 "last_stage 0.3\nchain_gain = 9\nreference_top 0.34 0.33 0.01\nfollower_gate 0.2\n"])
 def test_chain_without_its_figures_fails(log):
     with pytest.raises(RuntimeError):
         pkbench.chain(fake_setup(log))

@@ -36,13 +36,30 @@ LADDER_PARTS = {
     "ladder_reading": (("rdp", "rdn"), [*(f"rd{bit}" for bit in range(6)), "vref", "rdp", "rdn", "vdd", "vss"])}
 PARALLEL = 3
 SOLVE_RUNS = 10
-PERIODS_PER_TAU = 4
 # a solve must end within this of zero drift, because the drift rises steeply below the hold and falls
 # slowly above it, so interpolation across a wider bracket misplaces the hold by millivolts
 SETTLE_WIDTH = 2e-3
-# each solve starts its two runs this far either side of the hold it expects
-BELOW = 3e-3
-BELOW_FRACTION = 0.04
+# each solve starts this far under the hold it expects, where the drift still follows the hold
+BELOW = 1e-3
+BELOW_FRACTION = 0.02
+# or this fraction under it where the die has read nothing in that range yet, because the drift above the
+# hold says little and below it says much
+GUESS_FRACTION = 0.15
+# drift per period per volt of hold near zero drift, until the die's own solves have measured it
+SLOPE_GUESS = 0.3
+# a newton step aims this far past the zero, as far as the bracket it would close stays within SETTLE_WIDTH
+MARGIN = 0.3e-3
+MARGIN_FRACTION = 0.25
+# above the hold the drift levels off at the bleed's rate, so a run that drifts down faster than this
+# says little about how far above the hold it started
+SATURATED = 1.2e-3
+# steps down from runs at the bleed's rate are at least this and double, and newton steps up beyond FAR are
+# halved past it, because the drift's slope steepens well below the hold
+WALK = 1e-3
+FAR = 3e-3
+# a baseline of a range and polarity that no seed has read yet is looked for this far under the lowest
+# baseline known or under holdn, because the baselines of five seeds at tt lay from -36 to +19 mV
+IDLE_BELOW_MV = 20.0
 SAR_BITS = 6
 SAR_STEP = 1e-9
 CONVERSIONS = decode.CONVERSIONS
@@ -51,11 +68,20 @@ ZERO_CODE = ladder_table.READING_FINE_BELOW
 CLOCK_OHMS = 50
 # a first guess of hold per mV of peak in each range, replaced by the die's own readings once it has any
 GAIN_GUESS = {0: 0.72, 1: 0.29, 2: 0.12}
+# a hold expected in a range that the die has not read yet scales range 0's gain by this; at tt two seeds read
+# range 1 at 0.48 and 0.55 of the first seed's range 0 gain, and range 2 takes the divider's design ratio of 0.4
+# to range 1
+RANGE_RATIO = {0: 1.0, 1: 0.5, 2: 0.2}
 # the hold saturates near 75 mV above its baseline, under the reading string's top
 HOLD_TOP_MV = 60.0
 RAMP_MV = 5.0
 RAMP_CYCLES = 16
+# at 10 ps a comparator ramp of one seed at tt turned one decision near its offset over, so it keeps 5 ps
 RAMP_STEP = 5e-12
+# 4 ps moved the front end's pulses by under 0.6% of their peak from 2 ps, for half of the CPU time; each stop
+# leaves the tail that the pulse check asks after the channel's peak
+PULSE_STEP = 4e-12
+PULSE_STOPS = {"long": 3.4e-9, "short": 2.4e-9}
 DETECTOR = "xd inp inn ref dbl pol rng0 rng1 rst en vbn_pk ck ckb refck rfp rfn rfm holdp holdn vdd 0 pkdet"
 LAST_STAGE = "xd.out"
 CHAIN_AC = 1e-3
@@ -194,6 +220,80 @@ def drive_peak(pattern, pulse, peak_mv, pol):
     if held <= 0:
         raise ValueError(f"{pattern} has no peak of the sign that polarity {pol} holds")
     return peak_mv * float(np.max(np.abs(wave))) / held
+
+
+# zero-drift search
+
+def next_hold(samples, slope):
+    """Start of the next run of a zero-drift search from its samples (hold, drift), all in V.
+
+    Newton steps from the sample nearest zero drift, at the secant slope of the two nearest once there
+    are two, or else at slope. Until the samples bracket zero the step goes a margin past the zero, and
+    inside a bracket it stops a margin short of the zero on the far side, so that the next run and the
+    nearer end make a narrow bracket. Samples that drift down at the bleed's rate only say that the hold
+    lies lower, so they take doubling steps down. A step that would leave
+    a bracket, or that follows two runs inside it that both ended above the hold, is replaced by the
+    bracket's midpoint, and one that would land next to either end is moved inwards.
+    """
+    if not samples or not slope > 0:
+        raise ValueError(f"a search step needs samples and a positive slope, got {samples!r} and {slope!r}")
+    usable = [point for point in samples if point[1] > -SATURATED]
+    if not usable:
+        lowest = min(samples)
+        return lowest[0] - max(-lowest[1] / slope, WALK) * 2 ** (len(samples) - 1) - MARGIN
+    ordered = sorted(usable, key=lambda point: abs(point[1]))
+    if len(ordered) > 1 and ordered[0][0] != ordered[1][0]:
+        secant = (ordered[1][1] - ordered[0][1]) / (ordered[0][0] - ordered[1][0])
+        # below the hold the secant of a run further down overstates the slope near zero drift
+        if secant > 0:
+            slope = min(max(secant, slope / 4), slope if ordered[0][1] > 0 else slope * 4)
+    nearest = ordered[0]
+    step = nearest[1] / slope
+    if step > FAR and not pklaw.zero_bracketed(samples):
+        step = FAR + (step - FAR) / 2
+    margin = min(MARGIN + MARGIN_FRACTION * abs(step), max(MARGIN, 0.9 * SETTLE_WIDTH - abs(step)))
+    if not pklaw.zero_bracketed(samples):
+        return nearest[0] + step + math.copysign(margin, step)
+    low = max(point for point in samples if point[1] > 0)
+    high = min(point for point in samples if point[1] <= 0)
+    zero = nearest[0] + step
+    target = zero + margin if zero - low[0] < high[0] - zero else zero - margin
+    stalled = pklaw.zero_bracketed(samples[:-1]) and samples[-1][1] <= 0 and samples[-2][1] <= 0
+    if stalled or not low[0] < target < high[0]:
+        return (low[0] + high[0]) / 2
+    inset = min(0.15 * (high[0] - low[0]), 2 * MARGIN)
+    return min(max(target, low[0] + inset), high[0] - inset)
+
+
+def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH):
+    """Samples (hold, drift) from measure until they bracket zero drift within width, or the last drifts
+    under pklaw's tolerance with zero bracketed, or runs are spent.
+
+    A sample's hold is taken where the drift is measured, which lies a few tenths of a millivolt from the
+    start of its run even near zero drift, so each run starts where the step wants it less that shift
+    in the sample nearest zero drift.
+    """
+    samples, shifts = [measure(start)], [0.0]
+    shifts[0] = samples[0][0] - start
+    while len(samples) < runs:
+        if pklaw.zero_bracketed(samples) and (pklaw.bracket(samples) <= width
+                                              or abs(samples[-1][1]) < pklaw.DRIFT_TOLERANCE):
+            break
+        nearest = min(range(len(samples)), key=lambda index: abs(samples[index][1]))
+        begin = next_hold(samples, slope) - shifts[nearest]
+        samples.append(measure(begin))
+        shifts.append(samples[-1][0] - begin)
+    return samples
+
+
+def slope_of(samples):
+    """Drift per period per volt of hold across the narrowest pair of samples that bracket zero, or None."""
+    ordered = sorted(samples)
+    pairs = [(a, b) for a, b in zip(ordered, ordered[1:]) if a[1] > 0 >= b[1]]
+    if not pairs:
+        return None
+    a, b = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
+    return (a[1] - b[1]) / (b[0] - a[0])
 
 
 # calibration
@@ -393,8 +493,9 @@ def flip(levels, decisions):
 def comparator(setup, cm):
     """Input offset of the comparator against the reading string at its zero code, and the string's top.
 
-    A ramp of 5 mV each side resolves the offset to a third of a millivolt. An offset outside it is found
-    on a ramp eight times wider first.
+    A ramp of 5 mV each side resolves the offset to a third of a millivolt. An offset outside it is looked
+    for on the ramp of the same width next to it on its side, and one outside that is found on a ramp eight
+    times wider first.
     """
     def ramp(tag, low, high):
         levels, points = ramp_points(low, high, RAMP_CYCLES)
@@ -416,6 +517,9 @@ def comparator(setup, cm):
         return levels, decisions, data
 
     levels, decisions, data = ramp("near", -RAMP_MV, RAMP_MV)
+    if decisions[0] == decisions[-1]:
+        side = -1 if decisions[0] else 1
+        levels, decisions, data = ramp("next", *sorted((side * RAMP_MV, 3 * side * RAMP_MV)))
     if decisions[0] or not decisions[-1]:
         levels, decisions, data = ramp("wide", -8 * RAMP_MV, 8 * RAMP_MV)
         centre = 1e3 * flip(levels, decisions)
@@ -438,25 +542,26 @@ def chain_deck(setup, title):
         ".control", "op",
         f"echo last_stage $&v({LAST_STAGE})",
         "echo reference_top $&v(xlf.ftop) $&v(rfp) $&v(rfn)",
-        "echo follower_gate $&v(xd.vfollow)",
+        "echo follower_gate $&v(xd.vfollow) $&v(holdn)",
         "run",
         f"let chain_gain = mag(v({LAST_STAGE})) / mag(v(inp) - v(inn))",
         "print chain_gain", ".endc", ".end"])
 
 
 def chain(setup):
-    """Small-signal gain of the chain to its last stage's output, range 0, that output's operating point, and the
-    reference string's top with the largest amplitude as a fraction of its table value."""
+    """Small-signal gain of the chain to its last stage's output, range 0, that output's operating point, the
+    reference string's top with the largest amplitude as a fraction of its table value, and the follower's
+    gate and holdn at the operating point."""
     log = setup.ngspice("chain", chain_deck(setup, "chain gain and operating point"))
     stage = re.search(r"^last_stage[ \t]+(\S+)[ \t]*$", log, re.M)
     gain = re.search(r"^chain_gain[ \t]+=[ \t]+(\S+)[ \t]*$", log, re.M)
     top = re.search(r"^reference_top[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M)
-    gate = re.search(r"^follower_gate[ \t]+(\S+)[ \t]*$", log, re.M)
+    gate = re.search(r"^follower_gate[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", log, re.M)
     if not stage or not gain or not top or not gate:
         raise RuntimeError("the chain run printed no gain, operating point, reference top or follower gate")
     amplitude = (float(top[2]) - float(top[3])) / ladder_table.REFERENCE_AMPLITUDES[TOP_REFERENCE]
     return {"gain": float(gain[1]), "stage_mv": 1e3 * float(stage[1]), "reference_top_mv": 1e3 * float(top[1]),
-            "reference_scale": amplitude, "gate": float(gate[1])}
+            "reference_scale": amplitude, "gate": float(gate[1]), "holdn": float(gate[2])}
 
 
 # one die
@@ -504,44 +609,52 @@ class Die:
     """Readings of one mismatch seed. Every settled hold is solved from runs that start just below the hold
     that the die's own readings so far, those of the first seed, or else a guessed gain predict."""
 
-    def __init__(self, setup, seed, pulses, hints):
-        self.setup, self.seed, self.pulses, self.hints = setup, seed, pulses, hints
+    def __init__(self, setup, seed, pulses, hints, chain):
+        self.setup, self.seed, self.pulses, self.hints, self.chain = setup, seed, pulses, hints, chain
         self.phase = float(np.random.default_rng([seed, 1]).uniform(0, pklaw.PERIOD))
-        self.gate = self.holdn = self.taps = None
-        self.comparator = self.chain = None
+        # the operating point's follower gate saves each first solve its gate run, since the solve corrects
+        # the settled hold by any error in the gate, and its holdn was within 0.1 mV of that run's at tt
+        self.gate, self.holdn = chain["gate"], chain["holdn"]
+        self.comparator = self.taps = None
         self.baselines, self.references, self.readings = {}, {}, {}
+        self.own = set()
 
     def expected(self, key, amplitude_mv, rng):
         if key in self.hints:
             return self.hints[key]
-        gain = self.hints.get(("gain", rng), GAIN_GUESS[rng])
-        return gain * amplitude_mv
+        if ("gain", rng) in self.hints:
+            return self.hints[("gain", rng)] * amplitude_mv
+        if ("gain", 0) in self.hints:
+            return self.hints[("gain", 0)] * RANGE_RATIO[rng] * amplitude_mv
+        return GAIN_GUESS[rng] * amplitude_mv
 
     def learn(self, key, reading_mv, amplitude_mv, rng):
         self.hints[key] = reading_mv
+        self.own.add(key)
         if amplitude_mv > 0 and reading_mv > 0:
             self.hints[("gain", rng)] = reading_mv / amplitude_mv
+            self.own.add(("gain", rng))
 
-    def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False):
+    def guessed(self, key, rng):
+        return key not in self.own and ("gain", rng) not in self.own
+
+    def settle(self, name, pattern, peak_mv, rng, pol, expected_mv=0.0, shape=None, rf=0, dbl=False, guessed=False):
         ref = rf > 0
-        start = None
-        below = max(BELOW, BELOW_FRACTION * expected_mv / 1e3)
-        holdn = self.holdn if self.holdn is not None else self.hints.get("holdn")
-        if holdn is not None:
-            base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
-            start = holdn + (base + expected_mv) / 1e3 - below
+        below = max(BELOW, (GUESS_FRACTION if guessed else BELOW_FRACTION) * expected_mv / 1e3)
+        base = self.baselines[(rng, pol)]["hold_mv"] if (rng, pol) in self.baselines else 0.0
+        start = self.holdn + (base + expected_mv) / 1e3 - below
+        kind = "reference" if ref else "idle" if pattern == "idle" else "pilot"
+        slope = self.hints.get(("slope", kind), SLOPE_GUESS)
         options = {"amplitude": ladder_table.REFERENCE_AMPLITUDES[rf]} if ref else {}
         result = pklaw.solve(self.setup, name, "idle" if ref else pattern, peak_mv / 1e3, rng, pol, ref,
-                             load(ref), start=start, gate=self.gate, skip=0, runs=SOLVE_RUNS,
-                             periods_per_tau=PERIODS_PER_TAU, second=None if start is None else 2 * below,
-                             width=SETTLE_WIDTH, shape=None if shape is None else self.pulses[shape], dbl=dbl,
-                             **options)
+                             load(ref), start=start, gate=self.gate, skip=0, width=SETTLE_WIDTH,
+                             shape=None if shape is None else self.pulses[shape], dbl=dbl,
+                             searcher=lambda measure, first: newton(measure, first, slope), **options)
         if abs(result["drift_mv"]) > 1e3 * pklaw.DRIFT_TOLERANCE and pklaw.bracket(result["samples"]) > SETTLE_WIDTH:
             raise RuntimeError(f"{name}: the hold did not settle in {result['runs']} runs: " + ", ".join(
                 f"{1e3 * hold:.1f} mV drifts {1e3 * change:+.2f} mV" for hold, change in result["samples"]))
-        if self.gate is None:
-            self.gate, self.holdn = result["gate"], result["holdn_mv"] / 1e3
-            self.hints.setdefault("holdn", self.holdn)
+        if (measured := slope_of(result["samples"])) is not None:
+            self.hints[("slope", kind)] = min(max(measured, SLOPE_GUESS / 4), 4 * SLOPE_GUESS)
         if self.comparator is None:
             self.comparator = comparator(self.setup, (result["holdp_mv"] + result["holdn_mv"]) / 2e3)
             top = self.comparator["top_mv"] / 1e3
@@ -563,7 +676,7 @@ class Die:
         if (rng, pol) not in self.baselines:
             key = ("idle", rng, pol)
             others = [value for name, value in self.hints.items() if name[0] == "idle"]
-            expected = self.hints.get(key, sum(others) / len(others) if others else 0.0)
+            expected = self.hints.get(key, min([0.0, *others]) - IDLE_BELOW_MV if others else 0.0)
             result = self.settle(f"idle_r{rng}_p{pol}", "idle", 0.0, rng, pol, expected)
             self.hints[key] = result["hold_mv"]
             self.baselines[(rng, pol)] = result
@@ -576,7 +689,8 @@ class Die:
             amplitude = decode.reference_amplitude(code)
             key = ("reference", code, rng, pol, pattern)
             result = self.settle(f"ref{code}_r{rng}_p{pol}_{pattern}", pattern, 0.0, rng, pol,
-                                 self.expected(key, amplitude, rng), rf=code, dbl=pattern == "pilot_d")
+                                 self.expected(key, amplitude, rng), rf=code, dbl=pattern == "pilot_d",
+                                 guessed=self.guessed(key, rng))
             points[code] = decode.difference(result["codes"], base["codes"], self.taps)
             self.learn(key, result["hold_mv"] - base["hold_mv"], amplitude, rng)
         return points[code]
@@ -586,7 +700,7 @@ class Die:
         key = (shape, pattern, peak, rng, pol)
         result = self.settle(f"{pattern}_{shape}_{peak:g}_r{rng}_p{pol}", pattern,
                              drive_peak(pattern, self.pulses[shape], peak, pol), rng, pol,
-                             self.expected(key, peak, rng), shape=shape)
+                             self.expected(key, peak, rng), shape=shape, guessed=self.guessed(key, rng))
         self.learn(key, result["hold_mv"] - base["hold_mv"], peak, rng)
         return result
 
@@ -630,12 +744,7 @@ class Die:
 
 
 def seed_run(setup, seed, pulses, hints, full):
-    die = Die(setup, seed, pulses, hints)
-    die.chain = chain(setup)
-    # with a hold to start from, the operating point's follower gate saves the solve its first run, since
-    # the solve corrects the settled hold by any error in the gate
-    if "holdn" in hints:
-        die.gate = die.chain["gate"]
+    die = Die(setup, seed, pulses, hints, chain(setup))
     for peak, pattern, pol in scope(seed, full):
         die.read(peak, pattern, pol)
     return die
@@ -650,7 +759,7 @@ def pulse_shapes(header, netlist, folder, corner, vdd):
     bench = characterise.Bench(Path(header), Path(netlist), Path(folder), corner, vdd)
     shapes = {}
     for shape, channel in pkshape.CHANNELS.items():
-        time, response = characterise.pulse(bench, channel)
+        time, response = characterise.pulse(bench, channel, stop=PULSE_STOPS[shape], step=PULSE_STEP)
         shapes[shape] = characterise.resample(time, response)
         characterise.check_pulse(shapes[shape], name=channel)
     return shapes

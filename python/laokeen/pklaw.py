@@ -329,13 +329,14 @@ def zero_bracketed(samples):
 
 def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, gate=None, skip=1,
           runs=SOLVE_RUNS, periods_per_tau=4, second=None, width=0.0, shape=None, dbl=False,
-          amplitude=REFERENCE_MV / 1e3, step=2e-3, tolerance=DRIFT_TOLERANCE, initial=False):
+          amplitude=REFERENCE_MV / 1e3, step=2e-3, tolerance=DRIFT_TOLERANCE, initial=False, searcher=None):
     """Settled hold difference by the zero-drift solve, from runs of skip + 1 pilot periods.
 
     The auto-zero node starts where the reset leaves it, at vfollow with the peak-hold idle, so a short
     run needs no reset phase. Without a gate level a first run finds it. A gate level that turns out wrong
     by some amount moves the settled hold by the same amount, because the follower's gate and source move
-    together, so the result is corrected by it.
+    together, so the result is corrected by it. A searcher, called as searcher(measure, start), takes the
+    place of search.
 
     The hold sampled at the measured phase lies some tenths of a mV under the one that the run starts from.
     With initial the search steps the starting hold instead, so that a small step lands where it is aimed,
@@ -368,8 +369,11 @@ def solve(setup, name, pattern, peak, rng, pol, ref=False, load="", start=None, 
         sampled, change = drift(last["data"]["time"], last["data"]["v(holdp)"], measured - PERIOD)
         return (hold if initial else sampled), change
 
-    samples = search(measure, start, step=step, runs=runs, periods_per_tau=periods_per_tau, second=second,
-                     width=width, tolerance=tolerance)
+    if searcher is None:
+        samples = search(measure, start, step=step, runs=runs, periods_per_tau=periods_per_tau, second=second,
+                         width=width, tolerance=tolerance)
+    else:
+        samples = searcher(measure, start)
     hold = zero_drift(samples)
     data = last["data"]
     time = data["time"]

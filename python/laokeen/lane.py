@@ -22,6 +22,7 @@ STEP = 2e-12
 APERTURE = 0.125
 MODEL_BITS = 20000
 MODEL_SEED = 1
+SOURCE_STEP_ITERATIONS = 200
 # the model trains on the long channel alone, so the other channels' pulses are not simulated
 CHANNELS = ("long",)
 
@@ -97,6 +98,9 @@ def lane_deck(bench, bits, pre, post, code, threshold_code, stop):
         "* with no clock the buffer idles at mid-rail, where the operating point of the whole lane does not",
         "* converge, so ck and ckb start from opposite rails and the buffer takes over at the first step",
         ".ic v(xlane.ck)=0 v(xlane.ckb)={vdd}",
+        "* with the clocks held at the rails, source stepping ran out of its 50 iterations a step at ss with",
+        "* every wire load doubled, and the transient fallback failed too, so each step gets 200",
+        f".option itl2={SOURCE_STEP_ITERATIONS}",
         f".tran {STEP:.3g} {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata lane.txt {' '.join(vectors)}", ".endc", ".end"])

@@ -24,11 +24,11 @@ The figures below come from the runs named in the last column, made on this cut 
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 of 144 | — | — | lane | schematic |
-| Eye height at the slicer input (mVppd) | at least 40 at ss | 135.1 | — | — | lane | schematic |
-| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.827 | — | — | lane | schematic |
-| Model against transistors on eye height (%) | at most 20 | 0.97 | — | — | lane | model and schematic |
-| Energy per bit (pJ) | at most 0.6 at tt | 0.260 | — | — | lane | schematic |
+| PRBS7 bit errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | lane | schematic |
+| Eye height at the slicer input (mVppd) | at least 40 at ss | 116.9 | 147.9 | 119.7 | lane | schematic |
+| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.805 | 0.842 | 0.833 | lane | schematic |
+| Model against transistors on eye height (%) | at most 20 | 0.97 | 5.32 | 0.75 | lane | model and schematic |
+| Energy per bit (pJ) | at most 0.6 at tt | 0.261 | 0.199 | 0.355 | lane | schematic |
 | Return loss, 0.1 to 8 GHz (dB) | at least 8 | 11.78 | 10.04 | — | rl | schematic |
 | Interpolator INL (°), no reversal | at most 20 at ss | — | 3.19 | — | pi | schematic |
 | Data slicer offset, 3σ with the mean (mV) | at most 12 | 10.91 | — | — | offset | schematic |
@@ -42,10 +42,10 @@ The figures below come from the runs named in the last column, made on this cut 
 | Training reports failure, 24 dB channel | yes | yes | yes | yes | model | model |
 | Slips at ±200 ppm, in 10^6 bits each | 0 | 0 | 0 | 0 | model | model |
 | Transmitter taps found, long channel, pre and post (32nds) | | −3, −6 | −2, −6 | −4, −7 | model | model |
-| CTLE boost at 8 GHz over DC (dB) | 6 to 7 (budget) | 6.61 | — | — | lane | schematic |
+| CTLE boost at 8 GHz over DC (dB) | 6 to 7 (budget) | 6.61 | 6.12 | 6.13 | lane | schematic |
 | Short channel zero-tap h1/h0 | at least −0.23 (budget) | — | −0.125 | −0.170 | model | schematic |
 
-The detector reading error has no figure yet. A seed of the five that CI runs costs 10 to 14 CPU minutes on the revised detector, so a whole corner takes about an hour of CPU, and no run of all five seeds finished before this cut. Seed 1 alone (20 mV pilot P, positive polarity) read the long channel's pilot 9.4% high and the short trace's 4.3% low at tt, and 9.4% high and 1.8% low at ss. The shape record (`doc/pkdet_shape.md`) shows why: at equal peak the short trace reads about 3 mV below the long channel at tt, and at ss the hold rises only 5 to 28 mV for pilots of 22 to 43 mV. The logic bench runs on the committed tt params (`tests/cases/model_tt.params`), which were characterised from the first detector. A characterisation on the revised detector at tt hit the front end's operating-point fallback, read the long channel's pulse at 91.5 mV instead of 128.5 mV and failed ten of the seventeen cases, so it was not committed (design note on the front end's operating point). The lane compares 144 bits of 193 simulated, and the devices are noiseless in ngspice, so this proves no low error rate. The model at tt trains the long channel to −3/32 and −6/32 against −2/32 and −5/32 by zero forcing, because the logic's fixed pilot D factors (37/32 and 34/32) undercorrect the revised detector's pilot D, which reads like pilot P at 0.75 to 0.81 of its peak with the long channel's pulse.
+The detector reading error has no figure yet. A seed of the five that CI runs costs 10 to 14 CPU minutes on the revised detector, so a whole corner takes about an hour of CPU, and no run of all five seeds finished before this cut. Seed 1 alone (20 mV pilot P, positive polarity) read the long channel's pilot 9.4% high and the short trace's 4.3% low at tt, and 9.4% high and 1.8% low at ss. The shape record (`doc/pkdet_shape.md`) shows why: at equal peak the short trace reads about 3 mV below the long channel at tt, and at ss the hold rises only 5 to 28 mV for pilots of 22 to 43 mV. The logic bench runs on the committed tt params (`tests/cases/model_tt.params`), which were characterised from the first detector. A characterisation on the revised detector at tt hit the front end's operating-point fallback, read the long channel's pulse at 91.5 mV instead of 128.5 mV and failed ten of the seventeen cases, so it was not committed (design note on the front end's operating point). The lane compares 144 bits of 193 simulated, and the devices are noiseless in ngspice, so this proves no low error rate. The lane at tt, run after the detector's runs were last changed, trained the long channel to −4/32 and −6/32, one step more pre-cursor than the model bench found before that change, and its eye read 116.9 mVppd against 135.1 mVppd. With every wire load doubled the lane made no error in 144 bits at ss (147.4 mVppd, 0.842 UI) and at tt (136.0 mVppd, 0.827 UI), while at ff the model did not train at that load (design note on training at ff with doubled wire load). The model at tt trains the long channel to −3/32 and −6/32 against −2/32 and −5/32 by zero forcing, because the logic's fixed pilot D factors (37/32 and 34/32) undercorrect the revised detector's pilot D, which reads like pilot P at 0.75 to 0.81 of its peak with the long channel's pulse.
 
 Every open item stands in `signoff/pending` with its best figure and reason, and `make check` prints that list at the end. They are the detector's reading error, its shape sensitivity, flatness and settling, the reference amplitude, the error slicer's offset at ss, the small pilot and pilot P against pilot D, the CTLE boost at the crossed corners, the logic's calibration of each die and its other review cases, the model's die layer, and CI's CPU total. The release run of the previous cut is recorded in `doc/release.md`.
 

@@ -13,3 +13,5 @@ The lane deck now sets `.option itl2=200`. The option acts only on the operating
 | ss, cwire 0.3 fF, with the option | 0 | 144 | 147.385 | 0.841867 | 5.34 |
 
 Every row came from `signoff sim signoff/rx.toml lane --corner ss`, the first before the change and the others after it. The nominal lane's figures are equal to the last digit printed, so the option moved none of them.
+
+At ff the lane with the option (`python -m laokeen.lane --corner ff`, outside signoff) printed the same figures to the last digit as the signoff run at ff without it: no error in 144 bits, 119.701 mVppd, 0.833045 UI and 0.355421 pJ/bit.

@@ -1,3 +1,4 @@
+import io
 import math
 import stat
 
@@ -128,23 +129,19 @@ def test_a_fault_case_that_runs_clean_misses(tmp_path):
     assert not logicbench.run_case(case, tmp_path, binary, {})[0]
 
 
-def test_the_bench_counts_every_case_and_its_misses(tmp_path):
+def run_locked(tmp_path, listed):
+    """The bench over a fake model that reports every case trained and locked, with what it printed."""
     text = "".join(f"echo '{name} = {value}'\n" for name, value in LOCKED.items())
     binary = fake_binary(tmp_path / "model", text)
     params = tmp_path / "model.params"
     params.write_text("vdd 1 0.7\n")
-    lines = []
+    out = io.StringIO()
+    failures = logicbench.run(tmp_path / "run", binary, params, out=out, listed=listed)
+    return failures, out.getvalue(), len(logicbench.cases(params))
 
-    class Out:
-        def write(self, text):
-            lines.append(text)
 
-        def flush(self):
-            pass
-
-    failures = logicbench.run(tmp_path / "run", binary, params, out=Out(), listed={})
-    printed = "".join(lines)
-    count = len(logicbench.cases(params))
+def test_the_bench_counts_every_case_and_its_misses(tmp_path):
+    failures, printed, count = run_locked(tmp_path, {})
     assert f"cases = {count}\n" in printed
     assert f"failures = {failures}\n" in printed
     # every case gets the same locked figures, so only the four that ask for a locked run pass
@@ -153,23 +150,7 @@ def test_the_bench_counts_every_case_and_its_misses(tmp_path):
 
 
 def test_a_listed_miss_is_printed_apart_and_an_unlisted_one_counts(tmp_path):
-    text = "".join(f"echo '{name} = {value}'\n" for name, value in LOCKED.items())
-    binary = fake_binary(tmp_path / "model", text)
-    params = tmp_path / "model.params"
-    params.write_text("vdd 1 0.7\n")
-    lines = []
-
-    class Out:
-        def write(self, text):
-            lines.append(text)
-
-        def flush(self):
-            pass
-
-    count = len(logicbench.cases(params))
-    listed = {"fail_24db": "reason one", "long": "passes anyway"}
-    failures = logicbench.run(tmp_path / "run", binary, params, out=Out(), listed=listed)
-    printed = "".join(lines)
+    failures, printed, count = run_locked(tmp_path, {"fail_24db": "reason one", "long": "passes anyway"})
     assert failures == count - 4 - 1
     assert "fail_24db = miss (listed: reason one)" in printed
     assert "long = pass" in printed

@@ -242,7 +242,7 @@ The release was reviewed by a clean-clone CI run, by reading the detector, the l
      - blocks pkdet_error with mismatch
      - Stages AC-coupled to one another on a constant-gm core.
      - The detector bench prints each seed's chain gain and last-stage operating point.
-     - yes. The core's current spread under mismatch was estimated by hand at about 15% at 3 sigma, not simulated
+     - yes. The core's current spread under mismatch was estimated by hand at about 15% at 3 sigma, not simulated. The replica hold's spread (107 to 137 mV over five tt seeds) puts two seeds' baselines below the reading string (pending ``pkdet_error``)
    * - H4
      - Fixed pilot D factors make the trained taps depend on each die's ratio of pilot D to pilot P.
      - blocks trained_long on real dies
@@ -306,6 +306,6 @@ The release was reviewed by a clean-clone CI run, by reading the detector, the l
    * - H14
      - CI would pass its CPU budget.
      - blocks CI on a two-core machine
-     - The flow starts first on the machine's cores, the circuit fault moves to the return-loss bench, and the lane characterises only the channel it trains on.
+     - The flow starts first on the machine's cores, the circuit fault moves to the return-loss bench, and the lane characterises only the channel it trains on. The detector's runs thin their pilots' points, each solve starts from what the points before it predict, the detector bench solves by Newton steps at the die's own slope, and the front end's operating point is solved once a characterisation.
      - CI's printed CPU total.
-     - yes, but the total is over 150 CPU minutes (pending ``ci_cpu_total``)
+     - yes, but the total is about 300 CPU minutes against 150: the detector bench takes 22 to 29 CPU minutes a corner and each lane 17 to 22 (pending ``ci_cpu_total``)

@@ -287,6 +287,20 @@ def test_predicted_reading_from_the_points_found_so_far():
     assert characterise.predicted(LAW, two, 15.0) == pytest.approx(20.0)
     with pytest.raises(ValueError):
         characterise.predicted(LAW, [(15.0, -1.0)], 30.0)
+    with pytest.raises(ValueError):
+        characterise.predicted(LAW, [(15.0, math.nan)], 30.0)
+
+
+def test_a_pilot_at_a_tenth_of_the_law_fits_and_one_far_below_falls_back():
+    low = [(30.0, float(characterise.law_reading(LAW, [3.0])[0]))]
+    assert characterise.predicted(LAW, low, 30.0) == pytest.approx(low[0][1], rel=2e-3)
+    _, scale = characterise.fit_shape(LAW, low, scale_readings=False)
+    assert scale == pytest.approx(0.1, rel=2e-3)
+    tiny = [(30.0, 1e-4)]
+    expected = float(characterise.law_reading(LAW, [15.0])[0]) * 1e-4 / float(characterise.law_reading(LAW, [30.0])[0])
+    assert characterise.predicted(LAW, tiny, 15.0) == pytest.approx(expected)
+    assert characterise.FIT_GRID[0] == pytest.approx(0.05, rel=2e-3)
+    assert characterise.FIT_GRID[-1] == pytest.approx(5.0)
 
 
 def test_search_stops_at_the_tolerance_given():

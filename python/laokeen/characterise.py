@@ -53,7 +53,10 @@ PILOT_D_PEAKS_MV = (20, 40)
 # about 15 CPU s each, so pilot D is simulated in polarity 0 and taken the same in polarity 1
 PILOT_D_POLARITIES = (0,)
 POLARITIES = (0, 1)
-FIT_GRID = np.geomspace(0.2, 5.0, 4001)
+# peak scales from 0.05 to 5 at equal ratios, because at ss with every wire load doubled a 15 mV pilot reads
+# below the tt law at a fifth of its peak
+FIT_RATIO = 25.0 ** (1 / 4000)
+FIT_GRID = 0.2 * FIT_RATIO ** np.arange(-int(math.ceil(math.log(4) / math.log(FIT_RATIO))), 4001)
 KNOT_SPACING = 0.02
 
 # first holds of the detector solves; the first pilot P reading and the pilot P peak that the reference reads
@@ -511,11 +514,19 @@ def predicted(law, points, peak):
     """
     if not points:
         return float(law_reading(law, [peak])[0])
-    if len(points) == 1:
-        _, scale = fit_shape(law, points, scale_readings=False)
-        return float(law_reading(law, [scale * peak])[0])
-    fitted, _ = corner_law(law, points)
-    return float(law_reading(fitted, [peak])[0])
+    given = np.asarray(points, dtype=float)
+    if given.ndim != 2 or given.shape[1] != 2 or not np.all(np.isfinite(given)) or np.any(given <= 0):
+        raise ValueError(f"points {points!r} are not positive (peak, reading) pairs")
+    try:
+        if len(points) == 1:
+            _, scale = fit_shape(law, points, scale_readings=False)
+            return float(law_reading(law, [scale * peak])[0])
+        fitted, _ = corner_law(law, points)
+        return float(law_reading(fitted, [peak])[0])
+    except ValueError:
+        # only a solve's start, so a law that does not fit falls back to the last point's ratio
+        last_peak, last_reading = max(points)
+        return float(law_reading(law, [peak])[0]) * last_reading / float(law_reading(law, [last_peak])[0])
 
 
 def solve(setup, *args, **options):

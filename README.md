@@ -33,7 +33,7 @@ The figures below come from the runs named in the last column, made on this cut 
 | Interpolator INL (°), no reversal | at most 20 at ss | 2.07 | 3.19 | 1.81 | pi | schematic |
 | Data slicer offset, 3σ with the mean (mV) | at most 12 | 10.91 | 11.01 | 10.75 | offset | schematic |
 | Error slicer offset, 3σ with the mean (mV) | at most 12 | 11.34 | 12.83 | 10.38 | offset | schematic |
-| Detector reading error, seeds 1, 3 and 4 (%) | at most 10 | 6.53 | 10.09 | 8.69 | pkdet | schematic |
+| Detector reading error, seeds 1, 3 and 4 (%) | at most 10 | 8.69 | 10.09 | 8.69 | pkdet in CI | schematic |
 | Detector seeds whose baseline lies below the reading string | none | 2 of 5 | 2 of 5 | 2 of 5 | pkdet | schematic |
 | Detector shapes at equal peak, worst spread (%) | 2 (budget) | 9.6 | 33.1 | 10.5 | `make pkdet-shape` | schematic |
 | Reference amplitude, worst over supply (%) | ±2 (budget) | −2.30 | +3.35 | −3.68 | `make ladder-reference` | schematic |
@@ -47,7 +47,7 @@ The figures below come from the runs named in the last column, made on this cut 
 | CTLE boost at 8 GHz over DC (dB) | 6 to 7 (budget) | 6.61 | 6.12 | 6.13 | model | schematic |
 | Short channel zero-tap h1/h0 | at least −0.23 (budget) | −0.183 | −0.125 | −0.170 | model | schematic |
 
-The detector bench's five seeds share the scope, so each reads one peak, pattern and polarity with both pulse shapes, calibrated through its own reference readings. Seeds 2 and 5 fail at every corner before they read a pilot, because their idle baselines lie below the reading string's bottom tap: at tt seed 2's baseline is −36.3 mV and seed 5's −16.3 mV with its comparator's offset, against the string's −16 mV, since the detector's replica hold (holdn) spreads from 107 to 137 mV over the five seeds while the follower's gate stays near 118 mV (design note on the detector's baseline spread). The figure above is therefore the worst of seeds 1, 3 and 4, and the ss run was made with the bench's previous search. The shape record (`doc/pkdet_shape.md`) shows the rest of the error: at equal peak the short trace reads about 3 mV below the long channel at tt, and at ss the hold rises only 5 to 28 mV for pilots of 22 to 43 mV.
+The detector bench's five seeds share the scope, so each reads one peak, pattern and polarity with both pulse shapes, calibrated through its own reference readings. Seeds 2 and 5 fail at every corner before they read a pilot, because their idle baselines lie below the reading string's bottom tap: at tt seed 2's baseline is −36.3 mV and seed 5's −16.3 mV with its comparator's offset, against the string's −16 mV, since the detector's replica hold (holdn) spreads from 107 to 137 mV over the five seeds while the follower's gate stays near 118 mV (design note on the detector's baseline spread). The figure above is therefore the worst of seeds 1, 3 and 4, from the clean-clone CI run of this cut (`.ci/run` at commit c0e19e5). A solve may end anywhere within its accepted 2 mV bracket, so seed 4 at tt read 4.53% there and 8.69% in CI. With every wire load doubled at ss, three seeds failed and the other two read 20.8% and 41.5% off in CI. That CI run gave the same lane and model figures as the table to the digits shown, ended in SIGNOFF OPEN with every planted fault caught, and took 63.8 minutes and 321 CPU minutes on this eight-core machine. The shape record (`doc/pkdet_shape.md`) shows the rest of the error: at equal peak the short trace reads about 3 mV below the long channel at tt, and at ss the hold rises only 5 to 28 mV for pilots of 22 to 43 mV.
 
 The front end's operating point is solved once a characterisation, in a deck of the front end without the channel and its coupling capacitors, and every pulse and ac deck starts from it, because with the channel in the deck source stepping missed the pads' divider in some decks and the transient fallback cannot charge 100 nF (design note on the front end's operating point). The committed tt params of the logic bench (`tests/cases/model_tt.params`) were regenerated on the revised cells with it (`make model-params`). On them the logic bench fails one case, the long channel with a 0.5 post echo, which holds the post tap at its limit and then ends in the level verdict's failure; it is printed as a listed miss and stands in `signoff/pending`. The lane compares 144 bits of 193 simulated, and the devices are noiseless in ngspice, so this proves no low error rate. With every wire load doubled the lane made no error in 144 bits at ss (147.4 mVppd, 0.842 UI) and at tt (136.0 mVppd, 0.827 UI), while at ff the model failed training at that load in about 3 of 10 seeds (design note on training at ff with doubled wire load). The model trains the long channel to −4/32 and −6/32 at tt against −2/32 and −5/32 by zero forcing, because the logic's fixed pilot D factors (37/32 and 34/32) undercorrect the revised detector's pilot D, which reads like pilot P at 0.75 to 0.81 of its peak with the long channel's pulse.
 

@@ -483,23 +483,23 @@ The trip point rises monotonically with the code at every corner, and the even a
 ### Detector
 
 
-The quick bench gives these figures (`python -m laokeen.pkbench --quick --corner C --parallel 2`, schematic, five seeds). The ss run was made with the bench's previous search and reference runs at 10 ps steps.
+The quick bench gives these figures in the clean-clone CI run of this cut (`signoff run signoff/rx.toml` at commit c0e19e5, schematic, five seeds).
 
 | Seed | Scope | tt error (%) | ss error (%) | ff error (%) |
 |---|---|---|---|---|
-| 1 | 20 mV pilot P, polarity 0 | 0.11 | 9.38 | 8.46 |
+| 1 | 20 mV pilot P, polarity 0 | 4.26 | 9.38 | 8.46 |
 | 2 | 20 mV pilot D, polarity 1 | baseline below the string | baseline below the string | baseline below the string |
 | 3 | 125 mV pilot P, polarity 1 | 6.53 | 9.87 | 8.69 |
-| 4 | 125 mV pilot D, polarity 0 | 4.53 | 10.09 | 6.53 |
+| 4 | 125 mV pilot D, polarity 0 | 8.69 | 10.09 | 6.53 |
 | 5 | 50 mV pilot P, polarity 0 | baseline below the string | baseline below the string | baseline below the string |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst error of seeds 1, 3 and 4 (%) | 6.53 | 10.09 | 8.69 |
+| Worst error of seeds 1, 3 and 4 (%) | 8.69 | 10.09 | 8.69 |
 | Worst spread between the two shapes at one seed and peak (% of peak) | 5.31 | 14.18 | 8.57 |
-| CPU time of the five seeds (min) | 22.4 | 28.7 | 26.0 |
+| CPU time of the five seeds (min) | 20.5 | 33.1 | 24.3 |
 
-Seeds 2 and 5 fail before they read a pilot, because their idle baselines lie below the reading string's bottom tap of −16 mV. At tt seed 2's baseline is −36.3 mV and seed 5's −16.3 mV with its comparator's offset. The replica hold (holdn) spreads from 107 to 137 mV over the five seeds while the follower's gate stays near 118 mV, so the auto-zero does not hold the baseline inside the fine steps (design note on the detector's baseline spread). A solve that ends anywhere inside its accepted 2 mV bracket can move a decoded reading by about 4%, which two tt runs of seed 4 showed (−1.22% and −4.53%). The shape record (`doc/pkdet_shape.md`, `make pkdet-shape`) gives the spread between the long channel's pilot, the short trace's and the reference at equal peak without mismatch as 9.6% at tt, 33.1% at ss and 10.5% at ff, against a budget of 2%.
+Seeds 2 and 5 fail before they read a pilot, because their idle baselines lie below the reading string's bottom tap of −16 mV. At tt seed 2's baseline is −36.3 mV and seed 5's −16.3 mV with its comparator's offset. The replica hold (holdn) spreads from 107 to 137 mV over the five seeds while the follower's gate stays near 118 mV, so the auto-zero does not hold the baseline inside the fine steps (design note on the detector's baseline spread). A solve that ends anywhere inside its accepted 2 mV bracket can move a decoded reading by about 4%, which runs of seed 4 at tt showed (−1.22% and −4.53% on the bench's own runs, 8.69% in CI). With every wire load doubled at ss, seed 1's calibration table did not rise and seeds 3 and 4 read 20.8% and 41.5% off. The shape record (`doc/pkdet_shape.md`, `make pkdet-shape`) gives the spread between the long channel's pilot, the short trace's and the reference at equal peak without mismatch as 9.6% at tt, 33.1% at ss and 10.5% at ff, against a budget of 2%.
 
 ## Crossed corners
 

@@ -112,3 +112,17 @@ fault_circuit_model stays on the model bench, because no cheaper bench has a row
 This is over the 150 CPU minutes that a two-core machine allows. Against the Budgets table, the lanes are 20 minutes over, the model bench 4 and the interpolator bench 6, and the table itself adds up to about 158 minutes before the unit tests and the faults, of which the model bench's rerun alone takes 19. The unit tests (918 tests, `build/venv/bin/python -m pytest -q -x tests -p no:cacheprovider`) took 11.1 minutes on one core, 2.1 of them in the flow's floorplan test and most of the rest in the logic's tests under `tests/rtl`. Run ahead of signoff, as `make check` runs them, they add their whole time to CI, so `.ci/run` starts them in the background after the build and waits for them after signoff's run. A failed test fails CI in both cases.
 
 A list-scheduling estimate with these figures, the flow at 35 CPU minutes on four threads and perfect sharing of the cores gives about 24.5 minutes of benches and 6.6 minutes of faults on eight cores. With the build and the unit tests ahead of signoff that makes about 44 minutes, and with the unit tests beside it about 34 minutes, against 30. With the flow at 87 CPU minutes on four threads (the two-thread run plus 12%), the flow ends last at about 32 minutes and CI takes about 40. None of this was checked by a whole CI run.
+
+## Clean-clone CI of the revised detector
+
+A clean clone of commit c0e19e5 ran `.ci/run` with an empty HOME on this eight-core machine while nothing else ran. It ended in SIGNOFF OPEN (spec 28 of 30 items, the other two pending; faults 3 of 3 caught), the unit tests passed (1200), and it took 63.8 minutes and 321 CPU minutes (317 user, 4 system).
+
+| Bench | Runs | CPU of each run (s) |
+|---|---|---|
+| pkdet | tt, ss, ff, ss with doubled wire load | 1231, 1986, 1458, 1425 |
+| lane | tt, ss, ff (ss with doubled wire load stopped in its characterisation) | 926, 885, 954 |
+| model | tt, ss, ff | 438, 413, 435 |
+| offset | tt, ss, ff | 425, 415, 430 |
+| pi | tt, ss, ff | 181, 170, 175 |
+
+The flow routed on four threads and was the last bench to end. The faults took 772 s of wall time after the benches, most of it the model bench under the CTLE load fault.

@@ -557,6 +557,7 @@ def test_slope_is_taken_across_the_narrowest_bracket():
     assert pkbench.slope_of(samples) == pytest.approx(0.1)
     assert pkbench.slope_of(samples[::-1]) == pytest.approx(0.1)
     assert pkbench.slope_of([(0.1, 1e-3), (0.2, 0.5e-3)]) is None
+    assert pkbench.slope_of([(0.1, 1e-3), (0.2, float("nan"))]) is None
 
 
 def die(hints):

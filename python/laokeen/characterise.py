@@ -39,7 +39,7 @@ COUPLING_FARADS = 100e-9
 # behind the coupling capacitors the pads sit at the termination's divider (2.5 kohm over 15 kohm), where source
 # stepping does not always find them, and ngspice's transient fallback then leaves them at about 0.32 V
 PAD_DIVIDER = 15 / 17.5
-PAD_NODESET = ".nodeset v(padp)={vdd*15/17.5} v(padn)={vdd*15/17.5}"
+PAD_NODESET = f".nodeset v(padp)={{vdd*{PAD_DIVIDER!r}}} v(padn)={{vdd*{PAD_DIVIDER!r}}}"
 PAD_TOLERANCE = 0.02
 TERMINATION_OHMS = 50.0
 HOLD_FARADS = 100e-15

@@ -287,13 +287,12 @@ def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDT
 
 
 def slope_of(samples):
-    """Drift per period per volt of hold across the narrowest pair of samples that bracket zero, or None."""
-    ordered = sorted(samples)
-    pairs = [(a, b) for a, b in zip(ordered, ordered[1:]) if a[1] > 0 >= b[1]]
-    if not pairs:
+    """Fall of the drift per period per volt of hold across the narrowest pair of samples that bracket zero,
+    or None."""
+    try:
+        return -characterise.drift_slope(samples)
+    except ValueError:
         return None
-    a, b = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
-    return (a[1] - b[1]) / (b[0] - a[0])
 
 
 # calibration

@@ -143,3 +143,7 @@ A clean clone of commit ca9683d ran `.ci/run` with an empty HOME on this eight-c
 signoff does not start the runs in the order of `signoff/rx.toml`. The runs' folders were made in the order of the rows of the locked limits that their benches print (lane, rl, pkdet, offset, pi, model, logic, reset, flow, then the rows with doubled wire load), so the flow started 17 minutes after the benches, routed to the end at about 41 minutes and was the last bench to finish. The throwaway configuration of the first section did not show this, and the order of the benches in `signoff/rx.toml` therefore does not set when the flow starts. The spec check took 2593 s, and the faults, which run after it, 431 s.
 
 The cuts that made the difference are recorded in the design notes on the characterisation's CPU, the detector bench's CPU, the offset bench's CPU, the unit tests' CPU, the ladder's switch tree and the flow's CPU. The detector bench is still the largest share, at 18 to 24 CPU minutes a corner against the 12 of the plan, and the flow takes 67.6 against 35.
+
+## CPU time beside other runs
+
+Earlier notes scaled CPU figures taken on a busy machine by 1.5 to 1.8 to compare them with an idle one. A direct measurement does not bear that out. One detector reference deck at tt (`refp_5_h2`, schematic, from `make pkdet-shape`) took 25.8 and 26.7 CPU s alone, 22.4 s beside seven busy shell loops, 23.6 to 25.0 s in each of eight copies run at once, and 23.8 to 26.1 s in each of sixteen copies at once (`/usr/bin/time`, ngspice on one thread). This machine's eight cores therefore give a run the same CPU time whether or not seven or more others share them, and a bench's CPU measured alone stands for its CPU in CI.

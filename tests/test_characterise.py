@@ -449,8 +449,9 @@ def test_detector_starts_each_solve_from_the_points_before_it(monkeypatch, tmp_p
     options = dict(fake.calls)
     margin = characterise.HOLD_MARGIN
     first = characterise.PILOT_P_PEAKS_MV[0]
+    ratios = characterise.PILOT_D_PEAK_RATIOS
     if corner in characterise.PRIORS:
-        idle, readings, reference_peak = characterise.PRIORS[corner]
+        idle, readings, ratios, reference_peak = characterise.PRIORS[corner]
         assert options["idle_r0_p0"]["start"] == pytest.approx(idle / 1e3 + margin)
         prior, _ = characterise.corner_law(LAW, list(zip(characterise.PILOT_P_PEAKS_MV, readings)))
         assert characterise.law_reading(prior, [first])[0] == pytest.approx(readings[0])
@@ -475,19 +476,21 @@ def test_detector_starts_each_solve_from_the_points_before_it(monkeypatch, tmp_p
     for peak, reading in found["pilot_p"]:
         assert reading == pytest.approx(fake.reading("pilot_p", peak, False))
     law_p, _ = characterise.corner_law(LAW, found["pilot_p"])
-    for peak in characterise.PILOT_D_PEAKS_MV:
-        ratio = characterise.PILOT_D_PEAK_RATIOS[peak]
+    for peak, ratio in zip(characterise.PILOT_D_PEAKS_MV, ratios):
         assert options[f"pilot_d_{peak}_r0_p0"]["start"] == pytest.approx(
             fake.floor + characterise.law_reading(law_p, [ratio * peak])[0] / 1e3 + margin)
-    d_first = characterise.PILOT_D_PEAKS_MV[0]
     reference = options["reference_r0_p0"]
     assert reference["start"] == pytest.approx(
         fake.floor + characterise.law_reading(law_p, [reference_peak])[0] / 1e3 + characterise.REFERENCE_MARGIN)
     assert reference["tolerance"] == characterise.REFERENCE_TOLERANCE
     assert reference["single"] == pklaw.DRIFT_TOLERANCE
     assert reference["slope"] == pytest.approx(-0.3)
-    assert "single" not in options[f"pilot_d_{d_first}_r0_p0"]
-    assert "tolerance" not in options[f"pilot_d_{d_first}_r0_p0"]
+    for peak in characterise.PILOT_D_PEAKS_MV:
+        assert options[f"pilot_d_{peak}_r0_p0"]["single"] == pklaw.DRIFT_TOLERANCE
+        assert options[f"pilot_d_{peak}_r0_p0"]["slope"] == pytest.approx(-0.3)
+        assert "tolerance" not in options[f"pilot_d_{peak}_r0_p0"]
+    for peak in characterise.PILOT_P_PEAKS_MV:
+        assert "single" not in options[f"pilot_p_{peak}_r0_p0"]
     assert found["reference"] == pytest.approx(fake.reference_mv)
     assert found["pilot_d"][1] == found["pilot_d"][0]
     assert sum(found["runs"].values()) == 2 * len(names)
@@ -627,8 +630,9 @@ def test_params_of_the_long_channel_still_need_its_pulse(tmp_path):
 
 def fake_blocks(monkeypatch, simulated):
     """Stands in for every simulation of characterise(), and lists the pulses asked for."""
-    def pulse(bench, channel_name, step):
+    def pulse(bench, channel_name, stop, step):
         assert step == characterise.MODEL_PULSE_STEP
+        assert stop == characterise.MODEL_PULSE_STOPS[channel_name.removeprefix("ch_")]
         simulated.append(channel_name)
         bench.mid, bench.vref = 0.52, 0.34
         samples = decaying_pulse()
@@ -772,3 +776,21 @@ def test_operating_point_skips_plain_newton_and_checks_the_pads(monkeypatch, tmp
     assert characterise.operating_point(bench) is bench.op and len(decks) == 1
     with pytest.raises(ValueError, match="padp"):
         characterise.operating_point(fake_bench(tmp_path))
+
+
+def test_operating_point_falls_back_to_sparse_when_klu_fails(monkeypatch, tmp_path):
+    decks = []
+
+    def ngspice(self, name, text):
+        decks.append(text)
+        if ".option klu" in text.splitlines():
+            raise RuntimeError("ngspice failed in operating_point.sp: singular matrix")
+        pads = 0.7 * characterise.PAD_DIVIDER
+        (self.folder / "operating_point.txt").write_text(f"padp = {pads}\npadn = {pads}\nxafe.mid = 0.521\n")
+        return ""
+
+    monkeypatch.setattr(characterise.Bench, "ngspice", ngspice)
+    assert characterise.operating_point(fake_bench(tmp_path))["xafe.mid"] == 0.521
+    assert len(decks) == 2
+    assert ".option klu" in decks[0].splitlines() and ".option klu" not in decks[1]
+    assert ".option noopiter" in decks[1].splitlines()

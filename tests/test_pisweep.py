@@ -242,3 +242,11 @@ def test_read_data_rejects_garbled_file(tmp_path):
         pisweep._read_data(path)
     with pytest.raises(FileNotFoundError):
         pisweep._read_data(tmp_path / "none.txt")
+
+
+def test_schedule_first_window_after_whole_periods_of_start_up():
+    windows = pisweep.schedule([0, 4, 8])
+    assert windows[0] == pytest.approx((2e-9, 2e-9 + 2.5 * pisweep.PERIOD))
+    assert (windows[0][0] / pisweep.PERIOD) == pytest.approx(round(windows[0][0] / pisweep.PERIOD))
+    assert windows[1][0] - windows[0][1] == pytest.approx(pisweep.SETTLE)
+    assert windows[2][1] - windows[2][0] == pytest.approx(pisweep.WINDOW)

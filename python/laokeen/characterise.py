@@ -29,10 +29,13 @@ CORNER_INDEX = {"tt": 0, "ss": 1, "ff": 2}
 # pulses
 CHANNELS = {"short": "ch_short", "long": "ch_long", "24db": "ch_24db"}
 PULSE_STEP = 2e-12
-# the params file's pulses at 4 ps keep their peaks and the cursors at the peak phase within 0.25% of h0 of
-# the 2 ps run
-MODEL_PULSE_STEP = 4e-12
+# the params file's pulses at 6 ps keep the cursors at the peak phase within 0.35% of h0 of the 4 ps run;
+# 8 ps moved them by up to 0.8%
+MODEL_PULSE_STEP = 6e-12
 PULSE_STOP = 3.4e-9
+# the short channel peaks about 0.7 ns after launch and holds under 0.1% of its peak past 2.4 ns, while the
+# tails of the other two still carry 1 to 4% of theirs between 3.0 and 3.4 ns
+MODEL_PULSE_STOPS = {"short": 2.4e-9, "long": 3.4e-9, "24db": 3.4e-9}
 PULSE_DT = 1e-12
 TAIL_UI = 24
 TAIL_LIMIT = 0.01
@@ -63,14 +66,16 @@ FIT_GRID = 0.2 * FIT_RATIO ** np.arange(-int(math.ceil(math.log(4) / math.log(FI
 KNOT_SPACING = 0.02
 
 # first holds of the detector solves, from the detector stage's earlier run at each corner: the settled idle
-# hold, the pilot P readings at PILOT_P_PEAKS_MV and the pilot P peak that the reference reads as (mV); other
-# corners start from the tt table and 44 mV. At every corner pilot D read as pilot P at 0.72 to 0.76 of its
-# peak at 20 mV and 0.79 to 0.83 at 40 mV
-PRIORS = {"tt": (126.13, (16.30, 49.39, 86.54), 43.2), "ss": (134.84, (2.13, 13.90, 38.55), 40.6),
-          "ff": (128.75, (22.04, 57.48, 95.42), 44.6)}
+# hold, the pilot P readings at PILOT_P_PEAKS_MV, the pilot P peaks that pilot D at PILOT_D_PEAKS_MV reads as
+# over its own peak, and the pilot P peak that the reference reads as (mV). Other corners start from the tt
+# table, PILOT_D_PEAK_RATIOS and REFERENCE_PEAK_MV
+PRIORS = {"tt": (118.29, (14.21, 46.88, 83.45), (0.741, 0.828), 43.8),
+          "ss": (117.05, (2.48, 16.12, 42.83), (0.625, 0.784), 41.0),
+          "ff": (128.75, (22.04, 57.48, 95.42), (0.75, 0.82), 44.6)}
 REFERENCE_PEAK_MV = 44.0
-PILOT_D_PEAK_RATIOS = {20: 0.75, 40: 0.82}
-HOLD_MARGIN = 0.5e-3
+PILOT_D_PEAK_RATIOS = (0.75, 0.82)
+# every solve starts just above its predicted hold, close enough that a first run within tolerance ends it
+HOLD_MARGIN = 0.1e-3
 SOLVE_STEP = 0.3e-3
 PERIODS_PER_TAU = 3.5
 # a reference run costs about six pilot runs, so its solve stops at a looser drift; the period mean moves by
@@ -249,10 +254,18 @@ def operating_point(bench):
             supplies(),
             "* plain newton never converges here, so source stepping starts at once",
             ".option noopiter",
+            "{solver}",
             ".control", "op", "print all > operating_point.txt", ".endc", ".end"])
-        bench.ngspice("operating_point", text)
-        values = read_op((bench.folder / "operating_point.txt").read_text())
-        check_pads(values, bench.vdd)
+        # klu halves the source stepping's CPU, but an operating point can fail under it, so sparse is kept
+        # as the fallback
+        try:
+            bench.ngspice("operating_point", text.replace("{solver}", ".option klu"))
+            values = read_op((bench.folder / "operating_point.txt").read_text())
+            check_pads(values, bench.vdd)
+        except (RuntimeError, ValueError, FileNotFoundError):
+            bench.ngspice("operating_point", text.replace("{solver}", ""))
+            values = read_op((bench.folder / "operating_point.txt").read_text())
+            check_pads(values, bench.vdd)
         bench.op = values
     return bench.op
 
@@ -583,9 +596,9 @@ def detector(bench, shape=None, table=pkdet_table):
         return result, samples
 
     base = table.LAW[(0, 0)]
-    prior, reference_peak = base, REFERENCE_PEAK_MV
+    prior, ratios, reference_peak = base, PILOT_D_PEAK_RATIOS, REFERENCE_PEAK_MV
     if bench.corner in PRIORS:
-        _, readings, reference_peak = PRIORS[bench.corner]
+        _, readings, ratios, reference_peak = PRIORS[bench.corner]
         prior, _ = corner_law(base, list(zip(PILOT_P_PEAKS_MV, readings)))
     for peak in PILOT_P_PEAKS_MV:
         reading = predicted(prior, found["pilot_p"], peak)
@@ -594,10 +607,12 @@ def detector(bench, shape=None, table=pkdet_table):
         found["settle_up"].append(settle_time(samples))
 
     law_p, _ = corner_law(base, rising(found["pilot_p"]))
+    # pilot D gives no settling time, so a first run within tolerance ends its solve as it does the reference's
     for pol in PILOT_D_POLARITIES:
-        for peak in PILOT_D_PEAKS_MV:
-            reading = float(law_reading(law_p, [PILOT_D_PEAK_RATIOS[peak] * peak])[0])
-            result, _ = settle(f"pilot_d_{peak}_r0_p{pol}", "pilot_d", peak, pol, reading, shape=shape)
+        for peak, ratio in zip(PILOT_D_PEAKS_MV, ratios):
+            reading = float(law_reading(law_p, [ratio * peak])[0])
+            result, _ = settle(f"pilot_d_{peak}_r0_p{pol}", "pilot_d", peak, pol, reading, shape=shape,
+                               slope=steps["slope"], single=pklaw.DRIFT_TOLERANCE)
             found["pilot_d"][pol].append((peak, result["hold_mv"] - idle["hold_mv"]))
     for pol in POLARITIES:
         if pol not in PILOT_D_POLARITIES:
@@ -742,7 +757,7 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
     for name in channels:
         channel_name = CHANNELS[name]
         with stage(f"pulse {name}", out, record=cpu):
-            time, response = pulse(bench, channel_name, step=MODEL_PULSE_STEP)
+            time, response = pulse(bench, channel_name, stop=MODEL_PULSE_STOPS[name], step=MODEL_PULSE_STEP)
         samples = resample(time, response)
         summary[f"{name}_tail_pct"] = 100 * check_pulse(samples, name=channel_name)
         pulses[name] = (time, response, samples)

@@ -16,7 +16,8 @@ COLUMNS = ["time", "v(ip)-v(in)", "v(ck)", "v(ckb)", "i(vpi)", "i(vckb)", "v(xcl
 FREQUENCY = 1 / PERIOD
 
 # code schedule inside one transient
-FIRST_SETTLE = 3e-9
+# code 0 reads within 0.01 ps of its 3 ns value from 2 ns on, at ss with the bias cell
+FIRST_SETTLE = 2e-9
 SETTLE = 0.25e-9
 # two whole periods can hold a single rising edge when one lands on the window's end
 WINDOW = 2.5 * PERIOD

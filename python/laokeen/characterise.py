@@ -29,9 +29,10 @@ CORNER_INDEX = {"tt": 0, "ss": 1, "ff": 2}
 # pulses
 CHANNELS = {"short": "ch_short", "long": "ch_long", "24db": "ch_24db"}
 PULSE_STEP = 2e-12
-# the params file's pulses at 6 ps keep the cursors at the peak phase within 0.35% of h0 of the 4 ps run;
-# 8 ps moved them by up to 0.8%
-MODEL_PULSE_STEP = 6e-12
+# the params file's pulses at 4 ps keep their peaks and the cursors at the peak phase within 0.25% of h0 of
+# the 2 ps run. At 6 ps the cursors stayed within 0.35%, but pilot D at 40 mV, shaped by the long channel's
+# pulse, then read 2.5% higher at ss and the model trained other taps
+MODEL_PULSE_STEP = 4e-12
 PULSE_STOP = 3.4e-9
 # the short channel peaks about 0.7 ns after launch and holds under 0.1% of its peak past 2.4 ns, while the
 # tails of the other two still carry 1 to 4% of theirs between 3.0 and 3.4 ns
@@ -65,12 +66,13 @@ FIT_RATIO = 25.0 ** (1 / 4000)
 FIT_GRID = 0.2 * FIT_RATIO ** np.arange(-int(math.ceil(math.log(4) / math.log(FIT_RATIO))), 4001)
 KNOT_SPACING = 0.02
 
-# first holds of the detector solves, from the detector stage's earlier run at each corner: the settled idle
-# hold, the pilot P readings at PILOT_P_PEAKS_MV, the pilot P peaks that pilot D at PILOT_D_PEAKS_MV reads as
-# over its own peak, and the pilot P peak that the reference reads as (mV). Other corners start from the tt
-# table, PILOT_D_PEAK_RATIOS and REFERENCE_PEAK_MV
-PRIORS = {"tt": (118.29, (14.21, 46.88, 83.45), (0.741, 0.828), 43.8),
-          "ss": (117.05, (2.48, 16.12, 42.83), (0.625, 0.784), 41.0),
+# first holds of the detector solves, from the detector stage's earlier run at each corner, as the start holds
+# that settle, which lie 0.2 to 1.7 mV under the period means that the readings take: the settled idle hold
+# (mV), pilot P at PILOT_P_PEAKS_MV above it (mV), the pilot P peaks that pilot D at PILOT_D_PEAKS_MV starts
+# as over its own peak, and the pilot P peak that the reference starts as (mV). Other corners start from the
+# tt table, PILOT_D_PEAK_RATIOS and REFERENCE_PEAK_MV. The ff entry predates the matched rectifier amplifiers
+PRIORS = {"tt": (118.29, (13.58, 45.75, 81.78), (0.722, 0.814), 42.9),
+          "ss": (117.05, (2.27, 15.52, 41.97), (0.555, 0.776), 40.5),
           "ff": (128.75, (22.04, 57.48, 95.42), (0.75, 0.82), 44.6)}
 REFERENCE_PEAK_MV = 44.0
 PILOT_D_PEAK_RATIOS = (0.75, 0.82)

@@ -631,7 +631,7 @@ def test_params_of_the_long_channel_still_need_its_pulse(tmp_path):
 def fake_blocks(monkeypatch, simulated):
     """Stands in for every simulation of characterise(), and lists the pulses asked for."""
     def pulse(bench, channel_name, stop, step):
-        assert step == characterise.MODEL_PULSE_STEP
+        assert step == characterise.MODEL_PULSE_STEPS[channel_name.removeprefix("ch_")]
         assert stop == characterise.MODEL_PULSE_STOPS[channel_name.removeprefix("ch_")]
         simulated.append(channel_name)
         bench.mid, bench.vref = 0.52, 0.34
@@ -794,3 +794,13 @@ def test_operating_point_falls_back_to_sparse_when_klu_fails(monkeypatch, tmp_pa
     assert len(decks) == 2
     assert ".option klu" in decks[0].splitlines() and ".option klu" not in decks[1]
     assert ".option noopiter" in decks[1].splitlines()
+
+
+def test_the_shape_channel_keeps_the_fine_pulse_step():
+    steps = characterise.MODEL_PULSE_STEPS
+    assert set(steps) == set(characterise.CHANNELS) == set(characterise.MODEL_PULSE_STOPS)
+    assert steps[characterise.SHAPE_CHANNEL] <= 4e-12
+    assert all(step <= 6e-12 for step in steps.values())
+    for name, stop in characterise.MODEL_PULSE_STOPS.items():
+        assert stop <= characterise.PULSE_STOP
+        assert (stop - characterise.T0) / characterise.UI >= characterise.TAIL_UI + 10

@@ -30,9 +30,10 @@ CORNER_INDEX = {"tt": 0, "ss": 1, "ff": 2}
 CHANNELS = {"short": "ch_short", "long": "ch_long", "24db": "ch_24db"}
 PULSE_STEP = 2e-12
 # the params file's pulses at 4 ps keep their peaks and the cursors at the peak phase within 0.25% of h0 of
-# the 2 ps run. At 6 ps the cursors stayed within 0.35%, but pilot D at 40 mV, shaped by the long channel's
-# pulse, then read 2.5% higher at ss and the model trained other taps
-MODEL_PULSE_STEP = 4e-12
+# the 2 ps run, and at 6 ps within 0.35% of the 4 ps run. The long channel stays at 4 ps because its pulse
+# shapes the detector's pilots, and at 6 ps pilot D at 40 mV read 2.5% higher at ss and the model trained
+# other taps
+MODEL_PULSE_STEPS = {"short": 6e-12, "long": 4e-12, "24db": 6e-12}
 PULSE_STOP = 3.4e-9
 # the short channel peaks about 0.7 ns after launch and holds under 0.1% of its peak past 2.4 ns, while the
 # tails of the other two still carry 1 to 4% of theirs between 3.0 and 3.4 ns
@@ -759,7 +760,7 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
     for name in channels:
         channel_name = CHANNELS[name]
         with stage(f"pulse {name}", out, record=cpu):
-            time, response = pulse(bench, channel_name, stop=MODEL_PULSE_STOPS[name], step=MODEL_PULSE_STEP)
+            time, response = pulse(bench, channel_name, stop=MODEL_PULSE_STOPS[name], step=MODEL_PULSE_STEPS[name])
         samples = resample(time, response)
         summary[f"{name}_tail_pct"] = 100 * check_pulse(samples, name=channel_name)
         pulses[name] = (time, response, samples)
@@ -803,7 +804,7 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
         ("ui_ps", [1e12 * UI], "nominal"),
         ("pulse_dt_ps", [1e12 * PULSE_DT], "nominal, the pulses' sample spacing"),
         *[(f"pulse_{name}", pulses[name][2],
-           f"simulated, {CHANNELS[name]} through the front end to the CTLE output at {1e12 * MODEL_PULSE_STEP:g} ps "
+           f"simulated, {CHANNELS[name]} through the front end to the CTLE output at {1e12 * MODEL_PULSE_STEPS[name]:g} ps "
            f"steps, resampled from launch, last UI at {summary[f'{name}_tail_pct']:.2f}% of the peak")
           for name in channels],
         ("dc_gain", [10 ** (dc_gain_db / 20)], "simulated, pads to CTLE output at 10 MHz (ac)"),

@@ -778,24 +778,6 @@ def test_operating_point_skips_plain_newton_and_checks_the_pads(monkeypatch, tmp
         characterise.operating_point(fake_bench(tmp_path))
 
 
-def test_operating_point_falls_back_to_sparse_when_klu_fails(monkeypatch, tmp_path):
-    decks = []
-
-    def ngspice(self, name, text):
-        decks.append(text)
-        if ".option klu" in text.splitlines():
-            raise RuntimeError("ngspice failed in operating_point.sp: singular matrix")
-        pads = 0.7 * characterise.PAD_DIVIDER
-        (self.folder / "operating_point.txt").write_text(f"padp = {pads}\npadn = {pads}\nxafe.mid = 0.521\n")
-        return ""
-
-    monkeypatch.setattr(characterise.Bench, "ngspice", ngspice)
-    assert characterise.operating_point(fake_bench(tmp_path))["xafe.mid"] == 0.521
-    assert len(decks) == 2
-    assert ".option klu" in decks[0].splitlines() and ".option klu" not in decks[1]
-    assert ".option noopiter" in decks[1].splitlines()
-
-
 def test_the_shape_channel_keeps_the_fine_pulse_step():
     steps = characterise.MODEL_PULSE_STEPS
     assert set(steps) == set(characterise.CHANNELS) == set(characterise.MODEL_PULSE_STOPS)

@@ -257,18 +257,10 @@ def operating_point(bench):
             supplies(),
             "* plain newton never converges here, so source stepping starts at once",
             ".option noopiter",
-            "{solver}",
             ".control", "op", "print all > operating_point.txt", ".endc", ".end"])
-        # klu halves the source stepping's CPU, but an operating point can fail under it, so sparse is kept
-        # as the fallback
-        try:
-            bench.ngspice("operating_point", text.replace("{solver}", ".option klu"))
-            values = read_op((bench.folder / "operating_point.txt").read_text())
-            check_pads(values, bench.vdd)
-        except (RuntimeError, ValueError, FileNotFoundError):
-            bench.ngspice("operating_point", text.replace("{solver}", ""))
-            values = read_op((bench.folder / "operating_point.txt").read_text())
-            check_pads(values, bench.vdd)
+        bench.ngspice("operating_point", text)
+        values = read_op((bench.folder / "operating_point.txt").read_text())
+        check_pads(values, bench.vdd)
         bench.op = values
     return bench.op
 

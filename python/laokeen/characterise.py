@@ -30,10 +30,11 @@ CORNER_INDEX = {"tt": 0, "ss": 1, "ff": 2}
 CHANNELS = {"short": "ch_short", "long": "ch_long", "24db": "ch_24db"}
 PULSE_STEP = 2e-12
 # the params file's pulses at 4 ps keep their peaks and the cursors at the peak phase within 0.25% of h0 of
-# the 2 ps run, and at 6 ps within 0.35% of the 4 ps run. The long channel stays at 4 ps because its pulse
-# shapes the detector's pilots, and at 6 ps pilot D at 40 mV read 2.5% higher at ss and the model trained
-# other taps
-MODEL_PULSE_STEPS = {"short": 6e-12, "long": 4e-12, "24db": 6e-12}
+# the 2 ps run, and at 6 ps within 0.35% of the 4 ps run. Only the 24 dB channel runs at 6 ps. The long
+# channel's pulse shapes the detector's pilots, and at 6 ps pilot D at 40 mV read 2.5% higher at ss and the
+# model trained other taps. The short channel's flat top put its peak sample 3 ps later at 6 ps, which
+# moved short_h1_h0 from -0.131 to -0.114 at ss
+MODEL_PULSE_STEPS = {"short": 4e-12, "long": 4e-12, "24db": 6e-12}
 PULSE_STOP = 3.4e-9
 # the short channel peaks about 0.7 ns after launch and holds under 0.1% of its peak past 2.4 ns, while the
 # tails of the other two still carry 1 to 4% of theirs between 3.0 and 3.4 ns

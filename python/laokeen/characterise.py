@@ -72,10 +72,10 @@ KNOT_SPACING = 0.02
 # that settle, which lie 0.2 to 1.7 mV under the period means that the readings take: the settled idle hold
 # (mV), pilot P at PILOT_P_PEAKS_MV above it (mV), the pilot P peaks that pilot D at PILOT_D_PEAKS_MV starts
 # as over its own peak, and the pilot P peak that the reference starts as (mV). Other corners start from the
-# tt table, PILOT_D_PEAK_RATIOS and REFERENCE_PEAK_MV. The ff entry predates the matched rectifier amplifiers
+# tt table, PILOT_D_PEAK_RATIOS and REFERENCE_PEAK_MV
 PRIORS = {"tt": (118.29, (13.58, 45.75, 81.78), (0.722, 0.814), 42.9),
           "ss": (117.05, (2.27, 15.52, 41.97), (0.555, 0.776), 40.5),
-          "ff": (128.75, (22.04, 57.48, 95.42), (0.75, 0.82), 44.6)}
+          "ff": (123.22, (17.09, 49.81, 85.06), (0.727, 0.805), 44.3)}
 REFERENCE_PEAK_MV = 44.0
 PILOT_D_PEAK_RATIOS = (0.75, 0.82)
 # every solve starts just above its predicted hold, close enough that a first run within tolerance ends it

@@ -29,11 +29,10 @@ CORNER_INDEX = {"tt": 0, "ss": 1, "ff": 2}
 # pulses
 CHANNELS = {"short": "ch_short", "long": "ch_long", "24db": "ch_24db"}
 PULSE_STEP = 2e-12
-# the params file's pulses at 4 ps keep their peaks and the cursors at the peak phase within 0.25% of h0 of
-# the 2 ps run, and at 6 ps within 0.35% of the 4 ps run. Only the 24 dB channel runs at 6 ps. The long
-# channel's pulse shapes the detector's pilots, and at 6 ps pilot D at 40 mV read 2.5% higher at ss and the
-# model trained other taps. The short channel's flat top put its peak sample 3 ps later at 6 ps, which
-# moved short_h1_h0 from -0.131 to -0.114 at ss
+# at 4 ps the cursors at the peak phase stay within 0.25% of h0 of a 2 ps run, and at 6 ps within 0.35% of
+# a 4 ps run. The long channel keeps 4 ps because its pulse shapes the detector's pilots, and at 6 ps pilot D
+# at 40 mV read 2.5% higher at ss. The short channel keeps it for short_h1_h0, which reads the peak sample,
+# and at 6 ps its flat top put that sample 3 ps later
 MODEL_PULSE_STEPS = {"short": 4e-12, "long": 4e-12, "24db": 6e-12}
 PULSE_STOP = 3.4e-9
 # the short channel peaks about 0.7 ns after launch and holds under 0.1% of its peak past 2.4 ns, while the
@@ -797,8 +796,9 @@ def characterise(bench, path, command, out=sys.stderr, channels=tuple(CHANNELS))
         ("ui_ps", [1e12 * UI], "nominal"),
         ("pulse_dt_ps", [1e12 * PULSE_DT], "nominal, the pulses' sample spacing"),
         *[(f"pulse_{name}", pulses[name][2],
-           f"simulated, {CHANNELS[name]} through the front end to the CTLE output at {1e12 * MODEL_PULSE_STEPS[name]:g} ps "
-           f"steps, resampled from launch, last UI at {summary[f'{name}_tail_pct']:.2f}% of the peak")
+           f"simulated, {CHANNELS[name]} through the front end to the CTLE output at "
+           f"{1e12 * MODEL_PULSE_STEPS[name]:g} ps steps, resampled from launch, last UI at "
+           f"{summary[f'{name}_tail_pct']:.2f}% of the peak")
           for name in channels],
         ("dc_gain", [10 ** (dc_gain_db / 20)], "simulated, pads to CTLE output at 10 MHz (ac)"),
         ("coupling_tau_ns", [1e9 * tau],

@@ -129,6 +129,109 @@ Both runs shared the machine with seven or so other simulations. The lane is at 
 
 The model chose codes one step away from those of the CI run on the new params file. The run with doubled wire load at tt met its rows too (136.0 mVppd, 0.827 UI), with 20 detector runs and 214 CPU s of characterisation, because the tt priors lie far from its readings. The characterisation at ss with doubled wire load (the long channel alone on a standalone ss header with `.param cwire=3e-16`, from a scratch script) ran to its end with 17 detector runs in 133 CPU s, and read pilot P at 1.26, 8.69 and 27.94 mV.
 
+## Priors, pulse steps and the sweep's start
+
+After the matched rectifier amplifiers the idle hold settled at 117 to 123 mV instead of the 126 to 135 mV that the detector's priors gave, so the idle solve took five to nine runs, and pilot D and the reference often started 1 to 2 mV away from their settled holds. The priors (`PRIORS`) now hold the start holds that settled in this branch's runs at each corner, and the pilot D ratios and the reference's pilot P peak are given for each corner as well. They are start holds, not readings, because the period mean that a reading takes lies 0.2 to 1.7 mV above the start hold that settles, and the reference's prior taken from its reading started 0.7 mV high at ss and cost a second 25 CPU s run. Every solve starts 0.1 mV above its prediction (0.5 mV before for the pilots). A pilot D solve whose first run drifts less than 0.1 mV a period now ends there, with its hold extrapolated along the drift slope of the solve before it, as the reference's did. Pilot P keeps at least two runs, because settle_up_ns is the slowest of the pilot P solves' drift slopes. The slowest was the 15 mV pilot at tt and the 50 mV pilot at ss, so no single solve can give it.
+
+Three decks became shorter. The short channel's pulse ends at 2.4 ns instead of 3.4 ns, and the 24 dB channel's pulse runs at 6 ps. The interpolator sweep holds code 0 for 2 ns before its first window instead of 3 ns. In the sweep at ss code 0 read within 0.01 ps of its 3 ns value from 2 ns on, and 2 ns is a whole number of bench clock periods, so every later code change falls at the same clock phase as before.
+
+| Stage | Before | After |
+|---|---|---|
+| idle solve | 5 to 9 runs | 3 runs (the gate run and two) |
+| pilot D solves | 2 or 3 runs each | 1 run each |
+| reference solve | 1 or 2 runs | 1 run |
+| short channel's pulse | 3.4 ns at 4 ps | 2.4 ns at 4 ps |
+| 24 dB channel's pulse | 3.4 ns at 4 ps | 3.4 ns at 6 ps |
+| interpolator sweep | code 0 held 3 ns | code 0 held 2 ns |
+
+The short channel peaks about 0.7 ns after launch and stays under 0.1% of its peak past 2.4 ns, and what is cut off sums to 0.3% of h0. The long and 24 dB channels still carry 0.9% and 3.7% of their h0 between 3.0 and 3.4 ns, so they keep 3.4 ns.
+
+### Tried and not kept
+
+| Change | Result |
+|---|---|
+| every pulse at 6 ps | cursors at the old peak phase within 0.35% of h0, but pilot D at 40 mV, shaped by the long channel's pulse, read 2.5% higher at ss and the model trained the long channel at (−3, −3) instead of (−4, −6) |
+| short channel at 6 ps | short_h1_h0 went from −0.131 to −0.114 at ss and from −0.171 to −0.167 at tt, because its flat top put the peak sample 3 ps later. The model's codes on the short channel did not move, and its lock time moved by 0.012 µs at ss |
+| pulses at 8 ps | cursors moved by up to 0.8% of h0 |
+| KLU (`.option klu`) | no saving on any transient deck (matrix load is 85 to 96% of each), the reference deck warned of a singular matrix, and the operating point took 3.7 CPU s against 6.9 s at ss but failed at tt, where the sparse fallback cost the time twice |
+| every eighth code in the sweep | the interpolated codes missed the measured ones by up to 1.7 ps |
+
+The KLU and step figures came from the ss decks of the bench run before this change (`signoff sim signoff/rx.toml model --corner ss`), rerun by hand with `rusage all` and only the option or step changed.
+
+### Profile
+
+Each deck of the characterisation at ss before the change, from ngspice's `rusage all`. Nearly all of the CPU is matrix load, which scales with the transistors in the deck times the Newton iterations.
+
+| Deck | Transistors | Time points | Newton iterations | CPU (s) |
+|---|---|---|---|---|
+| operating point (source stepping) | 889 | | | 6.9 |
+| pulse, short channel, 3.4 ns at 4 ps | 889 | 869 | 1770 | 24.6 |
+| idle run | 239 | 131 | 260 | 1.3 |
+| pilot P run, 30 mV | 239 | 692 | 1824 | 6.5 |
+| pilot D run, 40 mV | 239 | 530 | 1437 | 4.2 |
+| reference run | 757 | 746 | 2088 | 25.3 |
+| interpolator sweep, 16 codes | 387 | 3034 | 11451 | 53.2 |
+
+Of the front end's 889 transistors the ladder holds 518 and the detector 220, and the CTLE four. The sweep takes 3.8 Newton iterations a point against about two in the pulse decks, and its clock buffer and slicers switch in every period.
+
+### Figures
+
+Every figure from the schematic. Before is `signoff sim signoff/rx.toml model --corner C` on commit 0f6fd47, after is the same command on this branch. No run at ff was made before the change, and the ff column is the run with the new priors, compared further down with a run of this branch with the old ones.
+
+| Figure | Tolerance | tt before, after | ss before, after |
+|---|---|---|---|
+| pulse peaks, short, long, 24 dB | 0.5% | 0, 0, −0.01% | 0, 0, −0.04% |
+| cursors h−2 to h19 at the old peak phase (% of h0) | 1 | 0, 0, 0.23 | 0, 0, 0.17 |
+| INL of the interpolator law (°) | 0.1 | 3.38, 3.37 | 4.34, 4.39 |
+| steps of the law, largest change (°) | 0.1 | 0.03 | 0.02 |
+| law's common shift (ps) | | −0.003 | +0.005 |
+| pilot P at 15, 30, 50 mV (mV) | 1% | 14.21, 46.88, 83.45 and 14.32, 46.84, 83.37 | 2.48, 16.12, 42.83 and 2.51, 16.13, 42.97 |
+| pilot D at 20, 40 mV (mV) | 1% | 13.89, 53.38 and 13.82, 53.40 | 2.07, 17.80 and 2.06, 18.04 |
+| reference (mV) | 1% | 73.76, 73.83 | 30.17, 30.30 |
+| idle hold, baseline_mv (mV) | | 7.24, 7.21 | 6.16, 6.10 |
+| settle_up_ns | | 5.26, 5.30 | 11.52, 11.13 |
+| detector runs | | 20, 12 | 20, 12 |
+
+The readings at ss at 15 and 20 mV are about 2 mV, where the solves' tolerance of 0.1 mV a period alone allows 5%, and they moved by 0.03 mV. Pilot D at 40 mV at ss moved by 1.3%, beyond the 1% aimed at. The old solve ended on a run that drifted −0.100 mV a period and extrapolated the hold 0.69 mV down along a secant through a run 2 mV higher. The old deck rerun by hand at the hold that the secant missed (134.400 mV) drifted +0.006 mV a period and read a period mean of 24.109 mV, which puts the settled reading at about 17.95 mV, against the 18.04 mV of the new single run (drift −0.001 mV a period). Most of the change is therefore the old reading's error.
+
+| Model figure | tt before | tt after | ss before | ss after | ff after |
+|---|---|---|---|---|---|
+| trained_short, trained_long, fail_24db | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| lock_time_short_us | 11.848 | 11.727 | 11.009 | 11.025 | 12.389 |
+| lock_time_long_us | 11.579 | 11.579 | 10.542 | 10.542 | 11.587 |
+| slips at +200 and −200 ppm | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| taps, short channel (pre, post) | −3, 4 | −3, 4 | −3, 4 | −2, 4 | −4, 3 |
+| taps, long channel (pre, post) | −4, −5 | −4, −5 | −4, −6 | −4, −4 | −4, −5 |
+| rp_mv_long | 97.0 | 97.0 | 42.1 | 46.1 | 89.3 |
+| pi_code, long channel | 2 | 3 | 59 | 61 | 7 |
+| short_h1_h0 | −0.1711 | −0.1711 | −0.1313 | −0.1313 | −0.1737 |
+
+At ss the model trains the long channel at (−4, −4) instead of (−4, −6) and the short channel at (−2, 4) instead of (−3, 4), and both still train and lock. The pilot D law alone makes the difference. The old params file with the new pilot D laws put in it trained the new codes, and the new file with the old pilot D laws trained the old ones, with every other key of either file making no difference (the built model run by hand on the mixed params files, short and long cases, 10^6 bits, seed 1). The tap search thus turns on about 1% of pilot D's reading at 40 mV at ss. This is a property of the model's training at ss and not of this change, and the detector bench's error rows cover the circuit's own reading.
+
+At tt the short channel locks in 11.727 µs instead of 11.848 µs, at pi code 36 instead of 37, and its rP reads 197.1 mV instead of 203.6 mV. The old params file with only the new short pulse, or with only the new laws, gave the old figures, and with both it gave the new ones, so the shorter tail (0.3% of h0) and the laws' changes of under 1% together move the model's pilot P reading of the short channel across one step of its decode.
+
+At ff the runs with the old priors (`--out build/signoff/model_ff_after`, 20 detector runs, 222 CPU s for the characterisation) and with the new ones (16 runs, 166 CPU s) gave the same model figures, and their laws and reference differ by at most 0.2%. The priors at ff still start pilot P at 15 and 50 mV far enough off to take a third run.
+
+### CPU
+
+CPU seconds of each stage in the runs above. The machine was shared with other simulations (load average 5 to 8), and the same decks took up to 30% more or less CPU from one run to the next (the ss interpolator sweep took 36 to 50 s in three runs), so single figures compare only roughly.
+
+| Stage | tt before | tt after | ss before | ss after | ff after |
+|---|---|---|---|---|---|
+| operating point and ctle ac | 3.2 | 3.5 | 8.6 | 5.2 | 4.0 |
+| pulse, short channel | 21.5 | 16.1 | 22.3 | 11.2 | 15.6 |
+| pulse, long channel | 23.6 | 21.3 | 22.4 | 16.5 | 20.8 |
+| pulse, 24 dB channel | 22.0 | 14.1 | 22.0 | 11.5 | 15.3 |
+| interpolator sweep | 50.9 | 43.5 | 54.3 | 35.8 | 49.9 |
+| detector | 106.3 | 71.2 | 93.5 | 57.1 | 60.2 |
+| characterisation | 227.5 | 169.9 | 223.1 | 137.3 | 165.8 |
+| model bench (the bench's own sum) | 252.9 | 200.5 | 256.2 | 169.7 | 194.1 |
+| whole command, user and system | 257.1 | 204.3 | 261.2 | 173.2 | 197.9 |
+
+An earlier run at ss of the same code but the short channel at 6 ps (`--out build/signoff/model_ss_after3`) took 168 CPU s for the characterisation with the same twelve detector runs, so the characterisation now takes about 140 to 175 CPU s a corner for the model bench's three channels. The lane characterises the long channel alone. Its characterisation at tt took 139 CPU s (ctle ac 3.5, long pulse 21.8, interpolator sweep 48.4, detector 65.4 with 12 runs), against 243 CPU s in the lane of the last clean-clone CI, from `characterise.characterise` with `channels=("long",)` on a standalone tt header (a scratch script). The lane's transient was not run. The lane's run with doubled wire load at ss takes the ss priors, which lie far from its readings, so its detector takes more runs.
+
 ## Interpolator bench
 
 The interpolator bench was left as it is (about 3 CPU minutes a corner in CI). Its hold of four periods is set by the clock buffer's settling, and a shorter one reads a larger INL (Interpolator bench step and hold). Its step cannot grow either. At 6 ps and at 8 ps the CI run's deck at tt stopped on the time step at 1.05 ns, with ngspice naming the bias cell's enable node (`xbias.enb`). At 5 ps the decks of the CI run read the INL at 2.06° against 2.07° at tt and 2.96° against 3.19° at ss, with no reversal, and the deck at ff stopped on the time step (`pibench.run` with `step=5e-12` from a scratch script, 122 and 127 CPU s at tt and ss). Gear integration at 4 ps saved 5% of the CPU and read the INL at 1.95° against 2.07°, so it was not kept. The bench's code did not change, so it was not run again.
+
+The bench was not changed in the later round either. It simulates 417 transistors (the interpolator 244, the four slicers 104, the clock buffer, bias cell, latches and divider) for 34.5 ns at 4 ps, 65 holds of four periods after 2 ns of start-up. At ss it read no reversal, an INL of 3.19°, steps from 4.43° to 7.53°, code 0 at 60.73 ps, a code 0 repeat of 0.68° and 0.696 mW, in 175 CPU s (`signoff sim signoff/rx.toml pi --corner ss`, 178 CPU s for the whole command). About 60 CPU s would need a third of the holds or a third of the time points, and both change what the bench reads. Several interpolators with their own codes in one deck share only the start-up, so they save wall time and not CPU. Each needs its own clock load and a few codes ahead of its first to give that code the history of a one-step move, so four of them would simulate about 4 × 11.5 ns of interpolator against 34.5 ns. The characterisation's sweep reads every fourth code after a move of four codes with four slicers and 5 fF as its load, while the bench reads every code one step after its neighbour with the lane's clock load, so the two do not read the same thing and share no deck.

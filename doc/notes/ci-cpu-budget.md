@@ -74,7 +74,7 @@ A fault reruns its row's bench at every corner in a patched copy, after every be
 
 | Fault | Slip | Row | Bench | CPU (min) |
 |---|---|---|---|---|
-| fault_circuit_model | both CTLE load resistors at 19 Ω instead of 190 Ω | trained_long | model | about 19.3 |
+| fault_circuit_model | both CTLE load resistors at 19 Ω instead of 190 Ω | trained_long | model | about 10 |
 | fault_logic | the Mueller-Muller vote takes the data bit after the error bit | logic_failures | logic, once | about 1.2 |
 | fault_circuit | each termination resistor at 100 Ω, the differential value, instead of 50 Ω per side | return_loss | rl | about 1 |
 | fault_layout | the flow loses its adder map | setup_slack_slow | flow, `--release` only | |
@@ -91,7 +91,17 @@ The clean figures came from `signoff sim signoff/rx.toml rl --corner NAME` in th
 
 Both short faults were checked again on the revised detector and ladder. The patched copy gave the same three figures, but at ff its deck with the slicer clocks held low failed source stepping and took the transient fallback (8.48 dB, against 8.47 dB from the deck with the clocks high, which converged), and it cost 51 CPU s against 21 for the clean deck. The logic fault failed 7 of the 17 logic-bench cases (short, long, post_at_minus_limit, plus_200ppm, minus_200ppm, reference_out_of_window and pi_phase_shifted). signoff's own fault check, with a configuration that held only the rl and logic benches and these two faults (`signoff run CONFIG --only spec,faults -j 2`), caught both, fault_circuit at 5.47 dB at ss and fault_logic at 7 checks. Its faults check took 67 s, and the whole run 1.9 minutes and 3.4 CPU minutes.
 
-fault_circuit_model stays on the model bench, because no cheaper bench has a row of the model. fault_logic already reruns the logic bench once, after `make model` (0.7 CPU minutes).
+fault_circuit_model stays on the model bench, because no cheaper bench has a row of the model, and the model bench is now the cheaper of the two that have one (the lane is the other). Its characterisation was cut to about 140 to 175 CPU s a corner (Characterisation CPU, Priors, pulse steps and the sweep's start), so the fault's three runs take about 10 CPU minutes and a little over 4 minutes of wall time, against about 15 and 5 to 6 before. The slip fails trained_long at every corner, in a copy of the project with `tests/faults/ctle_load_resistor.patch` applied and `make netlists` run (`signoff sim signoff/rx.toml model --corner NAME` in the copy).
+
+| Corner | trained_long | trained_short | fail_24db | rp_mv_long | long channel's taps (pre, post) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1 | 1 | 11.25 | −4, −3 | 232 |
+| ss | 0 | 0 | 1 | 3.44 | −3, 2 | 194 |
+| ff | 0 | 0 | 1 | 10.75 | −3, −6 | 154 |
+
+The runs at tt and ss took this branch's characterisation at two earlier commits, with the short and 24 dB pulses at 6 ps and at ss with the operating point under KLU, and the run at ff the final one. None of these touches the CTLE's gain, which the fault turns on. The rl bench does not catch the slip. The patched copy read return_loss at 10.13 dB at ss against 10.04 dB clean (`signoff sim signoff/rx.toml rl --corner ss`), because the termination sets the input match.
+
+fault_logic already reruns the logic bench once, after `make model` (0.7 CPU minutes).
 
 ## Estimate of a whole CI run
 

@@ -234,4 +234,4 @@ An earlier run at ss of the same code but the short channel at 6 ps (`--out buil
 
 The interpolator bench was left as it is (about 3 CPU minutes a corner in CI). Its hold of four periods is set by the clock buffer's settling, and a shorter one reads a larger INL (Interpolator bench step and hold). Its step cannot grow either. At 6 ps and at 8 ps the CI run's deck at tt stopped on the time step at 1.05 ns, with ngspice naming the bias cell's enable node (`xbias.enb`). At 5 ps the decks of the CI run read the INL at 2.06° against 2.07° at tt and 2.96° against 3.19° at ss, with no reversal, and the deck at ff stopped on the time step (`pibench.run` with `step=5e-12` from a scratch script, 122 and 127 CPU s at tt and ss). Gear integration at 4 ps saved 5% of the CPU and read the INL at 1.95° against 2.07°, so it was not kept. The bench's code did not change, so it was not run again.
 
-The bench was not changed in the later round either. It simulates 417 transistors (the interpolator 244, the four slicers 104, the clock buffer, bias cell, latches and divider) for 34.5 ns at 4 ps, 65 holds of four periods after 2 ns of start-up. At ss it read no reversal, an INL of 3.19°, steps from 4.43° to 7.53°, code 0 at 60.73 ps, a code 0 repeat of 0.68° and 0.696 mW, in 175 CPU s (`signoff sim signoff/rx.toml pi --corner ss`, 178 CPU s for the whole command). About 60 CPU s would need a third of the holds or a third of the time points, and both change what the bench reads. Several interpolators with their own codes in one deck share only the start-up, so they save wall time and not CPU. Each needs its own clock load and a few codes ahead of its first to give that code the history of a one-step move, so four of them would simulate about 4 × 11.5 ns of interpolator against 34.5 ns. The characterisation's sweep reads every fourth code after a move of four codes with four slicers and 5 fF as its load, while the bench reads every code one step after its neighbour with the lane's clock load, so the two do not read the same thing and share no deck.
+The bench was not changed in the later round either. It simulates 417 transistors (the interpolator 244, the four slicers 104, the clock buffer, bias cell, latches and divider) for 34.5 ns at 4 ps, 65 holds of four periods after 2 ns of start-up. At ss it read no reversal, an INL of 3.19°, steps from 4.43° to 7.53°, code 0 at 60.73 ps, a code 0 repeat of 0.68° and 0.696 mW, in 175 CPU s (`signoff sim signoff/rx.toml pi --corner ss`, 178 CPU s for the whole command), and the same command on this branch gave the same figures in 184 CPU s. About 60 CPU s would need a third of the holds or a third of the time points, and both change what the bench reads. Several interpolators with their own codes in one deck share only the start-up, so they save wall time and not CPU. Each needs its own clock load and a few codes ahead of its first to give that code the history of a one-step move, so four of them would simulate about 4 × 11.5 ns of interpolator against 34.5 ns. The characterisation's sweep reads every fourth code after a move of four codes with four slicers and 5 fF as its load, while the bench reads every code one step after its neighbour with the lane's clock load, so the two do not read the same thing and share no deck.

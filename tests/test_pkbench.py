@@ -186,8 +186,9 @@ def test_periodic_hold_outside_the_run_fails():
 
 # comparator ramp
 
-def ramp_setup(tmp_path, offset_mv):
-    """A comparator that decides high once holdp - holdn exceeds its offset, as its ramp deck asks."""
+def ramp_setup(tmp_path, offset_mv, late=False):
+    """A comparator that decides high once holdp - holdn exceeds its offset, as its ramp deck asks. A deck that
+    stops at its first high decision ends there, shortly after the clock edge, or with late after the sample."""
     names = []
 
     def run(name, text):
@@ -196,25 +197,86 @@ def ramp_setup(tmp_path, offset_mv):
         for side in ("holdp", "holdn"):
             values = re.search(rf"^v{side} {side}r 0 pwl\(([^)]*)\)", text, re.M)[1].split()
             levels[side] = [(float(time), float(value)) for time, value in zip(values[::2], values[1::2])]
+        early = "stop when v(ready)" in text
+        level_at = lambda at: np.interp(at, *zip(*levels["holdp"])) - np.interp(at, *zip(*levels["holdn"]))
         rows = ["time v(q) v(rdp) v(rdn) v(xlr.rtop)"]
         for index in range(pkbench.RAMP_CYCLES + 1):
-            for at in (index * 1e-9 + 0.5e-9, index * 1e-9 + 0.95e-9):
-                level = (np.interp(at, *zip(*levels["holdp"])) - np.interp(at, *zip(*levels["holdn"])))
-                rows.append(f"{at:.6e} {0.7 if 1e3 * level > offset_mv else 0.0} 0.175 0.175 0.35")
+            high = 1e3 * level_at(index * 1e-9 + 0.5e-9) > offset_mv
+            rows.append(f"{index * 1e-9 + 0.5e-9:.6e} 0.0 0.175 0.175 0.35")
+            if early and high:
+                stop = index * 1e-9 + (1.2e-9 if late else max(0.7e-9, 0.96e-9 if index == 0 else 0))
+                rows.append(f"{stop:.6e} 0.7 0.175 0.175 0.35")
+                break
+            rows.append(f"{index * 1e-9 + 0.95e-9:.6e} {0.7 if high else 0.0} 0.175 0.175 0.35")
         (tmp_path / f"{name}.txt").write_text("\n".join(rows) + "\n")
         return ""
     setup = SimpleNamespace(ngspice=run, includes=lambda: "", folder=tmp_path, vdd=0.7)
     return setup, names
 
 
-@pytest.mark.parametrize("offset_mv, ramps", [(1.2, ["cmp_near"]), (-3.1, ["cmp_near"]),
-                                              (7.4, ["cmp_near", "cmp_next"]), (-12.2, ["cmp_near", "cmp_next"]),
-                                              (26.0, ["cmp_near", "cmp_next", "cmp_wide", "cmp_centred"])])
+@pytest.mark.parametrize("offset_mv, ramps", [(1.2, ["cmp_coarse", "cmp_fine"]), (-3.1, ["cmp_coarse", "cmp_fine"]),
+                                              (7.4, ["cmp_coarse", "cmp_fine"]), (-12.2, ["cmp_coarse", "cmp_fine"]),
+                                              (-14.1, ["cmp_coarse", "cmp_next"]),
+                                              (26.0, ["cmp_coarse", "cmp_wide", "cmp_centred"]),
+                                              (-31.0, ["cmp_coarse", "cmp_next", "cmp_wide", "cmp_centred"])])
 def test_comparator_finds_its_offset_on_the_fewest_ramps(tmp_path, offset_mv, ramps):
     setup, names = ramp_setup(tmp_path, offset_mv)
     found = pkbench.comparator(setup, 0.12)
     assert found["offset_mv"] == pytest.approx(offset_mv, abs=0.34)
     assert names == ramps
+
+
+@pytest.mark.parametrize("offset_mv, step", [(1.2, 9.5), (-3.1, 2.5), (7.4, 18.5), (-12.2, -10.5), (-14.1, -13.5)])
+def test_coarse_and_fine_ramps_give_the_offset_of_the_whole_ramp(tmp_path, offset_mv, step):
+    setup, _ = ramp_setup(tmp_path, offset_mv)
+    assert pkbench.comparator(setup, 0.12)["offset_mv"] == pytest.approx(-5.0 + step * 2 / 3, abs=1e-9)
+
+
+def test_a_slow_last_decision_runs_the_ramp_whole(tmp_path):
+    setup, names = ramp_setup(tmp_path, 1.2, late=True)
+    assert pkbench.comparator(setup, 0.12)["offset_mv"] == pytest.approx(-5.0 + 9.5 * 2 / 3, abs=1e-9)
+    assert names == ["cmp_coarse", "cmp_coarse_whole", "cmp_fine", "cmp_fine_whole"]
+
+
+def decided(times, values):
+    return np.array(times) * 1e-9, np.array(values)
+
+
+def test_decisions_of_a_whole_run_are_sampled_each_cycle():
+    time, q = decided([0, 0.95, 1.5, 1.95, 2.5, 2.95], [0, 0, 0, 0.7, 0.7, 0.7])
+    assert pkbench.decisions_of(time, q, 3, 0.7) == [0, 1, 1]
+    assert pkbench.decisions_of(time, q, 3, 0.7, early=True) == [0, 1, 1]
+
+
+def test_a_run_stopped_after_the_edge_ends_on_a_high_decision():
+    assert pkbench.decisions_of(*decided([0, 0.95, 1.95, 2.7], [0.4, 0, 0, 0.7]), 8, 0.7, early=True) == [0, 0, 1]
+    assert pkbench.decisions_of(*decided([0, 0.96], [0.4, 0.7]), 8, 0.7, early=True) == [1]
+
+
+def test_a_run_stopped_before_the_next_edge_gives_no_decisions():
+    assert pkbench.decisions_of(*decided([0, 0.95, 1.95, 2.3], [0, 0, 0, 0.7]), 8, 0.7, early=True) is None
+
+
+def test_a_short_run_that_was_not_to_stop_fails():
+    with pytest.raises(ValueError):
+        pkbench.decisions_of(*decided([0, 0.95, 1.95, 2.7], [0, 0, 0, 0.7]), 8, 0.7)
+
+
+@pytest.mark.parametrize("level, up, expected", [(-1.0, False, -1.0), (-1.0, True, -1.0), (0.1, True, 1 / 3),
+                                                 (0.1, False, -1 / 3), (15.0, True, 15.0), (-13.2, False, -13.0 - 2 / 3)])
+def test_fine_levels_keep_the_grid_of_the_whole_ramp(level, up, expected):
+    assert pkbench.on_grid(level, up) == pytest.approx(expected, abs=1e-9)
+
+
+def test_an_early_ramp_deck_stops_on_q_after_the_first_decision():
+    setup = SimpleNamespace(includes=lambda: "", vdd=0.7)
+    levels, points = pkbench.ramp_points(-1.0, 1.0, 4)
+    early = pkbench.comparator_deck(setup, "cmp_fine comparator offset", 0.12, points, early=True)
+    assert re.search(r"^bready ready 0 v = v\(q\) \* u\(time - 9\.5e-10\)$", early, re.M)
+    assert re.search(r"^stop when v\(ready\) > 0\.6300$", early, re.M)
+    assert early.index("stop when") < early.index("\nrun")
+    whole = pkbench.comparator_deck(setup, "cmp_fine comparator offset", 0.12, points)
+    assert "ready" not in whole and "stop when" not in whole
 
 
 def test_flip_is_midway_between_the_last_low_and_first_high():
@@ -652,8 +714,15 @@ def test_the_ladder_part_replaces_the_whole_ladder(monkeypatch, tmp_path):
     assert "vrf0 rf0 0 {vdd}\nvrf1 rf1 0 0\nvrf2 rf2 0 {vdd}" in decks[0]
     assert " ladder\n" not in decks[0]
     setup.ngspice("pilot", "* deck\nxd inp inn pkdet\n.end")
-    assert decks[1] == "* deck\nxd inp inn pkdet\n.end"
+    assert decks[1] == "* deck\n.option noopiter\nxd inp inn pkdet\n.end"
     assert setup.cpu == 2.0
+
+
+def test_every_deck_keeps_its_title_line_and_starts_with_source_stepping(monkeypatch, tmp_path):
+    decks, setup = captured(monkeypatch, tmp_path)
+    setup.ngspice("chain", "* chain gain\n.include h.spice\n.ac lin 1 2e9 2e9\n.end")
+    title, option, *rest = decks[0].splitlines()
+    assert title == "* chain gain" and option == ".option noopiter" and rest[0] == ".include h.spice"
 
 
 def test_a_deck_with_a_ladder_the_bench_does_not_know_fails(monkeypatch, tmp_path):

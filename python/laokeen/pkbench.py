@@ -87,6 +87,14 @@ RANGE_RATIO = {0: 1.0, 1: 0.5, 2: 0.2}
 HOLD_TOP_MV = 60.0
 RAMP_MV = 5.0
 RAMP_CYCLES = 16
+# the fine ramps keep the grid of the 16 levels within RAMP_MV, so an offset found between two coarse levels
+# is the one that the whole ramp of ±RAMP_MV (or the one next to it) gives
+FINE_MV = 2 * RAMP_MV / (RAMP_CYCLES - 1)
+COARSE_MV = (-13.0, 15.0)
+COARSE_CYCLES = 8
+# a decision is sampled this long after the start of its cycle, and the clock rises at CLOCK_RISE
+DECIDED = 0.95e-9
+CLOCK_RISE = 0.55e-9
 # at 10 ps a comparator ramp of one seed at tt turned one decision near its offset over, so it keeps 5 ps
 RAMP_STEP = 5e-12
 # 4 ps moved the front end's pulses by under 0.6% of their peak from 2 ps, for half of the CPU time; each stop
@@ -493,19 +501,49 @@ def ramp_points(low_mv, high_mv, cycles):
     return levels, points
 
 
-def comparator_deck(setup, title, cm, points):
+def comparator_deck(setup, title, cm, points, early=False):
     def source(name, sign):
         pwl = " ".join(f"{time:.5g} {cm + sign * level / 2:.6f}" for time, level in points)
         return [f"v{name} {name}r 0 pwl({pwl})", f"r{name} {name}r {name} 1k"]
-    stop = (len(points) // 2 + 1) * SAR_STEP
+    end = (len(points) // 2 + 1) * SAR_STEP
+    # the run stops at the first high decision; the probe ignores q until the first decision, because the
+    # latch's operating point can leave q high or midway
+    probe = [f"bready ready 0 v = v(q) * u(time - {DECIDED:.3g})"] if early else []
+    halt = [f"stop when v(ready) > {0.9 * setup.vdd:.4f}"] if early else []
     return "\n".join([
         f"* {title}", setup.includes(), "vdd vdd 0 {vdd}", "xbias vbn_ctle vbn_pi vbn_pk vref vdd vdd 0 bias",
         reading_lines(ZERO_CODE),
         *source("holdp", 1), *source("holdn", -1),
-        f"vclk clkr 0 pulse(0 {{vdd}} 0.55n 20p 20p 0.38n {SAR_STEP:.4g})", f"rclk clkr clk {CLOCK_OHMS}",
-        "xcmp holdp holdn rdp rdn clk q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}",
-        f".tran {RAMP_STEP:.3g} {stop:.4g}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"vclk clkr 0 pulse(0 {{vdd}} {CLOCK_RISE:.3g} 20p 20p 0.38n {SAR_STEP:.4g})", f"rclk clkr clk {CLOCK_OHMS}",
+        "xcmp holdp holdn rdp rdn clk q qb vdd 0 cmp", "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}", *probe,
+        f".tran {RAMP_STEP:.3g} {end:.4g}", ".control", "set wr_singlescale", "set wr_vecnames", *halt, "run",
         f"wrdata {title.split()[0]}.txt v(q) v(rdp) v(rdn) v(xlr.rtop)", ".endc", ".end"])
+
+
+def decisions_of(time, q, cycles, vdd, early=False):
+    """Decisions of a staircase run, up to its first high one where the run stopped there, or None where an
+    early run stopped after a sample, on a decision that regenerated too slowly for its own cycle."""
+    decisions = []
+    for index in range(cycles):
+        if index * SAR_STEP + DECIDED > time[-1]:
+            break
+        decisions.append(int(pklaw.sample(time, q, index * SAR_STEP + DECIDED) > vdd / 2))
+    if len(decisions) == cycles:
+        return decisions
+    if not early:
+        raise ValueError(f"the ramp ended at {time[-1]:.4g} s, before its {cycles} decisions")
+    if decisions == [1]:
+        return decisions
+    if 1 in decisions or time[-1] <= len(decisions) * SAR_STEP + CLOCK_RISE:
+        return None
+    return decisions + [1]
+
+
+def on_grid(level_mv, up):
+    """The fine ramp's level next to level_mv, above it or below it."""
+    steps = (level_mv + RAMP_MV) / FINE_MV
+    steps = math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)
+    return -RAMP_MV + steps * FINE_MV
 
 
 def flip(levels, decisions):
@@ -523,33 +561,40 @@ def flip(levels, decisions):
 def comparator(setup, cm):
     """Input offset of the comparator against the reading string at its zero code, and the string's top.
 
-    A ramp of 5 mV each side resolves the offset to a third of a millivolt. An offset outside it is looked
-    for on the ramp of the same width next to it on its side, and one outside that is found on a ramp eight
-    times wider first.
+    A coarse staircase of 4 mV steps from -13 to +15 mV finds the two levels around the offset, and a fine
+    one of 2/3 mV steps between them resolves it to a third of a millivolt. Both stop at their first high
+    decision. An offset under the coarse staircase is looked for on the fine ramp from -15 to -5 mV, and one
+    outside that or above +15 mV is found on a ramp of 16 levels over ±40 mV first and then on one of
+    ±5 mV around it.
     """
-    def ramp(tag, low, high):
-        levels, points = ramp_points(low, high, RAMP_CYCLES)
+    def ramp(tag, low, high, cycles=RAMP_CYCLES, early=False):
+        levels, points = ramp_points(low, high, cycles)
         name = f"cmp_{tag}"
         try:
-            setup.ngspice(name, comparator_deck(setup, f"{name} comparator offset", cm, points))
+            setup.ngspice(name, comparator_deck(setup, f"{name} comparator offset", cm, points, early))
         except RuntimeError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             # a level within microvolts of the offset regenerates so slowly that the time step can collapse,
             # so the ramp is moved by a third of its step and run once more
-            shift = (high - low) / (RAMP_CYCLES - 1) / 3
-            levels, points = ramp_points(low + shift, high + shift, RAMP_CYCLES)
-            setup.ngspice(f"{name}_moved", comparator_deck(setup, f"{name}_moved comparator offset", cm, points))
+            shift = (high - low) / (cycles - 1) / 3
+            levels, points = ramp_points(low + shift, high + shift, cycles)
+            setup.ngspice(f"{name}_moved",
+                          comparator_deck(setup, f"{name}_moved comparator offset", cm, points, early))
             name = f"{name}_moved"
         data = waves.read_wrdata(setup.folder / f"{name}.txt", ["time", "v(q)", "v(rdp)", "v(rdn)", "v(xlr.rtop)"])
-        decisions = [int(pklaw.sample(data["time"], data["v(q)"], index * SAR_STEP + 0.95e-9) > setup.vdd / 2)
-                     for index in range(RAMP_CYCLES)]
-        return levels, decisions, data
+        decisions = decisions_of(data["time"], data["v(q)"], cycles, setup.vdd, early)
+        if decisions is None:
+            return ramp(f"{tag}_whole", low, high, cycles)
+        return list(levels[:len(decisions)]), decisions, data
 
-    levels, decisions, data = ramp("near", -RAMP_MV, RAMP_MV)
-    if decisions[0] == decisions[-1]:
-        side = -1 if decisions[0] else 1
-        levels, decisions, data = ramp("next", *sorted((side * RAMP_MV, 3 * side * RAMP_MV)))
+    levels, decisions, data = ramp("coarse", *COARSE_MV, COARSE_CYCLES, early=True)
+    if decisions[0]:
+        levels, decisions, data = ramp("next", -3 * RAMP_MV, -RAMP_MV, early=True)
+    elif decisions[-1]:
+        first = decisions.index(1)
+        low, high = on_grid(1e3 * levels[first - 1], False), on_grid(1e3 * levels[first], True)
+        levels, decisions, data = ramp("fine", low, high, round((high - low) / FINE_MV) + 1, early=True)
     if decisions[0] or not decisions[-1]:
         levels, decisions, data = ramp("wide", -8 * RAMP_MV, 8 * RAMP_MV)
         centre = 1e3 * flip(levels, decisions)
@@ -638,10 +683,10 @@ def benign(log):
 
 @dataclass
 class Setup(pklaw.Setup):
-    """pklaw's runs with two changes. A reference reading takes the ladder's reference part in place of the
+    """pklaw's runs with three changes. A reference reading takes the ladder's reference part in place of the
     whole ladder, which triples the run's CPU time and whose other strings the run does not use. A singular
     matrix met while the operating point is searched for is accepted when the search succeeds, because the
-    reference flops' initial conditions make it common."""
+    reference flops' initial conditions make it common. Every operating point starts with source stepping."""
 
     accepted: int = 0
     retried: int = 0
@@ -651,6 +696,9 @@ class Setup(pklaw.Setup):
         text = whole.sub("xlf rf0 rf1 rf2 rf3 vref rfp rfn rfm vdd 0 ladder_reference", text)
         if re.search(r"(?m)^x\S*\s.*\sladder$", text):
             raise RuntimeError(f"{name}: the deck holds a ladder that the bench does not know")
+        # plain Newton failed on the operating point of every kind of deck before source stepping found it
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.option noopiter\n{rest}"
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             return super().ngspice(name, text)

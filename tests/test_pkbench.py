@@ -1051,9 +1051,11 @@ def test_a_long_step_up_inside_a_wide_bracket_is_halved_past_far():
 
 def test_a_step_onto_an_upper_end_at_the_bleed_rate_halves_the_bracket():
     samples = [(0.16111, 43.988e-3), (0.27010, -2.032e-3)]
-    assert pkbench.next_hold(samples, 0.2044) == pytest.approx((0.16111 + 0.27010) / 2)
+    assert pkbench.next_hold(samples, 0.2044, curve=0.0) == pytest.approx((0.16111 + 0.27010) / 2)
     short = [(0.16111, 43.33e-3), (0.268904, -1.934e-3)]
-    assert pkbench.next_hold(short, 0.2044) == pytest.approx((0.16111 + 0.268904) / 2)
+    assert pkbench.next_hold(short, 0.2044, curve=0.0) == pytest.approx((0.16111 + 0.268904) / 2)
+    law = (math.sqrt(1 + 4 * pkbench.CURVE * 43.988e-3 / 0.2044) - 1) / (2 * pkbench.CURVE)
+    assert pkbench.next_hold(samples, 0.2044) == pytest.approx(0.16111 + law - pkbench.MARGIN)
     informative = [(0.16111, 43.988e-3), (0.27010, -1.0e-3)]
     assert pkbench.next_hold(informative, 0.2044) == pytest.approx(0.27010 - 1e-3 / 0.2044 - pkbench.MARGIN)
 
@@ -1096,3 +1098,30 @@ def test_no_smaller_step_where_the_step_is_already_small_or_missing(text):
 def test_smaller_step_keeps_the_stop_time_and_the_rest():
     text = "* deck\n.ic v(holdp)=0.1\n.tran 2e-11 2.463e-09\n.control\nrun\n.endc\n.end"
     assert pkbench.smaller_step(text) == text.replace(".tran 2e-11", ".tran 4e-12")
+
+
+def test_a_step_from_far_below_is_kept_within_the_drift_law():
+    law = (math.sqrt(1 + 4 * pkbench.CURVE * 49.359e-3 / 0.17) - 1) / (2 * pkbench.CURVE)
+    assert law == pytest.approx(77.9e-3, abs=0.1e-3)
+    assert pkbench.next_hold([(0.14167, 49.359e-3)], 0.17) == pytest.approx(0.14167 + law + pkbench.MARGIN)
+    halved = pkbench.FAR + (2.63e-3 / 0.17 - pkbench.FAR) / 2
+    assert pkbench.next_hold([(0.2054, 2.63e-3)], 0.17) == pytest.approx(0.2054 + halved + pkbench.MARGIN)
+
+
+def test_a_first_large_pilot_far_below_settles_in_fewer_runs():
+    def measure(hold):
+        below = 0.2251 - hold
+        return hold, 0.17 * below * (1 + pkbench.CURVE * below) if below >= 0 else -1.5e-3 * (
+            1 - math.exp(0.17 * below / 1.5e-3))
+    samples = pkbench.newton(measure, 0.14167, slope=0.17)
+    assert pklaw.zero_drift(samples) == pytest.approx(0.2251, abs=0.3e-3)
+    assert len(samples) == 2
+    assert len(pkbench.newton(measure, 0.14167, slope=0.17, curve=0.0)) == 4
+
+
+@pytest.mark.parametrize("times, values", [([0.0], [0.0]), ([0, 0.5], [0.0, 0.0])])
+def test_a_ramp_that_ended_before_its_first_decision_gives_none_or_fails(times, values):
+    time, q = decided(times, values)
+    assert pkbench.decisions_of(time, q, 8, 0.7, early=True) is None
+    with pytest.raises(ValueError):
+        pkbench.decisions_of(time, q, 8, 0.7)

@@ -64,6 +64,10 @@ SATURATED = 1.2e-3
 # halved past it, because the drift's slope steepens well below the hold
 WALK = 1e-3
 FAR = 3e-3
+# far below the hold the drift per period grows about as slope * x * (1 + CURVE * x) with the distance x, so a
+# step up is no longer than that law gives; from 83 mV below, a first 125 mV pilot at ss drifted by 49.4 mV
+# (slope 0.17), and the law puts it 78 mV below
+CURVE = 35.0
 # a secant is taken only between runs that drift less than this, because further below the hold its bend makes
 # the secant overstate the slope near zero drift
 NEAR = 2e-3
@@ -243,11 +247,12 @@ def drive_peak(pattern, pulse, peak_mv, pol):
 
 # zero-drift search
 
-def next_hold(samples, slope):
+def next_hold(samples, slope, curve=CURVE):
     """Start of the next run of a zero-drift search from its samples (hold, drift), all in V.
 
     Newton steps from the sample nearest zero drift, at the secant slope of the two nearest once there
-    are two that drift under NEAR, or else at slope, and a step up past FAR is halved past it. Until the
+    are two that drift under NEAR, or else at slope, and a step up past FAR is halved past it, and kept
+    within the distance at which the drift's law of CURVE gives that drift. Until the
     samples bracket zero the step goes a margin past the zero, and inside a bracket it stops a margin short
     of the zero on the far side, so that the next run and the nearer end make a narrow bracket. Samples that
     drift down at the bleed's rate only say that the hold lies lower, so they take doubling steps down. A
@@ -271,6 +276,8 @@ def next_hold(samples, slope):
     step = nearest[1] / slope
     if step > FAR:
         step = FAR + (step - FAR) / 2
+        if curve > 0:
+            step = min(step, (math.sqrt(1 + 4 * curve * nearest[1] / slope) - 1) / (2 * curve))
     margin = min(MARGIN + MARGIN_FRACTION * abs(step), max(MARGIN, 0.9 * SETTLE_WIDTH - abs(step)))
     if not pklaw.zero_bracketed(samples):
         return nearest[0] + step + math.copysign(margin, step)
@@ -289,7 +296,7 @@ def next_hold(samples, slope):
     return min(max(target, low[0] + inset), high[0] - inset)
 
 
-def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH):
+def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH, curve=CURVE):
     """Samples (hold, drift) from measure until they bracket zero drift within width, or the last drifts
     under pklaw's tolerance with zero bracketed, or the last drifts under CLOSE times slope, or runs are spent.
 
@@ -309,7 +316,7 @@ def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDT
         # a run that starts well below the hold charges it by millivolts before the drift is sampled, which
         # says nothing of the shift of a run that starts near the hold
         shift = shifts[nearest] if samples[nearest][1] < WALK else 0.0
-        begin = next_hold(samples, slope) - shift
+        begin = next_hold(samples, slope, curve) - shift
         samples.append(measure(begin))
         shifts.append(samples[-1][0] - begin)
     return samples

@@ -251,9 +251,9 @@ def next_hold(samples, slope, curve=CURVE):
     """Start of the next run of a zero-drift search from its samples (hold, drift), all in V.
 
     Newton steps from the sample nearest zero drift, at the secant slope of the two nearest once there
-    are two that drift under NEAR, or else at slope, and a step up past FAR is halved past it, and kept
-    within the distance at which the drift's law of CURVE gives that drift. Until the
-    samples bracket zero the step goes a margin past the zero, and inside a bracket it stops a margin short
+    are two that drift under NEAR, or else at slope. A step up past FAR is halved past it, and it is no
+    longer than the distance at which the drift's law of curve gives that drift. Until the samples
+    bracket zero the step goes a margin past the zero, and inside a bracket it stops a margin short
     of the zero on the far side, so that the next run and the nearer end make a narrow bracket. Samples that
     drift down at the bleed's rate only say that the hold lies lower, so they take doubling steps down. A
     step that would leave a bracket, that follows two runs inside a bracket narrower than 2 FAR that both
@@ -528,8 +528,9 @@ def comparator_deck(setup, title, cm, points, early=False):
 
 
 def decisions_of(time, q, cycles, vdd, early=False):
-    """Decisions of a staircase run, up to its first high one where the run stopped there, or None where an
-    early run stopped after a sample, on a decision that regenerated too slowly for its own cycle."""
+    """Decisions of a staircase run. A run that stopped at its first high decision gives the decisions up
+    to that one. It gives None where it stopped after that cycle's sample, on a decision that regenerated
+    too slowly, and the staircase must then be run whole."""
     decisions = []
     for index in range(cycles):
         if index * SAR_STEP + DECIDED > time[-1]:

@@ -578,7 +578,7 @@ def test_newton_stops_at_its_run_limit():
 
 def test_next_hold_steps_by_drift_over_slope_and_past_the_zero():
     assert pkbench.next_hold([(0.1, 0.3e-3)], 0.3) == pytest.approx(0.1 + 1e-3 + 0.3e-3 + 0.25e-3)
-    assert pkbench.next_hold([(0.1, -0.3e-3)], 0.3) == pytest.approx(0.1 - 1e-3 - 0.3e-3 - 0.25e-3)
+    assert pkbench.next_hold([(0.1, -0.3e-3)], 0.3, bleed=0.0) == pytest.approx(0.1 - 1e-3 - 0.3e-3 - 0.25e-3)
     assert pkbench.next_hold([(0.1, 0.3e-3)], 0.6) == pytest.approx(0.1 + 0.5e-3 + 0.3e-3 + 0.125e-3)
 
 
@@ -1045,8 +1045,8 @@ def test_the_first_solve_of_range_0_expects_a_low_gain_that_leaves_the_start_ran
 def test_a_long_step_up_inside_a_wide_bracket_is_halved_past_far():
     samples = [(0.16111, 43.988e-3), (0.27010, -2.032e-3), (0.21568, 8.602e-3)]
     step = pkbench.FAR + (8.602e-3 / 0.2 - pkbench.FAR) / 2
-    assert pkbench.next_hold(samples, 0.2) == pytest.approx(0.21568 + step + pkbench.MARGIN)
-    assert pkbench.next_hold(samples[::-1], 0.2) == pytest.approx(0.21568 + step + pkbench.MARGIN)
+    assert pkbench.next_hold(samples, 0.2, curve=0.0) == pytest.approx(0.21568 + step + pkbench.MARGIN)
+    assert pkbench.next_hold(samples[::-1], 0.2, curve=0.0) == pytest.approx(0.21568 + step + pkbench.MARGIN)
 
 
 def test_a_step_onto_an_upper_end_at_the_bleed_rate_halves_the_bracket():
@@ -1055,7 +1055,7 @@ def test_a_step_onto_an_upper_end_at_the_bleed_rate_halves_the_bracket():
     short = [(0.16111, 43.33e-3), (0.268904, -1.934e-3)]
     assert pkbench.next_hold(short, 0.2044, curve=0.0) == pytest.approx((0.16111 + 0.268904) / 2)
     law = (math.sqrt(1 + 4 * pkbench.CURVE * 43.988e-3 / 0.2044) - 1) / (2 * pkbench.CURVE)
-    assert pkbench.next_hold(samples, 0.2044) == pytest.approx(0.16111 + law - pkbench.MARGIN)
+    assert pkbench.next_hold(samples, 0.2044) == pytest.approx(0.16111 + law + pkbench.MARGIN)
     informative = [(0.16111, 43.988e-3), (0.27010, -1.0e-3)]
     assert pkbench.next_hold(informative, 0.2044) == pytest.approx(0.27010 - 1e-3 / 0.2044 - pkbench.MARGIN)
 
@@ -1102,7 +1102,7 @@ def test_smaller_step_keeps_the_stop_time_and_the_rest():
 
 def test_a_step_from_far_below_is_kept_within_the_drift_law():
     law = (math.sqrt(1 + 4 * pkbench.CURVE * 49.359e-3 / 0.17) - 1) / (2 * pkbench.CURVE)
-    assert law == pytest.approx(77.9e-3, abs=0.1e-3)
+    assert law == pytest.approx(64.1e-3, abs=0.1e-3)
     assert pkbench.next_hold([(0.14167, 49.359e-3)], 0.17) == pytest.approx(0.14167 + law + pkbench.MARGIN)
     halved = pkbench.FAR + (2.63e-3 / 0.17 - pkbench.FAR) / 2
     assert pkbench.next_hold([(0.2054, 2.63e-3)], 0.17) == pytest.approx(0.2054 + halved + pkbench.MARGIN)
@@ -1116,7 +1116,7 @@ def test_a_first_large_pilot_far_below_settles_in_fewer_runs():
     samples = pkbench.newton(measure, 0.14167, slope=0.17)
     assert pklaw.zero_drift(samples) == pytest.approx(0.2251, abs=0.3e-3)
     assert len(samples) == 2
-    assert len(pkbench.newton(measure, 0.14167, slope=0.17, curve=0.0)) == 4
+    assert len(pkbench.newton(measure, 0.14167, slope=0.17, curve=0.0)) > 4
 
 
 @pytest.mark.parametrize("times, values", [([0.0], [0.0]), ([0, 0.5], [0.0, 0.0])])
@@ -1125,3 +1125,33 @@ def test_a_ramp_that_ended_before_its_first_decision_gives_none_or_fails(times, 
     assert pkbench.decisions_of(time, q, 8, 0.7, early=True) is None
     with pytest.raises(ValueError):
         pkbench.decisions_of(time, q, 8, 0.7)
+
+
+def test_a_lone_run_above_the_hold_steps_down_by_the_bleed_law_to_just_above_it():
+    law = pkbench.BLEED / 0.2 * math.log(1 - 0.873e-3 / pkbench.BLEED)
+    assert law == pytest.approx(-6.54e-3, abs=0.01e-3)
+    assert pkbench.next_hold([(0.14753, -0.873e-3)], 0.2) == pytest.approx(0.14753 + law + pkbench.MARGIN)
+    # a pair above the hold takes its secant, a run below its own step, and a bracket its own steps, as before
+    above = [(0.110, -0.4e-3), (0.111, -0.9e-3)]
+    assert pkbench.next_hold(above, 0.2) == pkbench.next_hold(above, 0.2, bleed=0.0)
+    assert pkbench.next_hold([(0.1, 0.3e-3)], 0.3) == pkbench.next_hold([(0.1, 0.3e-3)], 0.3, bleed=0.0)
+    near = [(0.1, -0.5e-3)]
+    assert pkbench.next_hold(near, 0.2) == pkbench.next_hold(near, 0.2, bleed=0.0)
+    bracket = [(0.10, 2e-3), (0.20, -0.5e-3)]
+    assert pkbench.next_hold(bracket, 0.3) == pkbench.next_hold(bracket, 0.3, bleed=0.0)
+
+
+@pytest.mark.parametrize("offset", [7e-3, 12e-3])
+def test_newton_from_above_settles_in_fewer_runs_with_the_bleed_law(offset):
+    measure = rectifier(0.15, slope=0.2)
+    samples = pkbench.newton(measure, 0.15 + offset, slope=0.2)
+    assert pklaw.zero_drift(samples) == pytest.approx(0.15, abs=0.05e-3)
+    assert pklaw.bracket(samples) <= pkbench.SETTLE_WIDTH
+    assert len(samples) < len(pkbench.newton(measure, 0.15 + offset, slope=0.2, bleed=0.0))
+
+
+@pytest.mark.parametrize("offset", [1e-3, 3e-3])
+def test_newton_from_just_above_takes_its_usual_steps(offset):
+    measure = rectifier(0.15, slope=0.2)
+    assert pkbench.newton(measure, 0.15 + offset, slope=0.2) == pkbench.newton(measure, 0.15 + offset, slope=0.2,
+                                                                               bleed=0.0)

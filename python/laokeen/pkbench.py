@@ -65,9 +65,16 @@ SATURATED = 1.2e-3
 WALK = 1e-3
 FAR = 3e-3
 # far below the hold the drift per period grows about as slope * x * (1 + CURVE * x) with the distance x, so a
-# step up is no longer than that law gives; from 83 mV below, a first 125 mV pilot at ss drifted by 49.4 mV
-# (slope 0.17), and the law puts it 78 mV below
-CURVE = 35.0
+# step up is no longer than that law gives; first pilots that started 83 mV (ss), 32 mV (tt) and 22 mV (ff)
+# below their holds fit 30, 50 and 54 per volt, and the largest is taken because a run that lands above the
+# hold walks down at the bleed's rate
+CURVE = 55.0
+# above the hold the drift levels off towards the bleed's rate, about as -BLEED * (1 - exp(-slope * x / BLEED)) at a
+# distance x, so a lone run that lies more than FAR above the hold by its drift steps down by the distance that
+# law gives, less a margin, and the next run closes a narrow bracket from above; at slope 0.2 the law put nine
+# solves of an ss run that started 1 to 9 mV above their holds between 2.3 mV short and 0.3 mV past them, where
+# the drift over the slope fell up to 4.3 mV short
+BLEED = 1.5e-3
 # a secant is taken only between runs that drift less than this, because further below the hold its bend makes
 # the secant overstate the slope near zero drift
 NEAR = 2e-3
@@ -247,12 +254,14 @@ def drive_peak(pattern, pulse, peak_mv, pol):
 
 # zero-drift search
 
-def next_hold(samples, slope, curve=CURVE):
+def next_hold(samples, slope, curve=CURVE, bleed=BLEED):
     """Start of the next run of a zero-drift search from its samples (hold, drift), all in V.
 
     Newton steps from the sample nearest zero drift, at the secant slope of the two nearest once there
     are two that drift under NEAR, or else at slope. A step up past FAR is halved past it, and it is no
-    longer than the distance at which the drift's law of curve gives that drift. Until the samples
+    longer than the distance at which the drift's law of curve gives that drift. A lone run more than FAR
+    above the hold by its drift steps down to a margin short of the distance at which the drift's law of
+    bleed gives its drift, so that the next run lies just above the hold. Until the samples
     bracket zero the step goes a margin past the zero, and inside a bracket it stops a margin short
     of the zero on the far side, so that the next run and the nearer end make a narrow bracket. Samples that
     drift down at the bleed's rate only say that the hold lies lower, so they take doubling steps down. A
@@ -267,6 +276,7 @@ def next_hold(samples, slope, curve=CURVE):
         lowest = min(samples)
         return lowest[0] - max(-lowest[1] / slope, WALK) * 2 ** (len(samples) - 1) - MARGIN
     ordered = sorted(usable, key=lambda point: abs(point[1]))
+    secant = None
     if len(ordered) > 1 and ordered[0][0] != ordered[1][0] and abs(ordered[1][1]) < NEAR:
         secant = (ordered[1][1] - ordered[0][1]) / (ordered[0][0] - ordered[1][0])
         # below the hold the secant of a run further down overstates the slope near zero drift
@@ -280,6 +290,8 @@ def next_hold(samples, slope, curve=CURVE):
             step = min(step, (math.sqrt(1 + 4 * curve * nearest[1] / slope) - 1) / (2 * curve))
     margin = min(MARGIN + MARGIN_FRACTION * abs(step), max(MARGIN, 0.9 * SETTLE_WIDTH - abs(step)))
     if not pklaw.zero_bracketed(samples):
+        if step < -FAR and bleed > 0 and secant is None:
+            return nearest[0] + bleed / slope * math.log(1 + nearest[1] / bleed) + MARGIN
         return nearest[0] + step + math.copysign(margin, step)
     low = max(point for point in samples if point[1] > 0)
     high = min(point for point in samples if point[1] <= 0)
@@ -296,7 +308,8 @@ def next_hold(samples, slope, curve=CURVE):
     return min(max(target, low[0] + inset), high[0] - inset)
 
 
-def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH, curve=CURVE):
+def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDTH, curve=CURVE,
+           bleed=BLEED):
     """Samples (hold, drift) from measure until they bracket zero drift within width, or the last drifts
     under pklaw's tolerance with zero bracketed, or the last drifts under CLOSE times slope, or runs are spent.
 
@@ -316,7 +329,7 @@ def newton(measure, start, slope=SLOPE_GUESS, runs=SOLVE_RUNS, width=SETTLE_WIDT
         # a run that starts well below the hold charges it by millivolts before the drift is sampled, which
         # says nothing of the shift of a run that starts near the hold
         shift = shifts[nearest] if samples[nearest][1] < WALK else 0.0
-        begin = next_hold(samples, slope, curve) - shift
+        begin = next_hold(samples, slope, curve, bleed) - shift
         samples.append(measure(begin))
         shifts.append(samples[-1][0] - begin)
     return samples

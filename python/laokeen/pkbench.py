@@ -69,11 +69,9 @@ FAR = 3e-3
 # below their holds fit 30, 50 and 54 per volt, and the largest is taken because a run that lands above the
 # hold walks down at the bleed's rate
 CURVE = 55.0
-# above the hold the drift levels off towards the bleed's rate, about as -BLEED * (1 - exp(-slope * x / BLEED)) at a
-# distance x, so a lone run that lies more than FAR above the hold by its drift steps down by the distance that
-# law gives, less a margin, and the next run closes a narrow bracket from above; at slope 0.2 the law put nine
-# solves of an ss run that started 1 to 9 mV above their holds between 2.3 mV short and 0.3 mV past them, where
-# the drift over the slope fell up to 4.3 mV short
+# above the hold the drift levels off towards the bleed's rate, about as -BLEED * (1 - exp(-slope * x / BLEED)) at
+# a distance x, so a lone run more than FAR above steps down by what that law gives, less a margin; at ss it put
+# nine such runs within 2.3 mV of their holds, where the drift over the slope fell up to 4.3 mV short
 BLEED = 1.5e-3
 # a secant is taken only between runs that drift less than this, because further below the hold its bend makes
 # the secant overstate the slope near zero drift

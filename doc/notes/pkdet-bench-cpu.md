@@ -120,3 +120,57 @@ These were tried on decks of the runs above and dropped, each measured against t
 | Shaped pilots as a behavioural source without breakpoints (tt) | 41% fewer points | long pilot P within 3 µV, short pilot D moved by 0.41 mV, also with breakpoints kept at the wave's turning points | no |
 | Front-end pulses at 8 ps in place of 4 ps (tt) | 51 against 56 CPU s | pulses moved by up to 2.2% of their peak | no |
 | `reltol=2e-3` on an idle deck (tt) | 4% fewer iterations, no less CPU | | no |
+
+## Short comparator ramps, source stepping and far-below steps
+
+The comparator's offset is now found on two short staircases instead of one of 16 levels. A coarse staircase of 4 mV steps from −13 to +15 mV finds the two levels around the offset, and a fine one of 2/3 mV steps between them resolves it. Every fine level lies on the grid of the old ±5 mV ramp and of the ramp next to it, so the offset is the one that those ramps gave. Each staircase run stops at its first high decision through ngspice's `stop when` on a probe of q, which ignores q until the first decision because the latch's operating point can leave q high or midway. A run whose q rises only after its cycle's sample is run again whole. An offset under −13 mV goes to the old ramp from −15 to −5 mV, and one outside both to the old ±40 mV and centred ramps. Every deck also starts its operating point with source stepping (`.option noopiter`), because plain Newton failed on every kind of deck (chain, idle, pilot, reference and ramp) before source stepping found the point. A Newton step up from far below the hold is now no longer than the distance at which the drift law slope · x · (1 + 35/V · x) gives the run's drift, because the drift steepens below the hold faster than halving the step past FAR allows for.
+
+### Profile at ss
+
+The quick run at ss was profiled on the bench as it stood (commit 0f6fd47, `build/venv/bin/python -m laokeen.pkbench --corner ss --quick --parallel 2` through a wrapper that logged the CPU time and time points of every ngspice run), schematic, on the shared machine at a load of 5 to 7 on eight cores. It took 1326 CPU s and 16.1 minutes, and gave the CI run's figures (worst error 11.35%, shape spread 14.18%, seed 2 failed on its table).
+
+| Part | Runs | CPU (s) | Time points |
+|---|---|---|---|
+| Front-end operating point and the two pulses | 3 | 50 | 1489 |
+| Chain runs and idle operating points | 11 | 18 | |
+| Idle baselines | 6 | 66 | 4476 |
+| Comparator ramps | 7 | 216 | 24430 |
+| Pilots | 28 | 485 | 34709 |
+| References | 46 | 422 | 34316 |
+| Python of the five seeds | | 69 | |
+| In all | 101 | 1326 | |
+
+| Seed | CPU (s) | Ramps | Runs of the pilot solves | Runs of the reference solves |
+|---|---|---|---|---|
+| 1 | 168 | 1 | 2, 2 | 2, 2 |
+| 2 | 159 | 2 | 2 | 2, 2, then the table fails |
+| 3 | 279 | 1 | 5, 3 | 4, 2 |
+| 4 | 383 | 1 | 2 in range 0, then 3, 3 | 3, 3, 4 in range 0, then 4, 4, 3 |
+| 5 | 286 | 2 | 3, 3 | 4, 4, 3 |
+
+Every baseline took one run. A ramp ran 16 comparator cycles (3490 time points, about 31 CPU s), and seeds 2 and 5 (offsets +10.7 and +6.7 mV) ran the ramp next to it as well, so the ramps took 16% of the corner. Seed 3's first pilot started 83 mV under its hold, because no seed had read a large pilot in range 0 before it, and its second run was aimed 63 mV above the hold. Nine of the 17 reference and short-pilot solves of seeds 3 to 5 started 1 to 16 mV above their holds and took three or four runs, because above the hold the drift levels off towards the bleed's rate and a step at the slope falls short. At ss a pilot reads like a reference about 7% larger and the law bends upwards, so a reference expected from the pilot's gain lands above its hold. Seed 4 reads its 125 mV pilot D and three references in range 0 before the decode moves it to range 1 (11 runs, about 125 CPU s), as the logic does, and that was kept.
+
+### Figures before and after
+
+The after runs used `build/venv/bin/python -m laokeen.pkbench --corner C --quick --parallel 2` through the same wrapper (schematic, one corner at a time, on the shared machine). The CI figures are those of the clean-clone CI run at ca9683d.
+
+| Corner | Run | Worst error (%) | Shape spread (% of peak) | Worst error of seeds 1 to 5 (%) | Failed seeds | CPU (s) | Wall (min) | ngspice runs |
+|---|---|---|---|---|---|---|---|---|
+| ss | CI, before | 11.35 | | | 2 | 1446 | | |
+| ss | shared machine, before, load 5 to 7 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 1326 | 16.1 | 101 |
+| ss | ramps and source stepping only, load 4 to 5 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 979 | 11.8 | 104 |
+| ss | after, load 7 to 8 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 1113 | 13.1 | 103 |
+| ff | CI, before | 11.64 | | | | 1358 | | |
+| ff | after, load 7 to 8 | 11.64 | 5.11 | 8.46, 8.13, 6.53, 11.64, 4.04 | none | 849 | 9.2 | 84 |
+
+At ss every figure that the bench prints came out as in the run before, apart from the chain gain of seed 3 in its sixth digit, two baselines by 0.01 µV and the singular operating points, of which seeds 4 and 5 met two each before and none after. The comparator offsets of the five seeds (−4.667, +10.666, 0.000, −2.667 and +6.666 mV) were also found by the new staircases on the decks of the run before, run again with the same common mode from a scratch script, and matched to within 0.4 µV. Of the holds that the far-below step touches, seed 3's first pilot settled 0.009 mV lower (4 runs against 5) and seed 4's range-0 pilot D, which starts from seed 3's gain, 0.016 mV lower in the same two runs. Source stepping left the samples of an idle, a pilot and a reference deck of seed 1 unchanged to the microvolt and cut 0.3 to 1.6 CPU s a run. The ramps' time points at ss fell from 24430 to 10261, and their CPU from 216 to 80 s.
+
+CPU time per run rose with the machine's load by up to about 20% between these runs (pilot runs 15.1 s on average at a load of 4 to 5 and 18.1 s at 7 to 8), so the CPU figures compare only roughly, and the run counts and time points are the firmer measure.
+
+### Tried and dropped
+
+| Change | Measured on | Result | Kept |
+|---|---|---|---|
+| A reference expected on the line through the die's own references alone, leaving out its pilots | quick run at ss, seeds 1 to 3 | seed 1's second reference started 3 mV under its hold (3 runs against 2), seed 3's second 12 mV above it (4 against 2), and seed 2 needed a third reference | no |
+| KLU (`.option klu`) | idle deck of seed 1 at ss | 13.3 CPU s against 11.7 s, equal hold | no |
+| A ramp halted at 0.96 ns and resumed with a stop on q | ramp deck of seed 3 at ss | moved the time grid and q by up to 9 µV, and ngspice reported a convergence failure at the first halt | no, the probe on q took its place |

@@ -204,7 +204,7 @@ def ramp_setup(tmp_path, offset_mv, late=False):
             high = 1e3 * level_at(index * 1e-9 + 0.5e-9) > offset_mv
             rows.append(f"{index * 1e-9 + 0.5e-9:.6e} 0.0 0.175 0.175 0.35")
             if early and high:
-                stop = index * 1e-9 + (1.2e-9 if late else max(0.7e-9, 0.96e-9 if index == 0 else 0))
+                stop = index * 1e-9 + (1.2e-9 if late else 0.96e-9 if index == 0 else 0.7e-9)
                 rows.append(f"{stop:.6e} 0.7 0.175 0.175 0.35")
                 break
             rows.append(f"{index * 1e-9 + 0.95e-9:.6e} {0.7 if high else 0.0} 0.175 0.175 0.35")

@@ -121,13 +121,17 @@ These were tried on decks of the runs above and dropped, each measured against t
 | Front-end pulses at 8 ps in place of 4 ps (tt) | 51 against 56 CPU s | pulses moved by up to 2.2% of their peak | no |
 | `reltol=2e-3` on an idle deck (tt) | 4% fewer iterations, no less CPU | | no |
 
-## Short comparator ramps, source stepping and far-below steps
+## Short comparator ramps, source stepping and the search's two laws
 
-The comparator's offset is now found on two short staircases instead of one of 16 levels. A coarse staircase of 4 mV steps from −13 to +15 mV finds the two levels around the offset, and a fine one of 2/3 mV steps between them resolves it. Every fine level lies on the grid of the old ±5 mV ramp and of the ramp next to it, so the offset is the one that those ramps gave. Each staircase run stops at its first high decision through ngspice's `stop when` on a probe of q, which ignores q until the first decision because the latch's operating point can leave q high or midway. A run whose q rises only after its cycle's sample is run again whole. An offset under −13 mV goes to the old ramp from −15 to −5 mV, and one outside both to the old ±40 mV and centred ramps. Every deck also starts its operating point with source stepping (`.option noopiter`), because plain Newton failed on every kind of deck (chain, idle, pilot, reference and ramp) before source stepping found the point. A Newton step up from far below the hold is now no longer than the distance at which the drift law slope · x · (1 + 35/V · x) gives the run's drift, because the drift steepens below the hold faster than halving the step past FAR allows for.
+The comparator's offset is now found on two short staircases instead of one of 16 levels. A coarse staircase of 4 mV steps from −13 to +15 mV finds the two levels around the offset, and a fine one of 2/3 mV steps between them resolves it. Every fine level lies on the grid of the old ±5 mV ramp and of the ramp next to it, so the offset is the one that those ramps gave. Each staircase run stops at its first high decision through ngspice's `stop when` on a probe of q, which ignores q until the first decision because the latch's operating point can leave q high or midway. A run whose q rises only after its cycle's sample is run again whole. An offset under −13 mV goes to the old ramp from −15 to −5 mV, and one outside both to the old ±40 mV and centred ramps.
 
-### Profile at ss
+Every deck starts its operating point with source stepping (`.option noopiter`), because plain Newton failed on every kind of deck (chain, idle, pilot, reference and ramp) before source stepping found the point.
 
-The quick run at ss was profiled on the bench as it stood (commit 0f6fd47, `build/venv/bin/python -m laokeen.pkbench --corner ss --quick --parallel 2` through a wrapper that logged the CPU time and time points of every ngspice run), schematic, on the shared machine at a load of 5 to 7 on eight cores. It took 1326 CPU s and 16.1 minutes, and gave the CI run's figures (worst error 11.35%, shape spread 14.18%, seed 2 failed on its table).
+The zero-drift search takes two laws of the drift into its steps, and every solve keeps its convergence rule. Far below the hold the drift grows as slope · x · (1 + 55/V · x) with the distance x, so a step up is no longer than the distance at which that law gives the run's drift. First pilots that started 83 mV (ss), 32 mV (tt) and 22 mV (ff) below their holds fit 30, 50 and 54 per volt, and the largest was taken, because a run that lands above the hold walks down at the bleed's rate. Above the hold the drift levels off as −1.5 mV · (1 − exp(−slope · x / 1.5 mV)). A lone run that its drift over the slope puts more than 3 mV (FAR) above the hold steps down by the distance of that law less the 0.3 mV margin, so that the next run lies just above the hold and the one after it closes a narrow bracket. On the nine solves of the ss profile below that started 1 to 9 mV above their holds, this law at slope 0.2 put the first step within 2.3 mV of the hold, where the drift over the slope fell up to 4.3 mV short.
+
+### Profile at ss before
+
+The quick run at ss was profiled on the bench as it stood (commit 0f6fd47, `build/venv/bin/python -m laokeen.pkbench --corner ss --quick --parallel 2` through a wrapper that logged the CPU time and time points of every ngspice run), schematic, on the shared machine at a load of 5 to 7 on eight cores. It took 1326 CPU s and 16.1 minutes and gave the CI run's figures (worst error 11.35%, shape spread 14.18%, seed 2 failed on its table).
 
 | Part | Runs | CPU (s) | Time points |
 |---|---|---|---|
@@ -148,29 +152,75 @@ The quick run at ss was profiled on the bench as it stood (commit 0f6fd47, `buil
 | 4 | 383 | 1 | 2 in range 0, then 3, 3 | 3, 3, 4 in range 0, then 4, 4, 3 |
 | 5 | 286 | 2 | 3, 3 | 4, 4, 3 |
 
-Every baseline took one run. A ramp ran 16 comparator cycles (3490 time points, about 31 CPU s), and seeds 2 and 5 (offsets +10.7 and +6.7 mV) ran the ramp next to it as well, so the ramps took 16% of the corner. Seed 3's first pilot started 83 mV under its hold, because no seed had read a large pilot in range 0 before it, and its second run was aimed 63 mV above the hold. Nine of the 17 reference and short-pilot solves of seeds 3 to 5 started 1 to 16 mV above their holds and took three or four runs, because above the hold the drift levels off towards the bleed's rate and a step at the slope falls short. At ss a pilot reads like a reference about 7% larger and the law bends upwards, so a reference expected from the pilot's gain lands above its hold. Seed 4 reads its 125 mV pilot D and three references in range 0 before the decode moves it to range 1 (11 runs, about 125 CPU s), as the logic does, and that was kept.
+Every baseline took one run. A ramp ran 16 comparator cycles (3490 time points, about 31 CPU s), and seeds 2 and 5 (offsets +10.7 and +6.7 mV) also ran the ramp next to it, so the ramps took 16% of the corner. Seed 3's first pilot started 83 mV under its hold, because no seed had read a large pilot in range 0 before it, and its second run was aimed 63 mV above the hold. Nine of the 17 reference and short-pilot solves of seeds 3 to 5 started 1 to 16 mV above their holds and took three or four runs, because a step at the slope falls short above the hold. At ss a pilot reads like a reference about 7% larger and the law bends upwards, so a reference expected from the pilot's gain lands above its hold. Seed 4 reads its 125 mV pilot D and three references in range 0 before the decode moves it to range 1 (11 runs, about 125 CPU s), as the logic does, and that was kept.
 
 ### Figures before and after
 
-The after runs used `build/venv/bin/python -m laokeen.pkbench --corner C --quick --parallel 2` through the same wrapper (schematic, one corner at a time, on the shared machine). The CI figures are those of the clean-clone CI run at ca9683d.
+The runs below used `build/venv/bin/python -m laokeen.pkbench --corner C --quick --parallel 2` through the same wrapper (schematic, one corner at a time, on the shared machine). The ss run with every wire load doubled gave the bench signoff's header for that row (the standalone ss header with `.param cwire=3e-16`, passed through `SIGNOFF_HEADER` and the other variables that signoff sets). The CI figures are those of the clean-clone CI run at ca9683d. The middle rows are the bench with the ramps and source stepping, and with the far-below law at 35/V and no law above the hold.
 
 | Corner | Run | Worst error (%) | Shape spread (% of peak) | Worst error of seeds 1 to 5 (%) | Failed seeds | CPU (s) | Wall (min) | ngspice runs |
 |---|---|---|---|---|---|---|---|---|
 | ss | CI, before | 11.35 | | | 2 | 1446 | | |
-| ss | shared machine, before, load 5 to 7 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 1326 | 16.1 | 101 |
-| ss | ramps and source stepping only, load 4 to 5 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 979 | 11.8 | 104 |
-| ss | after, load 7 to 8 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 1113 | 13.1 | 103 |
+| ss | before, load 5 to 7 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 1326 | 16.1 | 101 |
+| ss | ramps and source stepping, load 4 to 5 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 979 | 11.8 | 104 |
+| ss | with the far-below law at 35/V, load 7 to 8 | 11.35 | 14.18 | 9.38, failed, 9.87, 11.05, 11.35 | 2 | 1113 | 13.1 | 103 |
+| ss | after, load 5 to 7 | 11.05 | 14.18 | 9.38, failed, 9.87, 11.05, 6.81 | 2 | 828 | 10.2 | 92 |
 | ff | CI, before | 11.64 | | | | 1358 | | |
-| ff | after, load 7 to 8 | 11.64 | 5.11 | 8.46, 8.13, 6.53, 11.64, 4.04 | none | 849 | 9.2 | 84 |
+| ff | with the far-below law at 35/V, load 7 to 8 | 11.64 | 5.11 | 8.46, 8.13, 6.53, 11.64, 4.04 | none | 849 | 9.2 | 84 |
+| ff | after, load 6 to 8 with the unit tests beside it | 12.50 | 8.24 | 12.50, 8.13, 6.53, 11.64, 7.31 | none | 1071 | 12.9 | 84 |
+| tt | CI, before | 6.53 | | | | 1074 | | |
+| tt | with the far-below law at 35/V, load 6 to 7 | 6.53 | 10.84 | 5.77, 1.56, 6.53, 6.53, 6.35 | none | 763 | 8.4 | 76 |
+| tt | after, load 4 to 7 | 6.53 | 10.84 | 5.77, 0.63, 6.53, 6.53, 6.35 | none | 905 | 9.7 | 78 |
+| ss, doubled wire load | CI, before | 100 | | 25.2 to 41.6, and 100 for seed 2 | | 1426 | | |
+| ss, doubled wire load | after, load 4 to 6 | 100 | 28.44 | 30.00, 100, 25.22, 41.56, 31.64 | none | 1096 | 12.2 | 94 |
 
-At ss every figure that the bench prints came out as in the run before, apart from the chain gain of seed 3 in its sixth digit, two baselines by 0.01 µV and the singular operating points, of which seeds 4 and 5 met two each before and none after. The comparator offsets of the five seeds (−4.667, +10.666, 0.000, −2.667 and +6.666 mV) were also found by the new staircases on the decks of the run before, run again with the same common mode from a scratch script, and matched to within 0.4 µV. Of the holds that the far-below step touches, seed 3's first pilot settled 0.009 mV lower (4 runs against 5) and seed 4's range-0 pilot D, which starts from seed 3's gain, 0.016 mV lower in the same two runs. Source stepping left the samples of an idle, a pilot and a reference deck of seed 1 unchanged to the microvolt and cut 0.3 to 1.6 CPU s a run. The ramps' time points at ss fell from 24430 to 10261, and their CPU from 216 to 80 s.
+CPU time per run varied with the machine's load by up to about 25% between these runs (a pilot run took 15.1 CPU s on average in the run at a load of 4 to 5 and 18.1 to 18.8 s in the after runs at ss and tt), so the CPU figures compare only roughly, and the run counts and time points are the firmer measure. At ss the pilot, reference and baseline runs of the final run had 63408 time points against 75001 before, and the ramps about 10300 against 24430.
 
-CPU time per run rose with the machine's load by up to about 20% between these runs (pilot runs 15.1 s on average at a load of 4 to 5 and 18.1 s at 7 to 8), so the CPU figures compare only roughly, and the run counts and time points are the firmer measure.
+The ngspice runs of the after rows, by kind (runs, CPU s):
+
+| Part | ss | ff | tt |
+|---|---|---|---|
+| Front-end operating point and the two pulses | 3, 43 | 3, 44 | 3, 37 |
+| Chain runs and idle operating points | 11, 11 | 10, 10 | 10, 10 |
+| Idle baselines | 6, 59 | 5, 74 | 5, 57 |
+| Comparator ramps | 10, 64 | 10, 92 | 10, 78 |
+| Pilots | 23, 350 | 28, 524 | 27, 507 |
+| References | 39, 299 | 28, 281 | 23, 214 |
+| In all | 92, 826 | 84, 1024 | 78, 903 |
+
+Against the middle rows, the two laws saved 11 runs at ss, none at ff and cost 2 at tt. At ss they cut six solves by one or two runs, and seed 5 no longer needed its 66.8 mV reference. At ff and tt the far-below law cut seed 1's first pilot (ff) from 6 runs to 2 and seed 3's (tt) from 6 to 3, but at tt the law above the hold placed seed 2's pilot D 1.5 mV under its hold (4 runs against 3), and other solves ended one run later or sooner as their runs fell on either side of zero drift.
+
+### Holds and readings
+
+With the ramps and source stepping alone, every figure that the bench prints at ss came out as in the run before, apart from the chain gain of seed 3 in its sixth digit, two baselines by 0.01 µV and the singular operating points, of which seeds 4 and 5 met two each before and none after. The comparator offsets of the five seeds (−4.667, +10.666, 0.000, −2.667 and +6.666 mV) were also found by the new staircases on the decks of the run before, run again with the same common mode from a scratch script, and matched within 0.4 µV. Source stepping left the samples of an idle, a pilot and a reference deck of seed 1 at ss unchanged to the microvolt and cut 0.3 to 1.6 CPU s a run.
+
+The two laws change where runs start, so they move holds within their solves' brackets. Each solve's zero-drift hold was taken from the logged runs (holdp at the drift's phase, interpolated to zero drift, or moved along a slope of 0.2 where one run ended the solve), and compared between the runs before and after the laws at each corner.
+
+| Change | Holds compared | Largest change (mV) | Runs |
+|---|---|---|---|
+| Far-below law at 35/V | 31 | 0.016 | seed 3's first pilot, 5 to 4 runs |
+| Both laws, far-below at 55/V, against the row above, ss | 30 | 0.050 | 6 solves, and seed 5's 66.8 mV reference no longer read, 11 runs in all |
+| The same at tt | 25 | 0.047 | seed 3's first pilot 6 to 3 runs, against 5 solves with 1 run more |
+| The same at ff | 25 | 0.104 (0.035 at the slope of 0.3 that the bench used) | seed 1's first pilot 6 to 2 runs and 2 others 1 run each, against 4 solves with 1 run more and seed 1's 14.0 mV reference (2 runs) read as well |
+
+Every hold stayed within 0.1 mV but seed 1's first pilot at ff, which the one-run rule ended 0.14 mV under its hold and which this comparison moves at a slope of 0.2, where the bench used 0.3. Some conversions still changed by one reading step. At ss seed 5's reference at 53.4 mV read 42.98 mV of tap against 39.98 mV (its hold 0.024 mV lower), so its 66.8 mV reference was no longer needed, and its short pilot, now ended by the one-run rule, read 37.20 against 39.98 mV. Seed 5's worst error moved from 11.35% to 6.81% and the corner's from 11.35% to 11.05%. At ff seed 1's short pilot read one step lower (22.63 against 24.22 mV, its hold 0.030 mV higher), which needed its 14.0 mV reference as well and moved its error from −8.46% to −12.50%, and seed 5's 42.7 mV reference read one step higher (34.55 against 30.85 mV, its hold 0.031 mV higher), which moved its error from −4.04% to −7.31%. The corner's worst error therefore rose from 11.64% to 12.50%. A hold that lies within some tens of microvolts of a decision level of the conversions can turn one conversion over whatever ends its solve, as the two tt runs in the section on the Newton search showed, so the row's figure at ss and ff moves by a reading step (3 to 4% of the peak) between runs that differ only in where their solves start.
 
 ### Tried and dropped
 
 | Change | Measured on | Result | Kept |
 |---|---|---|---|
 | A reference expected on the line through the die's own references alone, leaving out its pilots | quick run at ss, seeds 1 to 3 | seed 1's second reference started 3 mV under its hold (3 runs against 2), seed 3's second 12 mV above it (4 against 2), and seed 2 needed a third reference | no |
-| KLU (`.option klu`) | idle deck of seed 1 at ss | 13.3 CPU s against 11.7 s, equal hold | no |
+| The law above the hold for every lone run above it, stepping a margin past the zero | the search on the bench's model rectifier (tests) | from 1 mV above it took 3 runs against 2, and from 7 mV above it ended on a 7 mV bracket whose interpolation missed the hold by 0.15 mV | no, the law now acts only beyond FAR and stops short of the zero |
+| KLU (`.option klu`) | idle deck of seed 1 at ss | 13.3 CPU s against 11.7 s, same hold | no |
 | A ramp halted at 0.96 ns and resumed with a stop on q | ramp deck of seed 3 at ss | moved the time grid and q by up to 9 µV, and ngspice reported a convergence failure at the first halt | no, the probe on q took its place |
+
+### What is left
+
+The quick run is still over 720 CPU s at every corner (828 to 1096 s in the after runs), and with the ramps cut the pilot and reference runs take about 80% of a corner. A run costs what its deck's devices cost at its time points, so only fewer runs or fewer points cut it further. These were not tried or not finished:
+
+- a better expected hold for the references at ss, where the law bends upwards and a pilot reads like a reference about 7% larger, so that the first reference of a group started up to 16 mV from its hold;
+- a pre-roll of 0.2 ns for the idle and reference decks, which moved their holds by under 0.05 mV in the section on operating-point baselines and saves 4 to 8% of their time points;
+- fewer time points in the pilot decks, which have about 1230 against 746 for an idle deck, because ngspice restarts at a tenth of its step after every kept point of the shaped pilot;
+- the hold of a solve that ends on a wide bracket by the drift tolerance, which the law above the hold makes more common and which linear interpolation across the bracket can miss by about 0.15 mV (model rectifier of the tests).
+
+Seed 4's pass through range 0 at ss (11 runs) was kept, because the decode's re-read in the next range asks for it.

@@ -24,13 +24,17 @@ lane: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the unit tests run beside signoff, because ahead of it their minutes on one core add to the wall time
+# the layout and the unit tests run beside signoff, because ahead of it their minutes add to the wall
+# time; the flow bench waits for the layout on its folder's lock and reuses it when its stamp matches
 check: all
-	@rm -f $(BUILD)/check_pytest.log; \
+	@rm -f $(BUILD)/check_pytest.log $(BUILD)/check_layout.log; \
+	$(MAKE) --no-print-directory layout > $(BUILD)/check_layout.log 2>&1 & layout=$$!; \
 	$(PYTHON) -m pytest -q tests > $(BUILD)/check_pytest.log 2>&1 & tests=$$!; \
 	verdict=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || verdict=1; done; \
 	wait $$tests || verdict=1; \
+	wait $$layout || { verdict=1; echo "layout failed:"; }; \
+	cat $(BUILD)/check_layout.log; \
 	cat $(BUILD)/check_pytest.log; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \
@@ -89,9 +93,11 @@ margin-plot: all
 	$(PYTHON) -m laokeen.lane --corner ss --folder $(BUILD)/margin/lane_ss
 	$(PYTHON) -m laokeen.margin --run $(BUILD)/margin/lane_tt --run $(BUILD)/margin/lane_ss --plot doc/margin_long.png
 
-.PHONY: flow flow-plot
-flow:
-	flow/run.sh
+.PHONY: layout flow flow-plot
+layout: venv
+	$(PYTHON) -m laokeen.flow --work $(BUILD)/flow layout
+
+flow: layout
 
 flow-plot:
 	$(PYTHON_EXE) -m laokeen.flow plot --out doc/rx_ctrl_layout.png

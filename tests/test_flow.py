@@ -323,3 +323,125 @@ def test_period_slip_is_refused_after_floorplan(tmp_path):
     assert result.returncode == 1
     assert "clock ck2g has a period of 5 ns instead of 0.5 ns" in result.stderr
     assert "slack" not in result.stdout
+    assert not (tmp_path / "work" / flow.STAMP).exists()
+
+
+# the layout and its stamp
+
+def project_copy(folder):
+    for name in ("rtl", "flow"):
+        shutil.copytree(flow.ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    return folder
+
+
+def stamped_layout(work, digest):
+    for kind, name in flow.LAYOUT_FILES:
+        path = flow.design_folder(work, kind) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    (work / flow.STAMP).write_text(digest + "\n")
+
+
+def layout_stub(folder, fail_at=""):
+    """A flow script that logs its targets and leaves empty layout files after finish."""
+    made = " ".join(f"$WORK_HOME/{kind}/asap7/rx_ctrl/base/{name}" for kind, name in flow.LAYOUT_FILES)
+    return stub(folder, f'echo "$1" >> {folder}/calls\n'
+                        f'[[ "$1" == "{fail_at}" ]] && exit 3\n'
+                        f'if [[ "$1" == finish ]]; then for path in {made}; do mkdir -p "$(dirname "$path")"; '
+                        f'touch "$path"; done; fi\nexit 0')
+
+
+def test_stamp_follows_every_input(tmp_path):
+    root = project_copy(tmp_path / "copy")
+    first = flow.stamp(root, version="asap7 1")
+    assert first == flow.stamp(root, version="asap7 1")
+    assert first != flow.stamp(root, version="asap7 2")
+    for path in (root / "rtl" / "cdr.sv", root / "flow" / "rx_ctrl.sdc", root / "flow" / "config.mk"):
+        text = path.read_text()
+        path.write_text(text.replace("\n", "\n\n", 1))
+        assert flow.stamp(root, version="asap7 1") != first, path.name
+        path.write_text(text)
+    assert flow.stamp(root, version="asap7 1") == first
+    (root / "flow" / "extra.tcl").write_text("")
+    assert flow.stamp(root, version="asap7 1") != first
+
+
+def test_stamp_changes_under_the_layout_fault(tmp_path):
+    root = project_copy(tmp_path / "copy")
+    work = root / "build" / "flow"
+    clean = flow.stamp(root)
+    stamped_layout(work, clean)
+    assert flow.layout_current(work, clean)
+    patch = flow.ROOT / "tests" / "faults" / "flow_adder_map.patch"
+    subprocess.run(["patch", "-s", "-p1", "--batch", "--forward", "-d", str(root), "-i", str(patch)], check=True)
+    patched = flow.stamp(root)
+    assert patched != clean
+    assert not flow.layout_current(work, patched)
+
+
+def test_missing_or_stale_layout_is_not_current(tmp_path):
+    work = tmp_path / "work"
+    assert not flow.layout_current(work, "0" * 64)
+    stamped_layout(work, "0" * 64)
+    assert flow.layout_current(work, "0" * 64)
+    assert not flow.layout_current(work, "1" * 64)
+    for kind, name in flow.LAYOUT_FILES:
+        path = flow.design_folder(work, kind) / name
+        path.unlink()
+        assert not flow.layout_current(work, "0" * 64), name
+        path.write_text("")
+
+
+def test_missing_report_means_a_rebuild(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "check_floorplan", lambda *args: None)
+    root = project_copy(tmp_path / "copy")
+    work = tmp_path / "work"
+    digest = flow.stamp(root)
+    stamped_layout(work, digest)
+    script = layout_stub(tmp_path)
+    assert not flow.layout(work, script=script, root=root)
+    assert not (tmp_path / "calls").exists()
+    (flow.design_folder(work, "reports") / "5_route_drc.rpt").unlink()
+    assert flow.layout(work, script=script, root=root)
+    assert (tmp_path / "calls").read_text().split() == ["floorplan", "finish"]
+    assert flow.layout_current(work, digest)
+
+
+@pytest.mark.parametrize("step", ["floorplan", "finish"])
+def test_failed_build_leaves_no_valid_stamp(tmp_path, monkeypatch, step):
+    monkeypatch.setattr(flow, "check_floorplan", lambda *args: None)
+    root = project_copy(tmp_path / "copy")
+    work = tmp_path / "work"
+    stamped_layout(work, flow.stamp(root))
+    sdc = root / "flow" / "rx_ctrl.sdc"
+    sdc.write_text(sdc.read_text() + "\n")
+    with pytest.raises(flow.FlowError, match=f"{step} failed with exit code 3"):
+        flow.layout(work, script=layout_stub(tmp_path, fail_at=step), root=root)
+    assert not (work / flow.STAMP).exists()
+    assert not flow.layout_current(work, flow.stamp(root))
+
+
+def test_bench_says_where_its_layout_came_from(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "check_floorplan", lambda *args: None)
+    monkeypatch.setattr(flow, "figures", lambda *args: None)
+    root = project_copy(tmp_path / "copy")
+    work = tmp_path / "work"
+    script = layout_stub(tmp_path)
+    flow.bench(work, script=script, root=root)
+    assert "layout built here" in capsys.readouterr().err
+    flow.bench(work, script=script, root=root)
+    assert "layout reused from" in capsys.readouterr().err
+    assert (tmp_path / "calls").read_text().split() == ["floorplan", "finish"]
+
+
+def test_lock_holds_off_a_second_process(tmp_path):
+    work = tmp_path / "work"
+    probe = ("import fcntl, sys\n"
+             "with open(sys.argv[1], 'a') as handle:\n"
+             "    try:\n"
+             "        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)\n"
+             "    except BlockingIOError:\n"
+             "        sys.exit(9)\n")
+    with flow.locked(work):
+        assert subprocess.run([sys.executable, "-c", probe, str(work / flow.LOCK)]).returncode == 9
+    assert subprocess.run([sys.executable, "-c", probe, str(work / flow.LOCK)]).returncode == 0

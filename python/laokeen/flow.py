@@ -1,6 +1,8 @@
 """Flow bench: rx_ctrl through the kit's stock OpenROAD flow, timed one corner at a time, with its routing violations."""
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -9,6 +11,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,6 +22,13 @@ PLATFORM = "asap7"
 DESIGN = "rx_ctrl"
 VARIANT = "base"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+
+# what the bench reads of a layout, by flow folder
+LAYOUT_FILES = (("results", "2_floorplan.odb"), ("results", "6_final.odb"), ("results", "6_final.spef"),
+                ("logs", "6_report.json"), ("logs", "5_2_route.json"), ("reports", "5_route_drc.rpt"))
+STAMP = "layout.stamp"
+LOCK = "layout.lock"
+TOOLS = (("openroad", "-version"), ("yosys", "-V"))
 
 # each corner's libraries carry its process corner in their names
 CORNERS = {"slow": "_SS_", "fast": "_FF_"}
@@ -312,9 +322,8 @@ def read(path):
     return path.read_text()
 
 
-def work_home():
-    signoff = os.environ.get("SIGNOFF_DIR")
-    return Path(signoff) / "flow" if signoff else ROOT / "build" / "flow"
+def work_home(root=ROOT):
+    return Path(root) / "build" / "flow"
 
 
 def design_folder(work, kind):
@@ -340,24 +349,137 @@ def run_sta(work, stage, corner, log, script=SCRIPT):
     return parse_timing(read(report), stage, corner)
 
 
-def bench(work, keep=False, out=sys.stdout, script=SCRIPT):
-    work = Path(work)
-    if not keep:
-        for name in FLOW_FOLDERS:
-            shutil.rmtree(design_folder(work, name), ignore_errors=True)
-    work.mkdir(parents=True, exist_ok=True)
-    log = work / "flow.log"
-    log.write_text("")
-    env = os.environ | {"WORK_HOME": str(work)}
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+def flow_inputs(root=ROOT):
+    """Every project file that the flow reads: the RTL and the flow folder, SDC included."""
+    root = Path(root)
+    files = sorted((root / "rtl").glob("*.sv"))
+    if not files:
+        raise FlowError(f"{root / 'rtl'} holds no RTL")
+    scripts = sorted(path for path in (root / "flow").rglob("*") if path.is_file() and "__pycache__" not in path.parts)
+    if not scripts:
+        raise FlowError(f"{root / 'flow'} is empty")
+    return files + scripts
 
+
+def platform_version(tools=TOOLS):
+    """The installed flow and kit as far as they can be named cheaply: the tools' versions and the
+    platform's configuration."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise FlowError("FLOW_HOME is not set")
+    lines = [f"flow {home}"]
+    for path in (Path(home) / "Makefile", Path(home) / "platforms" / PLATFORM / "config.mk"):
+        lines.append(f"{path.name} {hashlib.sha256(read(path).encode()).hexdigest()}")
+    for tool, option in tools:
+        try:
+            result = subprocess.run([tool, option], capture_output=True, text=True, timeout=60)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise FlowError(f"{tool} {option}: {error}") from None
+        if result.returncode != 0 or not result.stdout.strip():
+            raise FlowError(f"{tool} {option} gave no version")
+        lines.append(f"{tool} {result.stdout.strip()}")
+    return "\n".join(lines)
+
+
+def stamp(root=ROOT, version=None):
+    """Hash of the flow's inputs, each under its path in the project, and of the installed flow."""
+    root = Path(root)
+    digest = hashlib.sha256()
+    for path in flow_inputs(root):
+        content = path.read_bytes()
+        digest.update(f"{path.relative_to(root)} {len(content)}\n".encode())
+        digest.update(content)
+    digest.update((platform_version() if version is None else version).encode())
+    return digest.hexdigest()
+
+
+def layout_current(work, digest):
+    """True only if the folder's stamp is this digest and every file that the bench reads is there."""
+    path = Path(work) / STAMP
+    if not path.is_file() or path.read_text().strip() != digest:
+        return False
+    return all((design_folder(work, kind) / name).is_file() for kind, name in LAYOUT_FILES)
+
+
+@contextmanager
+def locked(work):
+    """Exclusive use of a flow folder, held until the block ends; a second process waits."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    with open(work / LOCK, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            print(f"flow: waiting for the layout in {work}", file=sys.stderr, flush=True)
+            fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def check_floorplan(work, log, script=SCRIPT):
     # constraints first, on the floorplan, where a slip costs least
-    run_step(script, ["floorplan"], log, env)
     for corner in CORNERS:
         check_constraints(run_sta(work, "floorplan", corner, log, script))
         print(f"flow: {corner} constraints read back after floorplan", file=sys.stderr, flush=True)
 
+
+def build(work, digest, log, keep=False, script=SCRIPT):
+    """The flow from RTL to the finished layout; the stamp is written only once every step has passed."""
+    work = Path(work)
+    (work / STAMP).unlink(missing_ok=True)
+    if not keep:
+        for name in FLOW_FOLDERS:
+            shutil.rmtree(design_folder(work, name), ignore_errors=True)
+    env = os.environ | {"WORK_HOME": str(work)}
+    run_step(script, ["floorplan"], log, env)
+    check_floorplan(work, log, script)
     run_step(script, ["finish"], log, env)
+    missing = [name for kind, name in LAYOUT_FILES if not (design_folder(work, kind) / name).is_file()]
+    if missing:
+        raise FlowError(f"the flow ended without {', '.join(missing)}")
+    (work / STAMP).write_text(digest + "\n")
+
+
+def layout(work, keep=False, script=SCRIPT, root=ROOT):
+    """Build the layout into the folder unless its stamp shows it current."""
+    work = Path(work)
+    with locked(work):
+        digest = stamp(root)
+        log = work / "flow.log"
+        if not keep and layout_current(work, digest):
+            print(f"flow: layout in {work} is current (stamp {digest[:12]})", file=sys.stderr)
+            return False
+        log.write_text("")
+        build(work, digest, log, keep, script)
+        print(f"flow: layout built in {work} (stamp {digest[:12]})", file=sys.stderr)
+        return True
+
+
+def bench(work, keep=False, out=sys.stdout, script=SCRIPT, root=ROOT):
+    work = Path(work)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with locked(work):
+        digest = stamp(root)
+        log = work / "flow.log"
+        if not keep and layout_current(work, digest):
+            with open(log, "a") as stream:
+                stream.write(f"\n### layout reused, stamp {digest}\n")
+            print(f"flow: layout reused from {work} (stamp {digest[:12]})", file=sys.stderr, flush=True)
+            check_floorplan(work, log, script)
+        else:
+            log.write_text("")
+            print(f"flow: layout built here in {work} (stamp {digest[:12]})", file=sys.stderr, flush=True)
+            build(work, digest, log, keep, script)
+        figures(work, log, out, script)
+
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
+    print(f"flow: {cpu / 60:.1f} CPU minutes in the flow and its timing", file=sys.stderr)
+
+
+def figures(work, log, out=sys.stdout, script=SCRIPT):
     slacks = {}
     for corner in CORNERS:
         timing = run_sta(work, "final", corner, log, script)
@@ -372,14 +494,11 @@ def bench(work, keep=False, out=sys.stdout, script=SCRIPT):
     if counted != violations:
         raise FlowError(f"the DRC report lists {violations} violations and the router counted {counted:g}")
 
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = end.ru_utime - start.ru_utime + end.ru_stime - start.ru_stime
     for corner in CORNERS:
         setup, hold = slacks[corner]
         print(f"setup_slack_{corner}_ns = {setup:.4f}", file=out)
         print(f"hold_slack_{corner}_ns = {hold:.4f}", file=out)
     print(f"route_violations = {violations}", file=out, flush=True)
-    print(f"flow: {cpu / 60:.1f} CPU minutes in the flow and its timing", file=sys.stderr)
 
 
 # routing layers of the kit's GDS with the colours they are drawn in, lowest first
@@ -414,9 +533,10 @@ def plot(gds, out, size=640):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run rx_ctrl through the stock flow and print its slacks and violations.")
-    parser.add_argument("--work", type=Path, help="flow folder (default: signoff's, else build/flow)")
-    parser.add_argument("--keep", action="store_true", help="reuse what an earlier run left in the flow folder")
+    parser.add_argument("--work", type=Path, help="flow folder (default: build/flow)")
+    parser.add_argument("--keep", action="store_true", help="run the flow over what an earlier run left in the folder")
     commands = parser.add_subparsers(dest="command")
+    commands.add_parser("layout", help="build the layout and its stamp, without the bench's timing")
     drawing = commands.add_parser("plot", help="draw the routed block as a PNG")
     drawing.add_argument("--out", type=Path, default=ROOT / "doc" / "rx_ctrl_layout.png")
     args = parser.parse_args(argv)
@@ -424,6 +544,8 @@ def main(argv=None):
     try:
         if args.command == "plot":
             plot(design_folder(work, "results") / "6_final.gds", args.out)
+        elif args.command == "layout":
+            layout(work, args.keep)
         else:
             bench(work, args.keep)
     except FlowError as error:

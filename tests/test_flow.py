@@ -445,3 +445,15 @@ def test_lock_holds_off_a_second_process(tmp_path):
     with flow.locked(work):
         assert subprocess.run([sys.executable, "-c", probe, str(work / flow.LOCK)]).returncode == 9
     assert subprocess.run([sys.executable, "-c", probe, str(work / flow.LOCK)]).returncode == 0
+
+
+def test_flow_step_drops_the_stamp_and_timing_keeps_it(tmp_path):
+    (tmp_path / "Makefile").write_text("%:\n\t@true\n")
+    work = tmp_path / "work"
+    work.mkdir()
+    env = os.environ | {"FLOW_HOME": str(tmp_path), "WORK_HOME": str(work)}
+    (work / flow.STAMP).write_text("0" * 64 + "\n")
+    subprocess.run([str(flow.SCRIPT), "run", "RUN_SCRIPT=x.tcl"], env=env, check=True, capture_output=True)
+    assert (work / flow.STAMP).exists()
+    subprocess.run([str(flow.SCRIPT), "do-5_2_route"], env=env, check=True, capture_output=True)
+    assert not (work / flow.STAMP).exists()

@@ -36,9 +36,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # global route layers and their derating
 export FASTROUTE_TCL = $(project)/flow/fastroute.tcl
 
-# ck1g's driver and port net
+# ck1g's driver and port net; these hooks and global route also drop to one thread
 export PRE_GLOBAL_PLACE_TCL = $(project)/flow/keep_ck1g.tcl
 export PRE_CTS_TCL = $(project)/flow/pre_cts.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(project)/flow/one_thread.tcl
 
 # repair
 export HOLD_SLACK_MARGIN = 10

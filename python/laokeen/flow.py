@@ -540,7 +540,7 @@ def main(argv=None):
     drawing = commands.add_parser("plot", help="draw the routed block as a PNG")
     drawing.add_argument("--out", type=Path, default=ROOT / "doc" / "rx_ctrl_layout.png")
     args = parser.parse_args(argv)
-    work = args.work or work_home()
+    work = (args.work or work_home()).resolve()
     try:
         if args.command == "plot":
             plot(design_folder(work, "results") / "6_final.gds", args.out)

@@ -178,7 +178,7 @@ Resizing and detailed placement, which kept two threads, also took about 25% les
 
 The layout fault (`tests/faults/flow_adder_map.patch`) is planted in a copy of the project and its build, so the copy holds the clean layout and its stamp. The patch changes `flow/config.mk`, so the copy's hash differs from its stamp and the flow bench builds the layout again in the copy. `tests/test_flow.py` shows this with the patch applied to a temporary copy, and it also checks that a changed input changes the stamp, that a missing report causes a rebuild, that a build failing in its floorplan or in its later steps leaves no stamp, and that the lock holds off a second process. The release was not run.
 
-With the layout started right after the build, the flow no longer starts 17 minutes into signoff's run. The bench's own timing sessions take about 1.7 CPU minutes when the layout is reused. A whole CI run was not made, so the effect on CI's wall time is an estimate: on four threads run N's configuration should take about 27 minutes of wall time (run N's detailed routing scaled by the 3.65 CPU minutes per minute that CI's router reached, plus run N's other steps), and it ends that long after the build instead of at about 41 minutes.
+With the layout started right after the build, the flow no longer starts 17 minutes into signoff's run. Run a second time on run N's folder, the flow bench reused the layout and printed the same figures in 1.0 CPU minute and 42 s of wall time. A whole CI run was not made, so the effect on CI's wall time is an estimate: on four threads run N's configuration should take about 27 minutes of wall time (run N's detailed routing scaled by the 3.65 CPU minutes per minute that CI's router reached, plus run N's other steps), and it ends that long after the build instead of at about 41 minutes.
 
 ## Open
 

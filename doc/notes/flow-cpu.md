@@ -137,7 +137,7 @@ Run H's DRC report after iteration 0 was read against the nets of its global rou
 | end-of-line spacing | 0 | 66 | 7 | 0 | 0 | 0 |
 | cut spacing table | 0 | 0 | 0 | 0 | 0 | 21 |
 
-The keep-outs are spread over the ordinary logic cells in proportion to their numbers (AO21x1, AND3x1, OR3x1, OA21x2, NAND2x1 and BUFx2 lead), and no cell type or module stands out. The kit's M2 carries an end-of-line keep-out of 25 nm with corner extensions, an end-to-end spacing of 31 nm and rectangles only, and every connection to an M1 pin leaves a short M2 landing whose two ends carry these rules. This would explain why a block of 9300 instances starts with about one violation for every five instances whatever its density, as the 2062 to 2130 of the first round at 49% and 38% utilisation did. The recheck markers are concentrated instead. 490 of the 733 lie on 65 nets with ten or more pins, mostly the buffered reset and clock nets, and 152 on the 63 clock nets (48 on `clknet_0_ck1g` alone). Moving the clock nets down to M2 (run M) removed 9 violations, so the clock nets' layers are not the cause either.
+The keep-outs are spread over the ordinary logic cells roughly in proportion to their numbers (AO21x1, AND3x1, OR3x1, OA21x2, NAND2x1 and BUFx2 lead), and no cell type stands out. The kit's M2 carries an end-of-line keep-out of 25 nm with corner extensions, an end-to-end spacing of 31 nm and rectangles only, and every connection to an M1 pin leaves a short M2 landing whose two ends carry these rules. This would explain why a block of 9300 instances starts with about one violation for every five instances whatever its density, as the 2062 to 2130 of the first round at 49% and 38% utilisation did. The recheck markers are concentrated instead. 490 of the 733 lie on 65 nets with ten or more pins, mostly buffered high-fanout nets and clock nets, and 152 on the 63 clock nets (48 on `clknet_0_ck1g` alone). Moving the clock nets down to M2 (run M) removed 9 violations, so the clock nets' layers are not the cause either.
 
 ## Netlist
 

@@ -86,15 +86,6 @@ module tb_rx_ctrl;
     end
   endtask
 
-  function automatic real pulse(input real tau);
-    real position;
-    integer k;
-    position = (tau + 2.0) * 64.0;
-    if (position <= 0.0 || position >= 384.0) return 0.0;
-    k = $rtoi(position);
-    return pulse_table[k] + (position - k) * (pulse_table[k + 1] - pulse_table[k]);
-  endfunction
-
   // levels of the pattern in use over one period, since a symbol repeats every 32 or 127 from n = 0
   real    level_table [Symbols];
   integer period;
@@ -105,34 +96,37 @@ module tb_rx_ctrl;
     for (k = 0; k < period; k = k + 1) level_table[k] = level(mode_now, pre_now, post_now, period + k);
   endtask
 
-  // the slicers call this eight times a ck2g edge, so the levels come from the table and pulse() is written
-  // out with its own arithmetic, which keeps every sample equal to that of the plain sum
-  function automatic real signal(input real time_ps);
-    real tau, position;
+  // received signal at tau UI, the symbols' levels times the pulse interpolated in its table
+  // the slicers call this eight times a ck2g edge and pilot_peak() 512 times a pattern change, so the levels
+  // come from the table wherever n > 0, and a zero level is skipped because its term adds a signed zero that
+  // leaves the sum as it is
+  function automatic real received(input real tau);
+    real position, value, y;
     integer n, first, k;
-    real y;
-    tau = (time_ps - T0) / (Ui * ui_tx) - delay_ui;
     first = $rtoi(tau);
     y = 0.0;
     for (n = first - 4; n <= first + 2; n = n + 1) begin
+      value = n > 0 ? level_table[n % period] : level(mode_now, pre_now, post_now, n);
+      if (value == 0.0) continue;
       position = (tau - n + 2.0) * 64.0;
       if (position <= 0.0 || position >= 384.0) continue;
       k = $rtoi(position);
-      y = y + (n > 0 ? level_table[n % period] : level(mode_now, pre_now, post_now, n))
-              * (pulse_table[k] + (position - k) * (pulse_table[k + 1] - pulse_table[k]));
+      y = y + value * (pulse_table[k] + (position - k) * (pulse_table[k + 1] - pulse_table[k]));
     end
     return y;
   endfunction
 
+  function automatic real signal(input real time_ps);
+    return received((time_ps - T0) / (Ui * ui_tx) - delay_ui);
+  endfunction
+
   // the pilot's peak over one period, either polarity
   function automatic real pilot_peak(input logic negative);
-    real y, peak, tau;
-    integer k, n;
+    real y, peak;
+    integer k;
     peak = 0.0;
     for (k = 0; k < 256; k = k + 1) begin
-      tau = 64.0 + k / 8.0;
-      y = 0.0;
-      for (n = $rtoi(tau) - 4; n <= $rtoi(tau) + 2; n = n + 1) y = y + level(mode_now, pre_now, post_now, n) * pulse(tau - n);
+      y = received(64.0 + k / 8.0);
       if (negative) y = -y;
       if (y > peak) peak = y;
     end

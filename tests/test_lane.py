@@ -1,9 +1,11 @@
 import io
+import re
+import subprocess
 
 import numpy as np
 import pytest
 
-from laokeen import lane
+from laokeen import lane, tx
 
 UI = lane.UI
 
@@ -198,3 +200,68 @@ def test_lane_deck_runs_at_the_lane_step_to_the_stop_given(tmp_path, monkeypatch
     assert text.splitlines().count(f".tran {lane.STEP:.3g} 2.5e-09") == 1
     assert "pre -4/32, post -6/32, interpolator code 1, threshold code 14" in text.splitlines()[0]
     assert "v(ck2g)" in vectors
+
+
+# transmitter
+def behavioural_points(text):
+    joined = re.sub(r"\n\+", " ", text)
+    sources = {}
+    for name, body in re.findall(r"^(bemf[pn]) emf[pn] 0 v=pwl\(time, (.*)\)$", joined, re.MULTILINE):
+        fields = [float(field) for field in body.split(",")]
+        sources[name] = list(zip(fields[0::2], fields[1::2]))
+    return sources
+
+
+def test_transmitter_keeps_the_points_and_load_of_the_bench_tx():
+    levels = tx.fir(tx.pattern("prbs7", 60), -4, -5)
+    text = lane.transmitter("bench_tx", levels)
+    sources = behavioural_points(text)
+    points = tx.waveform(levels, t0=lane.T0)
+    assert len(points) > 60
+    points.append((points[-1][0] + lane.UI, points[-1][1]))
+    for name, sign in (("bemfp", 1.0), ("bemfn", -1.0)):
+        assert np.array(sources[name]) == pytest.approx(np.array(points) * [1.0, sign], abs=1e-18)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bench_tx txp txn" and lines[-1] == ".ends bench_tx"
+    assert {"rsrcp emfp txp 50", "rsrcn emfn txn 50", "cpadp txp 0 200f", "cpadn txn 0 200f"} <= set(lines)
+    assert "vemf" not in text
+
+
+def test_transmitter_refuses_an_empty_pattern():
+    with pytest.raises(ValueError):
+        lane.transmitter("bench_tx", [])
+
+
+def test_transmitter_matches_the_pwl_source_in_ngspice(tmp_path):
+    # unequal levels and both signs, so a swapped leg, a scale or a shifted point shows
+    levels = tx.fir([0, 1, 0, 0, -1, -1, 0, 1, 1, -1], -4, -6)
+    (tmp_path / "sources.spice").write_text(lane.transmitter("behavioural_tx", levels)
+                                            + tx.subcircuit("pwl_tx", levels, t0=lane.T0))
+    # the end of every bit, where the pad has settled, and the middle of every ramp
+    ends = [lane.T0 + (n + 1) * lane.UI - 15e-12 for n in range(len(levels))]
+    times = [time for end in ends for time in (end, end + 15e-12)]
+    measures = "\n".join(f".meas tran {name}{k} find v({name}) at={time}"
+                         for k, time in enumerate(times) for name in ("behavioural", "pwl"))
+    (tmp_path / "deck.sp").write_text(
+        "* both bench transmitters into matched 50 ohm legs\n.include sources.spice\n"
+        "xb bp bn behavioural_tx\nxp pp pn pwl_tx\n"
+        "rbp bp 0 50\nrbn bn 0 50\nrpp pp 0 50\nrpn pn 0 50\n"
+        "ebehavioural behavioural 0 bp bn 1\nepwl pwl 0 pp pn 1\n"
+        f".tran 0.5p {times[-1] + 50e-12}\n{measures}\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = {name: float(value) for name, value in re.findall(r"^(\w+\d+)\s+=\s+(\S+)", run.stdout, re.MULTILINE)}
+    assert len(found) == 2 * len(times), run.stdout + run.stderr
+    for n, level in enumerate(levels):
+        assert found[f"pwl{2 * n}"] == pytest.approx(0.225 * level, abs=1e-4)
+    for k in range(len(times)):
+        assert found[f"behavioural{k}"] == pytest.approx(found[f"pwl{k}"], abs=1e-3)
+
+
+def test_lane_deck_drives_the_behavioural_transmitter_and_skips_plain_newton(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "channel", lambda name: tmp_path / f"{name}.spice")
+    bench = lane.Bench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", 0.7)
+    text, _ = lane.lane_deck(bench, 40, -4, -6, 1, 14, 2.5e-9)
+    lines = text.splitlines()
+    assert sum(line.startswith(("bemfp ", "bemfn ")) for line in lines) == 2
+    assert not any(line.startswith("vemf") for line in lines)
+    assert f".option itl2={lane.SOURCE_STEP_ITERATIONS} noopiter" in lines

@@ -71,6 +71,28 @@ def threshold_code(level, vdd, mid):
 
 # the whole lane
 
+def transmitter(name, levels):
+    """tx.subcircuit with each EMF a behavioural source through the same PWL points.
+
+    A PWL source sets a breakpoint at every corner, and after each one ngspice restarted from a step under 0.5 ps,
+    which gave the lane transient about a quarter of its time points. A behavioural source sets none.
+    """
+    # pwl() carries its last slope on past the last point, so a flat segment ends it
+    points = tx.waveform(levels, t0=T0)
+    points.append((points[-1][0] + UI, points[-1][1]))
+    lines = [f".subckt {name} txp txn"]
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        pairs = [f"{time:.10g}, {sign * volts + 0.0:.10g}" for time, volts in points]
+        rows = [", ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+        lines.append(f"bemf{side} emf{side} 0 v=pwl(time, " + ",\n+ ".join(rows) + ")")
+    lines += [f"rsrcp emfp txp {tx.SOURCE_RESISTANCE:g}",
+              f"rsrcn emfn txn {tx.SOURCE_RESISTANCE:g}",
+              f"cpadp txp 0 {tx.PAD_CAPACITANCE * 1e15:g}f",
+              f"cpadn txn 0 {tx.PAD_CAPACITANCE * 1e15:g}f",
+              f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
 def lane_deck(bench, bits, pre, post, code, threshold_code, stop):
     levels = tx.fir(tx.pattern("prbs7", bits), pre, post)
     q, si, sq = picode.controls(code)
@@ -84,7 +106,7 @@ def lane_deck(bench, bits, pre, post, code, threshold_code, stop):
         f"* whole lane, long channel, prbs7, pre {pre}/32, post {post}/32, interpolator code {code}, "
         f"threshold code {threshold_code}",
         bench.includes(*(spice_level(level) for level in LEVELS), channel("ch_long")),
-        tx.subcircuit("bench_tx", levels, t0=T0),
+        transmitter("bench_tx", levels),
         "xtx txp txn bench_tx",
         "xch txp txn chp chn ch_long",
         "cacp chp padp 100n",
@@ -102,7 +124,8 @@ def lane_deck(bench, bits, pre, post, code, threshold_code, stop):
         "* with the clocks held at the rails, source stepping ran out of its 50 iterations a step at ss with",
         "* every wire load doubled and of 200 at tt on the revised ladder, and the transient fallback failed",
         "* too, so each step gets 500",
-        f".option itl2={SOURCE_STEP_ITERATIONS}",
+        "* plain newton fails here before source stepping and took half of the operating point's time",
+        f".option itl2={SOURCE_STEP_ITERATIONS} noopiter",
         f".tran {STEP:.3g} {stop:.4g}",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata lane.txt {' '.join(vectors)}", ".endc", ".end"])

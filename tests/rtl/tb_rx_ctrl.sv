@@ -100,12 +100,13 @@ module tb_rx_ctrl;
   // the slicers call this eight times a ck2g edge and pilot_peak() 512 times a pattern change, so the levels
   // come from the table wherever n > 0, and a zero level is skipped because its term adds a signed zero that
   // leaves the sum as it is
+  // for tau >= 0 the symbol first - 4 lies at 4 UI or more, past the table, so the sum starts at first - 3
   function automatic real received(input real tau);
     real position, value, y;
     integer n, first, k;
     first = $rtoi(tau);
     y = 0.0;
-    for (n = first - 4; n <= first + 2; n = n + 1) begin
+    for (n = tau < 0.0 ? first - 4 : first - 3; n <= first + 2; n = n + 1) begin
       value = n > 0 ? level_table[n % period] : level(mode_now, pre_now, post_now, n);
       if (value == 0.0) continue;
       position = (tau - n + 2.0) * 64.0;

@@ -117,10 +117,6 @@ module tb_rx_ctrl;
     return y;
   endfunction
 
-  function automatic real signal(input real time_ps);
-    return received((time_ps - T0) / (Ui * ui_tx) - delay_ui);
-  endfunction
-
   // the pilot's peak over one period, either polarity
   function automatic real pilot_peak(input logic negative);
     real y, peak;
@@ -200,7 +196,7 @@ module tb_rx_ctrl;
   always @(posedge ck2g) begin
     for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1) begin
       sample_time = sample * Ui + steps * 125.0 / 64.0;
-      y = signal(sample_time) + $dist_normal(seed, 0, 100) * noise_mv / 100.0;
+      y = received((sample_time - T0) / (Ui * ui_tx) - delay_ui) + $dist_normal(seed, 0, 100) * noise_mv / 100.0;
       din[bit_index] <= y > 0.0;
       ein[bit_index] <= y > 6.0 * lad_th;
       sample = sample + 1;

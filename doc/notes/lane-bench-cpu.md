@@ -1,6 +1,6 @@
 # Lane bench CPU
 
-The lane transient runs the whole slice on transistors (1487 devices) over the long channel for 193 bits of PRBS7 and compares 144 of them. It took 358 CPU s of a 569 CPU s bench at tt (`python -m laokeen.lane --corner tt`, schematic, commit ca9683d), and in the clean-clone CI of that commit about 330 to 540 s, against the 5.5 CPU minutes that the Budgets table of the architecture leaves it after the characterisation.
+The lane transient runs the whole slice on transistors (1487 devices) over the long channel for 193 bits of PRBS7 and compares 144 of them. It took 358 CPU s of a 569 CPU s bench at tt (`python -m laokeen.lane --corner tt`, schematic, the code of commit ca9683d), and in the clean-clone CI of that commit about 330 to 540 s, against the 5.5 CPU minutes that the Budgets table of the architecture leaves it after the characterisation.
 
 ## Where the time goes
 
@@ -11,7 +11,7 @@ The deck was run again by hand from the tt run's folder with `rusage all` added,
 | operating point, source stepping | | 1965 | about 39 |
 | transient, 11.87 ns | 3864 | 14869 | about 320 |
 
-Matrix load took 85 to 90% of every run, and factor and solve the rest, so the CPU follows the number of Newton iterations times the devices loaded. ngspice loads every device at every iteration, so the blocks share the load as their device counts do: the ladder 35%, the interpolator 16%, the detector 15% and the front end, clock buffer and deserialiser together 34%. The ladder and the detector are idle in mission mode but cannot leave the deck, because the lane judges every block on transistors. The detector is already disabled by its own enable (`pk_en` low, as the logic leaves it after its last reading), and the bench holds the comparator's clock and the reading and reference codes low.
+Matrix load took 85 to 90% of every run, and factor and solve the rest, so the CPU follows the number of Newton iterations times the devices loaded. ngspice loads every device at every iteration, so the blocks share the load as their device counts do: the ladder 35%, the interpolator 16%, the detector 15% and the front end, clock buffer and deserialiser together 34%. The ladder only holds the error slicers' threshold in mission mode and the detector is idle, but neither can leave the deck, because the lane judges every block on transistors. The detector is already disabled by its own enable (`pk_en` low, as the logic leaves it after its last reading), and the bench holds the comparator's clock and the reading and reference codes low.
 
 No time point was rejected, and the transient took 3.85 Newton iterations a point. The points were not set by truncation error. 2214 of the 3863 steps ran at the 4 ps maximum, while 335 were under 0.5 ps, 331 between 0.5 and 1 ps and 335 between 1.5 and 2 ps. Every corner of the transmitter's PWL EMFs is a breakpoint (two a symbol change, 329 within the run), and after each one ngspice restarted from a step under 0.5 ps and took three steps to reach 4 ps again. The two sine clock sources set none.
 
@@ -30,14 +30,18 @@ The operating point found without plain Newton matched the old one within 0.2 mV
 
 ## Figures
 
-The tt rows below are the bench's own `run()` from a scratch script that reused the characterisation of the tt run above and ran only the lane transient, so both decks had the same codes and the same centre. Every run shared the machine with seven or so other simulations, which makes CPU seconds somewhat longer than on an idle machine.
+The "before" rows at tt and ss are the bench's own `run()` from a scratch script that reused the characterisation of a finished run and ran only the lane transient with the old deck, so each pair had the same codes and the same centre. The tt pair reused the tt run above (its before row is that run), and the ss pair the ss run of `signoff sim signoff/rx.toml lane --corner ss -j 1` on this branch, whose lane rows are the ss after rows. Every run shared the machine with seven or so other simulations, which makes CPU seconds somewhat longer than on an idle machine.
 
-| Run, schematic | Errors | Bits | Eye height (mVppd) | Eye width (UI) | Energy (pJ/bit) | Model against transistors (%) | Transient (CPU s) | Newton iterations, time points |
-|---|---|---|---|---|---|---|---|---|
-| tt, before | 0 | 144 | 136.054 | 0.826456 | 0.261718 | 1.199 | 358 | |
-| tt, after | 0 | 144 | 136.069 | 0.825709 | 0.261688 | 1.210 | 247 | 12331, 2976 |
+| Run, schematic | Errors | Bits | Eye height (mVppd) | Eye width (UI) | Energy (pJ/bit) | Model against transistors (%) | Transient (CPU s) |
+|---|---|---|---|---|---|---|---|
+| tt, before | 0 | 144 | 136.054 | 0.826456 | 0.261718 | 1.199 | 358 |
+| tt, after | 0 | 144 | 136.069 | 0.825709 | 0.261688 | 1.210 | 247 |
+| ss, before | 0 | 144 | 122.968 | 0.792684 | 0.200347 | 1.645 | 310 |
+| ss, after | 0 | 144 | 122.938 | 0.791656 | 0.200359 | 1.621 | 229 |
+| ss with doubled wire load, CI of ca9683d | 0 | 144 | 147.0 | 0.841 | | | |
+| ss with doubled wire load, after | 0 | 144 | 146.781 | 0.840569 | | 4.887 | 248 |
 
-The codes were −4/32, −5/32, interpolator code 2 and threshold code 15 in every tt run, and the error slicers fired on 14.1% of the ones and none of the zeros. The deserialiser's latency moved from 252.9 to 253.3 ps.
+The largest moves are 0.03 mVppd of eye height and 0.0010 UI of eye width at ss, against the 1 mVppd and 0.01 UI allowed. The codes stayed −4/32, −5/32, interpolator code 2 and threshold code 15 at tt and −4/32, −6/32, 58 and 16 at ss. The error slicers fired on the same share of ones (14.1% at tt, 12.5% at ss) and never on zeros, and the deserialiser's latency moved by 0.3 ps at tt and 0.04 ps at ss. The run with doubled wire load trained to −4/32, −4/32, 57 and 18. At tt the transient took 12331 Newton iterations at 2976 time points after the change, against 14869 at 3864 before it, and at ss 14274 iterations at 3864 points before it.
 
 ## Tried and dropped
 

@@ -46,3 +46,40 @@ The whole suite was then run once more with the same command and `--durations=30
 | whole suite, CPU | 677 | 509 |
 
 The first three rows are pytest's durations, so they are wall time on one core.
+
+## At 1267 tests
+
+The suite had grown to 1267 tests, and the clean-clone CI of ca9683d took 601 s over it. The same command with `--durations=60` took 570 s of wall time and 502 CPU s (489 user, 13 system) at the start of this work, while other simulations kept the machine busy.
+
+| Tests | Time in that run (s) |
+|---|---|
+| `tests/rtl/test_rtl_rx_ctrl.py`, 18 runs of `tb_rx_ctrl` | 248 |
+| `tests/test_flow.py::test_period_slip_is_refused_after_floorplan` | 179 |
+| `tests/rtl/test_rtl_cdr.py`, two runs of `tb_cdr` | 51 |
+| `tests/test_model.py`, the Verilator build of the model probe | 34 |
+| `tests/test_channel.py::test_command_writes_and_checks_every_channel` | 12 |
+
+### The rx_ctrl testbench
+
+A profile of `vvp` on the normal run (`perf record`) put most of the time in function calls and in loading variables, each load costing a dynamic cast inside the simulator. Besides the slicer model, `pilot_peak()` summed 256 phases of seven symbols through `level()`, three calls of `symbol()` and `pulse()` each, twice at every pattern change. Three changes were made, all of which keep every sum bit for bit.
+
+| Change | Why the sums stay the same |
+|---|---|
+| `pilot_peak()` takes its sums from `received()`, the slicer model's own sum, which reads the level table | the table holds `level()` of every symbol after the first, and pilot peaks are taken from 64 UI on |
+| a symbol whose level is zero is skipped | its term is a signed zero, and adding one leaves the sum as it is |
+| for tau ≥ 0 the sum starts at symbol first − 3 | symbol first − 4 then lies at 4 UI or more, past the pulse table, where it was skipped already |
+
+Each of the 18 plusarg sets that the tests use was run with the old and the new bench (Icarus 13, the same binaries as the tests build), and each printed exactly the same lines apart from the `$finish` line. Their CPU time fell from 186.8 to 135.6 s with the first two changes (runs taken in turn, old and new), and the third took another 5 to 8% off the normal run.
+
+### The flow's floorplan test
+
+The test copies `rtl`, `flow` and `python`, patches ck2g's period to 5 ns and runs the flow bench, which must refuse the period after floorplan. Synthesis of the whole of rx_ctrl took about 60 CPU s of its 137, and the floorplan steps most of the rest. The slip is read from the clocks that the floorplan reports, so the copy now holds a shell of rx_ctrl instead of its logic (`tests/fixtures/flow/rx_ctrl_shell.sv`). The shell keeps every port and the real word deserialiser, which carries ck1g's named driver and the word registers that the constraints name, and drives every output from registers clocked by ck1g. The bench refused it with the same message, in 55.5 CPU s (the test's steps by hand).
+
+### Tried and dropped
+
+| Change | Result |
+|---|---|
+| `signal()` as a static function | no change, 25.6 against 23.7 CPU s on the normal run |
+| Verilator probe with its runtime at `-O0` (`OPT_SLOW`, `OPT_GLOBAL`) | build 23.4 against 24.0 CPU s, because parsing the C++ headers sets it |
+
+`tb_cdr` sums ten symbols through `$exp` for each of 16 samples a cycle, and no sample stays the same if the pulse is tabulated or cut short, so it was left as it is.

@@ -24,13 +24,13 @@ Plain Newton fails on the lane's operating point before source stepping starts. 
 | `.option noopiter`, so source stepping starts at once | `lane_deck()` |
 | transmitter EMFs as behavioural sources (`v=pwl(time, ...)`) through the same PWL points, which set no breakpoints | `lane.transmitter()` |
 
-The transmitter keeps the bench transmitter's 50 Ω source resistors and 200 fF pads, and a final flat segment holds the last level, because `pwl()` extends its last slope past the last point. A unit test runs both transmitters into matched 50 Ω loads in ngspice and finds every level of a three-tap pattern within 0.1 mV of the PWL transmitter, and within 1 mV of it in the middle of every edge.
+The transmitter keeps the bench transmitter's 50 Ω source resistors and 200 fF pads, and a final flat segment holds the last level, because `pwl()` extends its last slope past the last point. A unit test runs both transmitters into matched 50 Ω loads in ngspice, checks the PWL transmitter's levels of a three-tap pattern to 0.1 mV, and holds the behavioural one within 1 mV of it at the end of every bit and in the middle of every edge.
 
 The operating point found without plain Newton matched the old one within 0.2 mV on every one of the 1138 node voltages that ngspice printed (the 20 ps decks at tt). The behavioural transmitter put 2966 of the 2975 steps at 4 ps.
 
 ## Figures
 
-The "before" rows at tt and ss are the bench's own `run()` from a scratch script that reused the characterisation of a finished run and ran only the lane transient with the old deck, so each pair had the same codes and the same centre. The tt pair reused the tt run above (its before row is that run), and the ss pairs the two runs of `signoff sim signoff/rx.toml lane --corner ss -j 1` on this branch, whose lane rows are the ss after rows. Every run shared the machine with seven or so other simulations, which makes CPU seconds somewhat longer than on an idle machine.
+The before rows are the bench's own `run()` from a scratch script that reused the characterisation of a finished run and ran only the lane transient with the old deck, so each pair had the same codes and the same centre. At tt with nominal wire load the finished run was the tt run above, whose own figures are the before row. The other before rows reused the runs of `signoff sim signoff/rx.toml lane --corner ss -j 1` and `--corner tt -j 1` on this branch, whose own figures are the after rows. Every run shared the machine with seven or so other simulations, which makes CPU seconds somewhat longer than on an idle machine.
 
 | Run, schematic | Errors | Bits | Eye height (mVppd) | Eye width (UI) | Energy (pJ/bit) | Model against transistors (%) | Transient (CPU s) |
 |---|---|---|---|---|---|---|---|
@@ -40,13 +40,14 @@ The "before" rows at tt and ss are the bench's own `run()` from a scratch script
 | ss, after | 0 | 144 | 122.938 | 0.791656 | 0.200359 | 1.621 | 229 |
 | ss with doubled wire load, before | 0 | 144 | 147.035 | 0.841184 | | 5.052 | 301 |
 | ss with doubled wire load, after | 0 | 144 | 146.781 | 0.840569 | | 4.887 | 248 |
+| tt with doubled wire load, before | 0 | 144 | 116.964 | 0.804588 | | 1.066 | 327 |
 | tt with doubled wire load, after | 0 | 144 | 116.994 | 0.803824 | | 1.092 | 237 |
 | ff, CI of ca9683d | 0 | 144 | 119.9 | 0.832 | 0.356 | 0.96 | |
 | ff, after | 0 | 144 | 119.903 | 0.832046 | 0.355404 | 0.930 | 304 |
 
 The largest moves are 0.25 mVppd of eye height at ss with doubled wire load and 0.0010 UI of eye width at ss, against the 1 mVppd and 0.01 UI allowed. The codes stayed −4/32, −5/32, interpolator code 2 and threshold code 15 at tt and −4/32, −6/32, 58 and 16 at ss. The error slicers fired on the same share of ones (14.1% at tt, 12.5% at ss) and never on zeros, and the deserialiser's latency moved by 0.3 ps at tt and 0.04 ps at ss. The runs with doubled wire load trained to −4/32, −4/32, 57 and 18 at ss and to −4/32, −6/32, 0 and 15 at tt.
 
-`signoff sim signoff/rx.toml lane --corner tt -j 1` on this branch printed the tt after row to the last digit, with 206 CPU s of transient in a bench of 403 CPU s (196 of them characterisation), and its run with doubled wire load the row above. The ss run took 337 CPU s for the whole bench with nominal wire load (107 of characterisation) and 446 with doubled wire load (196). The ff row came from `python -m laokeen.lane --corner ff` on this branch, in 519 CPU s (214 of characterisation), at −4/32, −5/32, 6 and 12. Its transient is the longest at 304 CPU s, which leaves it 8% under the 330 s. At tt the transient took 12331 Newton iterations at 2976 time points after the change, against 14869 at 3864 before it, and at ss 14274 iterations at 3864 points before it.
+`signoff sim signoff/rx.toml lane --corner tt -j 1` on this branch printed the tt after row to the last digit, with 206 CPU s of transient in a bench of 403 CPU s (196 of them characterisation), and 444 CPU s with doubled wire load (206). The ss run took 337 CPU s for the whole bench with nominal wire load (107 of characterisation) and 446 with doubled wire load (196). The ff row came from `python -m laokeen.lane --corner ff` on this branch, in 519 CPU s (214 of characterisation), at −4/32, −5/32, 6 and 12. Its transient is the longest at 304 CPU s, which leaves it 8% under the 330 s. At tt the transient took 12331 Newton iterations at 2976 time points after the change, against 14869 at 3864 before it. Before it the ss run took 14274 iterations at 3864 points, and the runs with doubled wire load 13664 at 3759 (ss) and 14708 at 3859 (tt).
 
 ## Tried and dropped
 

@@ -83,3 +83,23 @@ The test copies `rtl`, `flow` and `python`, patches ck2g's period to 5 ns and ru
 | Verilator probe with its runtime at `-O0` (`OPT_SLOW`, `OPT_GLOBAL`) | build 23.4 against 24.0 CPU s, because parsing the C++ headers sets it |
 
 `tb_cdr` sums ten symbols through `$exp` for each of 16 samples a cycle, and no sample stays the same if the pulse is tabulated or cut short, so it was left as it is.
+
+### One BLAS thread
+
+OpenBLAS starts a thread for every core, and on a busy machine its threads spun for far more CPU than they saved. The channel fit of `ch_long` took 13.3 CPU s and 5.0 s of wall time with the default threads and 2.0 and 0.8 s on one thread, and the channel command's test took 42.7 s in one run of the whole suite against 11.8 s in another. `tests/conftest.py` now sets `OPENBLAS_NUM_THREADS`, `OMP_NUM_THREADS` and `MKL_NUM_THREADS` to 1 where they are not set already.
+
+### After
+
+The whole suite was run once more with the same command and `--durations=30`, with four new lane tests (1271 tests). It passed in 348 s of wall time and 344 CPU s (333 user, 11 system), against 570 s and 502 CPU s before, while the machine was less busy than in the first run. That is still over the 5 CPU minutes that CI's budget leaves the unit tests.
+
+| Tests | Before (s) | After (s) |
+|---|---|---|
+| `tests/rtl/test_rtl_rx_ctrl.py` | 248 | 167 |
+| `tests/test_flow.py::test_period_slip_is_refused_after_floorplan` | 179 | 73 |
+| `tests/rtl/test_rtl_cdr.py` | 51 | 33 |
+| `tests/test_model.py`, probe build | 34 | 27 |
+| `tests/test_channel.py::test_command_writes_and_checks_every_channel` | 12 | 12 |
+| whole suite, wall | 570 | 348 |
+| whole suite, CPU | 502 | 344 |
+
+The rows of single tests are pytest's durations, so they are wall time on one core, and the cdr and model rows moved with the machine's load alone.

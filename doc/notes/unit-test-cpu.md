@@ -69,7 +69,7 @@ A profile of `vvp` on the normal run (`perf record`) put most of the time in fun
 | a symbol whose level is zero is skipped | its term is a signed zero, and adding one leaves the sum as it is |
 | for tau ≥ 0 the sum starts at symbol first − 3 | symbol first − 4 then lies at 4 UI or more, past the pulse table, where it was skipped already |
 
-Each of the 18 plusarg sets that the tests use was run with the old and the new bench (Icarus 13, the same binaries as the tests build), and each printed exactly the same lines apart from the `$finish` line. Their CPU time fell from 186.8 to 135.6 s with the first two changes (runs taken in turn, old and new), and the third took another 5 to 8% off the normal run.
+Each of the 18 plusarg sets that the tests use was run with the old and the new bench (Icarus 13, compiled as the tests compile them), and each printed exactly the same lines apart from the `$finish` line. Their CPU time fell from 186.8 to 135.6 s with the first two changes (runs taken in turn, old and new), and the third took another 5 to 8% off the normal run.
 
 ### The flow's floorplan test
 

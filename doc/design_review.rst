@@ -230,7 +230,7 @@ The release was reviewed by a clean-clone CI run, by reading the detector, the l
      - blocks pkdet_error, and made the model's detector read the long channel up to 2.7 times too high
      - A chain flat to 12 GHz and a fast peak-hold ahead of the slow rectifier. The detector bench and the characterisation build the pilots from the channels' equalised pulses.
      - ``make pkdet-shape`` (Detector shape sensitivity), the detector bench with both shapes at every corner, and the characterisation's pilots shaped by the long channel's pulse.
-     - yes. The shapes read within 15.48% at tt, 30.10% at ss and 9.26% at ff against 2% (pending ``pkdet_shape_sensitivity``)
+     - yes. The shapes read within 8.79% at tt, 25.70% at ss and 6.73% at ff against 2% (pending ``pkdet_shape_sensitivity``)
    * - H2
      - The reference was a capacitor ratio to device capacitance, driven weakly, and read 2 to 67 mV over five tt seeds.
      - blocks pkdet_error
@@ -242,7 +242,7 @@ The release was reviewed by a clean-clone CI run, by reading the detector, the l
      - blocks pkdet_error with mismatch
      - Stages AC-coupled to one another on a constant-gm core.
      - The detector bench prints each seed's chain gain and last-stage operating point.
-     - yes. The core's current spread under mismatch was estimated by hand at about 15% at 3 sigma, not simulated. The rectifier's and the replica's amplifiers now have 96-fin pairs on 128-fin mirrors, which cut the idle baseline's spread from σ = 20.2 to 4.0 mV over 25 tt seeds, and no bench seed's baseline leaves the reading string's fine steps (pending ``pkdet_error`` for the reading error at ss and ff)
+     - yes. The core's current spread under mismatch was estimated by hand at about 15% at 3 sigma, not simulated. The rectifier's and the replica's amplifiers now have 96-fin pairs on 128-fin mirrors, which cut the idle baseline's spread from σ = 20.2 to 4.0 mV over 25 tt seeds, and no bench seed's baseline leaves the reading string's fine steps (pending ``pkdet_error`` for the reading error at ss)
    * - H4
      - Fixed pilot D factors make the trained taps depend on each die's ratio of pilot D to pilot P.
      - blocks trained_long on real dies
@@ -306,6 +306,6 @@ The release was reviewed by a clean-clone CI run, by reading the detector, the l
    * - H14
      - CI would pass its CPU budget.
      - blocks CI on a two-core machine
-     - The flow routes on up to four threads with padded cells and M2 and M3 derated, the circuit fault moves to the return-loss bench, and the lane characterises only the channel it trains on. The detector's runs thin their pilots' points, each solve starts from what the points before it predict, the detector bench solves by Newton steps at the die's own slope and starts each baseline from the idle operating point, the front end's operating point is solved once a characterisation, the pulse, interpolator and lane decks run at 4 ps, and the ladder's selectors use 518 transistors instead of 818.
+     - The flow routes on up to four threads with padded cells and M2 and M3 derated, the circuit fault moves to the return-loss bench, and the lane characterises only the channel it trains on. The detector's runs thin their pilots' points, each solve starts from what the points before it predict, the detector bench solves by Newton steps at the die's own slope and starts each baseline from the idle operating point, the front end's operating point is solved once a characterisation, the pulse, interpolator and lane decks run at 4 ps, and the ladder's selectors use 518 transistors instead of 818. The layout is built beside the unit tests before signoff starts, the detector bench finds the comparator's offset on short staircases, and the lane's transmitter sets no breakpoints.
      - CI's printed CPU total.
-     - yes, but the clean-clone CI took 257 CPU minutes and 52.0 minutes against 150 and 30: the detector bench takes 18 to 24 CPU minutes a corner and the flow 67.6 (pending ``ci_cpu_total``)
+     - yes, but the clean-clone CI took 230 CPU minutes and 42.6 minutes against 150 and 30 after three recorded attempts: the detector bench takes 17 to 21 CPU minutes a corner and the layout 57.6 (pending ``ci_cpu_total``)

@@ -20,38 +20,38 @@ The leaf cells are xschem schematics (`xschem/`), and the levels above them are 
 
 This cut revises the training path: a detector whose chain is AC-coupled and flat to 12 GHz, with a fast peak-hold ahead of its slow rectifier, a reference string in the ladder that gives the detector a known pulse in both pilot patterns, a decode through each die's own calibration tables (`python/laokeen/decode.py`), and a detector bench on the channels' real pulse shapes. The logic still decodes with the tt law and fixed pilot D factors, and its calibration of each die is not built yet.
 
-The figures below come from the clean-clone CI run of this cut (`.ci/run` at commit ca9683d, whose `signoff run signoff/rx.toml` runs every bench named in the last column at each corner), except the two rows from make targets, which name their own runs. Every figure comes from the schematic (no block is drawn) or from the model, as its column says. The lane runs the whole transistor slice over the 14 dB channel with a PRBS7 from the bench transmitter, at the codes that `rx_ctrl` found on the model at the same corner. The model's error counts and slips are estimates that assume 1 mV rms of noise at the slicer input, 0.5 ps rms of jitter, 0.5 mV rms on each comparator decision and slicer offsets at the specification's 12 mV.
+The figures below come from the clean-clone CI run of this cut (`.ci/run` at commit 4d363bb, whose `signoff run signoff/rx.toml` runs every bench named in the last column at each corner), except the two rows from make targets, which name their own runs. Every figure comes from the schematic (no block is drawn) or from the model, as its column says. The lane runs the whole transistor slice over the 14 dB channel with a PRBS7 from the bench transmitter, at the codes that `rx_ctrl` found on the model at the same corner. The model's error counts and slips are estimates that assume 1 mV rms of noise at the slicer input, 0.5 ps rms of jitter, 0.5 mV rms on each comparator decision and slicer offsets at the specification's 12 mV.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | lane | schematic |
-| Eye height at the slicer input (mVppd) | at least 40 at ss | 136.1 | 123.0 | 119.9 | lane | schematic |
-| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.826 | 0.793 | 0.832 | lane | schematic |
-| Model against transistors on eye height (%) | at most 20 | 1.20 | 1.64 | 0.96 | lane | model and schematic |
-| Energy per bit (pJ) | at most 0.6 at tt | 0.262 | 0.200 | 0.356 | lane | schematic |
+| Eye height at the slicer input (mVppd) | at least 40 at ss | 160.5 | 122.9 | 140.6 | lane | schematic |
+| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.864 | 0.792 | 0.866 | lane | schematic |
+| Model against transistors on eye height (%) | at most 20 | 3.96 | 1.59 | 1.34 | lane | model and schematic |
+| Energy per bit (pJ) | at most 0.6 at tt | 0.264 | 0.200 | 0.356 | lane | schematic |
 | Return loss, 0.1 to 8 GHz (dB) | at least 8 | 11.78 | 10.04 | 13.14 | rl | schematic |
 | Interpolator INL (°), no reversal | at most 20 at ss | 2.07 | 3.19 | 1.81 | pi | schematic |
 | Data slicer offset, 3σ with the mean (mV) | at most 12 | 10.91 | 11.01 | 10.75 | offset | schematic |
 | Error slicer offset, 3σ with the mean (mV) | at most 12 | 11.56 | 12.52 | 11.32 | offset | schematic |
-| Detector reading error, worst seed (%) | at most 10 | 6.53 | 11.35 | 11.64 | pkdet | schematic |
+| Detector reading error, worst seed (%) | at most 10 | 6.93 | 10.09 | 9.03 | pkdet | schematic |
 | Detector seeds that failed | none | 0 of 5 | 1 of 5 | 0 of 5 | pkdet | schematic |
-| Detector shapes at equal peak, worst spread (%) | 2 (budget) | 15.48 | 30.10 | 9.26 | `make pkdet-shape` | schematic |
+| Detector shapes at equal peak, worst spread (%) | 2 (budget) | 8.79 | 25.70 | 6.73 | `make pkdet-shape` | schematic |
 | Reference amplitude, worst over supply (%) | ±2 (budget) | −2.30 | +3.37 | −3.67 | `make ladder-reference` | schematic |
 | Trained and locked, short and long channels | yes | yes | yes | yes | model | model |
-| Reset to locked, short channel (µs) | at most 20 | 11.85 | 11.01 | 12.39 | model | model |
-| Reset to locked, long channel (µs) | at most 20 | 11.58 | 10.54 | 11.59 | model | model |
+| Reset to locked, short channel (µs) | at most 20 | 12.74 | 11.01 | 12.74 | model | model |
+| Reset to locked, long channel (µs) | at most 20 | 11.58 | 10.77 | 10.93 | model | model |
 | Training reports failure, 24 dB channel | yes | yes | yes | yes | model | model |
 | Slips at ±200 ppm, in 10^6 bits each | 0 | 0 | 0 | 0 | model | model |
-| Transmitter taps found, long channel, pre and post (32nds) | | −4, −5 | −4, −6 | −4, −5 | model | model |
+| Transmitter taps found, long channel, pre and post (32nds) | | −4, −3 | −4, −6 | −3, −4 | model | model |
 | Logic bench cases, failures and listed misses | 0 failures | 17 cases, 0 failures, 1 listed miss | | | logic | model |
 | CTLE boost at 8 GHz over DC (dB) | 6 to 7 (budget) | 6.61 | 6.12 | 6.13 | model | schematic |
 | Short channel zero-tap h1/h0 | at least −0.23 (budget) | −0.171 | −0.131 | −0.174 | model | schematic |
 
-The detector bench's five seeds share the scope, so each reads one peak, pattern and polarity with both pulse shapes, calibrated through its own reference readings. The rectifier's and the replica's amplifiers now have matched 96-fin pairs on 128-fin mirrors, so every seed's idle baseline lies inside the reading string's fine steps at every corner (design note on the baseline spread fix), and the five seeds read within 6.53% at tt. At ss seed 2 fails because its 17.5 and 21.9 mV references read 0 and 1.95 mV above its baseline, on the rectifier's foot, and seeds 4 and 5 read 11.05% and 11.35% off. At ff seed 4 reads 11.64% off, and seed 5 finished only because a run whose time step stalls is run again once at a 4 ps step (three such runs). Each figure moves by a reading step of about 4 to 8% with small shifts of a hold. The shape record (`doc/pkdet_shape.md`) shows the rest of the error: at equal peak the three shapes spread by 15.48% at tt, and at ss the hold rises only 4.6 to 32 mV for pilots of 22 to 43 mV.
+The detector bench's five seeds share the scope, so each reads one peak, pattern and polarity with both pulse shapes, calibrated through its own reference readings. The rectifier's and the replica's amplifiers have matched 96-fin pairs on 128-fin mirrors, so every seed's idle baseline lies inside the reading string's fine steps at every corner (design note on the baseline spread fix), and the chain's last stage is loaded by 4.5 and 9 kΩ, which raises a small pilot's hold at ss (design note on the third attempt at the reading error). The five seeds read within 6.93% at tt and 9.03% at ff. At ss seed 2 fails because its 17.5 and 21.9 mV references read 0 and 1.95 mV above its baseline, on the foot of the law, and the other four read within 10.09%. That foot is set by the fast peak-hold, which gives up about 29 mV of every pulse at ss. Each figure moves by a reading step of about 4 to 8% with small shifts of a hold. The shape record (`doc/pkdet_shape.md`) shows the rest of the error: at equal peak the three shapes spread by 8.79% at tt and 25.70% at ss, and the larger loads leave the chain flat within 9.74% at tt but 16.92% at ss.
 
-The front end's operating point is solved once a characterisation, in a deck of the front end without the channel and its coupling capacitors, and every pulse and ac deck starts from it (design note on the front end's operating point). The lane deck gives source stepping 500 iterations a step, which the lane at tt needed once the ladder's selectors were revised (design note on the lane's operating point at tt). The committed tt params of the logic bench (`tests/cases/model_tt.params`) were regenerated on the detector with matched amplifiers (`make model-params`). On them the logic bench fails one case, the long channel with a 0.5 post echo, which holds the post tap at its limit and then ends in the level verdict's failure; it is printed as a listed miss and stands in `signoff/pending`. The lane compares 144 bits of 193 simulated, and the devices are noiseless in ngspice, so this proves no low error rate. With every wire load doubled the lane made no error in 144 bits at ss (147.0 mVppd, 0.841 UI, this CI run), while at ff the model failed training at that load in about 3 of 10 seeds (design note on training at ff with doubled wire load). The model trains the long channel to −4/32 and −5/32 at tt against −2/32 and −5/32 by zero forcing, because the logic's fixed pilot D factors (37/32 and 34/32) undercorrect the revised detector's pilot D.
+The front end's operating point is solved once a characterisation, in a deck of the front end without the channel and its coupling capacitors, and every pulse and ac deck starts from it (design note on the front end's operating point). The lane deck gives source stepping 500 iterations a step, which the lane at tt needed once the ladder's selectors were revised (design note on the lane's operating point at tt). The committed tt params of the logic bench (`tests/cases/model_tt.params`) were regenerated on the detector with the raised last-stage loads (`make model-params`). On them the logic bench fails one case, the long channel with a 0.5 post echo, which holds the post tap at its limit and then ends in the level verdict's failure; it is printed as a listed miss and stands in `signoff/pending`. The lane compares 144 bits of 193 simulated, and the devices are noiseless in ngspice, so this proves no low error rate. With every wire load doubled the lane made no error in 144 bits at ss (122.9 mVppd, 0.791 UI, this CI run), while at ff the model failed training at that load in about 3 of 10 seeds (design note on training at ff with doubled wire load). The bench transmitter drives its points through behavioural sources behind its 50 Ω resistors and 200 fF pads, which set no breakpoints, so the lane's transient costs about 1.5 CPU s a bit (design note on the lane bench's CPU). The model trains the long channel to −4/32 and −3/32 at tt with the logic's fixed pilot D factors (37/32 and 34/32), which the calibration of each die is to replace.
 
-The ladder's selectors were rebuilt as trees of 4:1 and 2:1 stages driven directly by the code bits, with PMOS switches alone on the threshold string, which cut the ladder from 818 to 518 transistors and the lane from 1787 to 1487. With it, 4 ps steps in the pulse, interpolator and lane decks, an operating point that skips plain Newton, detector solves that start from each corner's earlier holds, fewer runs a seed in the detector bench, a cheaper offset bench and faster RTL tests, the clean-clone CI run took 52.0 minutes and 257 CPU minutes on this eight-core machine, against 63.8 and 321 before, and ended in SIGNOFF OPEN (spec 28 of 30 items, the other two pending; faults 3 of 3 caught; 1267 unit tests passed). The plan allows 30 and 150, so `ci_cpu_total` stays open (design note on CI's CPU budget).
+The ladder's selectors were rebuilt as trees of 4:1 and 2:1 stages driven directly by the code bits, with PMOS switches alone on the threshold string, which cut the ladder from 818 to 518 transistors and the lane from 1787 to 1487. The layout is now a build product: `make check` starts `make layout` beside the unit tests as soon as the build ends, and the flow bench reuses that layout when the stamp of its inputs matches (design note on the flow's CPU). With these, 4 ps steps in the pulse, interpolator and lane decks, an operating point that skips plain Newton, detector solves that start from each corner's earlier holds, shorter comparator staircases and fewer runs a seed in the detector bench, a cheaper offset bench, the lane's transmitter without breakpoints and faster unit tests, the clean-clone CI run took 42.6 minutes and 230 CPU minutes on this eight-core machine, against 52.0 and 257 at ca9683d and 63.8 and 321 before, and ended in SIGNOFF OPEN (spec 28 of 30 items, the other two pending; faults 3 of 3 caught; 1311 unit tests passed). The plan allows 30 and 150, so `ci_cpu_total` stays open after three recorded attempts (design note on CI's CPU budget).
 
 Every open item stands in `signoff/pending` with its best figure and reason, and `make check` prints that list at the end. They are the detector's reading error, its shape sensitivity, flatness and settling, the reference amplitude, the error slicer's offset at ss, the small pilot and pilot P against pilot D, the CTLE boost at the crossed corners, the logic's calibration of each die and its other review cases, the logic bench's listed miss, the model's die layer, training at ff with doubled wire load, and CI's CPU total. The release run of the previous cut is recorded in `doc/release.md`.
 
@@ -71,7 +71,7 @@ Every open item stands in `signoff/pending` with its best figure and reason, and
 | `make model` | Builds the model with `rx_ctrl` into `build/model/Vmodel_top` (Verilator). |
 | `make model-params` | Characterises the blocks at tt and writes `tests/cases/model_tt.params`, the parameters of the logic bench. |
 | `make margin-plot` | The long channel's inner opening against sampling phase at tt and ss from the transistor lane and the model (`doc/margin_long.png`, about 17 CPU minutes). |
-| `make flow` | `rx_ctrl` through the stock OpenROAD flow into `build/flow`; `make flow-plot` then draws `doc/rx_ctrl_layout.png` with KLayout's Python module (`PYTHON_EXE`). |
+| `make layout` | `rx_ctrl` through the stock OpenROAD flow into `build/flow`, stamped with a hash of the flow's inputs that the flow bench checks before it reuses the layout (`make flow` is the same); `make flow-plot` then draws `doc/rx_ctrl_layout.png` with KLayout's Python module (`PYTHON_EXE`). |
 | `make trace-plots` | The training trace and the +200 ppm interpolator code from the model (`doc/training_trace.png`, `doc/cdr_200ppm.png`). |
 
 The project needs ngspice 45 with its OSDI support, xschem, Verilator 5.046, Icarus Verilog 13, OpenROAD-flow-scripts with the asap7 platform under `$FLOW_HOME` (OpenROAD and Yosys with `read_slang`), GNU make, Python 3.11 or later (the packages in `requirements.txt` are installed into `build/venv`), the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until every row is met, a clean run ends in SIGNOFF OPEN, which means that everything that failed is on the pending list.

@@ -74,7 +74,7 @@ The detector, comparator and ladder sit on `vdd_pk`. Once trained, the detector 
 
 ### pkdet
 
-The detector reads the peak of a pilot at the CTLE output whatever the pulse's width. Its input select passes either the CTLE output (`ref` low) or its own reference generator (`ref` high) through equal 8-fin transmission gates and a 2 fF series arm into a capacitive divider, which sets the range at gain G, about 0.39 G and about 0.15 G for `rng` = 00, 01 and 1x (ss). Four resistor-loaded stages follow, each AC-coupled to the next through a capacitor and a high-value resistor to its own bias, on tails from a constant-gm core. The last stage takes the polarity (`pol`), so the hold follows the positive peak of inp − inn, or the negative one with `pol` high.
+The detector reads the peak of a pilot at the CTLE output whatever the pulse's width. Its input select passes either the CTLE output (`ref` low) or its own reference generator (`ref` high) through equal 8-fin transmission gates and a 2 fF series arm into a capacitive divider, which sets the range at gain G, about 0.39 G and about 0.15 G for `rng` = 00, 01 and 1x (ss). Four resistor-loaded stages follow, each AC-coupled to the next through a capacitor and a high-value resistor to its own bias, on tails from a constant-gm core. The last stage is loaded by 4.5 and 9 kΩ, which raises a small pilot's hold at ss by about half at the cost of the chain's flatness (design note on the third attempt at the reading error). It also takes the polarity (`pol`), so the hold follows the positive peak of inp − inn, or the negative one with `pol` high.
 
 The fast peak-hold is a 16-fin NMOS follower whose gate is driven by a PMOS-input amplifier that compares the chain's output with the hold. At the hold's low common mode the amplifier reaches a gain of 4 to 9, so a 3 fF capacitor from a half-current pair of its own in the last stage carries the edges around it. The hold decays at about 0.1 mV/ps from a 0.4 µA mirror, so its top depends on the peak and not on the pulse's width. The slow rectifier and its idle replica are each driven by an amplifier into 100 fF, which gives `holdp` and `holdn`. Each amplifier is a 96-fin PMOS pair on a 128-fin NMOS mirror, because their mismatch sets the idle baseline's spread (σ of 4.0 mV over 25 seeds at tt, against 20 mV with 4-fin devices). The replica's input sits 8 mV under the follower's level, which centres the baseline in the reading string's fine steps with the comparator's offset allowed for (design note on the baseline spread). While `rst` is high the rectifier is auto-zeroed and the holds are discharged, and the peak node is emptied for about 1 ns.
 
@@ -85,10 +85,10 @@ The reference generator is clocked from ck and ckb and gated by the 500 MHz `ref
 | Load on the CTLE output per side, ranges 0, 1, 2 (ss) | 3.98, 4.60, 4.85 fF | schematic, ac run of the cell |
 | Supply current while enabled (tt) | 1.26 mA | schematic, operating point |
 | Supply current with en low (tt, ss) | 78 nA, 0.97 µA | schematic, operating point |
-| Chain flatness, 0.5 to 12 GHz, worst of the ranges (tt, ss, ff) | 4.30, 12.76, 2.95% | `make pkdet-shape` |
+| Chain flatness, 0.5 to 12 GHz, worst of the ranges (tt, ss, ff) | 9.74, 16.92, 7.63% | `make pkdet-shape` |
 | Settling within 100 ns of a pilot | not measured | |
 
-The shape sensitivity is recorded in Detector shape sensitivity (`doc/pkdet_shape.md`, written by `make pkdet-shape`). At equal peak, the long channel's pilot P, the short trace's and the reference read within 15.48% of one another at tt, 30.10% at ss and 9.26% at ff, against 2%. Seven recorded attempts on the shape (design note on the shape attempts) reached 9.6% at tt before the rectifier's amplifiers were matched. The short trace reads 0.7 to 2.6 mV below the long channel at tt, and at ss the readings of 4.6 to 32 mV sit on the rectifier's foot.
+The shape sensitivity is recorded in Detector shape sensitivity (`doc/pkdet_shape.md`, written by `make pkdet-shape`). At equal peak, the long channel's pilot P, the short trace's and the reference read within 8.79% of one another at tt, 25.70% at ss and 6.73% at ff, against 2%. Seven recorded attempts on the shape (design note on the shape attempts) reached 9.6% at tt before the rectifier's amplifiers were matched, and the raised last-stage loads gave the figures above. At ss the long channel still reads about 2 to 3 mV above the short trace and the reference, and a 21.6 mV pilot holds only 8.9 to 11.2 mV above idle, because the fast peak-hold gives up about 29 mV of every pulse there.
 
 ### cmp
 
@@ -258,9 +258,9 @@ The `flow` bench runs the script to the floorplan, reads the constraints back in
 | Worst setup slack, fast corner (ns) | 0.1216 |
 | Worst hold slack, fast corner (ns) | 0.0173 |
 | Routing violations after detailed routing | 0 |
-| CPU time of the bench | 67.6 CPU minutes on four threads |
+| CPU time of the layout | 57.6 CPU minutes, detailed routing on four threads |
 
-The figures come from the routed layout with the flow's extracted parasitics, in the flow bench of the clean-clone CI run at commit ca9683d (`python -m laokeen.flow` on four threads). The core is placed at 35% utilisation and a density of 0.45 with one free site beside every cell, and global routing derates M2 by 60% and M3 by 50%, because abutted cells made pin access search row patterns for about 10 CPU minutes and most of the router's violations lay on M2 (design note on the flow's CPU). The worst setup path at the slow corner ends in the loop's level count (`data` into `cdr`'s `level_q`), the worst hold path there runs from `reg_addr` into a register, and at the fast corner setup is set by the word's error bits and hold by the reset synchroniser. The release run of `signoff run --release` gave the same five figures (`doc/release.md`).
+The figures come from the routed layout with the flow's extracted parasitics, in the clean-clone CI run at commit 4d363bb, where `make check` built the layout beside the unit tests (`python -m laokeen.flow layout`, detailed routing on four threads and the steps before it on one) and the flow bench found its stamp current and timed it again. The core is placed at 35% utilisation and a density of 0.45 with one free site beside every cell, and global routing derates M2 by 60% and M3 by 50%, because abutted cells made pin access search row patterns for about 10 CPU minutes and most of the router's violations lay on M2 (design note on the flow's CPU). The worst setup path at the slow corner ends in the loop's level count (`data` into `cdr`'s `level_q`), the worst hold path there runs from `reg_addr` into a register, and at the fast corner setup is set by the word's error bits and hold by the reset synchroniser. The release run of `signoff run --release` gave the same five figures (`doc/release.md`).
 
 ![rx_ctrl routed, metal layers](rx_ctrl_layout.png)
 
@@ -303,7 +303,7 @@ The interpolator code runs from 0 to 63 over one 125 ps period, 16 codes to a qu
 
 The deserialiser gives eight consecutive bits in time order on d0 to d7 for every start state of its dividers. The start state only moves the word boundary. Each e bit is taken at the same instant as the d bit of the same index, against the threshold code on th0 to th5.
 
-The bench transmitter is the link partner's model: a 3-tap FIR at 450 mVppd into a matched 100 Ω differential line, 50 Ω per side, 15 ps edges (20 to 80%) and a 200 fF pad. Its taps are in 1/32 steps, pre-cursor −4/32 to 0 and post-cursor −11/32 to +6/32. It sends idle, PRBS7 (x⁷ + x⁶ + 1) and two zero-mean pilots. Pilot P is +1, 15 idle, −1, 15 idle. Pilot D is −1, +1, 30 idle, so both pilots repeat every 32 UI and charge a peak detector at the same rate in each polarity. The bench clocks are sine waves of 0.1 V per side around 0.6 V behind 50 Ω per side, with Q lagging I by a quarter period.
+The bench transmitter is the link partner's model: a 3-tap FIR at 450 mVppd into a matched 100 Ω differential line, 50 Ω per side, 15 ps edges (20 to 80%) and a 200 fF pad. Its taps are in 1/32 steps, pre-cursor −4/32 to 0 and post-cursor −11/32 to +6/32. In the lane deck its levels are behavioural sources that follow the same points without setting breakpoints, so ngspice does not restart its step at every corner of the wave (design note on the lane bench's CPU). It sends idle, PRBS7 (x⁷ + x⁶ + 1) and two zero-mean pilots. Pilot P is +1, 15 idle, −1, 15 idle. Pilot D is −1, +1, 30 idle, so both pilots repeat every 32 UI and charge a peak detector at the same rate in each polarity. The bench clocks are sine waves of 0.1 V per side around 0.6 V behind 50 Ω per side, with Q lagging I by a quarter period.
 
 The channels are the project's own RLGC fits of stripline with skin and dielectric loss, 8 ladder sections per leg behind a lossless line that carries up to 1.2 ns of the delay, and they claim compliance with no standard. Their fit is checked in ngspice against the exact line on every build: loss at 8 GHz within 0.1 dB, S21 within 0.2 dB to 16 GHz, pulse within 0.6% of its peak.
 
@@ -329,7 +329,7 @@ Every bench below is a command bench of `signoff/rx.toml`, run by `signoff run` 
 | offset | 20 mismatch seeds of the slicer behind 190 Ω per side, clocked at 8 GHz, loaded by a latch, on a slow input staircase: data slicer at mid, error slicer at a mid and the top threshold code of the ladder | each seed's offset, data_3sigma_mv, error_3sigma_mv |
 | pkdet | Five mismatch seeds of the detector, comparator and the ladder's buffer, pilots from a source with the CTLE's output impedance, four slicers clocked at 8 GHz on the same node, each hold solved for zero drift | error_pct, pd_difference_pct, each seed's baseline, reference and error |
 | reset | `rx_ctrl` in Icarus (`benches/rx_ctrl_reset.sv`): reset from time zero with `din`, `ein` and `cmp` unknown, 400 cycles of `ck1g` with random inputs and a second reset half-way, every register read in turn | unknown_outputs (output bits ever unknown from the first ck2g edge under reset), samples, register_reads |
-| flow | `rx_ctrl` through the kit's stock OpenROAD flow (`flow/run.sh`), then one timing session a corner on the routed layout | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, route_violations |
+| flow | `rx_ctrl` through the kit's stock OpenROAD flow (`flow/run.sh`), or the layout that `make layout` built when its stamp matches the flow's present inputs, then one timing session a corner on the routed layout | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, route_violations |
 
 ### Model and lane
 
@@ -484,23 +484,23 @@ The trip point rises monotonically with the code at every corner, and the even a
 ### Detector
 
 
-The quick bench gives these figures in the clean-clone CI run of this cut (`signoff run signoff/rx.toml` at commit ca9683d, schematic, five seeds).
+The quick bench gives these figures in the clean-clone CI run of this cut (`signoff run signoff/rx.toml` at commit 4d363bb, schematic, five seeds).
 
 | Seed | Scope | tt error (%) | ss error (%) | ff error (%) |
 |---|---|---|---|---|
-| 1 | 20 mV pilot P, polarity 0 | 5.77 | 9.38 | 8.46 |
-| 2 | 20 mV pilot D, polarity 1 | 1.56 | failed, its calibration table does not rise | 8.13 |
-| 3 | 125 mV pilot P, polarity 1 | 6.53 | 9.87 | 6.53 |
-| 4 | 125 mV pilot D, polarity 0 | 6.53 | 11.05 | 11.64 |
-| 5 | 50 mV pilot P, polarity 0 | 6.35 | 11.35 | 4.04 |
+| 1 | 20 mV pilot P, polarity 0 | 3.85 | 9.38 | 8.46 |
+| 2 | 20 mV pilot D, polarity 1 | 0.49 | failed, its calibration table does not rise | 5.84 |
+| 3 | 125 mV pilot P, polarity 1 | 6.93 | 5.87 | 6.93 |
+| 4 | 125 mV pilot D, polarity 0 | 6.53 | 10.09 | 8.30 |
+| 5 | 50 mV pilot P, polarity 0 | 4.70 | 6.81 | 9.03 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Worst error (%) | 6.53 | 11.35 | 11.64 |
-| Worst spread between the two shapes at one seed and peak (% of peak) | 10.84 | 14.18 | 5.11 |
-| CPU time of the five seeds (min) | 17.9 | 24.1 | 22.6 |
+| Worst error (%) | 6.93 | 10.09 | 9.03 |
+| Worst spread between the two shapes at one seed and peak (% of peak) | 5.53 | 10.94 | 4.20 |
+| CPU time of the five seeds (min) | 18.5 | 18.5 | 20.9 |
 
-Every seed's idle baseline lies inside the reading string's fine steps at every corner, from −0.6 to +11.8 mV. At ss seed 2's references of 17.5 and 21.9 mV read 0 and 1.95 mV above its baseline, on the rectifier's foot, so its table does not rise and the seed fails. At ff seed 5 ran three decks again at a 4 ps step after their time step stalled at 5 ps. A reading moves by a step of the reading string (4 to 8% of a small pilot) with small shifts of its hold, which is about as much as the errors above exceed the limit at ss and ff.
+Every seed's idle baseline lies inside the reading string's fine steps at every corner, from 0.04 to 11.8 mV. At ss seed 2's references of 17.5 and 21.9 mV read 0 and 1.95 mV above its baseline, on the foot of the law, so its table does not rise and the seed fails. At ff seed 5 ran three decks again at a 4 ps step after their time step stalled at 5 ps. A reading moves by a step of the reading string (4 to 8% of a small pilot) with small shifts of its hold, so a seed's error can move by that much between runs whose holds differ by a fraction of a millivolt.
 
 ## Crossed corners
 
@@ -508,12 +508,12 @@ The corners above move models, supply, temperature and the resistor and capacito
 
 ## Doubled wire load
 
-With every wire load doubled (cwire = 0.3 fF) the lane makes no error in 144 bits at ss and at tt (schematic). Each lane runs at the codes that `rx_ctrl` found on the model characterised at its own wire load. The ss figures and tt at 0.15 fF come from the clean-clone CI run at commit ca9683d, and tt at 0.3 fF from `signoff sim signoff/rx.toml lane --corner tt` on the detector and ladder before their last revision.
+With every wire load doubled (cwire = 0.3 fF) the lane makes no error in 144 bits at ss and at tt (schematic). Each lane runs at the codes that `rx_ctrl` found on the model characterised at its own wire load. The ss figures and tt at 0.15 fF come from the clean-clone CI run at commit 4d363bb, and tt at 0.3 fF from `signoff sim signoff/rx.toml lane --corner tt` on the revised ladder and the transmitter without breakpoints, before the detector's last-stage loads were raised (codes −4/32, −6/32, 0 and 15).
 
 | Figure | ss, cwire 0.15 fF | ss, cwire 0.3 fF | tt, cwire 0.15 fF | tt, cwire 0.3 fF |
 |---|---|---|---|---|
-| Eye height (mVppd) | 123.0 | 147.0 | 136.1 | 136.0 |
-| Eye width (UI) | 0.793 | 0.841 | 0.826 | 0.827 |
+| Eye height (mVppd) | 122.9 | 122.9 | 160.5 | 117.0 |
+| Eye width (UI) | 0.792 | 0.791 | 0.864 | 0.804 |
 
 At ff with doubled wire load the model failed training in about 3 of 10 seeds, because the +1 level wandered between 10 and 12 threshold codes against a level minimum of 11 while settling (design note on training at ff with doubled wire load). The lane's deck at ss with doubled wire load needs 200 iterations a step of source stepping to find its operating point, and the lane at tt on the revised ladder more, so every lane deck gets 500 (design note on the lane's operating point with doubled wire load).
 
@@ -521,10 +521,10 @@ At ff with doubled wire load the model failed training in about 3 of 10 seeds, b
 
 | Item | Status |
 |---|---|
-| Detector error | The five CI seeds read within 6.53% at tt, but 11.35% at ss, where seed 2 fails on the rectifier's foot, and 11.64% at ff (see Detector). The three pilot shapes spread by 9.26 to 30.10% at equal peak against a budget of 2%. |
+| Detector error | The five CI seeds read within 6.93% at tt and 9.03% at ff, but at ss seed 2 fails on the foot of the law and the other four read within 10.09% (see Detector). The three pilot shapes spread by 6.73 to 25.70% at equal peak against a budget of 2%, and the chain is flat within 16.92% at ss against 10%. |
 | Tap search at ss | The fixed factors kD+ and kD− correct pilot D at tt and ff, but at ss the search settles on −2/−7 for the long channel (133.9 mVppd in the model) against 156.7 mVppd at the best taps, −1/−5, and the short channel's pre search ends at 0 with its limit bit (design review, T6). |
 | Logic's calibration | `rx_ctrl` still decodes with the tt law and fixed pilot D factors. The calibration of each die through the reference is built in `decode.py` and in the detector bench, not in the logic. |
-| Error slicer offset at ss | 12.52 mV at ss on the 20 fixed seeds (clean-clone CI at commit ca9683d), after three recorded attempts (design note on the error slicer's offset). |
+| Error slicer offset at ss | 12.52 mV at ss on the 20 fixed seeds (clean-clone CI at commit 4d363bb), after three recorded attempts (design note on the error slicer's offset). |
 | Ladder power | The ladder has no enable, so its reading string and buffer draw power after training (53 µW at tt in all). |
 | CTLE boost | The boost holds 6.19 to 6.68 dB at tt, ss and ff with the whole front end as load, because R, C and the tail current move together over the corners. At the crossed corners it does not (4.59 to 8.42 dB), and one attempt at a fix was not kept (`doc/notes/frontend-ctle-crossed-corners.md`). |
 | Operating point | With no clock the clock buffer idles at mid-rail, where the operating point of the whole lane does not converge, so the lane deck starts ck and ckb from opposite rails (an initial condition, released at the first step) and gives source stepping 500 iterations a step. The pulse and ac decks start from the front end's operating point solved once without the channel. |

@@ -157,3 +157,23 @@ The cuts that made the difference are recorded in the design notes on the charac
 ## CPU time beside other runs
 
 Earlier notes scaled CPU figures taken on a busy machine by 1.5 to 1.8 to compare them with an idle one. A direct measurement does not bear that out. One detector reference deck at tt (`refp_5_h2`, schematic, from `make pkdet-shape`) took 25.8 and 26.7 CPU s alone, 22.4 s beside seven busy shell loops, 23.6 to 25.0 s in each of eight copies run at once, and 23.8 to 26.1 s in each of sixteen copies at once (`/usr/bin/time`, ngspice on one thread). This machine's eight cores therefore give a run the same CPU time whether or not seven or more others share them, and a bench's CPU measured alone stands for its CPU in CI.
+
+## Clean-clone CI with the layout built first
+
+A clean clone of commit 4d363bb ran `.ci/run` with an empty HOME on this eight-core machine while nothing else ran. It ended in SIGNOFF OPEN (spec 28 of 30 items, the other two pending; faults 3 of 3 caught in 444 s), the unit tests passed (1311 in 552 s), and it took 42.6 minutes and 230 CPU minutes (226.7 user, 3.3 system). This is the third recorded attempt at the CPU total, after 321 minutes at c0e19e5 and 257 at ca9683d.
+
+| Part | Runs | CPU of each run (s) | CPU in all (min) |
+|---|---|---|---|
+| pkdet | tt, ss, ff, ss with doubled wire load | 1111, 1112, 1254, 1016 | 74.9 |
+| layout (`make layout` beside the unit tests) | once, detailed routing on four threads | 3457 | 57.6 |
+| flow bench (stamp current, timing sessions only) | once | 66 | 1.1 |
+| lane | tt, ss, ff, ss with doubled wire load | 520, 500, 554, 456 | 33.8 |
+| offset | tt, ss, ff | 308, 307, 291 | 15.1 |
+| model | tt, ss, ff | 265, 228, 280 | 12.9 |
+| pi | tt, ss, ff | 166, 189, 178 | 8.9 |
+
+The file times of the run folders give the order. signoff started its first eight runs at 15:57:39, a minute and a half after the clone, while the layout and the unit tests had started a few seconds before. The lanes ended at about 16:10, the detector bench at tt, ss and ff at 16:16 to 16:17, and the detector bench with doubled wire load, which signoff starts with the last rows of the lock, ran from 16:15:44 to 16:27:12. The flow bench started at 16:13:58 and waited on the layout's lock until the layout ended at 16:30:42. The spec check ended at 16:31:09 and the faults at 16:38:33.
+
+The layout was therefore the last part of the spec check. Its steps up to global routing run on one thread, and beside eight bench runs (twelve ngspice processes while the detector bench ran two seeds at once) and the unit tests they got 73 to 78% of a core, so they took 19 minutes of wall time for 12.6 CPU minutes. Detailed routing then took 12.3 minutes on four threads. The faults add 7.4 minutes after the spec check, most of it the model bench at three corners under the CTLE load fault.
+
+Against the plan's 150 CPU minutes, the detector bench is 27 minutes over its 48, the layout 23 over its 35, the lanes 2 over their 32, the offset bench within its 18, the model bench within its 15 and the interpolator bench 6 over its 3. The faults (about 14 CPU minutes) and the unit tests (about 9) come on top.

@@ -310,7 +310,7 @@ def test_path_from_an_input_to_an_output_counts_for_the_output(slow):
 
 
 # the slip is refused on the clocks that the floorplan reports, so the shell stands in for the logic: it keeps
-# rx_ctrl's ports and the word deserialiser that carries ck1g's driver, and synthesises in seconds
+# rx_ctrl's own ports and the word deserialiser that carries ck1g's driver, and synthesises in seconds
 def test_period_slip_is_refused_after_floorplan(tmp_path):
     copy = tmp_path / "copy"
     for folder in ("rtl", "flow", "python"):
@@ -319,7 +319,10 @@ def test_period_slip_is_refused_after_floorplan(tmp_path):
     for path in (copy / "rtl").glob("*.sv"):
         if not path.name.endswith("_pkg.sv") and path.name != "word_deser.sv":
             path.unlink()
-    shutil.copy(FIXTURES / "rx_ctrl_shell.sv", copy / "rtl" / "rx_ctrl.sv")
+    header = (flow.ROOT / "rtl" / "rx_ctrl.sv").read_text()
+    header = header[:header.index("\n);\n") + 4]
+    body = (flow.ROOT / "tests" / "cases" / "flow" / "rx_ctrl_shell_body.sv").read_text()
+    (copy / "rtl" / "rx_ctrl.sv").write_text(header + "\n" + body)
     patch = flow.ROOT / "tests" / "faults" / "flow_ck2g_period.patch"
     subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(patch)], check=True)
     env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "WORK_HOME")}

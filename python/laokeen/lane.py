@@ -85,11 +85,7 @@ def transmitter(name, levels):
         pairs = [f"{time:.10g}, {sign * volts + 0.0:.10g}" for time, volts in points]
         rows = [", ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
         lines.append(f"bemf{side} emf{side} 0 v=pwl(time, " + ",\n+ ".join(rows) + ")")
-    lines += [f"rsrcp emfp txp {tx.SOURCE_RESISTANCE:g}",
-              f"rsrcn emfn txn {tx.SOURCE_RESISTANCE:g}",
-              f"cpadp txp 0 {tx.PAD_CAPACITANCE * 1e15:g}f",
-              f"cpadn txn 0 {tx.PAD_CAPACITANCE * 1e15:g}f",
-              f".ends {name}"]
+    lines += tx.source_and_pads() + [f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 

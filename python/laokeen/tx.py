@@ -137,12 +137,16 @@ def subcircuit(name, levels, ui=UI, t0=T0, edge_2080=EDGE_2080, amplitude=AMPLIT
     lines.append(f".subckt {name} txp txn")
     lines += ["vemfp emfp 0 pwl("] + pwl_lines(points, 1.0)
     lines += ["vemfn emfn 0 pwl("] + pwl_lines(points, -1.0)
-    lines += [f"rsrcp emfp txp {SOURCE_RESISTANCE:g}",
-              f"rsrcn emfn txn {SOURCE_RESISTANCE:g}",
-              f"cpadp txp 0 {PAD_CAPACITANCE * 1e15:g}f",
-              f"cpadn txn 0 {PAD_CAPACITANCE * 1e15:g}f",
-              f".ends {name}"]
+    lines += source_and_pads() + [f".ends {name}"]
     return "\n".join(lines) + "\n"
+
+
+def source_and_pads():
+    """Source resistors from emfp and emfn to the pads, and the pad capacitors."""
+    return [f"rsrcp emfp txp {SOURCE_RESISTANCE:g}",
+            f"rsrcn emfn txn {SOURCE_RESISTANCE:g}",
+            f"cpadp txp 0 {PAD_CAPACITANCE * 1e15:g}f",
+            f"cpadn txn 0 {PAD_CAPACITANCE * 1e15:g}f"]
 
 
 def parse_symbols(text):

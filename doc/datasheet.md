@@ -98,7 +98,7 @@ The comparator is a StrongARM with a separate tail for each 64-fin PMOS pair and
 
 The reading string hangs from a two-stage buffer that holds its top at vref, so its taps are fixed fractions of vref and do not move with the supply. Its output rdp − rdn is centred at half of vref and rises with the code: 2 mV steps from −16 mV (code 0) to +24 mV (code 20), then 3.97% geometric steps to 128 mV (code 63). The threshold string runs from vdd through 63 equal segments to a centre tap and on through 63 more to an NMOS sink, which a loop drives so that the centre tap equals `mid`. Its output is therefore symmetric about the data common mode, with thp − thn = 2·(vdd − mid)·code/63. Each of these outputs passes through a selector tree of two 4:1 stages from the taps, decoded one-hot from bits 0 and 1 and from bits 2 and 3, and two 2:1 stages driven directly by bits 4 and 5 and their complements. The reading trees use NMOS switches (8, 8, 16 and 16 fins by stage) and the threshold trees PMOS switches alone (4, 4, 8 and 8 fins), because no threshold tap falls below 0.319 V (ff). Both trees of a string share their decoders and complement inverters, and 200 fF on each threshold output holds the tap against the error slicers' kickback.
 
-The reference string (2 kΩ) hangs from a buffer of its own on vref, so the reference's pulse current and code steps stay off the reading taps. Code k of `rf` (1 to 15) gives rfp − rfn = 14 mV × 1.25^(k−1), from 14.0 to 318.3 mV, symmetric about the centre tap rfm, and code 0 puts rfp and rfn on rfm. A 4:1 stage of 96-fin NMOS switches decoded one-hot from rf1 and rf0 and two 2:1 stages of 192 fins on rf2 and rf3 give the same series resistance as a single 48-fin switch, and 2 pF on rfp and rfn and 1 pF on rfm hold the taps against the detector's reference pulses. The schematic is written by `python -m laokeen.ladder_gen` from the tables in `python/laokeen/ladder_table.py`.
+The reference string (2 kΩ) hangs from a buffer of its own on vref, so the reference's pulse current and code steps stay off the reading taps. Code k of `rf` (1 to 15) gives rfp − rfn = 14 mV × 1.25^(k−1), from 14.0 to 318.3 mV, symmetric about the centre tap rfm, and code 0 puts rfp and rfn on rfm. A 4:1 stage of 96-fin NMOS switches decoded one-hot from rf1 and rf0 and two 2:1 stages of 192 fins on rf2 and rf3 give the same series resistance as a single 48-fin switch, and 2 pF on rfp and rfn and 1 pF on rfm hold the taps against the detector's reference pulses. The ladder has no enable, so the reading and reference strings and their buffers draw power whenever `vdd_pk` is up, during and after training. The schematic is written by `python -m laokeen.ladder_gen` from the tables in `python/laokeen/ladder_table.py`.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
@@ -121,7 +121,7 @@ The absolute error comes from vref, which the bias cell lets follow the supply b
 | thp, thn | out | Threshold tap, to both error slicers' threshold inputs |
 | rfp, rfn, rfm | out | Reference taps and their rest level, to the detector's reference generator |
 | mid | in | Data common mode (gate only) |
-| vdd, vss | supply | 53 µW at tt |
+| vdd, vss | supply | vdd_pk, shared with the detector and comparator |
 
 ### Decode
 
@@ -176,7 +176,7 @@ Training starts when reset is released. Every state has a time-out, counted in t
 
 A reading raises `pk_rst` for 4 cycles, waits the settle time of the READING register (100 cycles), then finds the code in six steps of two cycles each, because the comparator decides on one edge of `ck1g` and the logic reads it on the next. A reading starts in range 0. One at the top code is repeated in the next lower-gain range, and one at the top code of range 2 is over range and counts as larger than any reading in range. Each back-channel request is followed by 112 cycles for it to arrive (100 ns and the channel), and no request is sent while one is on its way.
 
-The tap search compares pilot P with pilot D in one range and polarity. e1 = rP − kD+·rD+ with both read in the positive polarity, and e−1 = rP′ − kD−·rD− with both read in the negative one, where each reading is decoded first. A positive e1 lowers the post-cursor code and a positive e−1 raises the pre-cursor magnitude. The post code is bisected over −11 to +6, then the pre magnitude over 0 to 4, then e1 is read once more at the final codes and post moves by one step if it asks to. A search that ends at a limit with its error still pointing outward keeps that code and sets its status bit. Equal readings end a bisection at the code under test. kD+ and kD− (1 + n/32, n = 5 and 2 at reset) correct the detector's lower reading of pilot D, whose positive peak follows its −1 symbol (the Training section of Known limits gives the figures).
+The tap search compares pilot P with pilot D in one range and polarity. e1 = rP − kD+·rD+ with both read in the positive polarity, and e−1 = rP′ − kD−·rD− with both read in the negative one, where each reading is decoded first. A positive e1 lowers the post-cursor code and a positive e−1 raises the pre-cursor magnitude. The post code is bisected over −11 to +6, then the pre magnitude over 0 to 4, then e1 is read once more at the final codes and post moves by one step if it asks to. A search that ends at a limit with its error still pointing outward keeps that code and sets its status bit. Equal readings end a bisection at the code under test. kD+ and kD− (1 + n/32, n = 5 and 2 at reset) correct the detector's lower reading of pilot D, whose positive peak follows its −1 symbol (design review, T1).
 
 Training fails when a baseline sits at the bottom code (D6) or at the top code, when rP after the search is under the rP minimum, when the +1 level that dLev settles to is under the level minimum, or when a state times out. The 24 dB channel fails on the level minimum (11 threshold codes at reset), which the error slicers measure against the threshold string, so the detector's law and reference do not decide it. The rP minimum (16 mV at reset) only catches a dead detector or channel, because rP is decoded through the detector's law, which moves too far with the corner for rP to separate the channels. A minimum of 45 mV between the two channels' rP at tt, ss and ff failed the long channel with every wire load doubled at ss, where its rP decodes to 43.1 mV (design review, T3).
 
@@ -341,7 +341,7 @@ Note that the simulated devices are noiseless. A run of a few hundred bits with 
 
 ### Logic
 
-The logic bench (`python -m laokeen.logicbench`) runs the model binary once for each case and judges each by its own rule. A case that fails is printed as a miss and counted in `failures`, unless it stands in the bench's list of known misses with its reason, in which case it is printed as a listed miss and counted in `listed_misses`. No case is dropped. On the tt params of this cut the long channel with a 0.5 post echo is such a listed miss: it holds the post tap at its limit and then ends in the level verdict's failure. It takes the committed tt params (`tests/cases/model_tt.params`, written by `make model-params`), which still come from the first detector, because a characterisation of the revised detector at tt took ngspice's operating-point fallback on the long channel's pulse deck (design note on the front end's operating point).
+The logic bench (`python -m laokeen.logicbench`) runs the model binary once for each case and judges each by its own rule. A case that fails is printed as a miss and counted in `failures`, unless it stands in the bench's list of known misses with its reason, in which case it is printed as a listed miss and counted in `listed_misses`. No case is dropped. On the tt params of this cut the long channel with a 0.5 post echo is such a listed miss: it holds the post tap at its limit and then ends in the level verdict's failure. It takes the committed tt params (`tests/cases/model_tt.params`, written by `make model-params` on the revised detector).
 
 | Case | Set-up | Passes when |
 |---|---|---|
@@ -387,25 +387,18 @@ Each seed calibrates itself as `decode.py` does. It reads its idle baseline in t
 
 Every figure comes from the schematic or from the model, as each table says (tt: tt models, 0.70 V, 25 °C; ss: ss models, 0.665 V, 100 °C, resistors and capacitors +15%; ff: ff models, 0.735 V, 0 °C, resistors and capacitors −15%).
 
-All figures in this section were made by `signoff run signoff/rx.toml` in CI on a clean clone, each by the bench named. The lane compares 144 bits of 193 simulated at each corner, at the codes that `rx_ctrl` found on the model at the same corner.
+The lane, model, logic, rl, pi, offset and pkdet figures in this section come from the clean-clone CI run at commit 4d363bb (`.ci/run`, whose `signoff run signoff/rx.toml` runs each bench at each corner). The margin scan and the string sweeps name their own runs. The lane compares 144 bits of 193 simulated at each corner, at the codes that `rx_ctrl` found on the model at the same corner.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 |
-| Eye height at the slicer input (mVppd) | at least 40 at ss | 179.3 | 139.6 | 154.5 |
-| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.904 | 0.814 | 0.877 |
-| Model's eye height at the same codes (mVppd) | | 173.0 | 133.9 | 151.2 |
-| Model against transistors on eye height (%) | at most 20 | 3.5 | 4.1 | 2.1 |
-| Energy per bit (pJ) | at most 0.6 at tt | 0.247 | 0.189 | 0.336 |
-| CTLE boost at 8 GHz over DC, whole front end as load (dB) | 6 to 7 | 6.68 | 6.22 | 6.19 |
-| CTLE DC gain (dB) | −3 to 0 | −0.87 | −1.60 | −0.57 |
-| Short channel zero-tap h1/h0 | at least −0.23 | −0.181 | −0.131 | −0.174 |
-| Transmitter taps found, pre and post (32nds) | | −1, −4 | −2, −7 | 0, −5 |
-| Taps by zero-forcing, for comparison | | −2, −5 | −2, −6 | −2, −5 |
-| Interpolator code found, and the clock-path sweep's | | 1, 33 | 55, 24 | 36, 4 |
-| Threshold code found | | 19 | 18 | 14 |
-| Error bits high, of ones sent and of zeros sent | | 0.21, 0 | 0.11, 0 | 0.30, 0 |
-| Bench CPU time (s) | | 363 | 332 | 362 |
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, long channel | 0 | 0 of 144 | 0 of 144 | 0 of 144 | lane |
+| Eye height at the slicer input (mVppd) | at least 40 at ss | 160.5 | 122.9 | 140.6 | lane |
+| Eye width at the slicer input (UI) | at least 0.35 at ss (stretch 0.45) | 0.864 | 0.792 | 0.866 | lane |
+| Model against transistors on eye height (%) | at most 20 | 3.96 | 1.59 | 1.34 | lane |
+| Energy per bit (pJ) | at most 0.6 at tt | 0.264 | 0.200 | 0.356 | lane |
+| CTLE boost at 8 GHz over DC, whole front end as load (dB) | 6 to 7 | 6.61 | 6.12 | 6.13 | model (characterisation) |
+| Short channel zero-tap h1/h0 | at least −0.23 | −0.171 | −0.131 | −0.174 | model (characterisation) |
+| Bench CPU time (s) | | 520 | 500 | 554 | lane |
 
 The lane samples where the Mueller-Muller loop locks, where h1 equals h−1, and not at the eye's centre that the sweep aims at, and its eye height is measured at the best phase of the waveform. The model's eye is its own noiseless eye at the same codes, so the agreement compares the front-end model with the transistors and not the noise assumptions.
 
@@ -413,35 +406,17 @@ The lane samples where the Mueller-Muller loop locks, where h1 equals h−1, and
 |---|---|---|---|---|
 | Trained and locked, short channel | yes | yes | yes | yes |
 | Trained and locked, long channel | yes | yes | yes | yes |
-| Reset to locked, short channel (µs) | at most 20 | 13.52 | 11.59 | 13.45 |
-| Reset to locked, long channel (µs) | at most 20 | 11.58 | 10.94 | 11.67 |
-| Training reports failure, 24 dB channel | yes | yes (cause 4) | yes (cause 4) | yes (cause 4) |
+| Reset to locked, short channel (µs) | at most 20 | 12.74 | 11.01 | 12.74 |
+| Reset to locked, long channel (µs) | at most 20 | 11.58 | 10.77 | 10.93 |
+| Training reports failure, 24 dB channel | yes | yes | yes | yes |
 | Slips at +200 ppm and −200 ppm, each in 10^6 bits | 0 | 0, 0 | 0, 0 | 0, 0 |
-| Bit errors in those 2·10^6 bits (estimate) | | 0 | 0 | 0 |
-| Short channel taps and threshold code found | | −1, +5, 30 | 0, +3, 38 | 0, +5, 25 |
-| Decoded rP, short, long and 24 dB channels (mV) | | 187.3, 111.3, 37.6 | 123.9, 53.9, 21.4 | 162.3, 95.4, 34.9 |
-| Settled threshold code, 24 dB channel | under 11 | 7 | 7 | 6 |
+| Transmitter taps found, long channel, pre and post (32nds) | | −4, −3 | −4, −6 | −3, −4 |
 
-At ss the detector's reference is refused (STATUS bit 13) and readings decode with the bare tt law, so rP reads about 35% low there. The model's errors and slips assume the noise and jitter of the Model section and prove no rate below one in the bits simulated. The logic bench passes all 17 of its cases (`signoff run`, logic bench, model with `tests/cases/model_tt.params`).
-
-The error slicers read high on part of the ones and on none of the zeros, so they decide against the threshold string's tap as dLev sets it. dLev follows the median of the +1 level, so about half of the ones read high in the model, and fewer in the lane, whose threshold trips a few millivolts above its tap (offset bench).
-
-| Supply group | tt (mW) | ss (mW) | ff (mW) |
-|---|---|---|---|
-| CTLE | 1.340 | 0.959 | 1.887 |
-| Slicers (four, preamplifiers included) | 1.266 | 1.012 | 1.632 |
-| Training path (detector disabled, comparator held, ladder) | 0.053 | 0.042 | 0.070 |
-| Interpolator | 0.939 | 0.728 | 1.345 |
-| Clock buffer | 0.181 | 0.151 | 0.232 |
-| Deserialiser | 0.060 | 0.052 | 0.069 |
-| Bias | 0.107 | 0.080 | 0.146 |
-| Total | 3.946 | 3.025 | 5.380 |
-
-The energy per bit is the total divided by 16 Gb/s. The termination divider and the bench clocks are left out.
+The model's slips assume the noise and jitter of the Model section and prove no rate below one in the bits simulated. The logic bench runs 17 cases with no failure and one listed miss, the long channel with a 0.5 post echo (model with `tests/cases/model_tt.params`).
 
 ### Margin against sampling phase
 
-The margin scan (`make margin-plot`, `python -m laokeen.margin`) gives the inner opening of the long channel's eye against sampling phase at the trained codes, from point samples of the schematic lane's slicer input (lane runs at tt and ss in `build/margin`, the same codes as the CI lane) and from the model's characterised pulse at the same codes. At tt the schematic opening at the locked phase is 185 mVppd (179 mVppd within the 1/8 UI aperture), and the eye is open from 0.47 UI before to 0.43 UI after that phase (0.90 UI), against 178 mVppd and 0.90 UI from the model. At ss the schematic gives 142 mVppd (140 mVppd with the aperture) and 0.81 UI, from 0.38 UI before to 0.43 UI after, against 141 mVppd and 0.81 UI from the model. Both corners sample on the eye's peak. The model's estimated error rate stays under 10^-12 over 0.71 UI at tt and 0.59 UI at ss, assuming 1 mV rms noise, 0.5 ps rms jitter and ±12 mV of slicer offset over one PRBS7 period, with no bits simulated for it.
+The margin scan (`make margin-plot`, `python -m laokeen.margin`) gives the inner opening of the long channel's eye against sampling phase at the trained codes, from point samples of the schematic lane's slicer input (lane runs at tt and ss in `build/margin`) and from the model's characterised pulse at the same codes. At tt the schematic opening at the locked phase is 185 mVppd (179 mVppd within the 1/8 UI aperture), and the eye is open from 0.47 UI before to 0.43 UI after that phase (0.90 UI), against 178 mVppd and 0.90 UI from the model. At ss the schematic gives 142 mVppd (140 mVppd with the aperture) and 0.81 UI, from 0.38 UI before to 0.43 UI after, against 141 mVppd and 0.81 UI from the model. Both corners sample on the eye's peak. The scan was made on the cut before the revised detector, at the codes that training found there (pre −1/32, post −4/32 and interpolator code 1 at tt, −2/32, −7/32 and 55 at ss), and has not been run again on this cut. The model's estimated error rate stays under 10^-12 over 0.71 UI at tt and 0.59 UI at ss, assuming 1 mV rms noise, 0.5 ps rms jitter and ±12 mV of slicer offset over one PRBS7 period, with no bits simulated for it.
 
 ![Long channel, inner opening against sampling phase](margin_long.png)
 
@@ -455,14 +430,12 @@ The margin scan (`make margin-plot`, `python -m laokeen.margin`) gives the inner
 
 The return loss is worst at 8 GHz at every corner. The interpolator's steps run from 4.43° to 7.53° against the ideal 5.625°. A hand estimate (each side as its termination in parallel with the pad and about 12 fF more) gives 11.79, 10.06 and 13.13 dB (`doc/notes/benches-rl-hand-check.md`).
 
-The detector and the ladder were revised after the CI run that made these figures, so the rl, pi and offset benches were run again at tt, ss and ff on the revised cells (`signoff sim signoff/rx.toml BENCH --corner NAME`). Every figure in this table and in the slicer offset table below came out the same to the digits shown.
-
 ### Slicer offset
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Data slicer, 3σ with the mean (mV) | at most 12 | 10.91 | 11.01 | 10.75 | `offset` bench, 20 seeds |
-| Error slicer, worst of the mid and top code (mV) | at most 12 | 11.34 | 12.82 (missed) | 10.38 | `offset` bench, 20 seeds |
+| Error slicer, worst of the mid and top code (mV) | at most 12 | 11.56 | 12.52 (missed) | 11.32 | `offset` bench, 20 seeds |
 
 Over 200 seeds at tt (`make offset-sweep`) the data slicer reads 8.50 mV (σ = 2.77 mV) and the error slicer 9.64 and 9.31 mV about the mid and top codes. The fixed seeds 1 to 20 that CI uses draw about 22% wider than the 200.
 
@@ -484,7 +457,7 @@ The trip point rises monotonically with the code at every corner, and the even a
 ### Detector
 
 
-The quick bench gives these figures in the clean-clone CI run of this cut (`signoff run signoff/rx.toml` at commit 4d363bb, schematic, five seeds).
+The detector bench gives these figures on its five seeds (schematic).
 
 | Seed | Scope | tt error (%) | ss error (%) | ff error (%) |
 |---|---|---|---|---|
@@ -522,9 +495,9 @@ At ff with doubled wire load the model failed training in about 3 of 10 seeds, b
 | Item | Status |
 |---|---|
 | Detector error | The five CI seeds read within 6.93% at tt and 9.03% at ff, but at ss seed 2 fails on the foot of the law and the other four read within 10.09% (see Detector). The three pilot shapes spread by 6.73 to 25.70% at equal peak against a budget of 2%, and the chain is flat within 16.92% at ss against 10%. |
-| Tap search at ss | The fixed factors kD+ and kD− correct pilot D at tt and ff, but at ss the search settles on −2/−7 for the long channel (133.9 mVppd in the model) against 156.7 mVppd at the best taps, −1/−5, and the short channel's pre search ends at 0 with its limit bit (design review, T6). |
+| Tap search | The fixed factors kD+ and kD− do not follow each die's ratio of pilot D to pilot P, so the taps found move with the corner (Results) and would move with the die (design review, T6 and H4). |
 | Logic's calibration | `rx_ctrl` still decodes with the tt law and fixed pilot D factors. The calibration of each die through the reference is built in `decode.py` and in the detector bench, not in the logic. |
 | Error slicer offset at ss | 12.52 mV at ss on the 20 fixed seeds (clean-clone CI at commit 4d363bb), after three recorded attempts (design note on the error slicer's offset). |
-| Ladder power | The ladder has no enable, so its reading string and buffer draw power after training (53 µW at tt in all). |
+| Ladder power | The ladder has no enable, so its reading and reference strings and their buffers stay on after training (ladder). |
 | CTLE boost | The boost holds 6.19 to 6.68 dB at tt, ss and ff with the whole front end as load, because R, C and the tail current move together over the corners. At the crossed corners it does not (4.59 to 8.42 dB), and one attempt at a fix was not kept (`doc/notes/frontend-ctle-crossed-corners.md`). |
 | Operating point | With no clock the clock buffer idles at mid-rail, where the operating point of the whole lane does not converge, so the lane deck starts ck and ckb from opposite rails (an initial condition, released at the first step) and gives source stepping 500 iterations a step. The pulse and ac decks start from the front end's operating point solved once without the channel. |

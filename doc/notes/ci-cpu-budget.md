@@ -177,3 +177,17 @@ The file times of the run folders give the order. signoff started its first eigh
 The layout was therefore the last part of the spec check. Its steps up to global routing run on one thread, and beside eight bench runs (twelve ngspice processes while the detector bench ran two seeds at once) and the unit tests they got 73 to 78% of a core, so they took 19 minutes of wall time for 12.6 CPU minutes. Detailed routing then took 12.3 minutes on four threads. The faults add 7.4 minutes after the spec check, most of it the model bench at three corners under the CTLE load fault.
 
 Against the plan's 150 CPU minutes, the detector bench is 27 minutes over its 48, the layout 23 over its 35, the lanes 2 over their 32, the offset bench within its 18, the model bench within its 15 and the interpolator bench 6 over its 3. The faults (about 14 CPU minutes) and the unit tests (about 9) come on top.
+
+## Clean-clone CI on a faster machine
+
+A clean clone of commit 0aca22d, whose design is that of 4d363bb, ran `.ci/run` with an empty HOME on an eight-core machine while nothing else ran. It ended in SIGNOFF OPEN (spec 28 of 30 items, the other two pending; faults 3 of 3 caught in 193 s), the unit tests passed (1311 in 191 s), and it took 16.9 minutes and 93 CPU minutes (90.9 user, 2.2 system). Every bench printed the figures of the run at 4d363bb (lane eye 160.5, 122.9 and 140.6 mVppd, detector error 10.09% at ss and 9.03% at ff, error slicer offset 12.52 mV at ss).
+
+| Part | Runs | CPU of each run (s) |
+|---|---|---|
+| pkdet | tt, ss, ff, ss with doubled wire load | 409, 408, 479, 470 |
+| lane | tt, ss, ff, ss with doubled wire load | 205, 193, 214, 218 |
+| offset | tt, ss, ff | 120, 122, 118 |
+| model | tt, ss, ff | 111, 107, 129 |
+| pi | tt, ss, ff | 71, 63, 74 |
+
+The same decks took 2.3 to 2.7 times less CPU than at 4d363bb, so the machine, and not the project, made the difference. The budget of 150 CPU minutes and 30 minutes is met on this machine and was missed by 80 CPU minutes on the earlier one, so `ci_cpu_total` stays open until the project meets it on both.

@@ -121,7 +121,7 @@ The absolute error comes from vref, which the bias cell lets follow the supply b
 | thp, thn | out | Threshold tap, to both error slicers' threshold inputs |
 | rfp, rfn, rfm | out | Reference taps and their rest level, to the detector's reference generator |
 | mid | in | Data common mode (gate only) |
-| vdd, vss | supply | vdd_pk, shared with the detector and comparator |
+| vdd, vss | supply | Supply and ground |
 
 ### Decode
 
@@ -498,6 +498,5 @@ At ff with doubled wire load the model failed training in about 3 of 10 seeds, b
 | Tap search | The fixed factors kD+ and kD− do not follow each die's ratio of pilot D to pilot P, so the taps found move with the corner (Results) and would move with the die (design review, T6 and H4). |
 | Logic's calibration | `rx_ctrl` still decodes with the tt law and fixed pilot D factors. The calibration of each die through the reference is built in `decode.py` and in the detector bench, not in the logic. |
 | Error slicer offset at ss | 12.52 mV at ss on the 20 fixed seeds (clean-clone CI at commit 4d363bb), after three recorded attempts (design note on the error slicer's offset). |
-| Ladder power | The ladder has no enable, so its reading and reference strings and their buffers stay on after training (ladder). |
 | CTLE boost | The boost holds 6.19 to 6.68 dB at tt, ss and ff with the whole front end as load, because R, C and the tail current move together over the corners. At the crossed corners it does not (4.59 to 8.42 dB), and one attempt at a fix was not kept (`doc/notes/frontend-ctle-crossed-corners.md`). |
 | Operating point | With no clock the clock buffer idles at mid-rail, where the operating point of the whole lane does not converge, so the lane deck starts ck and ckb from opposite rails (an initial condition, released at the first step) and gives source stepping 500 iterations a step. The pulse and ac decks start from the front end's operating point solved once without the channel. |

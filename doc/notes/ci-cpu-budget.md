@@ -190,4 +190,4 @@ A clean clone of commit 0aca22d, whose design is that of 4d363bb, ran `.ci/run` 
 | model | tt, ss, ff | 111, 107, 129 |
 | pi | tt, ss, ff | 71, 63, 74 |
 
-The same decks took 2.3 to 2.7 times less CPU than at 4d363bb, so the machine, and not the project, made the difference. The budget of 150 CPU minutes and 30 minutes is met on this machine and was missed by 80 CPU minutes on the earlier one, so `ci_cpu_total` stays open until the project meets it on both.
+The same decks took 2.1 to 3.0 times less CPU than at 4d363bb, so the machine, and not the project, made the difference. The budget of 150 CPU minutes and 30 minutes is met on this machine and was missed by 80 CPU minutes on the earlier one, so `ci_cpu_total` stays open until the project meets it on both.

@@ -412,7 +412,7 @@ The lane samples where the Mueller-Muller loop locks, where h1 equals h−1, and
 | Slips at +200 ppm and −200 ppm, each in 10^6 bits | 0 | 0, 0 | 0, 0 | 0, 0 |
 | Transmitter taps found, long channel, pre and post (32nds) | | −4, −3 | −4, −6 | −3, −4 |
 
-The model's slips assume the noise and jitter of the Model section and prove no rate below one in the bits simulated. The logic bench runs 17 cases with no failure and one listed miss, the long channel with a 0.5 post echo (model with `tests/cases/model_tt.params`).
+The model's slips assume the noise and jitter of the Model section and prove no rate below one in the bits simulated. The logic bench runs 17 cases with no failure and one listed miss (model with `tests/cases/model_tt.params`, Logic).
 
 ### Margin against sampling phase
 
